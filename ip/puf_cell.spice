@@ -9,7 +9,8 @@ XMn drain_n ref_n tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.12
 
 * row switches
 * Low threshold because a standard switch passes at most vdd minus its threshold,
-* which pushes the pair into triode at ff_hot on a 1.62 V supply.
-XSp col_p row drain_p vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSn col_n row drain_n vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* which pushes the pair into triode at ff_hot on a 1.62 V supply. W 1 with the W 2
+* column switch keeps the drop under 0.1 V at ss_cold with low-value passives.
+XSp col_p row drain_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSn col_n row drain_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
