@@ -16,8 +16,11 @@ import amplify  # noqa: E402
 HEADER = "time v(xcore.sens_p) v(xcore.sens_n) v(ref_p) v(ref_n) v(dout)"
 
 
-def waves(forced_mv, outputs_mv, regenerate=True):
-    """Two reads with the given forced offsets and outputs at 90 ns, regenerating after."""
+def waves(forced_mv, outputs_mv, regenerate=True, before_v=(1.0, 1.0), after_v=(1.0, 1.0)):
+    """Two reads with the given forced offsets and outputs at 90 ns, regenerating after.
+
+    The sense common mode of each read is before_v up to 90.5 ns and after_v later.
+    """
     time = np.linspace(0, 200e-9, 4001)
     sens_p = np.full_like(time, 1.0)
     sens_n = np.full_like(time, 1.0)
@@ -35,6 +38,11 @@ def waves(forced_mv, outputs_mv, regenerate=True):
             ramp = np.where(time > start + 90.5e-9, np.sign(output) * 1.7, ramp)
         sens_n[read] += 0.5 * ramp[read]
         sens_p[read] -= 0.5 * ramp[read]
+
+        # Move the common mode of this read
+        common = np.where(time > start + 90.5e-9, after_v[index], before_v[index]) - 1.0
+        sens_n[read] += common[read]
+        sens_p[read] += common[read]
     return np.column_stack([time, sens_p, sens_n, ref_p, ref_n, np.zeros_like(time)])
 
 
@@ -87,6 +95,16 @@ def test_common_mode(tmp_path):
     print("common mode before and after the trigger")
     figures = amplify.measure_amplify(write(tmp_path, waves([5, -5], [80, -80])))
     assert figures["sens_cm_before_mv"] == pytest.approx(1000, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_common_mode_least_of_two_reads(tmp_path, order):
+    print(f"common modes 950 and 1050 mV before, 850 and 920 mV after, order {order}")
+    before = (0.95, 1.05)[::order]
+    after = (0.85, 0.92)[::order]
+    figures = amplify.measure_amplify(write(tmp_path, waves([5, -5], [80, -80], before_v=before, after_v=after)))
+    assert figures["sens_cm_before_mv"] == pytest.approx(950, abs=0.5)
+    assert figures["sens_cm_after_mv"] == pytest.approx(850, abs=0.5)
 
 
 def test_garbled_file_fails():

@@ -89,6 +89,8 @@ def test_script_prints_margin(tmp_path):
     _, expected_margin = exact_two_pole(1000, 1e3, 4e6)
     line = next(text for text in result.stdout.splitlines() if text.startswith("phase_margin_deg ="))
     assert float(line.split("=")[1]) == pytest.approx(expected_margin, abs=0.5)
+    line = next(text for text in result.stdout.splitlines() if text.startswith("dc_loop_gain_db ="))
+    assert float(line.split("=")[1]) == pytest.approx(60.0, abs=0.01)
 
 
 def test_script_fails_on_bad_input(tmp_path):

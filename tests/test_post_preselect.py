@@ -96,3 +96,22 @@ def test_script_fails_on_bad_input(tmp_path):
         result = run_script(tmp_path)
         assert result.returncode != 0
         assert "step_min_mv" not in result.stdout
+
+
+@pytest.mark.parametrize("case", ["preselect_uneven.dat", "preselect_uneven_swapped.dat"])
+def test_script_on_uneven_sweep(tmp_path, case):
+    # Steps of 1.2 and 0.8 mV, and the tail extremes, sit at either end in the two cases
+    print(f"script on {case}")
+    shutil.copy(CASES / case, tmp_path / "preselect.dat")
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["step_min_mv"] == pytest.approx(0.8, abs=1e-3)
+    assert values["step_max_mv"] == pytest.approx(1.2, abs=1e-3)
+    assert values["reversals"] == 0
+    assert values["offset_plus7_mv"] == pytest.approx(7.2, abs=1e-3)
+    assert values["offset_minus7_mv"] == pytest.approx(-6.8, abs=1e-3)
+    assert values["diode_node_move_mv"] == pytest.approx(0.6, abs=0.01)
+    assert values["tail_ua_min"] == pytest.approx(19.5)
+    assert values["tail_ua_max"] == pytest.approx(20.4)
+    assert values["tail_vds_min_v"] == pytest.approx(0.28)

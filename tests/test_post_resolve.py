@@ -18,8 +18,8 @@ HEADER = "time v(xcore.sens_p) v(xcore.sens_n) v(dout)"
 EXPECTED = [want for _, _, want in resolve.READS]
 
 
-def waves(bits, output=0.03):
-    """Sixteen reads whose output latch takes each bit at 92 ns and holds it."""
+def waves(bits, output=0.03, settle=92e-9):
+    """Sixteen reads whose output latch takes each bit at `settle` and holds it."""
     time = np.linspace(0, 1600e-9, 32001)
     sens_p = np.full_like(time, 1.0)
     sens_n = np.full_like(time, 1.0)
@@ -31,7 +31,7 @@ def waves(bits, output=0.03):
         sign = 1.0 if bit else -1.0
         sens_n[read] += 0.5 * sign * output
         sens_p[read] -= 0.5 * sign * output
-        dout[read] = np.where(time[read] < start + 92e-9, previous, bit) * VDD
+        dout[read] = np.where(time[read] < start + settle, previous, bit) * VDD
         previous = bit
     return np.column_stack([time, sens_p, sens_n, dout])
 
@@ -58,6 +58,12 @@ def test_one_wrong_bit(tmp_path, index):
     figures = resolve.measure_resolve(write(tmp_path, waves(bits)), VDD)
     assert figures["wrong_bits"] == 1
     assert figures["min_output_mv"] == pytest.approx(-30, rel=1e-3)
+
+
+def test_bit_taken_after_late_latch(tmp_path):
+    print("output latch settles at 94.5 ns, just before capture closes")
+    figures = resolve.measure_resolve(write(tmp_path, waves(EXPECTED, settle=94.5e-9)), VDD)
+    assert figures["wrong_bits"] == 0
 
 
 def test_all_inverted(tmp_path):

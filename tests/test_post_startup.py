@@ -65,6 +65,16 @@ def test_zero_current_state_fails():
     startup.check_running(0.401, 0.4)
 
 
+def test_running_tolerance_is_five_percent():
+    print("reference 7.5% above, 7.5% below and 4.75% off its target")
+    with pytest.raises(ValueError):
+        startup.check_running(0.43, 0.4)
+    with pytest.raises(ValueError):
+        startup.check_running(0.37, 0.4)
+    startup.check_running(0.419, 0.4)
+    startup.check_running(0.381, 0.4)
+
+
 def test_script_prints_settling(tmp_path):
     print("script on a written first-order rise")
     write_startup(tmp_path / "startup.dat", first_order(1e-6, 0.3e-6), 0.4 + 0 * TIME,
