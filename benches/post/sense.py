@@ -16,6 +16,9 @@ TRIGGER = 90e-9
 CAPTURE_END = 95e-9
 FORCED_STEP_MV = 5.0
 
+# Column switch words of the bisection trace and the sign each gives the input
+SWITCH_POLARITY = {"straight": 1.0, "crossed": -1.0, "straight_hot": 1.0, "crossed_hot": -1.0}
+
 
 def run_dir():
     """Return the run folder that the deck wrote into."""
@@ -128,7 +131,7 @@ def read_trace(path):
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error}") from error
     for fields in lines:
-        if len(fields) != 4 or fields[0] not in ("straight", "crossed"):
+        if len(fields) != 4 or fields[0] not in SWITCH_POLARITY:
             raise ValueError(f"{path}: bad line {' '.join(fields)}")
         try:
             vin, dout, output = float(fields[1]), float(fields[2]), float(fields[3])
@@ -152,7 +155,7 @@ def balance_point(reads, vdd):
     for read in reads:
         if 0.2 * vdd < read["dout"] < 0.8 * vdd:
             raise ValueError(f"dout at {read['dout']:.3f} V is no logic level")
-        sign = 1.0 if read["switch"] == "straight" else -1.0
+        sign = SWITCH_POLARITY[read["switch"]]
         points.append((sign * read["vin"], int(read["dout"] > 0.5 * vdd)))
     points.sort()
 
@@ -187,8 +190,8 @@ def latched_in_amplify(reads, straight, crossed, window, limit):
     """
     count = 0
     for read in reads:
-        sign = 1.0 if read["switch"] == "straight" else -1.0
-        balance = straight if read["switch"] == "straight" else crossed
+        sign = SWITCH_POLARITY[read["switch"]]
+        balance = straight if sign > 0 else crossed
         if abs(sign * read["vin"] - balance) <= window and abs(read["output"]) > limit:
             count += 1
     return count
