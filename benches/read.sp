@@ -14,35 +14,24 @@
 * pins and sense nodes
 .save v(trig) v(xblock.xcore.sens_p) v(xblock.xcore.sens_n) v(xblock.tail) i(vdd)
 
-* drain currents of every pair device
-* Each pair's two drain currents are summed 5 ns before every trigger. The
-* addressed pair must carry the tail current and the other 47 pairs almost
-* none, because the bit alone cannot show a wrong or double selection when
-* every cell is mismatch-free and sees the same ref_p and ref_n.
-.save @m.xblock.xcore.xslice.xr0c0.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr0c0.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr0c1.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr0c1.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xslice.xr0c2.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr0c2.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr0c3.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr0c3.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xslice.xr1c0.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr1c0.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr1c1.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr1c1.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xslice.xr1c2.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr1c2.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr1c3.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr1c3.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xslice.xr2c0.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr2c0.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr2c1.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr2c1.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xslice.xr2c2.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr2c2.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr2c3.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr2c3.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xslice.xr3c0.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr3c0.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr3c1.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr3c1.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xslice.xr3c2.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr3c2.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr3c3.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xslice.xr3c3.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr4c0.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr4c0.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr4c1.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr4c1.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr4c2.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr4c2.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr4c3.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr4c3.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr5c0.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr5c0.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr5c1.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr5c1.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr5c2.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr5c2.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr5c3.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr5c3.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr6c0.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr6c0.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr6c1.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr6c1.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr6c2.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr6c2.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr6c3.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr6c3.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr7c0.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr7c0.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr7c1.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr7c1.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr7c2.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr7c2.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr7c3.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr7c3.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr8c0.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr8c0.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr8c1.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr8c1.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr8c2.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr8c2.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr8c3.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr8c3.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr9c0.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr9c0.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr9c1.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr9c1.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr9c2.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr9c2.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr9c3.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr9c3.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr10c0.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr10c0.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr10c1.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr10c1.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr10c2.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr10c2.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr10c3.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr10c3.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr11c0.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr11c0.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr11c1.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr11c1.xmn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xblock.xcore.xrows.xr11c2.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr11c2.xmn.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr11c3.xmp.msky130_fd_pr__nfet_01v8[id] @m.xblock.xcore.xrows.xr11c3.xmn.msky130_fd_pr__nfet_01v8[id]
+* drain nodes of every pair
+* Each pair's drains are compared with the tail 5 ns before every trigger. Only
+* the addressed pair's drains reach the sense nodes and sit well above the tail,
+* since every other pair pulls its own drains down to it. The bit alone cannot
+* show a wrong or double selection, because every cell is mismatch-free. Nets
+* are saved in place of device currents so that an extracted slice keeps them.
+.save v(xblock.xcore.xslice.xr0c0.drain_p) v(xblock.xcore.xslice.xr0c0.drain_n) v(xblock.xcore.xslice.xr0c1.drain_p) v(xblock.xcore.xslice.xr0c1.drain_n) v(xblock.xcore.xslice.xr0c2.drain_p) v(xblock.xcore.xslice.xr0c2.drain_n) v(xblock.xcore.xslice.xr0c3.drain_p) v(xblock.xcore.xslice.xr0c3.drain_n)
+.save v(xblock.xcore.xslice.xr1c0.drain_p) v(xblock.xcore.xslice.xr1c0.drain_n) v(xblock.xcore.xslice.xr1c1.drain_p) v(xblock.xcore.xslice.xr1c1.drain_n) v(xblock.xcore.xslice.xr1c2.drain_p) v(xblock.xcore.xslice.xr1c2.drain_n) v(xblock.xcore.xslice.xr1c3.drain_p) v(xblock.xcore.xslice.xr1c3.drain_n)
+.save v(xblock.xcore.xslice.xr2c0.drain_p) v(xblock.xcore.xslice.xr2c0.drain_n) v(xblock.xcore.xslice.xr2c1.drain_p) v(xblock.xcore.xslice.xr2c1.drain_n) v(xblock.xcore.xslice.xr2c2.drain_p) v(xblock.xcore.xslice.xr2c2.drain_n) v(xblock.xcore.xslice.xr2c3.drain_p) v(xblock.xcore.xslice.xr2c3.drain_n)
+.save v(xblock.xcore.xslice.xr3c0.drain_p) v(xblock.xcore.xslice.xr3c0.drain_n) v(xblock.xcore.xslice.xr3c1.drain_p) v(xblock.xcore.xslice.xr3c1.drain_n) v(xblock.xcore.xslice.xr3c2.drain_p) v(xblock.xcore.xslice.xr3c2.drain_n) v(xblock.xcore.xslice.xr3c3.drain_p) v(xblock.xcore.xslice.xr3c3.drain_n)
+.save v(xblock.xcore.xrows.xr4c0.drain_p) v(xblock.xcore.xrows.xr4c0.drain_n) v(xblock.xcore.xrows.xr4c1.drain_p) v(xblock.xcore.xrows.xr4c1.drain_n) v(xblock.xcore.xrows.xr4c2.drain_p) v(xblock.xcore.xrows.xr4c2.drain_n) v(xblock.xcore.xrows.xr4c3.drain_p) v(xblock.xcore.xrows.xr4c3.drain_n)
+.save v(xblock.xcore.xrows.xr5c0.drain_p) v(xblock.xcore.xrows.xr5c0.drain_n) v(xblock.xcore.xrows.xr5c1.drain_p) v(xblock.xcore.xrows.xr5c1.drain_n) v(xblock.xcore.xrows.xr5c2.drain_p) v(xblock.xcore.xrows.xr5c2.drain_n) v(xblock.xcore.xrows.xr5c3.drain_p) v(xblock.xcore.xrows.xr5c3.drain_n)
+.save v(xblock.xcore.xrows.xr6c0.drain_p) v(xblock.xcore.xrows.xr6c0.drain_n) v(xblock.xcore.xrows.xr6c1.drain_p) v(xblock.xcore.xrows.xr6c1.drain_n) v(xblock.xcore.xrows.xr6c2.drain_p) v(xblock.xcore.xrows.xr6c2.drain_n) v(xblock.xcore.xrows.xr6c3.drain_p) v(xblock.xcore.xrows.xr6c3.drain_n)
+.save v(xblock.xcore.xrows.xr7c0.drain_p) v(xblock.xcore.xrows.xr7c0.drain_n) v(xblock.xcore.xrows.xr7c1.drain_p) v(xblock.xcore.xrows.xr7c1.drain_n) v(xblock.xcore.xrows.xr7c2.drain_p) v(xblock.xcore.xrows.xr7c2.drain_n) v(xblock.xcore.xrows.xr7c3.drain_p) v(xblock.xcore.xrows.xr7c3.drain_n)
+.save v(xblock.xcore.xrows.xr8c0.drain_p) v(xblock.xcore.xrows.xr8c0.drain_n) v(xblock.xcore.xrows.xr8c1.drain_p) v(xblock.xcore.xrows.xr8c1.drain_n) v(xblock.xcore.xrows.xr8c2.drain_p) v(xblock.xcore.xrows.xr8c2.drain_n) v(xblock.xcore.xrows.xr8c3.drain_p) v(xblock.xcore.xrows.xr8c3.drain_n)
+.save v(xblock.xcore.xrows.xr9c0.drain_p) v(xblock.xcore.xrows.xr9c0.drain_n) v(xblock.xcore.xrows.xr9c1.drain_p) v(xblock.xcore.xrows.xr9c1.drain_n) v(xblock.xcore.xrows.xr9c2.drain_p) v(xblock.xcore.xrows.xr9c2.drain_n) v(xblock.xcore.xrows.xr9c3.drain_p) v(xblock.xcore.xrows.xr9c3.drain_n)
+.save v(xblock.xcore.xrows.xr10c0.drain_p) v(xblock.xcore.xrows.xr10c0.drain_n) v(xblock.xcore.xrows.xr10c1.drain_p) v(xblock.xcore.xrows.xr10c1.drain_n) v(xblock.xcore.xrows.xr10c2.drain_p) v(xblock.xcore.xrows.xr10c2.drain_n) v(xblock.xcore.xrows.xr10c3.drain_p) v(xblock.xcore.xrows.xr10c3.drain_n)
+.save v(xblock.xcore.xrows.xr11c0.drain_p) v(xblock.xcore.xrows.xr11c0.drain_n) v(xblock.xcore.xrows.xr11c1.drain_p) v(xblock.xcore.xrows.xr11c1.drain_n) v(xblock.xcore.xrows.xr11c2.drain_p) v(xblock.xcore.xrows.xr11c2.drain_n) v(xblock.xcore.xrows.xr11c3.drain_p) v(xblock.xcore.xrows.xr11c3.drain_n)
 
 .tran 1n 4.9u
 
@@ -56,9 +45,33 @@ set wr_vecnames
 option numdgt=7
 wrdata read_wave.txt v(trig) v(xblock.xcore.sens_p) v(xblock.xcore.sens_n) v(xblock.tail) i(vdd)
 
-* write currents on the 1 ns grid
+* write drains and tail on the 1 ns grid
 linearize
-wrdata read_currents.txt all
+wrdata read_drains.txt v(xblock.tail)
++ v(xblock.xcore.xslice.xr0c0.drain_p) v(xblock.xcore.xslice.xr0c0.drain_n) v(xblock.xcore.xslice.xr0c1.drain_p) v(xblock.xcore.xslice.xr0c1.drain_n)
++ v(xblock.xcore.xslice.xr0c2.drain_p) v(xblock.xcore.xslice.xr0c2.drain_n) v(xblock.xcore.xslice.xr0c3.drain_p) v(xblock.xcore.xslice.xr0c3.drain_n)
++ v(xblock.xcore.xslice.xr1c0.drain_p) v(xblock.xcore.xslice.xr1c0.drain_n) v(xblock.xcore.xslice.xr1c1.drain_p) v(xblock.xcore.xslice.xr1c1.drain_n)
++ v(xblock.xcore.xslice.xr1c2.drain_p) v(xblock.xcore.xslice.xr1c2.drain_n) v(xblock.xcore.xslice.xr1c3.drain_p) v(xblock.xcore.xslice.xr1c3.drain_n)
++ v(xblock.xcore.xslice.xr2c0.drain_p) v(xblock.xcore.xslice.xr2c0.drain_n) v(xblock.xcore.xslice.xr2c1.drain_p) v(xblock.xcore.xslice.xr2c1.drain_n)
++ v(xblock.xcore.xslice.xr2c2.drain_p) v(xblock.xcore.xslice.xr2c2.drain_n) v(xblock.xcore.xslice.xr2c3.drain_p) v(xblock.xcore.xslice.xr2c3.drain_n)
++ v(xblock.xcore.xslice.xr3c0.drain_p) v(xblock.xcore.xslice.xr3c0.drain_n) v(xblock.xcore.xslice.xr3c1.drain_p) v(xblock.xcore.xslice.xr3c1.drain_n)
++ v(xblock.xcore.xslice.xr3c2.drain_p) v(xblock.xcore.xslice.xr3c2.drain_n) v(xblock.xcore.xslice.xr3c3.drain_p) v(xblock.xcore.xslice.xr3c3.drain_n)
++ v(xblock.xcore.xrows.xr4c0.drain_p) v(xblock.xcore.xrows.xr4c0.drain_n) v(xblock.xcore.xrows.xr4c1.drain_p) v(xblock.xcore.xrows.xr4c1.drain_n)
++ v(xblock.xcore.xrows.xr4c2.drain_p) v(xblock.xcore.xrows.xr4c2.drain_n) v(xblock.xcore.xrows.xr4c3.drain_p) v(xblock.xcore.xrows.xr4c3.drain_n)
++ v(xblock.xcore.xrows.xr5c0.drain_p) v(xblock.xcore.xrows.xr5c0.drain_n) v(xblock.xcore.xrows.xr5c1.drain_p) v(xblock.xcore.xrows.xr5c1.drain_n)
++ v(xblock.xcore.xrows.xr5c2.drain_p) v(xblock.xcore.xrows.xr5c2.drain_n) v(xblock.xcore.xrows.xr5c3.drain_p) v(xblock.xcore.xrows.xr5c3.drain_n)
++ v(xblock.xcore.xrows.xr6c0.drain_p) v(xblock.xcore.xrows.xr6c0.drain_n) v(xblock.xcore.xrows.xr6c1.drain_p) v(xblock.xcore.xrows.xr6c1.drain_n)
++ v(xblock.xcore.xrows.xr6c2.drain_p) v(xblock.xcore.xrows.xr6c2.drain_n) v(xblock.xcore.xrows.xr6c3.drain_p) v(xblock.xcore.xrows.xr6c3.drain_n)
++ v(xblock.xcore.xrows.xr7c0.drain_p) v(xblock.xcore.xrows.xr7c0.drain_n) v(xblock.xcore.xrows.xr7c1.drain_p) v(xblock.xcore.xrows.xr7c1.drain_n)
++ v(xblock.xcore.xrows.xr7c2.drain_p) v(xblock.xcore.xrows.xr7c2.drain_n) v(xblock.xcore.xrows.xr7c3.drain_p) v(xblock.xcore.xrows.xr7c3.drain_n)
++ v(xblock.xcore.xrows.xr8c0.drain_p) v(xblock.xcore.xrows.xr8c0.drain_n) v(xblock.xcore.xrows.xr8c1.drain_p) v(xblock.xcore.xrows.xr8c1.drain_n)
++ v(xblock.xcore.xrows.xr8c2.drain_p) v(xblock.xcore.xrows.xr8c2.drain_n) v(xblock.xcore.xrows.xr8c3.drain_p) v(xblock.xcore.xrows.xr8c3.drain_n)
++ v(xblock.xcore.xrows.xr9c0.drain_p) v(xblock.xcore.xrows.xr9c0.drain_n) v(xblock.xcore.xrows.xr9c1.drain_p) v(xblock.xcore.xrows.xr9c1.drain_n)
++ v(xblock.xcore.xrows.xr9c2.drain_p) v(xblock.xcore.xrows.xr9c2.drain_n) v(xblock.xcore.xrows.xr9c3.drain_p) v(xblock.xcore.xrows.xr9c3.drain_n)
++ v(xblock.xcore.xrows.xr10c0.drain_p) v(xblock.xcore.xrows.xr10c0.drain_n) v(xblock.xcore.xrows.xr10c1.drain_p) v(xblock.xcore.xrows.xr10c1.drain_n)
++ v(xblock.xcore.xrows.xr10c2.drain_p) v(xblock.xcore.xrows.xr10c2.drain_n) v(xblock.xcore.xrows.xr10c3.drain_p) v(xblock.xcore.xrows.xr10c3.drain_n)
++ v(xblock.xcore.xrows.xr11c0.drain_p) v(xblock.xcore.xrows.xr11c0.drain_n) v(xblock.xcore.xrows.xr11c1.drain_p) v(xblock.xcore.xrows.xr11c1.drain_n)
++ v(xblock.xcore.xrows.xr11c2.drain_p) v(xblock.xcore.xrows.xr11c2.drain_n) v(xblock.xcore.xrows.xr11c3.drain_p) v(xblock.xcore.xrows.xr11c3.drain_n)
 .endc
 
 .end

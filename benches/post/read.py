@@ -13,8 +13,9 @@ READS = 48
 READ_NS = 100.0
 TRIGGER_NS = 90.0
 LATE_AMPLIFY_NS = 5.0
-MIN_PAIR_UA = 10.0
-MAX_OTHERS_SHARE = 0.05
+TAIL = "v(xblock.tail)"
+MIN_SELECTED_VDS = 0.100
+MAX_UNSELECTED_VDS = 0.030
 SWING_SHARE = 0.8
 
 
@@ -104,46 +105,46 @@ def average_current(time, current, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
 
 
-def selection_faults(pair_currents, addresses):
-    """Reads whose addressed pair does not carry the tail current alone.
+def selection_faults(vds, addresses):
+    """Reads whose addressed pair is not the only one connected to the sense nodes.
 
-    pair_currents has one row for each read and one column for each cell, in
-    amperes, taken late in the amplify phase. The addressed pair must carry at
-    least 10 uA, and all the other pairs together less than 5% of it.
+    vds has one row for each read, one column for each cell and one plane for
+    each drain (p, n), in volts above the tail, taken late in the amplify phase.
     """
-    pair_currents = np.asarray(pair_currents, dtype=float)
+    vds = np.asarray(vds, dtype=float)
     faults = []
     for read, address in enumerate(addresses):
-        addressed = pair_currents[read, address]
-        others = np.sum(np.abs(pair_currents[read])) - abs(addressed)
-        if addressed < MIN_PAIR_UA * 1e-6 or others > MAX_OTHERS_SHARE * addressed:
+        addressed, others = addressed_and_others(vds[read], address)
+        if addressed < MIN_SELECTED_VDS or others > MAX_UNSELECTED_VDS:
             faults.append(read)
     return faults
 
 
-def pair_current_matrix(currents, edges):
-    """Sum of each cell's two drain currents late in the amplify phase."""
-    time = currents["time"]
+def addressed_and_others(vds, address):
+    """Smaller drain Vds of the addressed pair and largest drain Vds of all the others."""
+    others = np.delete(vds, address, axis=0)
+    return float(np.min(vds[address])), float(np.max(others))
+
+
+def drain_vds_matrix(drains, edges):
+    """Drain voltages of every pair above the tail, late in the amplify phase."""
+    time = drains["time"]
     times = edges - LATE_AMPLIFY_NS * 1e-9
     if times[0] < time[0] or times[-1] > time[-1]:
-        raise ValueError("current samples lie outside the data")
-    matrix = np.zeros((len(edges), READS))
+        raise ValueError("drain samples lie outside the data")
+    tail = sample(time, drains[TAIL], times)
+    matrix = np.zeros((len(edges), READS, 2))
     for cell in range(READS):
-        total = np.zeros(len(edges))
-        for side in ("p", "n"):
-            name = device_current_name(cell, side)
-            if name not in currents:
-                raise ValueError(f"no current for cell {cell}, side {side}")
-            total += sample(time, currents[name], times)
-        matrix[:, cell] = total
+        for plane, side in enumerate(("p", "n")):
+            matrix[:, cell, plane] = sample(time, drains[drain_node_name(cell, side)], times) - tail
     return matrix
 
 
-def device_current_name(cell, side):
-    """Vector name of one pair device's drain current, as ngspice writes it."""
+def drain_node_name(cell, side):
+    """Vector name of one pair's drain net, as the bench writes it."""
     row, column = divmod(cell, 4)
     level = "xslice" if row < 4 else "xrows"
-    return f"@m.xblock.xcore.{level}.xr{row}c{column}.xm{side}.msky130_fd_pr__nfet_01v8[id]"
+    return f"v(xblock.xcore.{level}.xr{row}c{column}.drain_{side})"
 
 
 def read_errors(records, strobes, selection):
@@ -172,8 +173,9 @@ def main(folder):
     print(f"read: loading run data from {folder}", file=sys.stderr)
     wave = read_named(folder / "read_wave.txt",
                       ["time", "v(trig)", "v(xblock.xcore.sens_p)", "v(xblock.xcore.sens_n)",
-                       "v(xblock.tail)", "i(vdd)"])
-    currents = read_named(folder / "read_currents.txt", ["time"])
+                       TAIL, "i(vdd)"])
+    drain_names = [drain_node_name(cell, side) for cell in range(READS) for side in ("p", "n")]
+    drains = read_named(folder / "read_drains.txt", ["time", TAIL] + drain_names)
     records, strobes = load_log(folder / "read_log.txt")
     time = wave["time"]
 
@@ -182,29 +184,29 @@ def main(folder):
     print(f"read: {len(edges)} reads, first trigger at {edges[0] * 1e9:.2f} ns", file=sys.stderr)
 
     # Check bits and cell selection
-    matrix = pair_current_matrix(currents, edges)
+    vds = drain_vds_matrix(drains, edges)
     addresses = [address for address, _, _, _ in records]
     if min(addresses) < 0 or max(addresses) >= READS:
         raise ValueError("log holds an address outside the array")
-    selection = selection_faults(matrix, addresses)
+    selection = selection_faults(vds, addresses)
     for read in selection:
         print(f"read: read {read} at address {addresses[read]} selects other cells",
               file=sys.stderr)
     errors = read_errors(records, strobes, selection)
 
     # List every read
-    print("read: read address code bit pair_ua others_ua", file=sys.stderr)
+    print("read: read address code bit pair_vds_mv others_vds_mv", file=sys.stderr)
     for read, (address, sign, magnitude, bit) in enumerate(records):
         code = magnitude if sign else -magnitude
-        others = np.sum(np.abs(matrix[read])) - abs(matrix[read, address])
+        addressed, others = addressed_and_others(vds[read], address)
         print(f"read: {read:4d} {address:7d} {code:+4d} {str(bit):>3} "
-              f"{matrix[read, address] * 1e6:7.2f} {others * 1e6:9.4f}", file=sys.stderr)
+              f"{addressed * 1e3:11.1f} {others * 1e3:13.2f}", file=sys.stderr)
 
     # Sense amplifier figures
     sens_p = wave["v(xblock.xcore.sens_p)"]
     sens_n = wave["v(xblock.xcore.sens_n)"]
     regeneration = regeneration_times(time, sens_p, sens_n, vdd, edges)
-    tail_vds = sample(time, wave["v(xblock.tail)"], edges - LATE_AMPLIFY_NS * 1e-9)
+    tail_vds = sample(time, wave[TAIL], edges - LATE_AMPLIFY_NS * 1e-9)
     common_mode = sample(time, (sens_p + sens_n) / 2, edges)
 
     # Block supply current over whole reads
