@@ -8,7 +8,7 @@ READ_RUN := build/signoff/puf.sim.read/spec/read/tt
 
 READ_SOURCES := rtl/puf_read_ctrl.sv benches/read_driver.sv
 
-.PHONY: all deps rtl read test pytest signoff pending crossings clean
+.PHONY: all deps rtl read test pytest mutations signoff pending crossings clean
 
 all: rtl
 
@@ -38,6 +38,10 @@ test: deps rtl pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Single-line mutations of the measurement scripts against their tests
+mutations: deps
+	$(PYTHON) tests/mutations.py
 
 signoff: rtl
 	signoff run $(CONFIG)

@@ -1,0 +1,180 @@
+# Mutation run over the measurement scripts
+
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+WORKERS = 2
+
+# File, original line, mutated line, description
+MUTATIONS = [
+    ("benches/post/preselect.py",
+     'print(f"step_min_mv = {steps.min():.4f}")',
+     'print(f"step_min_mv = {steps.max():.4f}")',
+     "step_min_mv printed from the largest step"),
+    ("benches/post/read.py",
+     'print(f"sense_cm_mv = {np.min(common_mode) * 1e3:.1f}")',
+     'print(f"sense_cm_mv = {np.max(common_mode) * 1e3:.1f}")',
+     "sense common mode taken as the maximum over the reads"),
+    ("benches/post/read.py",
+     "common_mode = sample(time, (sens_p + sens_n) / 2, edges)",
+     "common_mode = sample(time, (sens_p + sens_n) / 2, edges - 5e-9)",
+     "sense common mode sampled 5 ns before the trigger"),
+    ("benches/post/read.py",
+     "times = edges - LATE_AMPLIFY_NS * 1e-9",
+     "times = edges + LATE_AMPLIFY_NS * 1e-9",
+     "drains of the selection check sampled 5 ns after the trigger"),
+    ("benches/post/read.py",
+     "MIN_SELECTED_VDS = 0.100",
+     "MIN_SELECTED_VDS = 0.200",
+     "least Vds of the addressed pair doubled"),
+    ("benches/post/read.py",
+     "MIN_SELECTED_VDS = 0.100",
+     "MIN_SELECTED_VDS = 0.050",
+     "least Vds of the addressed pair halved"),
+    ("benches/post/read.py",
+     "MAX_UNSELECTED_VDS = 0.030",
+     "MAX_UNSELECTED_VDS = 0.060",
+     "largest Vds of the other pairs doubled"),
+    ("benches/post/read.py",
+     "MAX_UNSELECTED_VDS = 0.030",
+     "MAX_UNSELECTED_VDS = 0.015",
+     "largest Vds of the other pairs halved"),
+    ("benches/post/offsets.py",
+     "LATCH_WINDOW = 5e-3",
+     "LATCH_WINDOW = 10e-3",
+     "latch window of the offsets search doubled"),
+    ("benches/post/amplify.py",
+     "before = min(sense.common_mode(waves, SENS_P, SENS_N, start + sense.TRIGGER) for start, _ in READS)",
+     "before = max(sense.common_mode(waves, SENS_P, SENS_N, start + sense.TRIGGER) for start, _ in READS)",
+     "amplify common mode before the trigger taken as the maximum"),
+    ("benches/post/amplify.py",
+     "after = min(sense.common_mode(waves, SENS_P, SENS_N, start + sense.CAPTURE_END) for start, _ in READS)",
+     "after = max(sense.common_mode(waves, SENS_P, SENS_N, start + sense.CAPTURE_END) for start, _ in READS)",
+     "amplify common mode after regeneration taken as the maximum"),
+    ("benches/post/amplify.py",
+     'figures["sens_cm_after_mv"] = 1e3 * after',
+     'figures["sens_cm_after_mv"] = 2e3 * after',
+     "amplify common mode after regeneration doubled"),
+    ("benches/post/offsets.py",
+     "return straight, crossed, max(straight_width, crossed_width), straight_reads + crossed_reads",
+     "return straight, crossed, min(straight_width, crossed_width), straight_reads + crossed_reads",
+     "offsets resolution taken as the finer search"),
+    ("benches/post/preselect.py",
+     "print(f\"tail_ua_min = {sweep['tail_ua'].min():.3f}\")",
+     "print(f\"tail_ua_min = {sweep['tail_ua'].max():.3f}\")",
+     "tail_ua_min taken as the maximum"),
+    ("benches/post/preselect.py",
+     "print(f\"tail_vds_min_v = {sweep['tail_v'].min():.4f}\")",
+     "print(f\"tail_vds_min_v = {sweep['tail_v'].max():.4f}\")",
+     "tail_vds_min_v taken as the maximum"),
+    ("benches/post/preselect.py",
+     "print(f\"diode_node_move_mv = {movement_mv(sweep['diode_v']):.4f}\")",
+     "print(f\"diode_node_move_mv = {2 * movement_mv(sweep['diode_v']):.4f}\")",
+     "diode movement doubled"),
+    ("benches/post/preselect.py",
+     'print(f"offset_plus7_mv = {offset[-1]:.4f}")',
+     'print(f"offset_plus7_mv = {-offset[0]:.4f}")',
+     "offset_plus7_mv taken from the negated first code"),
+    ("benches/post/sense.py",
+     "level = value_at(waves, dout, start + READ_PERIOD - 2e-9)",
+     "level = value_at(waves, dout, start + READ_PERIOD - 7e-9)",
+     "bit sampled at 93 ns in place of 98 ns"),
+    ("benches/post/bias_loop.py",
+     'print(f"dc_loop_gain_db = {20 * np.log10(abs(loop[0])):.2f}")',
+     'print(f"dc_loop_gain_db = {40 * np.log10(abs(loop[0])):.2f}")',
+     "DC loop gain doubled in dB"),
+    ("benches/post/startup.py",
+     "def check_running(reference, target, tolerance=0.05):",
+     "def check_running(reference, target, tolerance=0.10):",
+     "start-up running tolerance doubled"),
+    ("benches/post/read.py",
+     "stop = edges[-1] + (READ_NS - TRIGGER_NS) * 1e-9",
+     "stop = edges[-1] + (READ_NS - TRIGGER_NS - 10) * 1e-9",
+     "read current window ends 10 ns early"),
+]
+
+# The sequencer bench is left out, since no mutation touches the RTL
+PYTEST = [sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", "tests",
+          "--ignore=tests/test_read_ctrl.py"]
+
+
+def copy_tree(folder):
+    """Copy the scripts and tests into a scratch folder."""
+    for part in ("benches", "tests"):
+        shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
+
+
+def apply(folder, path, original, mutated):
+    """Replace the one line whose text is `original`, keeping its indentation."""
+    target = folder / path
+    lines = target.read_text().splitlines(keepends=True)
+    matches = [index for index, line in enumerate(lines) if line.strip() == original]
+    if len(matches) != 1:
+        raise RuntimeError(f"{path}: line '{original}' found {len(matches)} times, expected once")
+    index = matches[0]
+    indent = lines[index][:len(lines[index]) - len(lines[index].lstrip())]
+    lines[index] = indent + mutated + "\n"
+    target.write_text("".join(lines))
+
+
+def run_pytest(folder):
+    """Run the tests in a scratch folder and return the first failed test, or None."""
+    # Hold numpy to one thread, so that two workers use two cores
+    environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1", OMP_NUM_THREADS="1",
+                       OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
+    result = subprocess.run(PYTEST, cwd=folder, capture_output=True, text=True, env=environment)
+    if result.returncode == 0:
+        return None
+    failed = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("FAILED ")]
+    if result.returncode != 1 or not failed:
+        raise RuntimeError(f"pytest exited with {result.returncode} in {folder}:\n{result.stdout}{result.stderr}")
+    return failed[0]
+
+
+def judge(mutation):
+    path, original, mutated, _ = mutation
+    with tempfile.TemporaryDirectory(prefix="mutation") as scratch:
+        folder = Path(scratch)
+        copy_tree(folder)
+        apply(folder, path, original, mutated)
+        return run_pytest(folder)
+
+
+def main():
+    started = time.monotonic()
+
+    # Check the unmutated tree first, so that a failure means the mutation
+    print(f"mutations: {len(MUTATIONS)} listed, running the unmutated tests first", flush=True)
+    with tempfile.TemporaryDirectory(prefix="mutation") as scratch:
+        copy_tree(Path(scratch))
+        failed = run_pytest(Path(scratch))
+        if failed:
+            raise RuntimeError(f"{failed} fails without any mutation")
+
+    # Run each mutation in its own copy
+    caught = 0
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for (path, _, _, description), failed in zip(MUTATIONS, pool.map(judge, MUTATIONS)):
+            if failed:
+                caught += 1
+                print(f"caught  {Path(path).name}: {description}, by {failed}", flush=True)
+            else:
+                print(f"missed  {Path(path).name}: {description} (listed miss)", flush=True)
+
+    minutes = (time.monotonic() - started) / 60
+    print(f"mutations: {caught} of {len(MUTATIONS)} caught, {len(MUTATIONS) - caught} missed, {minutes:.1f} min")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, OSError) as error:
+        print(f"mutations: {error}", file=sys.stderr)
+        sys.exit(1)
