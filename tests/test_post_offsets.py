@@ -163,7 +163,7 @@ def test_hot_search_absent_at_hot_corner(tmp_path):
     write(tmp_path, bisect(-0.0105, 0.0017, hot=None))
     result = run_script(tmp_path, HOT_C)
     assert result.returncode == 0, result.stderr
-    assert "no hot search" in result.stdout and "110 C" in result.stdout
+    assert "hot search not run, since the corner is already at 110 C" in result.stdout
     assert "cell_mv = -10.5" in result.stdout
     for name in ("sa_hot_mv", "cell_hot_mv", "sa_shift_mv"):
         assert name not in result.stdout

@@ -46,7 +46,8 @@ def measure_offsets(path, vdd, temperature):
     if temperature >= HOT_SEARCH_BELOW_C:
         if hot_lines:
             raise ValueError(f"trace holds a hot search at a corner of {temperature:g} C")
-        print(f"no hot search: the corner is at {temperature:g} C, already {HOT_SEARCH_BELOW_C:g} C or above")
+        print(f"hot search not run, since the corner is already at {temperature:g} C "
+              f"({HOT_SEARCH_BELOW_C:g} C or above)")
     elif not hot_lines:
         raise ValueError(f"trace holds no hot search at a corner of {temperature:g} C")
     else:
