@@ -5,6 +5,7 @@ CONFIG := signoff/puf.toml
 RTL_BUILD := build/rtl
 IVERILOG := iverilog -g2012 -Wall
 READ_RUN := build/signoff/puf.sim.read/spec/read/tt
+READ_LOG := build/read.log
 
 READ_SOURCES := rtl/puf_read_ctrl.sv benches/read_driver.sv
 
@@ -28,10 +29,16 @@ $(RTL_BUILD)/population_bench.vvp: $(READ_SOURCES)
 	$(IVERILOG) -s read_bench -P read_bench.FORCED_CODES=0 -o $@ $(READ_SOURCES)
 
 # Read the 48 cells once at the typical corner
+# The listing comes from the post log, and the figures and rows from signoff
+# alone, so that each is printed once.
 read: deps rtl
-	signoff sim $(CONFIG) read --corner tt
-	@sed -n 's/^read: //p' $(READ_RUN)/post.log
-	@grep '^read_errors' $(READ_RUN)/post.log
+	@echo "Simulating the whole block and its sequencer at tt, reading all 48 cells once (about 2 minutes on one core)"
+	@mkdir -p build
+	@signoff sim $(CONFIG) read --corner tt > $(READ_LOG) 2>&1; status=$$?; \
+	  sed -n 's/^read: //p' $(READ_RUN)/post.log 2>/dev/null; \
+	  cat $(READ_LOG); \
+	  echo "Only tt was simulated, so the read_corners line covers tt alone. make test judges every corner."; \
+	  exit $$status
 
 # Measurement and logic tests, then the whole sign-off
 test: deps rtl pytest signoff pending

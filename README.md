@@ -30,7 +30,9 @@ make read     # read the 48 cells once at the typical corner, print each bit and
 make test     # measurement and logic tests, then the whole sign-off run
 ```
 
-`make read` builds the sequencer, simulates the whole block with the sequencer in the loop, and prints one line for each read (address, forced code, bit read, current of the addressed pair and of all the others) followed by `read_errors`. The bench forces codes of alternating sign on mismatch-free cells, so a bit must follow the sign of its code.
+`make read` builds the sequencer and simulates the whole block with the sequencer in the loop, which takes about two minutes on one core. It then prints one line for each read (address, forced code, bit read, the smaller drain Vds of the addressed pair and the largest drain Vds among all the other pairs), followed by the bench's figures. The bench forces codes of alternating sign on mismatch-free cells, so a bit must follow the sign of its code.
+
+`make read` judges the typical corner alone, so its line for read_corners covers tt only. The corners are judged by `make test`.
 
 ## Results
 
@@ -149,17 +151,18 @@ In the read bench every sequencer output reaches the block through a sky130_fd_s
 
 | Bench | Rows | Method |
 |---|---|---|
-| read | read_typical, read_corners, read_current | whole block and sequencer read all 48 cells once, codes +7, -7, +6, -6 down to +1, -1, repeated. A read error is a wrong or missing bit, an extra strobe, or an address whose pair does not carry the tail current alone 5 ns before the trigger. Also prints the regeneration time, the tail sink's Vds and the sense common mode |
+| read | read_typical, read_corners, read_current | whole block and sequencer read all 48 cells once, codes +7, -7, +6, -6 down to +1, -1, repeated. A read error is a wrong or missing bit, an extra strobe, or a wrong selection 5 ns before the trigger. The selection is judged from the drain nets of all 48 pairs: both drains of the addressed pair must sit at least 100 mV above the tail, and every drain of the other pairs at most 30 mV above it. Also prints the regeneration time, the tail sink's Vds and the sense common mode |
 | amplify | amplified_output | codes +5 and -5 on cell r0c0, output at 90 ns referred to exactly 5 mV by the forced offset measured in the same run |
 | resolve | resolve_2mv | +-2 mV as codes +-2 and from a series source at code 0, on the four corner cells |
+| memory | none yet | four reads of one mismatch-free cell, codes +5, 0, -5, 0. Half the difference of the two code-0 outputs, referred to the input by the mean gain of the two forced reads, is the memory of the previous bit (memory_signed_mv, positive when the previous bit is reinforced) |
 | noise | input_noise | `.noise` in the amplify state, source in series with ref_p, integrated from 1 Hz to 6.25 MHz |
-| offsets | cell_offset_sigma, sa_offset_sigma | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, found by bisection. Half the sum is the sense amplifier's offset and half the difference is the cell's. Also counts reads that latched during amplify |
+| offsets | cell_offset_sigma, sa_offset_sigma | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, found by bisection. Half the sum is the sense amplifier's offset and half the difference is the cell's. At corners below 100 C the deck repeats the search at 110 C on the same sample, and the shift of the sense amplifier's offset (sa_shift_mv) is printed. Also counts reads that latched during amplify, in both searches |
 | preselect | preselect rows | forced offset for the 15 codes, DC, with the array as load |
 | bias_loop | bias_loop_phase_margin | reference loop broken at the OTA output |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
 | population | ones_fraction (stretch) | whole block reads all 48 cells at code 0, 10 mismatch samples |
 
-Figures beyond a single measure are computed by the scripts in `benches/post/`, which have their own tests in `tests/`.
+Figures beyond a single measure are computed by the scripts in `benches/post/`, which have their own tests in `tests/`. `make mutations` applies single-line mutations to those scripts, each in a copy of the tree, and reports for each one whether the tests caught it. A mutation that is missed is reported and does not fail the target. The run uses two cores and takes about a minute and a half.
 
 ## Requirements
 
