@@ -63,16 +63,16 @@ def test_known_memory(tmp_path, forced, outputs):
     assert figures["gain"] == pytest.approx(14.0, rel=1e-3)
     assert figures["out_after_one_mv"] == pytest.approx(3.0, abs=1e-3)
     assert figures["out_after_zero_mv"] == pytest.approx(-1.0, abs=1e-3)
-    assert figures["memory_signed_mv"] == pytest.approx(4.0 / 2 / 14, rel=1e-3)
-    assert figures["memory_mv"] == pytest.approx(4.0 / 2 / 14, rel=1e-3)
+    assert figures["memory_signed_uv"] == pytest.approx(1e3 * 4.0 / 2 / 14, rel=1e-3)
+    assert figures["memory_uv"] == pytest.approx(1e3 * 4.0 / 2 / 14, rel=1e-3)
     assert [figures[name] for _, _, name in memory.READS] == [1, 1, 0, 0]
 
 
 def test_opposing_memory_is_negative(tmp_path):
     print("code-0 outputs against the previous bit")
     figures = memory.measure_memory(write(tmp_path, waves([5, 0, -5, 0], [80, -2, -80, 5], [1, 0, 0, 1])), VDD)
-    assert figures["memory_signed_mv"] == pytest.approx(-7.0 / 2 / 16, rel=1e-3)
-    assert figures["memory_mv"] == pytest.approx(7.0 / 2 / 16, rel=1e-3)
+    assert figures["memory_signed_uv"] == pytest.approx(-1e3 * 7.0 / 2 / 16, rel=1e-3)
+    assert figures["memory_uv"] == pytest.approx(1e3 * 7.0 / 2 / 16, rel=1e-3)
     assert [figures[name] for _, _, name in memory.READS] == [1, 0, 0, 1]
 
 
@@ -115,7 +115,7 @@ def test_script_prints_figures(tmp_path):
     write(tmp_path, waves([5, 0, -5, 0], [80, 3, -80, -1], [1, 1, 0, 0]))
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "memory_mv = 0.125" in result.stdout
+    assert "memory_uv = 125" in result.stdout
     assert "bit_minus5 = 0" in result.stdout
 
 
@@ -123,4 +123,4 @@ def test_script_missing_wave_exits_non_zero(tmp_path):
     print("script on an empty folder")
     result = run_script(tmp_path)
     assert result.returncode != 0
-    assert "memory_mv" not in result.stdout
+    assert "memory_uv" not in result.stdout

@@ -49,8 +49,8 @@ def measure_memory(path, vdd):
         "gain": gain,
         "out_after_one_mv": 1e3 * after_one,
         "out_after_zero_mv": 1e3 * after_zero,
-        "memory_signed_mv": 1e3 * signed,
-        "memory_mv": 1e3 * abs(signed),
+        "memory_signed_uv": 1e6 * signed,
+        "memory_uv": 1e6 * abs(signed),
     }
     for (_, _, name), bit in zip(READS, bits):
         figures[name] = bit

@@ -154,7 +154,7 @@ In the read bench every sequencer output reaches the block through a sky130_fd_s
 | read | read_typical, read_corners, read_current | whole block and sequencer read all 48 cells once, codes +7, -7, +6, -6 down to +1, -1, repeated. A read error is a wrong or missing bit, an extra strobe, or a wrong selection 5 ns before the trigger. The selection is judged from the drain nets of all 48 pairs: both drains of the addressed pair must sit at least 100 mV above the tail, and every drain of the other pairs at most 30 mV above it. Also prints the regeneration time, the tail sink's Vds and the sense common mode |
 | amplify | amplified_output | codes +5 and -5 on cell r0c0, output at 90 ns referred to exactly 5 mV by the forced offset measured in the same run |
 | resolve | resolve_2mv | +-2 mV as codes +-2 and from a series source at code 0, on the four corner cells |
-| memory | none yet | four reads of one mismatch-free cell, codes +5, 0, -5, 0. Half the difference of the two code-0 outputs, referred to the input by the mean gain of the two forced reads, is the memory of the previous bit (memory_signed_mv, positive when the previous bit is reinforced) |
+| memory | precharge_memory | four reads of one mismatch-free cell, codes +5, 0, -5, 0. Half the difference of the two code-0 outputs, referred to the input by the mean gain of the two forced reads, is the memory of the previous bit (memory_signed_uv, positive when the previous bit is reinforced) |
 | noise | input_noise | `.noise` in the amplify state, source in series with ref_p, integrated from 1 Hz to 6.25 MHz |
 | offsets | cell_offset_sigma, sa_offset_sigma | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, found by bisection. Half the sum is the sense amplifier's offset and half the difference is the cell's. At corners below 100 C the deck repeats the search at 110 C on the same sample, and the shift of the sense amplifier's offset (sa_shift_mv) is printed. Also counts reads that latched during amplify, in both searches |
 | preselect | preselect rows | forced offset for the 15 codes, DC, with the array as load |
