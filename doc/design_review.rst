@@ -79,3 +79,89 @@ The plan of the block was reviewed before design work started, by reviewers who 
      - sa_offset_sigma and cell_offset_sigma over 40 samples. The planted fault ``minimum_latch_pair`` (NMOS latch pair at nfet_01v8 W 0.42 um, L 0.15 um) gives a sense amplifier sigma of 6.7 mV (``signoff sim signoff/puf.toml offsets --corner tt --samples 40`` on a patched copy) and fails sa_offset_sigma in the faults check of the sign-off run.
 
 The reviewers also checked and found sound: the supply-current budget, the ratio-metric pre-selection step, leakage of the unselected cells at ff_hot, kickback on ref_p and ref_n at the trigger, and the CI time.
+
+Review of the first cut
+-----------------------
+
+The first cut (every block as transistors, every transistor row met on the schematic) was reviewed by reading its netlists and by operating points, small-signal runs and waveforms at each corner. Its findings changed the sense amplifier and the switches. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Reads at codes +5, 0, -5, 0 at ss_cold left the sense nodes 110 mV apart when amplify started, and the code-0 read followed the previous bit by 5.8 mV before the trigger (about 0.3 mV at the input). The pfet_01v8_lvt equaliser had 0.77 V of Vsg against a threshold of 0.70 V near balance.
+     - Loses margin
+     - The sense nodes are pulled to the supply while pre_n is low, and the degeneration source nodes of the diode and cross devices are reset to the supply as well, since they also hold the previous bit (see the failure notes).
+     - precharge_memory (at most 100 uV at the input, every corner) in the memory bench.
+   * - 15
+     - The low-threshold cross bypass switches leaked 0.39 uA each at ff_hot, 7% of the cross device's current, so the load's own net conductance fell from 1.72 uS at tt to 0.71 uS at ff_hot and the sense amplifier's offset moved by about 1.1 mV rms between tt and ff_hot.
+     - Loses margin
+     - The bypass and every new reset switch are standard-threshold pfet_01v8. The load's own net conductance is now measured without the pair.
+     - load_conductance (at least 0.5 uS, every corner) in the load bench, sa_offset_sigma_corners (40 samples at ss_cold, ff_hot and ss_cold_passives_low), and the offsets bench's sa_shift_mv, the shift from the corner's temperature to 110 C on the same sample.
+   * - 16
+     - At ss_cold_passives_low the pair's Vds minus Vdsat was 46 mV, the switches dropped 147 mV and the pair's output conductance set the gain. Both references 30 mV high gave 54.2 mV for 5 mV.
+     - Loses margin
+     - Row switches W 1 um and column switches W 2 um, which cut the drop to 84 mV and raise the pair's margin to 93 mV there.
+     - pair_headroom (every corner and ff_hot at 1.62 V), switch_drop (ss_cold and ss_cold_passives_low), amplified_output_low_threshold_pair (both references +30 mV at ss_cold_passives_low) in the headroom and amplify benches.
+   * - 17
+     - The four load devices had four bulk nets, so LVS needed four wells and no interdigitation was possible, and the two branches had different resistor head counts.
+     - Breaks at layout
+     - Each load device is four W 8 um fingers whose wells are tied to their sources and placed as a cross-quad common centroid. Each degeneration branch is four equal res_high_po segments, so every branch has the same number of heads. A shared well at the supply was tried and rejected, because it doubled the sense-node capacitance.
+     - LVS of the drawn slice, and the wiring balance of the extracted slice.
+   * - 18
+     - 19 of 45 single-line mutations of the measurement scripts passed their tests, six of them on figures that sign-off judges.
+     - Minor
+     - Tests were added for each listed mutation.
+     - ``make mutations`` (every listed mutation is caught).
+   * - 19
+     - ``make read`` printed nothing for two minutes, then its figures twice, and its read_corners line read as if the corners were met.
+     - Minor
+     - The target says what it runs and for how long, prints each figure once, and says that only tt was simulated.
+     - ``make read``.
+
+Review of the changed sense amplifier
+-------------------------------------
+
+The repairs above changed the sense amplifier, so the changed design was reviewed again by a reviewer who had no part in it and was given only the specification and the netlists. The review simulated operating points, impedances and waveforms of the schematic at ss_cold, ss_cold_passives_low, ff_hot and ff_hot at 1.62 V, and read sequences on two cells. It found nothing that breaks a read. It did not run the offsets bench with mismatch, the noise, resolve and preselect benches, or the whole read bench at the corners; the sign-off run covers those.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The row and column switches drop 312 mV at ff_hot and 295 mV at ff, 110 C, 1.62 V, three times the 0.1 V of the headroom table. The sense nodes sit at 1.2 to 1.5 V there, so the switches run near threshold as cascodes.
+     - Loses margin
+     - No circuit change. The 0.1 V budget holds where headroom is set (78 mV at ss_cold, 84 mV at ss_cold_passives_low), and at the fast corners the pair keeps 119 mV or more of Vds over Vdsat. The switch comments were corrected and the pair's margin is now a row at every corner.
+     - pair_headroom (every corner), pair_headroom_fast_low_supply (ff_hot at 1.62 V), switch_drop (ss_cold and ss_cold_passives_low).
+   * - 21
+     - Subtracting the pair's gds from the net conductance of a side suggested that the load alone is negative (-0.4 to -2.0 uS) at the slow corners and at ff_hot at 1.62 V, so that stability would rest on the pair.
+     - Loses margin, if true
+     - The load's own conductance was measured with the pair replaced by two equal sinks: 1.16 to 1.93 uS over the corners at 8 to 12 uA a side. The pair's gds does not add in full because the switches cascode it.
+     - load_conductance (at least 0.5 uS, every corner), latched_in_amplify (40 samples at four corners).
+   * - 22
+     - While trig is high the diode branch floats and is bootstrapped by the winning sense node. At ss_cold diode_n reaches 2.10 V and top_n 2.06 V on a 1.62 V supply, which forward-biases the drain junction of the diode switch by 0.45 V for 10 ns of every read. At ff_hot the excursion is 0.09 V.
+     - Minor
+     - None. The forward bias is largest at -40 C, where a junction at 0.45 V passes a negligible current, and no device sees more than the supply between its terminals. Clamping the node to the supply would let the losing diode fight the regeneration.
+     - No row. Recorded here.
+   * - 23
+     - At the start of precharge at ff_hot, as the bypass turns off, cross_n reaches 2.24 V and sens_n 2.18 V on a 1.98 V supply, so the drain junction of the precharge switch is forward-biased by 0.2 V for a fraction of a nanosecond.
+     - Minor
+     - None, for the same reason as finding 22.
+     - No row. Recorded here.
+   * - 24
+     - The trigger pulls the tail down to 0.10 to 0.15 V, and at the end of precharge the tail and the reference common mode are still 18 to 78 mV from their steady values. The state is the same whatever the previous bit. A first read from rest sees a forced offset 0.8 to 1.1% smaller than a read that follows another.
+     - Minor
+     - None. The bit does not depend on it, and the pre-selection steps are judged at DC.
+     - precharge_memory shows no dependence on the previous bit. The read history of two cells (codes -7, +1, +7, +1) gave +1 outputs within 3 uV of each other.
+

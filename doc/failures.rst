@@ -53,5 +53,17 @@ The first run of the sequencer's testbench reported 748 unknown outputs while ev
 
 Gain short with slow transistors and low-value resistors
 --------------------------------------------------------
-At the crossing of the slow process, -40 C and 1.62 V with low-value resistors and capacitors, the amplified output for 5 mV was 47.3 mV (gain 9.5), against 70.3 mV at ss_cold. The net conductance of a side is the difference of the degenerated conductances of the diode and cross-coupled devices, and that difference grows as the sheet resistance falls. The diode degeneration was lengthened from 85 um to 91 um of res_high_po against the cross pair's 99 um, which gives 63.4 mV there. Over 40 mismatch samples at tt and at fast, hot and high-value resistors, no read latched during amplify and the sense amplifier's sigma stayed at 1.6 to 1.7 mV (``signoff sim benches/crossings.toml offsets --samples 40`` at ``tt`` and ``ff_hot_passives_high`` on a copy with the new length). The crossing is kept as the corner ``ss_cold_passives_low`` of the project's configuration, where every row without its own corners is held. Shown by ``make crossings`` (``amplify`` at ``ss_cold_passives_low``).
+At the crossing of the slow process, -40 C and 1.62 V with low-value resistors and capacitors, the amplified output for 5 mV was 47.3 mV (gain 9.5), against 70.3 mV at ss_cold. This entry first put the cause in the load, and the diode degeneration was lengthened from 85 um to 91 um of res_high_po to recover 63.4 mV. The real cause was the pair's headroom. The reference current rises as the resistors fall, so the tail ran at 23 uA, and with the row and column switches dropping 147 mV the pair's Vds minus Vdsat was only 46 mV. Its output conductance (9.2 uS) then set the net conductance of a side at 4.0 uS against 1.8 uS at tt. The row switches are now W 1 um and the column switches W 2 um, which cut the drop to 84 mV and leave the pair 93 mV of margin. The load was resized afterwards (see "Sense amplifier held the previous bit"). The crossing is kept as the corner ``ss_cold_passives_low``, with the rows pair_headroom, switch_drop and amplified_output_low_threshold_pair (both references 30 mV high) at that corner. Shown by an operating point of the amplify state in a scratch deck (since kept as ``benches/headroom.sp``) and ``signoff sim signoff/puf.toml amplify --corner ss_cold_passives_low``.
+
+Sense amplifier held the previous bit
+-------------------------------------
+Four reads of one mismatch-free cell at codes +5, 0, -5 and 0 showed the code-0 reads following the previous bit. On the first cut at ss_cold the sense nodes were 109 mV apart when amplify started and the code-0 outputs were +-5.8 mV before the trigger, because the pfet_01v8_lvt equaliser faded out near balance. The sense nodes are now pulled to the supply while pre_n is low, and they start within 1 mV of each other. That alone left +-7.5 mV at tt and ss_cold. The losing diode's source node is pulled down at the trigger, when its branch switch opens, and recovers through 30 kOhm and the device's gate capacitance in about 5 ns, so it was still low when amplify started. A reset of diode_p and diode_n to the supply during precharge halved the memory to +-3.5 mV. The rest came from the cross devices' source nodes, which the rising loser kicks 128 mV above the supply through the cross device's gate as precharge starts, and which recover in about 7 ns. cross_p and cross_n are now reset during precharge too. The code-0 outputs are now +-0.06 mV at tt and +-0.04 mV at ss_cold, 2 uV at the input. Shown by ``signoff sim signoff/puf.toml memory`` (a deck first kept in a scratch copy, now ``benches/memory.sp``).
+
+Shared load well doubled the sense capacitance
+----------------------------------------------
+To let the load be drawn interdigitated, its four devices were first put in one well at the supply. The capacitance of each sense node rose from 78 fF to 163 fF, because the degeneration source nodes no longer follow the gates, and the output for 5 mV fell from 119.7 mV to 79.6 mV at tt and to 37.3 mV at ss_cold_passives_low. Each load finger pair now has its own well tied to its source, and the wells are placed as a common centroid. Shown by an AC impedance run of the sense nodes in the amplify state (a scratch deck, since kept as ``benches/headroom.sp``) and by ``signoff sim signoff/puf.toml amplify``.
+
+Cross bypass leaked at 110 C
+----------------------------
+The pfet_01v8_lvt bypass of the cross degeneration (W 4 um, L 0.35 um) leaked 0.39 uA at ff_hot with its gate at the supply, 7% of the cross device's current, which shunted the degeneration and lowered the load's net conductance to 0.71 uS. The bypass is now a pfet_01v8 (W 4 um, L 0.15 um). The load alone now has 1.84 uS at ff_hot and 1.16 uS at ss_cold, its least. Shown at the review of the first cut by a single-device operating point of the bypass at ff_hot, and now by ``signoff sim signoff/puf.toml load``.
 
