@@ -8,7 +8,7 @@ READ_RUN := build/signoff/puf.sim.read/spec/read/tt
 
 READ_SOURCES := rtl/puf_read_ctrl.sv benches/read_driver.sv
 
-.PHONY: all deps rtl read test pytest signoff pending crossings clean
+.PHONY: all deps rtl read test pytest signoff pending crossings clean layout
 
 all: rtl
 
@@ -16,6 +16,11 @@ all: rtl
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+
+# Drawn core slice
+PYTHON_EXE ?= $(PYTHON)
+layout:
+	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds
 
 rtl: $(RTL_BUILD)/read_bench.vvp $(RTL_BUILD)/population_bench.vvp
 

@@ -3,6 +3,8 @@
 .include $ROOT/ip/puf_slice.spice
 .include $ROOT/ip/puf_rows.spice
 .include $ROOT/ip/puf_core.spice
+.include $ROOT/ip/puf_bias.spice
+.include $ROOT/ip/puf_latch.spice
 
 * supplies and reference
 Vdd vdd 0 {vdd}

@@ -1,5 +1,9 @@
 * PUF drawn core slice
 
+.include puf_sa.spice
+.include puf_colsw.spice
+.include puf_cell.spice
+
 .subckt puf_slice sens_p sens_n col_p0 col_n0 col_p1 col_n1 col_p2 col_n2 col_p3 col_n3 ref_p ref_n tail row0 row1 row2 row3 col0 col1 col2 col3 pre_n trig vdd vss
 
 * sense amplifier
