@@ -386,9 +386,13 @@ def build():
     load_nets = ["vdd", "diode_p", "cross_p", "sens_p", "sens_n", "cross_n", "diode_n", "vdd~2"]
     load_bands = []
     y_load = base_below(p_sd["top_xp"], len(load_gate_nets), 8.0)
-    for pattern in load_rows:
-        gate_band = band_above(y_load, 8.0, load_gate_nets)
-        sd_band = levels(y_load - 1.2, load_nets)
+    swap = {**MIRROR, **{n: p for p, n in MIRROR.items()}}
+    for row, pattern in enumerate(load_rows):
+        # The second row takes the mirrored track order, so stubs cross the same tracks on either side.
+        order = [swap.get(name, name) for name in load_nets] if row else load_nets
+        gate_order = [swap.get(name, name) for name in load_gate_nets] if row else load_gate_nets
+        gate_band = band_above(y_load, 8.0, gate_order)
+        sd_band = levels(y_load - 1.2, order)
         shield(gate_band, ["vdd~2"], 15.36)
         shield(sd_band, ["vdd~2"], 15.36)
         for i, name in enumerate(pattern):
