@@ -1,6 +1,7 @@
 # PUF core slice layout
 
 import argparse
+import os
 import pathlib
 
 import klayout.db as db
@@ -290,7 +291,7 @@ def build():
             if 0 <= column <= 3:
                 nets = {"row": f"row{r}", "ref_p": "ref_p", "ref_n": "ref_n", "tail": "tail",
                         "col_p": f"col_p{column}", "col_n": f"col_n{column}"}
-                names = {"drain_p": f"xr{r}c{column}/drain_p", "drain_n": f"xr{r}c{column}/drain_n"}
+                names = {"drain_p": f"xr{r}c{column}_drain_p", "drain_n": f"xr{r}c{column}_drain_n"}
                 gate_levels, tail_level = bit_cell(x, y, nets, "", names)
             else:
                 side = "left" if column < 0 else "right"
@@ -374,7 +375,7 @@ def build():
     rect("nwell", edge - 0.6, y_p - 0.9, outer + 0.6, y_p + 4.6)
     ports += [("met2_label", "pre_n", -1.0, p_gate["pre_n"]), ("met2_label", "trig", 1.0, p_gate["trig"]),
               ("met2_label", "vdd", 0.0, p_sd["vdd"])]
-    inner += [("met2_label", f"xsa/{net}", x, p_sd[net])
+    inner += [("met2_label", f"xsa_{net}", x, p_sd[net])
               for net, x in (("diode_p", -1.6), ("diode_n", 1.6), ("cross_p", -2.4), ("cross_n", 2.4))]
 
     # load, two rows of well islands in a cross-quad with a dummy island at each end
@@ -462,16 +463,36 @@ def build():
         label(layer, text, x, y)
 
 
+def picture(gds, png, width=360):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
+    view.load_layout(str(gds))
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(str(png), width, int(width * box.height() / box.width()))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", default="build/layout/puf_slice.gds")
+    parser.add_argument("--png", help="also draw the written layout into this picture")
     args = parser.parse_args()
     build()
     draw_tracks()
     path = pathlib.Path(args.gds)
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
-    print(f"wrote {path}")
+    box = top.dbbox()
+    print(f"wrote {path}, {box.width():.2f} x {box.height():.2f} um")
+    if args.png:
+        picture(path, args.png)
+        print(f"wrote {args.png}")
 
 
 if __name__ == "__main__":
