@@ -8,7 +8,7 @@ READ_RUN := build/signoff/puf.sim.read/spec/read/tt
 
 READ_SOURCES := rtl/puf_read_ctrl.sv benches/read_driver.sv
 
-.PHONY: all deps rtl read test pytest signoff pending crossings clean layout
+.PHONY: all deps rtl read test pytest signoff pending crossings clean layout layout-picture
 
 all: rtl
 
@@ -21,6 +21,10 @@ deps:
 PYTHON_EXE ?= $(PYTHON)
 layout:
 	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds
+
+# Picture of the slice for the documents
+layout-picture:
+	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds --png doc/puf_slice_layout.png
 
 rtl: $(RTL_BUILD)/read_bench.vvp $(RTL_BUILD)/population_bench.vvp
 

@@ -14,16 +14,18 @@ LAYERS = {
     "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
 }
 
-# Resistor segment lengths as in the schematic (um)
+# Resistor segment lengths of the schematic (um)
 DIODE_SEGMENT_L = 24.0
 CROSS_SEGMENT_L = 24.75
+# Magic wants the head contact to reach 2.16 um past the body (licon.1c with li.5)
 RESISTOR_HEAD = 2.16
 
-SD = 0.36          # source or drain strip between gates
+SD = 0.36          # source or drain strip
 PITCH = 0.6        # met2 track pitch
 TRACK = 0.3        # met2 track width
 STUB = 0.26        # met1 stub width
-PAD_RISE = 0.45    # gate contact centre above the diffusion
+PAD_RISE = 0.45    # gate contact centre past the diffusion
+BAND_GAP = 0.95    # diffusion edge to the first gate track
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -48,7 +50,7 @@ def square(layer, x, y, size):
     rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-# Tracks, stubs and trunks
+# Route on met2 tracks, met1 stubs and met3 trunks
 
 def reach(y, net, x, group="", margin=0.16):
     span = tracks.setdefault((round(y, 3), net, group), [x - margin, x + margin])
@@ -96,7 +98,7 @@ def levels(start, nets, step=-PITCH):
     return {net: start + i * step for i, names in enumerate(nets) for net in names.split("|")}
 
 
-# Devices
+# Draw devices
 
 def contacts(y0, y1, cut, pitch):
     count = max(1, int((y1 - y0 - cut) / pitch + 1e-6) + 1)
@@ -104,9 +106,8 @@ def contacts(y0, y1, cut, pitch):
     return [first + i * pitch for i in range(count)]
 
 
-def mos(x, y, w, l, nets, gates, kind, lvt=False, pads=None, side="top", gate_band=None, sd_band=None,
-        tap=(), group=""):
-    """One diffusion with len(nets) - 1 gates; returns the column centres and the met1 column extents."""
+def mos(x, y, w, l, nets, gates, kind, lvt=False, pads=None, side="top", gate_band=None, sd_band=None, tap=()):
+    """One diffusion with a gate between each two of its columns; returns each column's centre and met1 ends."""
     fingers = len(nets) - 1
     gates = gates if isinstance(gates, list) else [gates] * fingers
     width = (fingers + 1) * SD + fingers * l
@@ -115,7 +116,7 @@ def mos(x, y, w, l, nets, gates, kind, lvt=False, pads=None, side="top", gate_ba
     if lvt:
         rect("lvtn", x - 0.18, y - 0.18, x + width + 0.18, y + w + 0.18)
 
-    # source and drain columns
+    # Contact the source and drain columns
     columns = []
     for i, net in enumerate(nets):
         cx = x + i * (SD + l) + SD / 2
@@ -135,9 +136,9 @@ def mos(x, y, w, l, nets, gates, kind, lvt=False, pads=None, side="top", gate_ba
         rect("met1", cx - STUB / 2, m0, cx + STUB / 2, m1)
         columns.append((cx, m0, m1))
         if sd_band is not None and net is not None and net in sd_band:
-            stub(cx, m1, sd_band[net], net, group)
+            stub(cx, m1, sd_band[net], net)
 
-    # gates and their contacts
+    # Draw the gates and contact them past the diffusion
     gate_x = [x + SD + i * (SD + l) for i in range(fingers)]
     pads = pads if pads is not None else [gx + l / 2 for gx in gate_x]
     sign = 1 if side == "top" else -1
@@ -158,8 +159,8 @@ def mos(x, y, w, l, nets, gates, kind, lvt=False, pads=None, side="top", gate_ba
         rect("met1", px - STUB / 2, py - 0.145, px + STUB / 2, py + 0.145)
         net = gates[min(i, fingers - 1)] if len(pads) == fingers else gates[0]
         if gate_band is not None:
-            stub(px, py, gate_band[net], net, group)
-    return columns, (x, x + width)
+            stub(px, py, gate_band[net], net)
+    return columns
 
 
 def tap_strip(x1, y1, x2, y2, kind, metal=False):
@@ -184,6 +185,7 @@ def tap_strip(x1, y1, x2, y2, kind, metal=False):
 
 def resistor(xc, y0, body, top_net, bottom_net, top_band, bottom_band):
     rect("poly", xc - 0.5, y0 - RESISTOR_HEAD, xc + 0.5, y0 + body + RESISTOR_HEAD)
+    # Mark exactly the body, since Magic reports the length of poly.res as l.
     rect("polyres", xc - 0.5, y0, xc + 0.5, y0 + body)
     for sign, base, net, band in ((1, y0 + body, top_net, top_band), (-1, y0, bottom_net, bottom_band)):
         near, far = base + sign * 0.08, base + sign * (RESISTOR_HEAD - 0.08)
@@ -197,7 +199,7 @@ def resistor(xc, y0, body, top_net, bottom_net, top_band, bottom_band):
         stub(xc, start, band[net], net)
 
 
-# Floorplan, from the cell array at the top down to the resistors
+# Place the blocks from the cell array at the top down to the resistors
 
 CELL_PITCH = 6.0
 CELL_WIDTH = 4.92
@@ -213,10 +215,10 @@ def cell_left(column):
 def bit_cell(x, y, nets, group, names=None):
     """Row switch, pair device, pair device, row switch on one diffusion; the n half mirrors the p half."""
     dummy = names is None
-    gate_levels = [y + 1.95, y + 2.55, y + 3.15]
+    gate_levels = [y + 1.0 + BAND_GAP + k * PITCH for k in range(3)]
     tail_level = y - 0.7
 
-    # diffusion with the wider switch ends
+    # Draw the diffusion with the wider switch ends
     rect("diff", x, y, x + 1.11, y + 1.0)
     rect("diff", x + 1.11, y, x + 3.81, y + 0.42)
     rect("diff", x + 3.81, y, x + CELL_WIDTH, y + 1.0)
@@ -224,7 +226,7 @@ def bit_cell(x, y, nets, group, names=None):
     rect("lvtn", x - 0.18, y - 0.18, x + 0.69, y + 1.18)
     rect("lvtn", x + CELL_WIDTH - 0.69, y - 0.18, x + CELL_WIDTH + 0.18, y + 1.18)
 
-    # contacts on the columns, the tail and the two drain nodes
+    # Contact the columns, the tail and the two drain nodes
     wide, narrow = ([0.16, 0.5, 0.84], [0.32, 0.68]), ([0.5], [0.5])
     spots = [(x + 0.18, wide, nets["col_p"]), (x + 0.81, narrow, "drain_p"), (x + 2.46, ([0.21], [0.21]), nets["tail"]),
              (x + CELL_WIDTH - 0.81, narrow, "drain_n"), (x + CELL_WIDTH - 0.18, wide, nets["col_n"])]
@@ -246,7 +248,7 @@ def bit_cell(x, y, nets, group, names=None):
         elif net == nets["tail"] or dummy:
             stub(cx, high, tail_level, nets["tail"], group)
 
-    # gates: row switch, pair device, pair device, row switch
+    # Draw the gates of row switch, pair device, pair device and row switch
     py = y + 1.0 + PAD_RISE
     for gx, l, px, net, level in (
             (x + 0.36, 0.15, x + 0.835, nets["row"], 0), (x + 1.71, 0.5, x + 1.96, nets["ref_p"], 1),
@@ -264,12 +266,12 @@ def bit_cell(x, y, nets, group, names=None):
 
 
 def band_above(y, height, nets):
-    return levels(y + height + 0.95, nets, PITCH)
+    return levels(y + height + BAND_GAP, nets, PITCH)
 
 
 def base_below(level, count, height):
-    """Diffusion bottom of a row whose gate band of count tracks ends one pitch under level."""
-    return level - PITCH - (count - 1) * PITCH - 0.95 - height
+    """The diffusion bottom of a row whose gate tracks end one pitch under level."""
+    return level - count * PITCH - BAND_GAP - height
 
 
 def shield(band, names, extent):
@@ -282,7 +284,8 @@ def build():
     ports = []
     inner = []
 
-    # cell array, rows 3 to 0 from the top, a dummy column at each end
+    # Draw the cell array, rows 3 to 0 from the top, with a dummy column at each end
+    print("drawing the cell array")
     row_y = {3 - k: 60.0 - k * ROW_PITCH for k in range(4)}
     edge_levels = []
     for r, y in row_y.items():
@@ -306,23 +309,24 @@ def build():
         ports += [("met2_label", f"row{r}", 0.0, gate_levels[0])]
         edge_levels.append((gate_levels, tail_level))
 
-    # column switches under row 0, gates jogged under the column lines
+    # Place the column switches under row 0, their gates jogged under the column lines
+    print("drawing the column switches")
     y_switch = row_y[0] - 3.3
     switch_band = levels(y_switch - 1.0, ["col", "vss_upper", "sens_p", "sens_n", "vss_lower"])
     for column in range(4):
         col_p, col_n = cell_left(column) + 0.18, cell_left(column) + CELL_WIDTH - 0.18
         gate = f"col{column}"
         band = {gate: switch_band["col"], "sens_p": switch_band["sens_p"], "sens_n": switch_band["sens_n"]}
-        left, _ = mos(col_p - 0.18, y_switch, 2.0, 0.15, [None, "sens_p"], gate, "n", lvt=True, pads=[col_p],
+        left = mos(col_p - 0.18, y_switch, 2.0, 0.15, [None, "sens_p"], gate, "n", lvt=True, pads=[col_p],
                       side="bottom", gate_band=band, sd_band=band)
-        right, _ = mos(col_n - 0.69, y_switch, 2.0, 0.15, ["sens_n", None], gate, "n", lvt=True, pads=[col_n],
+        right = mos(col_n - 0.69, y_switch, 2.0, 0.15, ["sens_n", None], gate, "n", lvt=True, pads=[col_n],
                        side="bottom", gate_band=band, sd_band=band)
         for cx, column_metal in ((col_p, left[0]), (col_n, right[1])):
             rect("met1", cx - STUB / 2, column_metal[1], cx + STUB / 2, row_y[3] + 1.0)
         ports += [("met1_label", f"col_p{column}", col_p, y_switch + 2.6),
                   ("met1_label", f"col_n{column}", col_n, y_switch + 2.6),
                   ("met2_label", gate, (col_p + col_n) / 2, switch_band["col"])]
-    # substrate ties between the columns, which also shield each column line from the next
+    # Tie the substrate between the columns, which also shields each column line from the next
     for gap in range(-2, 3):
         x = gap * CELL_PITCH
         tap_strip(x - 0.205, y_switch - 0.2, x + 0.205, row_y[3] + 1.2, "p", metal=True)
@@ -338,7 +342,8 @@ def build():
               ("met2_label", "sens_n", 0.8, switch_band["sens_n"]),
               ("met2_label", "vss", 0.0, switch_band["vss_upper"])]
 
-    # NMOS latch pair, footer halves and trigger inverter
+    # Place the NMOS latch pair, the footer halves and the trigger inverter
+    print("drawing the sense amplifier")
     n_gate_nets = ["trig", "vss", "sens_p", "sens_n", "vss~2"]
     y_n = base_below(switch_band["vss_lower"], len(n_gate_nets), 2.0)
     n_gate = band_above(y_n, 2.0, n_gate_nets)
@@ -350,7 +355,7 @@ def build():
     mos(3.71, y_n, 0.5, 0.15, ["trig_b", "vss"], "trig", "n", gate_band=n_gate, sd_band=n_sd, tap=("vss",))
     tap_strip(-3.4, y_n - 0.68, 5.0, y_n - 0.27, "p")
 
-    # PMOS switches in one well, mirrored about the equaliser
+    # Place the PMOS switches in one well, mirrored about the equaliser
     y_p = base_below(n_sd["trig_b"], 4, 4.0)
     p_gate = band_above(y_p, 4.0, ["pre_n", "trig", "trig_b", "vss"])
     p_sd = levels(y_p - 1.0, ["trig_b", "vdd", "sens_p|sens_n", "diode_p|diode_n", "cross_p|cross_n",
@@ -359,7 +364,7 @@ def build():
                 (2.0, 0.15, "cross_p", "pre_n", False), (4.0, 0.15, "cross_p", "trig_b", False),
                 (4.0, 0.35, "top_p", "trig", True), (4.0, 0.35, "top_xp", "vss", True)]
     mos(-0.435, y_p, 1.0, 0.15, ["sens_p", "sens_n"], "pre_n", "p", gate_band=p_gate, sd_band=p_sd)
-    edge, outer = -0.435, 0.0
+    edge = -0.435
     for w, l, drain, gate, lvt in switches:
         width = 2 * SD + l
         edge -= 1.0 if lvt else 0.8
@@ -378,7 +383,8 @@ def build():
     inner += [("met2_label", f"xsa_{net}", x, p_sd[net])
               for net, x in (("diode_p", -1.6), ("diode_n", 1.6), ("cross_p", -2.4), ("cross_n", 2.4))]
 
-    # load, two rows of well islands in a cross-quad with a dummy island at each end
+    # Place the load as two rows of well islands in a cross-quad, with a dummy island at each end
+    print("drawing the load")
     device = {"Dp": ("diode_p", "sens_p", "sens_p"), "Dn": ("diode_n", "sens_n", "sens_n"),
               "Xp": ("cross_p", "sens_p", "sens_n"), "Xn": ("cross_n", "sens_n", "sens_p"),
               "dummy": ("vdd", "vdd", "vdd")}
@@ -406,7 +412,8 @@ def build():
         load_bands.append((gate_band, sd_band))
         y_load = base_below(sd_band["vdd~2"], len(load_gate_nets), 8.0)
 
-    # degeneration resistors, common centroid with two dummies at each end
+    # Interleave the degeneration segments about a common centroid, with two dummies at each end
+    print("drawing the degeneration resistors")
     pattern = ["Dp", "Xn", "Xp", "Dn", "Dn", "Xp", "Xn", "Dp", "Dn", "Xp", "Xn", "Dp", "Dp", "Xn", "Xp", "Dn"]
     chains = {"Dp": ["top_p", "dp1", "dp2", "dp3", "diode_p"], "Dn": ["top_n", "dn1", "dn2", "dn3", "diode_n"],
               "Xp": ["top_xp", "xp1", "xp2", "xp3", "cross_p"], "Xn": ["top_xn", "xn1", "xn2", "xn3", "cross_n"]}
@@ -422,8 +429,8 @@ def build():
                          ["vss", "dp1", "xp1", "dp3", "xp3", "xn3", "dn3", "xn1", "dn1", "vss~2"])
     shield(top_band, ["vss", "vss~2"], 19.0)
     shield(bottom_band, ["vss", "vss~2"], 19.0)
-    segments = [("dummy", None)] * 2 + [(name, None) for name in pattern] + [("dummy", None)] * 2
-    for i, (name, _) in enumerate(segments):
+    segments = ["dummy"] * 2 + pattern + ["dummy"] * 2
+    for i, name in enumerate(segments):
         xc = (i - 9.5) * 2.0
         if name == "dummy":
             resistor(xc, y_res, body["D"], "vss", "vss", top_band, bottom_band)
@@ -436,7 +443,8 @@ def build():
     for layer in ("rpm", "psdm", "npc"):
         rect(layer, -span, y_res - RESISTOR_HEAD - 0.3, span, y_res + body["X"] + RESISTOR_HEAD + 0.3)
 
-    # trunks between the bands
+    # Join the bands with trunks
+    print("joining the bands")
     (a_gate, a_sd), (b_gate, b_sd) = load_bands
     for sign, suffix in ((-1, "p"), (1, "n")):
         sens = f"sens_{suffix}"
@@ -452,10 +460,10 @@ def build():
               + [band[name] for band in (top_band, bottom_band) for name in ("vss", "vss~2")])
     trunk(0.0, "trig", [n_gate["trig"], p_gate["trig"]])
     trunk(6.4, "trig_b", [n_sd["trig_b"], p_gate["trig_b"], p_sd["trig_b"]])
-    gate_rows = [levels for levels, _ in edge_levels]
+    gate_rows = [gates for gates, _ in edge_levels]
     tail_rows = [tail for _, tail in edge_levels]
-    trunk(-6.0, "ref_p", [levels[1] for levels in gate_rows])
-    trunk(6.0, "ref_n", [levels[2] for levels in gate_rows])
+    trunk(-6.0, "ref_p", [row[1] for row in gate_rows])
+    trunk(6.0, "ref_n", [row[2] for row in gate_rows])
     trunk(0.0, "tail", tail_rows)
     ports += [("met3_label", "ref_p", -6.0, gate_rows[-1][1]), ("met3_label", "ref_n", 6.0, gate_rows[-1][2]),
               ("met3_label", "tail", 0.0, tail_rows[-1])]
