@@ -50,7 +50,7 @@ def square(layer, x, y, size):
     rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-# Route on met2 tracks, met1 stubs and met3 trunks
+# Route on tracks, stubs and trunks
 
 def reach(y, net, x, group="", margin=0.16):
     span = tracks.setdefault((round(y, 3), net, group), [x - margin, x + margin])
@@ -138,7 +138,7 @@ def mos(x, y, w, l, nets, gates, kind, lvt=False, pads=None, side="top", gate_ba
         if sd_band is not None and net is not None and net in sd_band:
             stub(cx, m1, sd_band[net], net)
 
-    # Draw the gates and contact them past the diffusion
+    # Contact the gates past the diffusion
     gate_x = [x + SD + i * (SD + l) for i in range(fingers)]
     pads = pads if pads is not None else [gx + l / 2 for gx in gate_x]
     sign = 1 if side == "top" else -1
@@ -248,7 +248,7 @@ def bit_cell(x, y, nets, group, names=None):
         elif net == nets["tail"] or dummy:
             stub(cx, high, tail_level, nets["tail"], group)
 
-    # Draw the gates of row switch, pair device, pair device and row switch
+    # Contact the four gates
     py = y + 1.0 + PAD_RISE
     for gx, l, px, net, level in (
             (x + 0.36, 0.15, x + 0.835, nets["row"], 0), (x + 1.71, 0.5, x + 1.96, nets["ref_p"], 1),
@@ -284,7 +284,7 @@ def build():
     ports = []
     inner = []
 
-    # Draw the cell array, rows 3 to 0 from the top, with a dummy column at each end
+    # Draw the cell array
     print("drawing the cell array")
     row_y = {3 - k: 60.0 - k * ROW_PITCH for k in range(4)}
     edge_levels = []
@@ -297,6 +297,7 @@ def build():
                 names = {"drain_p": f"xr{r}c{column}_drain_p", "drain_n": f"xr{r}c{column}_drain_n"}
                 gate_levels, tail_level = bit_cell(x, y, nets, "", names)
             else:
+                # Tie every terminal of a dummy to vss, so that LVS drops it.
                 side = "left" if column < 0 else "right"
                 bit_cell(x, y, {k: "vss" for k in ("row", "ref_p", "ref_n", "tail", "col_p", "col_n")}, side)
         for side, edge in (("left", -EDGE_X), ("right", EDGE_X)):
@@ -309,7 +310,8 @@ def build():
         ports += [("met2_label", f"row{r}", 0.0, gate_levels[0])]
         edge_levels.append((gate_levels, tail_level))
 
-    # Place the column switches under row 0, their gates jogged under the column lines
+    # Place the column switches
+    # Their gates are contacted under the column lines, which leaves room for the source stubs.
     print("drawing the column switches")
     y_switch = row_y[0] - 3.3
     switch_band = levels(y_switch - 1.0, ["col", "vss_upper", "sens_p", "sens_n", "vss_lower"])
@@ -326,7 +328,8 @@ def build():
         ports += [("met1_label", f"col_p{column}", col_p, y_switch + 2.6),
                   ("met1_label", f"col_n{column}", col_n, y_switch + 2.6),
                   ("met2_label", gate, (col_p + col_n) / 2, switch_band["col"])]
-    # Tie the substrate between the columns, which also shields each column line from the next
+    # Tie the substrate between columns
+    # The ties also shield each column line from the next one.
     for gap in range(-2, 3):
         x = gap * CELL_PITCH
         tap_strip(x - 0.205, y_switch - 0.2, x + 0.205, row_y[3] + 1.2, "p", metal=True)
@@ -342,7 +345,7 @@ def build():
               ("met2_label", "sens_n", 0.8, switch_band["sens_n"]),
               ("met2_label", "vss", 0.0, switch_band["vss_upper"])]
 
-    # Place the NMOS latch pair, the footer halves and the trigger inverter
+    # Place the latch pair, footer and inverter
     print("drawing the sense amplifier")
     n_gate_nets = ["trig", "vss", "sens_p", "sens_n", "vss~2"]
     y_n = base_below(switch_band["vss_lower"], len(n_gate_nets), 2.0)
@@ -350,12 +353,13 @@ def build():
     n_sd = levels(y_n - 1.0, ["sens_p|sens_n", "foot", "vss", "trig_b"])
     mos(-1.04, y_n, 2.0, 0.5, ["sens_p", "foot", "sens_n"], ["sens_n", "sens_p"], "n", lvt=True,
         gate_band=n_gate, sd_band=n_sd)
+    # Split the footer into two mirrored fingers, which LVS merges into one device.
     mos(-2.91, y_n, 2.0, 0.15, ["vss", "foot"], "trig", "n", gate_band=n_gate, sd_band=n_sd, tap=("vss",))
     mos(2.04, y_n, 2.0, 0.15, ["foot", "vss"], "trig", "n", gate_band=n_gate, sd_band=n_sd, tap=("vss",))
     mos(3.71, y_n, 0.5, 0.15, ["trig_b", "vss"], "trig", "n", gate_band=n_gate, sd_band=n_sd, tap=("vss",))
     tap_strip(-3.4, y_n - 0.68, 5.0, y_n - 0.27, "p")
 
-    # Place the PMOS switches in one well, mirrored about the equaliser
+    # Mirror the PMOS switches about the equaliser
     y_p = base_below(n_sd["trig_b"], 4, 4.0)
     p_gate = band_above(y_p, 4.0, ["pre_n", "trig", "trig_b", "vss"])
     p_sd = levels(y_p - 1.0, ["trig_b", "vdd", "sens_p|sens_n", "diode_p|diode_n", "cross_p|cross_n",
@@ -383,7 +387,7 @@ def build():
     inner += [("met2_label", f"xsa_{net}", x, p_sd[net])
               for net, x in (("diode_p", -1.6), ("diode_n", 1.6), ("cross_p", -2.4), ("cross_n", 2.4))]
 
-    # Place the load as two rows of well islands in a cross-quad, with a dummy island at each end
+    # Place the load as a cross-quad
     print("drawing the load")
     device = {"Dp": ("diode_p", "sens_p", "sens_p"), "Dn": ("diode_n", "sens_n", "sens_n"),
               "Xp": ("cross_p", "sens_p", "sens_n"), "Xn": ("cross_n", "sens_n", "sens_p"),
@@ -412,7 +416,7 @@ def build():
         load_bands.append((gate_band, sd_band))
         y_load = base_below(sd_band["vdd~2"], len(load_gate_nets), 8.0)
 
-    # Interleave the degeneration segments about a common centroid, with two dummies at each end
+    # Interleave the degeneration segments
     print("drawing the degeneration resistors")
     pattern = ["Dp", "Xn", "Xp", "Dn", "Dn", "Xp", "Xn", "Dp", "Dn", "Xp", "Xn", "Dp", "Dp", "Xn", "Xp", "Dn"]
     chains = {"Dp": ["top_p", "dp1", "dp2", "dp3", "diode_p"], "Dn": ["top_n", "dn1", "dn2", "dn3", "diode_n"],
