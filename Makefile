@@ -9,7 +9,7 @@ READ_LOG := build/read.log
 
 READ_SOURCES := rtl/puf_read_ctrl.sv benches/read_driver.sv
 
-.PHONY: all deps rtl read test pytest mutations signoff pending crossings clean
+.PHONY: all deps rtl layout layout-picture read test pytest mutations signoff pending crossings clean
 
 all: rtl
 
@@ -17,6 +17,15 @@ all: rtl
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+
+# Drawn core slice
+PYTHON_EXE ?= $(PYTHON)
+layout:
+	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds
+
+# Picture of the slice for the documents
+layout-picture:
+	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds --png doc/puf_slice_layout.png
 
 rtl: $(RTL_BUILD)/read_bench.vvp $(RTL_BUILD)/population_bench.vvp
 
