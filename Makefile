@@ -59,7 +59,8 @@ pytest:
 mutations: deps
 	$(PYTHON) tests/mutations.py
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/puf_slice.toml
 	signoff run $(CONFIG)
 
 pending:

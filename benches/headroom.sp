@@ -34,12 +34,12 @@ set num_threads=1
 op
 
 * pair and switches
-let vds_p = v(xcore.xrows.xr4c0.drain_p) - v(tail)
-let vds_n = v(xcore.xrows.xr4c0.drain_n) - v(tail)
+let vds_p = v(xcore.xrows.r4c0_drain_p) - v(tail)
+let vds_n = v(xcore.xrows.r4c0_drain_n) - v(tail)
 let margin_p = vds_p - @m.xcore.xrows.xr4c0.xmp.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_n = vds_n - @m.xcore.xrows.xr4c0.xmn.msky130_fd_pr__nfet_01v8[vdsat]
 let pair_margin_mv = 1000 * min(margin_p, margin_n)
-let switch_drop_mv = 1000 * max(v(xcore.sens_p) - v(xcore.xrows.xr4c0.drain_p), v(xcore.sens_n) - v(xcore.xrows.xr4c0.drain_n))
+let switch_drop_mv = 1000 * max(v(xcore.sens_p) - v(xcore.xrows.r4c0_drain_p), v(xcore.sens_n) - v(xcore.xrows.r4c0_drain_n))
 let sense_cm_mv = 500 * (v(xcore.sens_p) + v(xcore.sens_n))
 let tail_vds_mv = 1000 * v(tail)
 let pair_gm_us = 1e6 * @m.xcore.xrows.xr4c0.xmp.msky130_fd_pr__nfet_01v8[gm]

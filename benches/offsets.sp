@@ -29,18 +29,18 @@ xbias vref ref_p_bias ref_n tail low low low low vdd 0 puf_bias
 Vin ref_p ref_p_bias dc 0
 
 * cell under test and the rest of its column
-xcell col_p col_n ref_p ref_n tail high 0 puf_cell
-xr1 col_p col_n ref_p ref_n tail low 0 puf_cell
-xr2 col_p col_n ref_p ref_n tail low 0 puf_cell
-xr3 col_p col_n ref_p ref_n tail low 0 puf_cell
-xr4 col_p col_n ref_p ref_n tail low 0 puf_cell
-xr5 col_p col_n ref_p ref_n tail low 0 puf_cell
-xr6 col_p col_n ref_p ref_n tail low 0 puf_cell
-xr7 col_p col_n ref_p ref_n tail low 0 puf_cell
-xr8 col_p col_n ref_p ref_n tail low 0 puf_cell
-xr9 col_p col_n ref_p ref_n tail low 0 puf_cell
-xr10 col_p col_n ref_p ref_n tail low 0 puf_cell
-xr11 col_p col_n ref_p ref_n tail low 0 puf_cell
+xcell col_p col_n ref_p ref_n tail high 0 cell_drain_p cell_drain_n puf_cell
+xr1 col_p col_n ref_p ref_n tail low 0 r1_drain_p r1_drain_n puf_cell
+xr2 col_p col_n ref_p ref_n tail low 0 r2_drain_p r2_drain_n puf_cell
+xr3 col_p col_n ref_p ref_n tail low 0 r3_drain_p r3_drain_n puf_cell
+xr4 col_p col_n ref_p ref_n tail low 0 r4_drain_p r4_drain_n puf_cell
+xr5 col_p col_n ref_p ref_n tail low 0 r5_drain_p r5_drain_n puf_cell
+xr6 col_p col_n ref_p ref_n tail low 0 r6_drain_p r6_drain_n puf_cell
+xr7 col_p col_n ref_p ref_n tail low 0 r7_drain_p r7_drain_n puf_cell
+xr8 col_p col_n ref_p ref_n tail low 0 r8_drain_p r8_drain_n puf_cell
+xr9 col_p col_n ref_p ref_n tail low 0 r9_drain_p r9_drain_n puf_cell
+xr10 col_p col_n ref_p ref_n tail low 0 r10_drain_p r10_drain_n puf_cell
+xr11 col_p col_n ref_p ref_n tail low 0 r11_drain_p r11_drain_n puf_cell
 
 * straight and crossed column switches
 xstraight col_p col_n sens_p sens_n select_straight 0 puf_colsw

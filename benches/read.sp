@@ -20,18 +20,18 @@
 * since every other pair pulls its own drains down to it. The bit alone cannot
 * show a wrong or double selection, because every cell is mismatch-free. Nets
 * are saved in place of device currents so that an extracted slice keeps them.
-.save v(xblock.xcore.xslice.xr0c0.drain_p) v(xblock.xcore.xslice.xr0c0.drain_n) v(xblock.xcore.xslice.xr0c1.drain_p) v(xblock.xcore.xslice.xr0c1.drain_n) v(xblock.xcore.xslice.xr0c2.drain_p) v(xblock.xcore.xslice.xr0c2.drain_n) v(xblock.xcore.xslice.xr0c3.drain_p) v(xblock.xcore.xslice.xr0c3.drain_n)
-.save v(xblock.xcore.xslice.xr1c0.drain_p) v(xblock.xcore.xslice.xr1c0.drain_n) v(xblock.xcore.xslice.xr1c1.drain_p) v(xblock.xcore.xslice.xr1c1.drain_n) v(xblock.xcore.xslice.xr1c2.drain_p) v(xblock.xcore.xslice.xr1c2.drain_n) v(xblock.xcore.xslice.xr1c3.drain_p) v(xblock.xcore.xslice.xr1c3.drain_n)
-.save v(xblock.xcore.xslice.xr2c0.drain_p) v(xblock.xcore.xslice.xr2c0.drain_n) v(xblock.xcore.xslice.xr2c1.drain_p) v(xblock.xcore.xslice.xr2c1.drain_n) v(xblock.xcore.xslice.xr2c2.drain_p) v(xblock.xcore.xslice.xr2c2.drain_n) v(xblock.xcore.xslice.xr2c3.drain_p) v(xblock.xcore.xslice.xr2c3.drain_n)
-.save v(xblock.xcore.xslice.xr3c0.drain_p) v(xblock.xcore.xslice.xr3c0.drain_n) v(xblock.xcore.xslice.xr3c1.drain_p) v(xblock.xcore.xslice.xr3c1.drain_n) v(xblock.xcore.xslice.xr3c2.drain_p) v(xblock.xcore.xslice.xr3c2.drain_n) v(xblock.xcore.xslice.xr3c3.drain_p) v(xblock.xcore.xslice.xr3c3.drain_n)
-.save v(xblock.xcore.xrows.xr4c0.drain_p) v(xblock.xcore.xrows.xr4c0.drain_n) v(xblock.xcore.xrows.xr4c1.drain_p) v(xblock.xcore.xrows.xr4c1.drain_n) v(xblock.xcore.xrows.xr4c2.drain_p) v(xblock.xcore.xrows.xr4c2.drain_n) v(xblock.xcore.xrows.xr4c3.drain_p) v(xblock.xcore.xrows.xr4c3.drain_n)
-.save v(xblock.xcore.xrows.xr5c0.drain_p) v(xblock.xcore.xrows.xr5c0.drain_n) v(xblock.xcore.xrows.xr5c1.drain_p) v(xblock.xcore.xrows.xr5c1.drain_n) v(xblock.xcore.xrows.xr5c2.drain_p) v(xblock.xcore.xrows.xr5c2.drain_n) v(xblock.xcore.xrows.xr5c3.drain_p) v(xblock.xcore.xrows.xr5c3.drain_n)
-.save v(xblock.xcore.xrows.xr6c0.drain_p) v(xblock.xcore.xrows.xr6c0.drain_n) v(xblock.xcore.xrows.xr6c1.drain_p) v(xblock.xcore.xrows.xr6c1.drain_n) v(xblock.xcore.xrows.xr6c2.drain_p) v(xblock.xcore.xrows.xr6c2.drain_n) v(xblock.xcore.xrows.xr6c3.drain_p) v(xblock.xcore.xrows.xr6c3.drain_n)
-.save v(xblock.xcore.xrows.xr7c0.drain_p) v(xblock.xcore.xrows.xr7c0.drain_n) v(xblock.xcore.xrows.xr7c1.drain_p) v(xblock.xcore.xrows.xr7c1.drain_n) v(xblock.xcore.xrows.xr7c2.drain_p) v(xblock.xcore.xrows.xr7c2.drain_n) v(xblock.xcore.xrows.xr7c3.drain_p) v(xblock.xcore.xrows.xr7c3.drain_n)
-.save v(xblock.xcore.xrows.xr8c0.drain_p) v(xblock.xcore.xrows.xr8c0.drain_n) v(xblock.xcore.xrows.xr8c1.drain_p) v(xblock.xcore.xrows.xr8c1.drain_n) v(xblock.xcore.xrows.xr8c2.drain_p) v(xblock.xcore.xrows.xr8c2.drain_n) v(xblock.xcore.xrows.xr8c3.drain_p) v(xblock.xcore.xrows.xr8c3.drain_n)
-.save v(xblock.xcore.xrows.xr9c0.drain_p) v(xblock.xcore.xrows.xr9c0.drain_n) v(xblock.xcore.xrows.xr9c1.drain_p) v(xblock.xcore.xrows.xr9c1.drain_n) v(xblock.xcore.xrows.xr9c2.drain_p) v(xblock.xcore.xrows.xr9c2.drain_n) v(xblock.xcore.xrows.xr9c3.drain_p) v(xblock.xcore.xrows.xr9c3.drain_n)
-.save v(xblock.xcore.xrows.xr10c0.drain_p) v(xblock.xcore.xrows.xr10c0.drain_n) v(xblock.xcore.xrows.xr10c1.drain_p) v(xblock.xcore.xrows.xr10c1.drain_n) v(xblock.xcore.xrows.xr10c2.drain_p) v(xblock.xcore.xrows.xr10c2.drain_n) v(xblock.xcore.xrows.xr10c3.drain_p) v(xblock.xcore.xrows.xr10c3.drain_n)
-.save v(xblock.xcore.xrows.xr11c0.drain_p) v(xblock.xcore.xrows.xr11c0.drain_n) v(xblock.xcore.xrows.xr11c1.drain_p) v(xblock.xcore.xrows.xr11c1.drain_n) v(xblock.xcore.xrows.xr11c2.drain_p) v(xblock.xcore.xrows.xr11c2.drain_n) v(xblock.xcore.xrows.xr11c3.drain_p) v(xblock.xcore.xrows.xr11c3.drain_n)
+.save v(xblock.xcore.xslice.r0c0_drain_p) v(xblock.xcore.xslice.r0c0_drain_n) v(xblock.xcore.xslice.r0c1_drain_p) v(xblock.xcore.xslice.r0c1_drain_n) v(xblock.xcore.xslice.r0c2_drain_p) v(xblock.xcore.xslice.r0c2_drain_n) v(xblock.xcore.xslice.r0c3_drain_p) v(xblock.xcore.xslice.r0c3_drain_n)
+.save v(xblock.xcore.xslice.r1c0_drain_p) v(xblock.xcore.xslice.r1c0_drain_n) v(xblock.xcore.xslice.r1c1_drain_p) v(xblock.xcore.xslice.r1c1_drain_n) v(xblock.xcore.xslice.r1c2_drain_p) v(xblock.xcore.xslice.r1c2_drain_n) v(xblock.xcore.xslice.r1c3_drain_p) v(xblock.xcore.xslice.r1c3_drain_n)
+.save v(xblock.xcore.xslice.r2c0_drain_p) v(xblock.xcore.xslice.r2c0_drain_n) v(xblock.xcore.xslice.r2c1_drain_p) v(xblock.xcore.xslice.r2c1_drain_n) v(xblock.xcore.xslice.r2c2_drain_p) v(xblock.xcore.xslice.r2c2_drain_n) v(xblock.xcore.xslice.r2c3_drain_p) v(xblock.xcore.xslice.r2c3_drain_n)
+.save v(xblock.xcore.xslice.r3c0_drain_p) v(xblock.xcore.xslice.r3c0_drain_n) v(xblock.xcore.xslice.r3c1_drain_p) v(xblock.xcore.xslice.r3c1_drain_n) v(xblock.xcore.xslice.r3c2_drain_p) v(xblock.xcore.xslice.r3c2_drain_n) v(xblock.xcore.xslice.r3c3_drain_p) v(xblock.xcore.xslice.r3c3_drain_n)
+.save v(xblock.xcore.xrows.r4c0_drain_p) v(xblock.xcore.xrows.r4c0_drain_n) v(xblock.xcore.xrows.r4c1_drain_p) v(xblock.xcore.xrows.r4c1_drain_n) v(xblock.xcore.xrows.r4c2_drain_p) v(xblock.xcore.xrows.r4c2_drain_n) v(xblock.xcore.xrows.r4c3_drain_p) v(xblock.xcore.xrows.r4c3_drain_n)
+.save v(xblock.xcore.xrows.r5c0_drain_p) v(xblock.xcore.xrows.r5c0_drain_n) v(xblock.xcore.xrows.r5c1_drain_p) v(xblock.xcore.xrows.r5c1_drain_n) v(xblock.xcore.xrows.r5c2_drain_p) v(xblock.xcore.xrows.r5c2_drain_n) v(xblock.xcore.xrows.r5c3_drain_p) v(xblock.xcore.xrows.r5c3_drain_n)
+.save v(xblock.xcore.xrows.r6c0_drain_p) v(xblock.xcore.xrows.r6c0_drain_n) v(xblock.xcore.xrows.r6c1_drain_p) v(xblock.xcore.xrows.r6c1_drain_n) v(xblock.xcore.xrows.r6c2_drain_p) v(xblock.xcore.xrows.r6c2_drain_n) v(xblock.xcore.xrows.r6c3_drain_p) v(xblock.xcore.xrows.r6c3_drain_n)
+.save v(xblock.xcore.xrows.r7c0_drain_p) v(xblock.xcore.xrows.r7c0_drain_n) v(xblock.xcore.xrows.r7c1_drain_p) v(xblock.xcore.xrows.r7c1_drain_n) v(xblock.xcore.xrows.r7c2_drain_p) v(xblock.xcore.xrows.r7c2_drain_n) v(xblock.xcore.xrows.r7c3_drain_p) v(xblock.xcore.xrows.r7c3_drain_n)
+.save v(xblock.xcore.xrows.r8c0_drain_p) v(xblock.xcore.xrows.r8c0_drain_n) v(xblock.xcore.xrows.r8c1_drain_p) v(xblock.xcore.xrows.r8c1_drain_n) v(xblock.xcore.xrows.r8c2_drain_p) v(xblock.xcore.xrows.r8c2_drain_n) v(xblock.xcore.xrows.r8c3_drain_p) v(xblock.xcore.xrows.r8c3_drain_n)
+.save v(xblock.xcore.xrows.r9c0_drain_p) v(xblock.xcore.xrows.r9c0_drain_n) v(xblock.xcore.xrows.r9c1_drain_p) v(xblock.xcore.xrows.r9c1_drain_n) v(xblock.xcore.xrows.r9c2_drain_p) v(xblock.xcore.xrows.r9c2_drain_n) v(xblock.xcore.xrows.r9c3_drain_p) v(xblock.xcore.xrows.r9c3_drain_n)
+.save v(xblock.xcore.xrows.r10c0_drain_p) v(xblock.xcore.xrows.r10c0_drain_n) v(xblock.xcore.xrows.r10c1_drain_p) v(xblock.xcore.xrows.r10c1_drain_n) v(xblock.xcore.xrows.r10c2_drain_p) v(xblock.xcore.xrows.r10c2_drain_n) v(xblock.xcore.xrows.r10c3_drain_p) v(xblock.xcore.xrows.r10c3_drain_n)
+.save v(xblock.xcore.xrows.r11c0_drain_p) v(xblock.xcore.xrows.r11c0_drain_n) v(xblock.xcore.xrows.r11c1_drain_p) v(xblock.xcore.xrows.r11c1_drain_n) v(xblock.xcore.xrows.r11c2_drain_p) v(xblock.xcore.xrows.r11c2_drain_n) v(xblock.xcore.xrows.r11c3_drain_p) v(xblock.xcore.xrows.r11c3_drain_n)
 
 .tran 1n 4.9u
 
@@ -48,30 +48,30 @@ wrdata read_wave.txt v(trig) v(xblock.xcore.sens_p) v(xblock.xcore.sens_n) v(xbl
 * write drains and tail on the 1 ns grid
 linearize
 wrdata read_drains.txt v(xblock.tail)
-+ v(xblock.xcore.xslice.xr0c0.drain_p) v(xblock.xcore.xslice.xr0c0.drain_n) v(xblock.xcore.xslice.xr0c1.drain_p) v(xblock.xcore.xslice.xr0c1.drain_n)
-+ v(xblock.xcore.xslice.xr0c2.drain_p) v(xblock.xcore.xslice.xr0c2.drain_n) v(xblock.xcore.xslice.xr0c3.drain_p) v(xblock.xcore.xslice.xr0c3.drain_n)
-+ v(xblock.xcore.xslice.xr1c0.drain_p) v(xblock.xcore.xslice.xr1c0.drain_n) v(xblock.xcore.xslice.xr1c1.drain_p) v(xblock.xcore.xslice.xr1c1.drain_n)
-+ v(xblock.xcore.xslice.xr1c2.drain_p) v(xblock.xcore.xslice.xr1c2.drain_n) v(xblock.xcore.xslice.xr1c3.drain_p) v(xblock.xcore.xslice.xr1c3.drain_n)
-+ v(xblock.xcore.xslice.xr2c0.drain_p) v(xblock.xcore.xslice.xr2c0.drain_n) v(xblock.xcore.xslice.xr2c1.drain_p) v(xblock.xcore.xslice.xr2c1.drain_n)
-+ v(xblock.xcore.xslice.xr2c2.drain_p) v(xblock.xcore.xslice.xr2c2.drain_n) v(xblock.xcore.xslice.xr2c3.drain_p) v(xblock.xcore.xslice.xr2c3.drain_n)
-+ v(xblock.xcore.xslice.xr3c0.drain_p) v(xblock.xcore.xslice.xr3c0.drain_n) v(xblock.xcore.xslice.xr3c1.drain_p) v(xblock.xcore.xslice.xr3c1.drain_n)
-+ v(xblock.xcore.xslice.xr3c2.drain_p) v(xblock.xcore.xslice.xr3c2.drain_n) v(xblock.xcore.xslice.xr3c3.drain_p) v(xblock.xcore.xslice.xr3c3.drain_n)
-+ v(xblock.xcore.xrows.xr4c0.drain_p) v(xblock.xcore.xrows.xr4c0.drain_n) v(xblock.xcore.xrows.xr4c1.drain_p) v(xblock.xcore.xrows.xr4c1.drain_n)
-+ v(xblock.xcore.xrows.xr4c2.drain_p) v(xblock.xcore.xrows.xr4c2.drain_n) v(xblock.xcore.xrows.xr4c3.drain_p) v(xblock.xcore.xrows.xr4c3.drain_n)
-+ v(xblock.xcore.xrows.xr5c0.drain_p) v(xblock.xcore.xrows.xr5c0.drain_n) v(xblock.xcore.xrows.xr5c1.drain_p) v(xblock.xcore.xrows.xr5c1.drain_n)
-+ v(xblock.xcore.xrows.xr5c2.drain_p) v(xblock.xcore.xrows.xr5c2.drain_n) v(xblock.xcore.xrows.xr5c3.drain_p) v(xblock.xcore.xrows.xr5c3.drain_n)
-+ v(xblock.xcore.xrows.xr6c0.drain_p) v(xblock.xcore.xrows.xr6c0.drain_n) v(xblock.xcore.xrows.xr6c1.drain_p) v(xblock.xcore.xrows.xr6c1.drain_n)
-+ v(xblock.xcore.xrows.xr6c2.drain_p) v(xblock.xcore.xrows.xr6c2.drain_n) v(xblock.xcore.xrows.xr6c3.drain_p) v(xblock.xcore.xrows.xr6c3.drain_n)
-+ v(xblock.xcore.xrows.xr7c0.drain_p) v(xblock.xcore.xrows.xr7c0.drain_n) v(xblock.xcore.xrows.xr7c1.drain_p) v(xblock.xcore.xrows.xr7c1.drain_n)
-+ v(xblock.xcore.xrows.xr7c2.drain_p) v(xblock.xcore.xrows.xr7c2.drain_n) v(xblock.xcore.xrows.xr7c3.drain_p) v(xblock.xcore.xrows.xr7c3.drain_n)
-+ v(xblock.xcore.xrows.xr8c0.drain_p) v(xblock.xcore.xrows.xr8c0.drain_n) v(xblock.xcore.xrows.xr8c1.drain_p) v(xblock.xcore.xrows.xr8c1.drain_n)
-+ v(xblock.xcore.xrows.xr8c2.drain_p) v(xblock.xcore.xrows.xr8c2.drain_n) v(xblock.xcore.xrows.xr8c3.drain_p) v(xblock.xcore.xrows.xr8c3.drain_n)
-+ v(xblock.xcore.xrows.xr9c0.drain_p) v(xblock.xcore.xrows.xr9c0.drain_n) v(xblock.xcore.xrows.xr9c1.drain_p) v(xblock.xcore.xrows.xr9c1.drain_n)
-+ v(xblock.xcore.xrows.xr9c2.drain_p) v(xblock.xcore.xrows.xr9c2.drain_n) v(xblock.xcore.xrows.xr9c3.drain_p) v(xblock.xcore.xrows.xr9c3.drain_n)
-+ v(xblock.xcore.xrows.xr10c0.drain_p) v(xblock.xcore.xrows.xr10c0.drain_n) v(xblock.xcore.xrows.xr10c1.drain_p) v(xblock.xcore.xrows.xr10c1.drain_n)
-+ v(xblock.xcore.xrows.xr10c2.drain_p) v(xblock.xcore.xrows.xr10c2.drain_n) v(xblock.xcore.xrows.xr10c3.drain_p) v(xblock.xcore.xrows.xr10c3.drain_n)
-+ v(xblock.xcore.xrows.xr11c0.drain_p) v(xblock.xcore.xrows.xr11c0.drain_n) v(xblock.xcore.xrows.xr11c1.drain_p) v(xblock.xcore.xrows.xr11c1.drain_n)
-+ v(xblock.xcore.xrows.xr11c2.drain_p) v(xblock.xcore.xrows.xr11c2.drain_n) v(xblock.xcore.xrows.xr11c3.drain_p) v(xblock.xcore.xrows.xr11c3.drain_n)
++ v(xblock.xcore.xslice.r0c0_drain_p) v(xblock.xcore.xslice.r0c0_drain_n) v(xblock.xcore.xslice.r0c1_drain_p) v(xblock.xcore.xslice.r0c1_drain_n)
++ v(xblock.xcore.xslice.r0c2_drain_p) v(xblock.xcore.xslice.r0c2_drain_n) v(xblock.xcore.xslice.r0c3_drain_p) v(xblock.xcore.xslice.r0c3_drain_n)
++ v(xblock.xcore.xslice.r1c0_drain_p) v(xblock.xcore.xslice.r1c0_drain_n) v(xblock.xcore.xslice.r1c1_drain_p) v(xblock.xcore.xslice.r1c1_drain_n)
++ v(xblock.xcore.xslice.r1c2_drain_p) v(xblock.xcore.xslice.r1c2_drain_n) v(xblock.xcore.xslice.r1c3_drain_p) v(xblock.xcore.xslice.r1c3_drain_n)
++ v(xblock.xcore.xslice.r2c0_drain_p) v(xblock.xcore.xslice.r2c0_drain_n) v(xblock.xcore.xslice.r2c1_drain_p) v(xblock.xcore.xslice.r2c1_drain_n)
++ v(xblock.xcore.xslice.r2c2_drain_p) v(xblock.xcore.xslice.r2c2_drain_n) v(xblock.xcore.xslice.r2c3_drain_p) v(xblock.xcore.xslice.r2c3_drain_n)
++ v(xblock.xcore.xslice.r3c0_drain_p) v(xblock.xcore.xslice.r3c0_drain_n) v(xblock.xcore.xslice.r3c1_drain_p) v(xblock.xcore.xslice.r3c1_drain_n)
++ v(xblock.xcore.xslice.r3c2_drain_p) v(xblock.xcore.xslice.r3c2_drain_n) v(xblock.xcore.xslice.r3c3_drain_p) v(xblock.xcore.xslice.r3c3_drain_n)
++ v(xblock.xcore.xrows.r4c0_drain_p) v(xblock.xcore.xrows.r4c0_drain_n) v(xblock.xcore.xrows.r4c1_drain_p) v(xblock.xcore.xrows.r4c1_drain_n)
++ v(xblock.xcore.xrows.r4c2_drain_p) v(xblock.xcore.xrows.r4c2_drain_n) v(xblock.xcore.xrows.r4c3_drain_p) v(xblock.xcore.xrows.r4c3_drain_n)
++ v(xblock.xcore.xrows.r5c0_drain_p) v(xblock.xcore.xrows.r5c0_drain_n) v(xblock.xcore.xrows.r5c1_drain_p) v(xblock.xcore.xrows.r5c1_drain_n)
++ v(xblock.xcore.xrows.r5c2_drain_p) v(xblock.xcore.xrows.r5c2_drain_n) v(xblock.xcore.xrows.r5c3_drain_p) v(xblock.xcore.xrows.r5c3_drain_n)
++ v(xblock.xcore.xrows.r6c0_drain_p) v(xblock.xcore.xrows.r6c0_drain_n) v(xblock.xcore.xrows.r6c1_drain_p) v(xblock.xcore.xrows.r6c1_drain_n)
++ v(xblock.xcore.xrows.r6c2_drain_p) v(xblock.xcore.xrows.r6c2_drain_n) v(xblock.xcore.xrows.r6c3_drain_p) v(xblock.xcore.xrows.r6c3_drain_n)
++ v(xblock.xcore.xrows.r7c0_drain_p) v(xblock.xcore.xrows.r7c0_drain_n) v(xblock.xcore.xrows.r7c1_drain_p) v(xblock.xcore.xrows.r7c1_drain_n)
++ v(xblock.xcore.xrows.r7c2_drain_p) v(xblock.xcore.xrows.r7c2_drain_n) v(xblock.xcore.xrows.r7c3_drain_p) v(xblock.xcore.xrows.r7c3_drain_n)
++ v(xblock.xcore.xrows.r8c0_drain_p) v(xblock.xcore.xrows.r8c0_drain_n) v(xblock.xcore.xrows.r8c1_drain_p) v(xblock.xcore.xrows.r8c1_drain_n)
++ v(xblock.xcore.xrows.r8c2_drain_p) v(xblock.xcore.xrows.r8c2_drain_n) v(xblock.xcore.xrows.r8c3_drain_p) v(xblock.xcore.xrows.r8c3_drain_n)
++ v(xblock.xcore.xrows.r9c0_drain_p) v(xblock.xcore.xrows.r9c0_drain_n) v(xblock.xcore.xrows.r9c1_drain_p) v(xblock.xcore.xrows.r9c1_drain_n)
++ v(xblock.xcore.xrows.r9c2_drain_p) v(xblock.xcore.xrows.r9c2_drain_n) v(xblock.xcore.xrows.r9c3_drain_p) v(xblock.xcore.xrows.r9c3_drain_n)
++ v(xblock.xcore.xrows.r10c0_drain_p) v(xblock.xcore.xrows.r10c0_drain_n) v(xblock.xcore.xrows.r10c1_drain_p) v(xblock.xcore.xrows.r10c1_drain_n)
++ v(xblock.xcore.xrows.r10c2_drain_p) v(xblock.xcore.xrows.r10c2_drain_n) v(xblock.xcore.xrows.r10c3_drain_p) v(xblock.xcore.xrows.r10c3_drain_n)
++ v(xblock.xcore.xrows.r11c0_drain_p) v(xblock.xcore.xrows.r11c0_drain_n) v(xblock.xcore.xrows.r11c1_drain_p) v(xblock.xcore.xrows.r11c1_drain_n)
++ v(xblock.xcore.xrows.r11c2_drain_p) v(xblock.xcore.xrows.r11c2_drain_n) v(xblock.xcore.xrows.r11c3_drain_p) v(xblock.xcore.xrows.r11c3_drain_n)
 .endc
 
 .end

@@ -1,6 +1,8 @@
 * PUF bit cell
 
-.subckt puf_cell col_p col_n ref_p ref_n tail row vss
+.subckt puf_cell col_p col_n ref_p ref_n tail row vss drain_p drain_n
+* The pair's drains are ports so that a bench can probe them by the same name
+* in the schematic and in the extracted slice.
 
 * input pair
 * L 0.5 keeps the offset spread well above 16 mV with flicker noise under 1 mV

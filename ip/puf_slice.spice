@@ -16,20 +16,20 @@ xcs2 col_p2 col_n2 sens_p sens_n col2 vss puf_colsw
 xcs3 col_p3 col_n3 sens_p sens_n col3 vss puf_colsw
 
 * rows 0 to 3
-xr0c0 col_p0 col_n0 ref_p ref_n tail row0 vss puf_cell
-xr0c1 col_p1 col_n1 ref_p ref_n tail row0 vss puf_cell
-xr0c2 col_p2 col_n2 ref_p ref_n tail row0 vss puf_cell
-xr0c3 col_p3 col_n3 ref_p ref_n tail row0 vss puf_cell
-xr1c0 col_p0 col_n0 ref_p ref_n tail row1 vss puf_cell
-xr1c1 col_p1 col_n1 ref_p ref_n tail row1 vss puf_cell
-xr1c2 col_p2 col_n2 ref_p ref_n tail row1 vss puf_cell
-xr1c3 col_p3 col_n3 ref_p ref_n tail row1 vss puf_cell
-xr2c0 col_p0 col_n0 ref_p ref_n tail row2 vss puf_cell
-xr2c1 col_p1 col_n1 ref_p ref_n tail row2 vss puf_cell
-xr2c2 col_p2 col_n2 ref_p ref_n tail row2 vss puf_cell
-xr2c3 col_p3 col_n3 ref_p ref_n tail row2 vss puf_cell
-xr3c0 col_p0 col_n0 ref_p ref_n tail row3 vss puf_cell
-xr3c1 col_p1 col_n1 ref_p ref_n tail row3 vss puf_cell
-xr3c2 col_p2 col_n2 ref_p ref_n tail row3 vss puf_cell
-xr3c3 col_p3 col_n3 ref_p ref_n tail row3 vss puf_cell
+xr0c0 col_p0 col_n0 ref_p ref_n tail row0 vss r0c0_drain_p r0c0_drain_n puf_cell
+xr0c1 col_p1 col_n1 ref_p ref_n tail row0 vss r0c1_drain_p r0c1_drain_n puf_cell
+xr0c2 col_p2 col_n2 ref_p ref_n tail row0 vss r0c2_drain_p r0c2_drain_n puf_cell
+xr0c3 col_p3 col_n3 ref_p ref_n tail row0 vss r0c3_drain_p r0c3_drain_n puf_cell
+xr1c0 col_p0 col_n0 ref_p ref_n tail row1 vss r1c0_drain_p r1c0_drain_n puf_cell
+xr1c1 col_p1 col_n1 ref_p ref_n tail row1 vss r1c1_drain_p r1c1_drain_n puf_cell
+xr1c2 col_p2 col_n2 ref_p ref_n tail row1 vss r1c2_drain_p r1c2_drain_n puf_cell
+xr1c3 col_p3 col_n3 ref_p ref_n tail row1 vss r1c3_drain_p r1c3_drain_n puf_cell
+xr2c0 col_p0 col_n0 ref_p ref_n tail row2 vss r2c0_drain_p r2c0_drain_n puf_cell
+xr2c1 col_p1 col_n1 ref_p ref_n tail row2 vss r2c1_drain_p r2c1_drain_n puf_cell
+xr2c2 col_p2 col_n2 ref_p ref_n tail row2 vss r2c2_drain_p r2c2_drain_n puf_cell
+xr2c3 col_p3 col_n3 ref_p ref_n tail row2 vss r2c3_drain_p r2c3_drain_n puf_cell
+xr3c0 col_p0 col_n0 ref_p ref_n tail row3 vss r3c0_drain_p r3c0_drain_n puf_cell
+xr3c1 col_p1 col_n1 ref_p ref_n tail row3 vss r3c1_drain_p r3c1_drain_n puf_cell
+xr3c2 col_p2 col_n2 ref_p ref_n tail row3 vss r3c2_drain_p r3c2_drain_n puf_cell
+xr3c3 col_p3 col_n3 ref_p ref_n tail row3 vss r3c3_drain_p r3c3_drain_n puf_cell
 .ends

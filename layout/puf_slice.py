@@ -294,7 +294,7 @@ def build():
             if 0 <= column <= 3:
                 nets = {"row": f"row{r}", "ref_p": "ref_p", "ref_n": "ref_n", "tail": "tail",
                         "col_p": f"col_p{column}", "col_n": f"col_n{column}"}
-                names = {"drain_p": f"xr{r}c{column}_drain_p", "drain_n": f"xr{r}c{column}_drain_n"}
+                names = {"drain_p": f"r{r}c{column}_drain_p", "drain_n": f"r{r}c{column}_drain_n"}
                 gate_levels, tail_level = bit_cell(x, y, nets, "", names)
             else:
                 # Tie every terminal of a dummy to vss, so that LVS drops it.

@@ -277,10 +277,10 @@ def test_drains_sampled_before_trigger():
 
 
 def test_drain_names_follow_levels():
-    assert read.drain_node_name(0, "p") == "v(xblock.xcore.xslice.xr0c0.drain_p)"
-    assert read.drain_node_name(15, "n") == "v(xblock.xcore.xslice.xr3c3.drain_n)"
-    assert read.drain_node_name(16, "p") == "v(xblock.xcore.xrows.xr4c0.drain_p)"
-    assert read.drain_node_name(47, "n") == "v(xblock.xcore.xrows.xr11c3.drain_n)"
+    assert read.drain_node_name(0, "p") == "v(xblock.xcore.xslice.r0c0_drain_p)"
+    assert read.drain_node_name(15, "n") == "v(xblock.xcore.xslice.r3c3_drain_n)"
+    assert read.drain_node_name(16, "p") == "v(xblock.xcore.xrows.r4c0_drain_p)"
+    assert read.drain_node_name(47, "n") == "v(xblock.xcore.xrows.r11c3_drain_n)"
 
 
 # Driver log
@@ -384,10 +384,10 @@ def test_script_fails_without_input(tmp_path, name):
 def test_script_fails_without_one_drain(tmp_path):
     synthetic_run(tmp_path)
     edges = 120e-9 + np.arange(READS) * 100e-9
-    write_drains(tmp_path, drain_voltages(edges), leave_out="v(xblock.xcore.xrows.xr9c2.drain_n)")
+    write_drains(tmp_path, drain_voltages(edges), leave_out="v(xblock.xcore.xrows.r9c2_drain_n)")
     result = run_script(tmp_path)
     assert result.returncode != 0
-    assert "xr9c2.drain_n" in result.stderr
+    assert "r9c2_drain_n" in result.stderr
     assert "read_errors" not in result.stdout
 
 

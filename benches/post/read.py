@@ -144,7 +144,7 @@ def drain_node_name(cell, side):
     """Vector name of one pair's drain net, as the bench writes it."""
     row, column = divmod(cell, 4)
     level = "xslice" if row < 4 else "xrows"
-    return f"v(xblock.xcore.{level}.xr{row}c{column}.drain_{side})"
+    return f"v(xblock.xcore.{level}.r{row}c{column}_drain_{side})"
 
 
 def read_errors(records, strobes, selection):
