@@ -40,7 +40,7 @@ $(RTL_BUILD)/population_bench.vvp: $(READ_SOURCES)
 # Read the 48 cells once at the typical corner
 # The listing comes from the post log, and the figures and rows from signoff
 # alone, so that each is printed once.
-read: deps rtl
+read: deps rtl layout
 	@echo "Simulating the whole block and its sequencer at tt, reading all 48 cells once (about 2 minutes on one core)"
 	@mkdir -p build
 	@signoff sim $(CONFIG) read --corner tt > $(READ_LOG) 2>&1; status=$$?; \

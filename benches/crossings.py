@@ -8,7 +8,8 @@ from pathlib import Path
 
 CONFIG = "benches/crossings.toml"
 REPORT = Path("doc/crossings.rst")
-BENCHES = ["amplify", "resolve", "noise", "preselect", "bias_loop", "startup", "read"]
+BENCHES = ["amplify", "memory", "headroom", "load", "resolve", "noise", "preselect", "bias_loop", "startup",
+           "read", "offsets"]
 
 # corner, extra --at setting, description
 CROSSINGS = [
@@ -18,7 +19,7 @@ CROSSINGS = [
     ("ff_hot_passives_high", None, "fast transistors, hot, 1.98 V, with high resistors and capacitors"),
 ]
 
-ROW = re.compile(r"^row (\S+), (met|missed) on the schematic: (.*)$")
+ROW = re.compile(r"^row (\S+), (met|missed)[^:]*: (.*)$")
 
 
 def run(bench, corner, at):
@@ -61,7 +62,8 @@ def main():
         "This file is written by ``make crossings`` (``benches/crossings.py``), which runs each block's",
         "bench once, outside CI, at crossings of the specification's ranges beyond its three corners.",
         "The crossing ss_cold_passives_low has since become a corner of the sign-off configuration.",
-        "Every figure is from the schematic. Edit the generator, not this file.",
+        "Benches that reach the core through puf_slice simulate its extraction, and the offsets",
+        "bench uses schematic blocks. Edit the generator, not this file.",
         "",
     ]
     for corner, at, text in CROSSINGS:

@@ -43,6 +43,8 @@ xr10 col_p col_n ref_p ref_n tail low 0 r10_drain_p r10_drain_n puf_cell
 xr11 col_p col_n ref_p ref_n tail low 0 r11_drain_p r11_drain_n puf_cell
 
 * straight and crossed column switches
+* The crossed switch exists only in this bench, so the cell, the switches and the sense
+* amplifier are placed here as schematic blocks, not through the drawn slice.
 xstraight col_p col_n sens_p sens_n select_straight 0 puf_colsw
 xcrossed col_n col_p sens_p sens_n select_crossed 0 puf_colsw
 

@@ -76,24 +76,52 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The locked limits are in `signoff/puf.limits.toml` and the project's own configuration is `signoff/puf.toml`. It lists the blocks and the benches, and adds the corner `ss_cold_passives_low`, the crossing row `amplified_output_fast_low_supply`, and rows for the regeneration time, the headroom of the tail sink and of the sense nodes, and reads that latch during amplify. To run one bench at one corner while you design, use:
+The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The locked limits are in `signoff/puf.limits.toml` and `signoff/puf_slice.limits.toml`, and each is included by the configuration of its name.
+
+`signoff/puf_slice.toml` (kind analog) judges the drawn slice alone: DRC in the kit's KLayout deck and in Magic's rules, LVS, extraction, the locked row slice_amplified_output on the extraction, and the project's rows on the wiring balance of sens_p and sens_n and of each column's lines. `signoff/puf.toml` (kind models) judges the whole block. Every bench that reaches the core through puf_slice simulates the extracted slice, while puf_rows, puf_bias and puf_latch stay schematics with estimated wire loads. The project adds the corner `ss_cold_passives_low` and its own rows:
+
+| Row | Limit | Corners |
+|---|---|---|
+| amplified_output_fast_low_supply | at least 50 mV | ff_hot at 1.62 V |
+| amplified_output_low_threshold_pair, both references 30 mV high | at least 50 mV | ss_cold_passives_low |
+| regeneration_time | at most 5 ns | every corner |
+| tail_sink_headroom | at least 200 mV | every corner |
+| sense_common_mode, at the trigger | at least 670 mV | every corner |
+| pair_headroom, pair Vds minus Vdsat | at least 50 mV | every corner, and ff_hot at 1.62 V |
+| switch_drop, row and column switches | at most 100 mV | ss_cold, ss_cold_passives_low |
+| load_conductance, the load's own, per side | at least 0.5 uS | every corner |
+| precharge_memory, referred to the input | at most 100 uV | every corner |
+| latched_in_amplify, 40 samples | 0 in every sample | every corner |
+| sa_offset_sigma_corners, 40 samples | at most 3.2 mV | ss_cold, ff_hot, ss_cold_passives_low |
+| sense_wiring_balance (slice) | at most 1% | extraction |
+| column_wiring_balance (slice) | at most 3% | extraction |
+
+Three faults are planted, each a patch applied to a copy: `row_decode_alias` (the row decoder drives row 8 for row 9) must fail read_typical, `minimum_latch_pair` (the NMOS latch pair at the minimum nfet_01v8 size) must fail sa_offset_sigma, and `sens_p_detour` (the sens_p track runs 6 um past the last column) must fail sense_wiring_balance. To run one bench at one corner while you design, use:
 
 ```
 signoff sim signoff/puf.toml amplify --corner ss_cold
 ```
 
+## Layout
+
+`layout/puf_slice.py` draws puf_slice with klayout.db, and `make layout` writes `build/layout/puf_slice.gds` (40.6 um by 122.8 um). The GDS is built, never committed. `make layout-picture` redraws `doc/puf_slice_layout.png` from it.
+
+![puf_slice layout](doc/puf_slice_layout.png)
+
+The slice is mirror-symmetric about its vertical axis, with the p side of every pair on the left. From the top, it holds rows 0 to 3 of the array with a dummy column at each end, the four column switches, the NMOS latch pair and footer, the PMOS switches mirrored about the equaliser, the load, and the degeneration resistors. The load is a cross-quad of eight well islands, each holding two W 8 um fingers of one device, in two rows (Dp Xn Xp Dn, then Dn Xp Xn Dp) with a dummy island at each end. All four load devices therefore share one centroid. The 16 degeneration segments are interleaved so that the four branches share one centroid too, with two dummy segments at each end. Every port and the inner nets that benches probe (the pair drains and the load's source nodes) are labelled on metal in the top cell.
+
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| puf_cell | `ip/puf_cell.spice` | nfet_01v8 pair (W 0.42 um, L 0.5 um) and two nfet_01v8_lvt row switches |
-| puf_colsw | `ip/puf_colsw.spice` | two nfet_01v8_lvt column switches |
-| puf_sa | `ip/puf_sa.spice` | pfet_01v8_lvt diode pair with res_high_po degeneration and trigger switches, pfet_01v8_lvt cross-coupled pair, nfet_01v8_lvt cross-coupled pair with a footer switched by trig, precharge equaliser |
+| puf_cell | `ip/puf_cell.spice` | nfet_01v8 pair (W 0.42 um, L 0.5 um) and two nfet_01v8_lvt row switches (W 1 um). The pair's drains are ports, so that benches probe them by one name in the schematic and in the extraction |
+| puf_colsw | `ip/puf_colsw.spice` | two nfet_01v8_lvt column switches (W 2 um) |
+| puf_sa | `ip/puf_sa.spice` | pfet_01v8_lvt diode and cross-coupled pairs, each device four W 8 um fingers in wells tied to its source, each with four equal res_high_po degeneration segments; diode-branch switches with always-on replicas in the cross branches; standard-threshold cross bypass; nfet_01v8_lvt latch pair with a footer switched by trig; precharge of the sense nodes and of the four degeneration source nodes to the supply |
 | puf_latch | `ip/puf_latch.spice` | static latch with gate-only inputs, transparent while capture is high |
 | puf_bias | `ip/puf_bias.spice` | reference loop (OTA with its own resistor bias, R_ref of 50 res_high_po units), mirrors, common-mode diode, R_p and R_n, 7-unit pre-selection DAC, 20 uA tail sink |
-| puf_slice | `ip/puf_slice.spice` | puf_sa, 4 puf_colsw and rows 0 to 3, the core that will be drawn |
+| puf_slice | `ip/puf_slice.spice` | puf_sa, 4 puf_colsw and rows 0 to 3, drawn by `layout/puf_slice.py` |
 | puf_rows | `ip/puf_rows.spice` | rows 4 to 11 |
-| puf_core | `ip/puf_core.spice` | puf_slice, puf_rows, puf_latch and the estimated wire loads |
+| puf_core | `ip/puf_core.spice` | puf_slice, puf_rows, puf_latch and the estimated wire loads of the routes outside the slice |
 | puf_block | `ip/puf_block.spice` | puf_bias and puf_core |
 
 The row and column switches are nfet_01v8_lvt rather than nfet_01v8. A standard-threshold switch passes at most the supply minus its threshold, which put the pair in triode at ff_hot with a 1.62 V supply (see `doc/failures.rst`). The level puf_core exists so that the benches can place a source in series with ref_p between puf_bias and the array.
@@ -106,7 +134,7 @@ The row and column switches are nfet_01v8_lvt rather than nfet_01v8. A standard-
 | vref | input | 0.40 V reference, drives gates only. It sets the tail current and the pre-selection step (vref/400 = 1.0 mV) |
 | row[11:0] | input | one-hot row select |
 | col[3:0] | input | one-hot column select |
-| pre_n | input | equalises the sense nodes while low |
+| pre_n | input | precharges the sense nodes and the load's source nodes to the supply while low |
 | trig | input | switches the sense amplifier from amplify to latch while high |
 | capture | input | output latch transparent while high |
 | psel_sign | input | sign of the forced offset, 1 for V(ref_p) > V(ref_n) |
@@ -121,7 +149,7 @@ A read is 10 cycles of a 100 MHz clock. Every phase signal changes on the rising
 
 | Cycle | Time (ns) | pre_n | trig | capture | Action |
 |---|---|---|---|---|---|
-| 0 | 0 to 10 | 0 | 0 | 0 | new address and code, sense nodes equalised |
+| 0 | 0 to 10 | 0 | 0 | 0 | new address and code, sense nodes precharged to the supply |
 | 1 to 8 | 10 to 90 | 1 | 0 | 0 | amplify at high impedance |
 | 9 | 90 to 95 | 1 | 1 | 1 | regenerate, latch transparent |
 | 9 | 95 to 100 | 1 | 1 | 0 | bit held |
@@ -155,12 +183,15 @@ In the read bench every sequencer output reaches the block through a sky130_fd_s
 | amplify | amplified_output | codes +5 and -5 on cell r0c0, output at 90 ns referred to exactly 5 mV by the forced offset measured in the same run |
 | resolve | resolve_2mv | +-2 mV as codes +-2 and from a series source at code 0, on the four corner cells |
 | memory | precharge_memory | four reads of one mismatch-free cell, codes +5, 0, -5, 0. Half the difference of the two code-0 outputs, referred to the input by the mean gain of the two forced reads, is the memory of the previous bit (memory_signed_uv, positive when the previous bit is reinforced) |
+| headroom | pair_headroom, pair_headroom_fast_low_supply, switch_drop | operating point of the amplify state on cell r4c0, which lies outside the slice so that its devices keep their names. Also prints the net conductance and capacitance of a side (net_g_us, side_c_ff) from the impedance of the sense nodes |
+| load | load_conductance | the sense amplifier alone, with two equal DC sinks of 8, 10 and 12 uA in place of the pair, so the net conductance is the load's own. The least of the three is printed |
 | noise | input_noise | `.noise` in the amplify state, source in series with ref_p, integrated from 1 Hz to 6.25 MHz |
-| offsets | cell_offset_sigma, sa_offset_sigma | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, found by bisection. Half the sum is the sense amplifier's offset and half the difference is the cell's. At corners below 100 C the deck repeats the search at 110 C on the same sample, and the shift of the sense amplifier's offset (sa_shift_mv) is printed. Also counts reads that latched during amplify, in both searches |
+| offsets | cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, found by bisection. Half the sum is the sense amplifier's offset and half the difference is the cell's. At corners below 100 C the deck repeats the search at 110 C on the same sample, and the shift of the sense amplifier's offset (sa_shift_mv) is printed. Also counts reads that latched during amplify, in both searches. The crossed switch exists only here, so this bench places the cell, the switches and the sense amplifier as schematic blocks |
 | preselect | preselect rows | forced offset for the 15 codes, DC, with the array as load |
 | bias_loop | bias_loop_phase_margin | reference loop broken at the OTA output |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
 | population | ones_fraction (stretch) | whole block reads all 48 cells at code 0, 10 mismatch samples |
+| wiring (slice) | sense_wiring_balance, column_wiring_balance | sums the extracted capacitors on sens_p, sens_n and each column's col_p and col_n, and prints the worst difference over the mean of each pair (`benches/wiring_balance.py`) |
 
 Figures beyond a single measure are computed by the scripts in `benches/post/`, which have their own tests in `tests/`. `make mutations` applies single-line mutations to those scripts, each in a copy of the tree, and reports for each one whether the tests caught it. A mutation that is missed is reported and does not fail the target. The run uses two cores and takes about a minute and a half.
 
