@@ -50,7 +50,7 @@ read: deps rtl layout
 	  exit $$status
 
 # Measurement and logic tests, then the whole sign-off
-test: deps rtl pytest signoff pending
+test: deps rtl pytest mutations signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
