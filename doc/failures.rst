@@ -67,3 +67,10 @@ Cross bypass leaked at 110 C
 ----------------------------
 The pfet_01v8_lvt bypass of the cross degeneration (W 4 um, L 0.35 um) leaked 0.39 uA at ff_hot with its gate at the supply, 7% of the cross device's current, which shunted the degeneration and lowered the load's net conductance to 0.71 uS. The bypass is now a pfet_01v8 (W 4 um, L 0.15 um). The load alone now has 1.84 uS at ff_hot and 1.16 uS at ss_cold, its least. Shown at the review of the first cut by a single-device operating point of the bypass at ff_hot, and now by ``signoff sim signoff/puf.toml load``.
 
+Extracted slice favoured one sign
+---------------------------------
+The first drawing of the slice gave outputs 8 mV apart for +5 mV and -5 mV at tt on the extracted netlist, where the schematic gives the same output for both signs. The sense and source-node tracks were laid in one order across both rows of the load, so sens_p and sens_n crossed different neighbours and their wiring capacitance differed. The second load row now takes the mirrored track order and the sense and column lines have shields on both sides. The two signs now give 114.9 mV and 115.4 mV. Shown by ``signoff run signoff/puf_slice.toml`` (the amplify bench's vout_pos_mv and vout_neg_mv), and now held by sense_wiring_balance.
+
+Resistor segments extracted short
+---------------------------------
+The degeneration segments were first drawn 0.16 um shorter than the schematic, because the device table of Magic's technology file adds 0.16 um to a res_high_po's length. Magic reported the drawn length of the poly.res marker instead, so every segment extracted at 23.84 um. The marker now covers exactly the schematic length, and the segments extract as 24 um and 24.75 um. Shown by ``signoff extract signoff/puf_slice.toml`` (``build/extracted/puf_slice.spice``).
