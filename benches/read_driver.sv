@@ -1,6 +1,6 @@
 // Read bench driver for d_cosim
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module read_bench #(
     parameter bit FORCED_CODES = 1'b1,

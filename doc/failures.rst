@@ -74,3 +74,7 @@ The first drawing of the slice gave outputs 8 mV apart for +5 mV and -5 mV at tt
 Resistor segments extracted short
 ---------------------------------
 The degeneration segments were first drawn 0.16 um shorter than the schematic, because the device table of Magic's technology file adds 0.16 um to a res_high_po's length. Magic reported the drawn length of the poly.res marker instead, so every segment extracted at 23.84 um. The marker now covers exactly the schematic length, and the segments extract as 24 um and 24.75 um. Shown by ``signoff extract signoff/puf_slice.toml`` (``build/extracted/puf_slice.spice``).
+
+Read bench voided by a co-simulation time reversal
+--------------------------------------------------
+With the extracted slice in the block, the read bench at ss_cold and ss_cold_passives_low stopped with "time reversal in Icarus Shim VPI", at the falling clock edges of 1.425, 2.825 and 4.225 us. ngspice had rejected a time step by 3 to 19 ps after the Verilog side had advanced, and the shim reports any step back of more than one Verilog tick, which was 1 ps. The sequencer and its driver now run at a precision of 100 ps, within which the shim takes such a step as the normal misalignment of the two time bases. The phases are 5 to 80 ns long, so 100 ps costs them nothing. All 48 reads then return the right bit at every corner. Shown by ``signoff run signoff/puf.toml`` (read at ss_cold and ss_cold_passives_low), then ``signoff sim signoff/puf.toml read --corner ss_cold``.

@@ -1,6 +1,6 @@
 // PUF read sequencer
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module puf_read_ctrl (
     input  logic        clk,
