@@ -197,7 +197,7 @@ Figures beyond a single measure are computed by the scripts in `benches/post/`, 
 
 ## Requirements
 
-The design machines provide ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, the sky130A PDK under `PDK_ROOT`, and `signoff`. The Python scripts use Python 3 with numpy, and the tests use pytest. `make` and `.ci/run` install numpy and pytest from PyPI when they are missing.
+The design machines provide ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, Magic and netgen, the sky130A PDK under `PDK_ROOT`, a Python with the klayout module under `PYTHON_EXE`, and `signoff`. The Python scripts use Python 3 with numpy, and the tests use pytest. `make` and `.ci/run` install numpy and pytest from PyPI when they are missing, and `.ci/run` installs klayout from PyPI when `PYTHON_EXE` has no klayout module.
 
 ## Documents
 
