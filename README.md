@@ -36,41 +36,59 @@ make test     # measurement and logic tests, then the whole sign-off run
 
 ## Results
 
-Each figure comes from a simulation of the schematic (no layout is drawn yet), by the sign-off run `signoff run signoff/puf.toml` at the corners of the specification, tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and at the project's own corner ss_cold_passives_low (ss, 1.62 V, -40 C, resistors and capacitors low), which holds the crossing where the gain was once short. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples at tt.
+The figures come from two runs of 2026-12-22 at the corners of the specification, tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and at the project's own corner ss_cold_passives_low (ss, 1.62 V, -40 C, resistors and capacitors low):
 
-Run: `signoff run signoff/puf.toml` of 2026-12-21 on the schematic, verdict SIGNOFF OPEN (every open item is a part not built yet).
+- extracted: `signoff run signoff/puf.toml` with the drawn slice in the block, verdict SIGNOFF OPEN (every open item is a part not built yet), and `signoff run signoff/puf_slice.toml`, verdict SIGNOFF PASS;
+- schematic: the same block run with the slice still a schematic, made just before the slice was drawn. Its spec stage ran in full, and the run was stopped in its faults stage.
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_cold_passives_low |
-|---|---|---|---|---|---|
-| read_typical, read_corners: read errors over 48 cells | 0 bits | 0 | 0 | 0 | 0 |
-| read_current: supply current while reading | at most 120 uA | 56.9 uA | | | |
-| amplified_output: output before trigger for 5 mV, worse sign | at least 50 mV | 119.7 mV | 97.8 mV | 109.6 mV | 63.4 mV |
-| amplified_output_fast_low_supply: the same at ff_hot and 1.62 V | at least 50 mV | | | 99.3 mV | |
-| resolve_2mv: wrong bits over 16 reads of +-2 mV | 0 bits | 0 | 0 | 0 | 0 |
-| input_noise: input-referred noise, estimate from .noise | at most 1000 uV | 483 uV | 449 uV | 502 uV | 430 uV |
-| cell_offset_sigma: pair offset sigma, 40 samples | at least 16 mV | 20.8 mV | | | |
-| sa_offset_sigma: sense amplifier offset sigma, 40 samples | at most 3.2 mV | 1.57 mV | | | |
-| preselect_step_min, preselect_step_max: steps over codes -7 to +7 | 0.75 to 1.25 mV | 0.996 to 1.005 mV | 0.978 to 0.987 mV | 1.005 to 1.012 mV | 0.976 to 0.986 mV |
-| preselect_monotonic: reversed steps | 0 | 0 | 0 | 0 | 0 |
-| bias_loop_phase_margin | at least 60 deg | 71.3 deg | 67.7 deg | 75.0 deg | 69.0 deg |
-| bias_startup: settling to 1% after the supply ramp | at most 5 us | 1.78 us | 1.61 us | 1.82 us | 1.43 us |
-| regeneration_time: trigger to 80% of the supply (read, worst of 48) | at most 5 ns | 2.09 ns | 2.36 ns | 2.34 ns | 2.43 ns |
-| tail_sink_headroom: tail sink Vds late in amplify (read, least of 48) | at least 200 mV | 330 mV | 257 mV | 416 mV | 301 mV |
-| sense_common_mode: sense common mode at the trigger (read, least of 48) | at least 670 mV | 1147 mV | 782 mV | 1448 mV | 768 mV |
-| latched_in_amplify: reads of the offset search that latched before the trigger, 40 samples | 0 in every sample | 0 | | | |
-| ones_fraction (stretch): share of ones, 10 samples at code 0 | 0.4 to 0.6 | 0.506 | | | |
-| error_after_masking, model_agreement | | not built | | | |
+Every bench that reaches the core through puf_slice (read, amplify, resolve, memory, noise, preselect, bias_loop, startup, population, headroom) simulates the extracted slice in the extracted run, with rows 4 to 11, the bias generator and the output latch as schematics. The offsets and load benches place their blocks as schematics in both runs. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples.
 
-The same run printed these figures, which no row judges:
+| Row | Limit | Netlist | tt | ss_cold | ff_hot | ss_cold_passives_low |
+|---|---|---|---|---|---|---|
+| read_typical, read_corners: read errors over 48 cells | 0 bits | extracted | 0 | 0 | 0 | 0 |
+| read_current: supply current while reading | at most 120 uA | extracted | 58.4 uA | | | |
+| amplified_output: output before trigger for 5 mV, worse sign | at least 50 mV | extracted | 115.4 mV | 96.7 mV | 86.9 mV | 65.9 mV |
+| | | schematic | 139.6 mV | 109.5 mV | 98.2 mV | 68.5 mV |
+| slice_amplified_output: the same, slice configuration | at least 50 mV | extracted | 115.4 mV | 96.7 mV | 86.9 mV | |
+| amplified_output_fast_low_supply: at ff_hot and 1.62 V | at least 50 mV | extracted | | | 79.8 mV | |
+| amplified_output_low_threshold_pair: both references +30 mV | at least 50 mV | extracted | | | | 57.3 mV |
+| resolve_2mv: wrong bits over 16 reads of +-2 mV | 0 bits | extracted | 0 | 0 | 0 | 0 |
+| input_noise: input-referred noise, estimate from .noise | at most 1000 uV | extracted | 488 uV | 455 uV | 505 uV | 440 uV |
+| cell_offset_sigma: pair offset sigma | at least 16 mV | schematic | 20.8 mV | | | |
+| sa_offset_sigma, sa_offset_sigma_corners: sense amplifier offset sigma | at most 3.2 mV | schematic | 1.56 mV | 1.46 mV | 1.70 mV | 1.83 mV |
+| latched_in_amplify: reads that latched before the trigger | 0 in every sample | schematic | 0 | 0 | 0 | 0 |
+| preselect_step_min, preselect_step_max: steps over codes -7 to +7 | 0.75 to 1.25 mV | extracted | 0.996 to 1.005 mV | 0.978 to 0.987 mV | 1.005 to 1.012 mV | 0.976 to 0.986 mV |
+| preselect_monotonic: reversed steps | 0 | extracted | 0 | 0 | 0 | 0 |
+| bias_loop_phase_margin | at least 60 deg | extracted | 71.3 deg | 67.7 deg | 75.0 deg | 69.0 deg |
+| bias_startup: settling to 1% after the supply ramp | at most 5 us | extracted | 1.78 us | 1.61 us | 1.82 us | 1.43 us |
+| regeneration_time: trigger to 80% of the supply, worst of 48 | at most 5 ns | extracted | 2.65 ns | 3.14 ns | 2.91 ns | 3.37 ns |
+| | | schematic | 2.05 ns | 2.34 ns | 2.32 ns | 2.50 ns |
+| tail_sink_headroom: tail sink Vds late in amplify, least of 48 | at least 200 mV | extracted | 331 mV | 258 mV | 417 mV | 306 mV |
+| sense_common_mode: at the trigger, least of 48 | at least 670 mV | extracted | 1148 mV | 770 mV | 1520 mV | 754 mV |
+| pair_headroom: pair Vds minus Vdsat | at least 50 mV | extracted | 336 mV | 193 mV | 453 mV | 93 mV |
+| pair_headroom_fast_low_supply: at ff_hot and 1.62 V | at least 50 mV | extracted | | | 124 mV | |
+| switch_drop: row and column switches | at most 100 mV | extracted | | 78 mV | | 84 mV |
+| load_conductance: the load's own, per side | at least 0.5 uS | schematic | 1.22 uS | 1.16 uS | 1.84 uS | 1.39 uS |
+| precharge_memory: previous bit referred to the input | at most 100 uV | extracted | 2.2 uV | 2.1 uV | 0.2 uV | 1.3 uV |
+| sense_wiring_balance (slice): sens_p against sens_n | at most 1% | extracted | 0.33% | | | |
+| column_wiring_balance (slice): worst column | at most 3% | extracted | 1.43% | | | |
+| ones_fraction (stretch): share of ones, 10 samples at code 0 | 0.4 to 0.6 | extracted | 0.510 | | | |
+| error_after_masking, model_agreement | | | not built | | | |
 
-| Figure | tt | ss_cold | ff_hot | ss_cold_passives_low |
-|---|---|---|---|---|
-| sense common mode at 95 ns, after regeneration, so close to half the supply (amplify) | 895 mV | 804 mV | 988 mV | 801 mV |
-| gain before trigger (amplify, worse sign) | 23.9 | 19.6 | 21.9 | 12.7 |
-| tail current (preselect) | 19.4 uA | 17.5 uA | 21.7 uA | 23.3 uA |
-| common-mode diode movement over the 15 codes (preselect) | 0.63 mV | 0.60 mV | 0.67 mV | 0.66 mV |
+The gain budget of the design is A = (gm/G)(1 - exp(-G T / C)) with T = 80 ns. The headroom bench measures gm of the pair, the net conductance G and the capacitance C of a side in the amplify state, and the amplify bench measures the gain in a transient. Both are from the extracted run.
 
-Both planted faults of the configuration were caught in the same run: `row_decode_alias` (the row decoder drives row 8 for row 9) fails read_typical, and `minimum_latch_pair` (the NMOS latch pair at the minimum nfet_01v8 size) fails sa_offset_sigma. The crossings of the ranges that no sign-off corner reaches are run by `make crossings`, outside CI, and recorded in `doc/crossings.rst`.
+| Corner | gm | G | C | C/G | A from the formula | A from the transient |
+|---|---|---|---|---|---|---|
+| tt | 53.9 uS | 1.39 uS | 135 fF | 97 ns | 21.8 | 23.1 |
+| ss_cold | 55.7 uS | 2.23 uS | 133 fF | 60 ns | 18.5 | 19.3 |
+| ff_hot | 52.2 uS | 1.97 uS | 148 fF | 75 ns | 17.4 | 17.4 |
+| ss_cold_passives_low | 60.0 uS | 4.08 uS | 129 fF | 32 ns | 13.5 | 13.2 |
+
+The transient reads up to 6% above the formula at tt, because the sense nodes start from the supply and integrate the pair's current with no load for the first 15 to 20 ns. At ss_cold_passives_low the gain is set by G, which there still holds the pair's output conductance (the load alone has 1.39 uS), so the wiring of the drawn slice costs that corner little.
+
+The same extracted run printed the shift of the sense amplifier's offset from the corner's temperature to 110 C on each of the 40 samples: 0.21 mV rms from 27 C (largest 0.55 mV), 0.60 mV rms from -40 C at ss_cold, and 1.06 mV rms from -40 C at ss_cold_passives_low. With the first cut's low-threshold cross bypass, the review of the first cut found a shift of 1.1 to 1.2 mV rms between tt and ff_hot on the same samples, a measure that includes the change of process as well.
+
+Three faults are planted and were caught in the same runs: `row_decode_alias` fails read_typical, `minimum_latch_pair` fails sa_offset_sigma, and `sens_p_detour` fails sense_wiring_balance (3.2% against 1%). The crossings of the ranges that no sign-off corner reaches are run by `make crossings`, outside CI, and recorded in `doc/crossings.rst`.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`, which `make test` prints.
 
