@@ -1,5 +1,6 @@
 # Crossings of the specification's ranges
 
+import os
 import re
 import subprocess
 import sys
@@ -8,8 +9,9 @@ from pathlib import Path
 
 CONFIG = "benches/crossings.toml"
 REPORT = Path("doc/crossings.rst")
-BENCHES = ["amplify", "memory", "headroom", "load", "resolve", "noise", "preselect", "bias_loop", "startup",
-           "read", "offsets"]
+# The offsets bench runs 40 mismatch samples, so it goes first.
+BENCHES = ["offsets", "read", "amplify", "memory", "headroom", "load", "resolve", "noise", "preselect",
+           "bias_loop", "startup"]
 
 # corner, extra --at setting, description
 CROSSINGS = [
@@ -40,8 +42,8 @@ def run(bench, corner, at):
 
 
 def main():
-    jobs = [(bench, corner, at, text) for corner, at, text in CROSSINGS for bench in BENCHES]
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    jobs = [(bench, corner, at, text) for bench in BENCHES for corner, at, text in CROSSINGS]
+    with ThreadPoolExecutor(max_workers=min(8, os.cpu_count() or 1)) as pool:
         futures = [pool.submit(run, bench, corner, at) for bench, corner, at, _ in jobs]
         results = []
         failed = False
