@@ -61,7 +61,7 @@ Four reads of one mismatch-free cell at codes +5, 0, -5 and 0 showed the code-0 
 
 Shared load well doubled the sense capacitance
 ----------------------------------------------
-To let the load be drawn interdigitated, its four devices were first put in one well at the supply. The capacitance of each sense node rose from 78 fF to 163 fF, because the degeneration source nodes no longer follow the gates, and the output for 5 mV fell from 119.7 mV to 79.6 mV at tt and to 37.3 mV at ss_cold_passives_low. Each load finger pair now has its own well tied to its source, and the wells are placed as a common centroid. Shown by an AC impedance run of the sense nodes in the amplify state (a scratch deck, since kept as ``benches/headroom.sp``) and by ``signoff sim signoff/puf.toml amplify``.
+To let the load be drawn interdigitated, its four devices were first put in one well at the supply. The capacitance of each sense node rose from 78 fF to 163 fF against the same design with each well tied to its source, and the output for 5 mV fell to 79.6 mV at tt and to 37.3 mV at ss_cold_passives_low, below the specification's 50 mV there. Each load finger pair now has its own well tied to its source, and the wells are placed as a common centroid. Shown by an AC impedance run of the sense nodes in the amplify state (a scratch deck, since kept as ``benches/headroom.sp``) and by ``signoff sim signoff/puf.toml amplify``.
 
 Cross bypass leaked at 110 C
 ----------------------------
