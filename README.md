@@ -221,3 +221,5 @@ The design machines provide ngspice 45 with XSPICE and the Icarus co-simulation 
 
 - `doc/design_review.rst` lists the findings of the design reviews with the bench or row that covers each.
 - `doc/failures.rst` records the design failures met so far, with cause, fix and the run that showed each.
+- `doc/crossings.rst` records each bench at the crossings of the ranges that no sign-off corner reaches, written by `make crossings`.
+- `doc/puf_slice_layout.png` is the drawn slice, written by `make layout-picture`.
