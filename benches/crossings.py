@@ -65,7 +65,10 @@ def main():
         "bench once, outside CI, at crossings of the specification's ranges beyond its three corners.",
         "The crossing ss_cold_passives_low has since become a corner of the sign-off configuration.",
         "Benches that reach the core through puf_slice simulate its extraction, and the offsets",
-        "bench uses schematic blocks. Edit the generator, not this file.",
+        "bench uses schematic blocks. Every row is judged at every crossing, so switch_drop,",
+        "which holds at the slow, cold corners alone, shows as missed at the fast crossings, where",
+        "the switches run as cascodes and the pair keeps its margin (pair_headroom).",
+        "Edit the generator, not this file.",
         "",
     ]
     for corner, at, text in CROSSINGS:
