@@ -353,7 +353,7 @@ def build():
     n_sd = levels(y_n - 1.0, ["sens_p|sens_n", "foot", "vss", "trig_b"])
     mos(-1.04, y_n, 2.0, 0.5, ["sens_p", "foot", "sens_n"], ["sens_n", "sens_p"], "n", lvt=True,
         gate_band=n_gate, sd_band=n_sd)
-    # Split the footer into two mirrored fingers, which LVS merges into one device.
+    # Draw the footer as its two mirrored fingers
     mos(-2.91, y_n, 2.0, 0.15, ["vss", "foot"], "trig", "n", gate_band=n_gate, sd_band=n_sd, tap=("vss",))
     mos(2.04, y_n, 2.0, 0.15, ["foot", "vss"], "trig", "n", gate_band=n_gate, sd_band=n_sd, tap=("vss",))
     mos(3.71, y_n, 0.5, 0.15, ["trig_b", "vss"], "trig", "n", gate_band=n_gate, sd_band=n_sd, tap=("vss",))
