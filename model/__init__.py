@@ -1,0 +1,1 @@
+# PUF block model

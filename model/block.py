@@ -1,0 +1,246 @@
+# PUF block model
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+CELLS = 48
+KEEP = 32
+STEPS = (7, 6, 5, 4, 3, 2, 1)
+REPEATS = 16
+ENROLL_TEMP = 27.0
+READ_TEMPS = (-40.0, 27.0, 110.0)
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """Spreads, noise and drift of one process corner, all referred to the cell inputs in mV.
+
+    Offsets are those of a triggered read at enrollment (27 C, nominal supply).
+    A shift maps each read temperature to the offset's move from enrollment,
+    as (mean, rms) over mismatch samples.
+    """
+
+    cell_sigma_mv: float
+    sa_mean_mv: float
+    sa_sigma_mv: float
+    step_mv: float
+    enroll_noise_mv: float
+    read_noise_mv: dict
+    cell_shift_mv: dict
+    sa_shift_mv: dict
+    cell_tempco_uv_per_k: float
+    sources: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        for name in ("cell_sigma_mv", "sa_sigma_mv", "step_mv", "enroll_noise_mv", "cell_tempco_uv_per_k"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise ValueError(f"{name} = {value!r} is not a finite number of at least 0")
+        if not self.step_mv > 0:
+            raise ValueError("step_mv must be above 0")
+        if not isinstance(self.sa_mean_mv, (int, float)) or not math.isfinite(self.sa_mean_mv):
+            raise ValueError(f"sa_mean_mv = {self.sa_mean_mv!r} is not a finite number")
+        for name in ("read_noise_mv", "cell_shift_mv", "sa_shift_mv"):
+            table = getattr(self, name)
+            if not isinstance(table, dict) or set(table) != set(READ_TEMPS):
+                raise ValueError(f"{name} must hold exactly the read temperatures {READ_TEMPS}")
+            for temp, value in table.items():
+                values = value if isinstance(value, tuple) else (value,)
+                if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+                    raise ValueError(f"{name} at {temp} C = {value!r} is not finite")
+        if any(value < 0 for value in self.read_noise_mv.values()):
+            raise ValueError("read noise must be at least 0")
+        for name in ("cell_shift_mv", "sa_shift_mv"):
+            for temp, value in getattr(self, name).items():
+                if not (isinstance(value, tuple) and len(value) == 2 and value[1] >= 0):
+                    raise ValueError(f"{name} at {temp} C must be (mean, rms) with rms at least 0")
+
+
+@dataclass
+class Population:
+    """Drawn offsets of a set of blocks, in mV at enrollment, with the drift of each read temperature."""
+
+    cell: np.ndarray
+    sa: np.ndarray
+    cell_shift: dict
+    sa_shift: dict
+    cell_tempco: np.ndarray
+
+    @property
+    def blocks(self):
+        return self.cell.shape[0]
+
+
+def draw_population(parameters, blocks, seed):
+    """Draw V_cell for each cell and V_sa once for each block, with their drift."""
+    generator = np.random.default_rng(seed)
+    cell = generator.normal(0.0, parameters.cell_sigma_mv, (blocks, CELLS))
+    sa = generator.normal(parameters.sa_mean_mv, parameters.sa_sigma_mv, blocks)
+    cell_shift = {}
+    sa_shift = {}
+    for temp in READ_TEMPS:
+        mean, rms = parameters.cell_shift_mv[temp]
+        cell_shift[temp] = generator.normal(mean, rms, (blocks, CELLS))
+        mean, rms = parameters.sa_shift_mv[temp]
+        sa_shift[temp] = generator.normal(mean, rms, blocks)
+    cell_tempco = generator.normal(0.0, parameters.cell_tempco_uv_per_k * 1e-3, (blocks, CELLS))
+    return Population(cell, sa, cell_shift, sa_shift, cell_tempco)
+
+
+def offset_at(population, temp, own_drift=True):
+    """Return V_cell + V_sa of every cell at a read temperature, in mV.
+
+    The simulated shift covers the move of the sense amplifier and of the cell
+    from enrollment. The own term adds a random temperature coefficient to each
+    cell pair, which the kit's mismatch models leave out.
+    """
+    if temp == ENROLL_TEMP and temp not in population.cell_shift:
+        return population.cell + population.sa[:, None]
+    offset = population.cell + population.cell_shift[temp] + (population.sa + population.sa_shift[temp])[:, None]
+    if own_drift:
+        offset = offset + population.cell_tempco * (temp - ENROLL_TEMP)
+    return offset
+
+
+def read(offset, forced_mv, noise_mv, generator, repeats=1):
+    """Read every cell: the bit is the sign of V_cell + V_sa + V_forced + n, with n new for each read.
+
+    Returns bits of shape (repeats,) + offset.shape.
+    """
+    noise = generator.normal(0.0, noise_mv, (repeats,) + offset.shape) if noise_mv > 0 else 0.0
+    return (offset + forced_mv + noise > 0).astype(np.uint8)
+
+
+def enrollment_reads(population, parameters, seed):
+    """Draw the reads that enrollment makes: 16 at +step and 16 at -step for every step.
+
+    Returns a dict from code (-7 to +7, 0 left out) to bits of shape (16, blocks, 48).
+    """
+    generator = np.random.default_rng(seed)
+    offset = population.cell + population.sa[:, None]
+    reads = {}
+    for step in STEPS:
+        for code in (step, -step):
+            reads[code] = read(offset, code * parameters.step_mv, parameters.enroll_noise_mv, generator, REPEATS)
+    return reads
+
+
+def enroll(reads, blocks):
+    """Pick each block's step and mask from the enrollment reads.
+
+    A cell is masked at a step when its 32 reads there are not all equal. The
+    largest step that keeps at least 32 of 48 cells is chosen. A block that no
+    step serves fails, with step 0 and the mask of step 1.
+    """
+    steps = np.zeros(blocks, dtype=int)
+    masks = np.ones((blocks, CELLS), dtype=bool)
+    keys = np.zeros((blocks, CELLS), dtype=np.uint8)
+    for block in range(blocks):
+        for step in STEPS:
+            both = np.concatenate((reads[step][:, block, :], reads[-step][:, block, :]))
+            stable = np.all(both == both[0], axis=0)
+            masks[block] = ~stable
+            keys[block] = both[0]
+            if stable.sum() >= KEEP:
+                steps[block] = step
+                break
+    return steps, masks, keys
+
+
+@dataclass
+class Result:
+    error_pct: dict
+    error_no_own_pct: dict
+    masked_pct: float
+    steps: np.ndarray
+    failed_blocks: list
+    ones_fraction: float
+    kept_bits: int
+
+    @property
+    def worst_temp(self):
+        return max(self.error_pct, key=lambda temp: (self.error_pct[temp], -abs(temp - ENROLL_TEMP)))
+
+
+def error_after_masking(population, parameters, steps, masks, keys, seed, reads_per_temp):
+    """Return the share of kept bits, in %, that differ from enrollment in single reads at each read temperature.
+
+    Each kept bit is read reads_per_temp times at code 0, and every read counts.
+    Blocks that failed enrollment keep no bits.
+    """
+    kept = ~masks & (steps > 0)[:, None]
+    if not kept.any():
+        raise ValueError("no block kept a bit, so the error after masking is undefined")
+    with_own = {}
+    without_own = {}
+    for index, temp in enumerate(READ_TEMPS):
+        noise = parameters.read_noise_mv[temp]
+        for own, table in ((True, with_own), (False, without_own)):
+            generator = np.random.default_rng((seed, index))
+            bits = read(offset_at(population, temp, own), 0.0, noise, generator, reads_per_temp)
+            wrong = (bits != keys[None]) & kept[None]
+            table[temp] = 100.0 * wrong.sum() / (kept.sum() * reads_per_temp)
+    return with_own, without_own
+
+
+def run(parameters, blocks=22, seed=2026, reads_per_temp=100):
+    """Draw a population, enroll it at 27 C and return its error after masking."""
+    population = draw_population(parameters, blocks, seed)
+    reads = enrollment_reads(population, parameters, seed + 1)
+    steps, masks, keys = enroll(reads, blocks)
+    with_own, without_own = error_after_masking(population, parameters, steps, masks, keys, seed + 2,
+                                                reads_per_temp)
+    kept = ~masks & (steps > 0)[:, None]
+    return Result(
+        error_pct=with_own,
+        error_no_own_pct=without_own,
+        masked_pct=100.0 * masks[steps > 0].mean() if (steps > 0).any() else 100.0,
+        steps=steps,
+        failed_blocks=[int(block) for block in np.flatnonzero(steps == 0)],
+        ones_fraction=float(keys[kept].mean()),
+        kept_bits=int(kept.sum()),
+    )
+
+
+def amplified_output(gm_us, g_us, c_ff, time_ns, input_mv):
+    """Differential output before the trigger, A (V_forced + V_offset), in mV.
+
+    A = (gm/G)(1 - exp(-G T / C)) is the gain of one side's net conductance G
+    and capacitance C, charged by the pair's differential current gm V for T.
+    """
+    if not (gm_us > 0 and c_ff > 0 and time_ns > 0) or not math.isfinite(g_us):
+        raise ValueError("gm, C and T must be above 0 and G finite")
+    rate = g_us * 1e-6 * time_ns * 1e-9 / (c_ff * 1e-15)
+    if abs(rate) < 1e-9:
+        gain = gm_us * 1e-6 * time_ns * 1e-9 / (c_ff * 1e-15)
+    else:
+        gain = (gm_us / g_us) * (1.0 - math.exp(-rate))
+    return gain * input_mv
+
+
+def flip_share(ratio, low, high, reference):
+    """Share of cells whose sign differs between two temperatures.
+
+    An offset V0 + k (T - reference), with V0 and k Gaussian of sigmas s0 and
+    ratio * s0, differs in sign between low and high with the probability
+    arccos(rho) / pi, rho being the correlation of the two offsets.
+    """
+    a, b = (low - reference) * ratio, (high - reference) * ratio
+    rho = (1.0 + a * b) / math.sqrt((1.0 + a * a) * (1.0 + b * b))
+    return math.acos(max(-1.0, min(1.0, rho))) / math.pi
+
+
+def tempco_ratio(share, low, high, reference):
+    """Invert flip_share for the ratio of the tempco sigma to the offset sigma, per kelvin."""
+    if not 0.0 < share < 0.5:
+        raise ValueError(f"flip share {share} must lie between 0 and 0.5")
+    lower, upper = 0.0, 1.0
+    for _ in range(200):
+        middle = 0.5 * (lower + upper)
+        if flip_share(middle, low, high, reference) < share:
+            lower = middle
+        else:
+            upper = middle
+    return 0.5 * (lower + upper)
