@@ -67,42 +67,22 @@ Cw_ref_n ref_n 0 15f
 Cw_tail tail 0 15f
 Cw_dout dout 0 5f
 
-* temperature of the run, for the hot search
-Btemperature temperature 0 v = temper
-Rtemperature temperature 0 1k
-
 .control
 set num_threads=1
-save v(sens_p) v(sens_n) v(dout) v(vdd) v(temperature)
+save v(sens_p) v(sens_n) v(dout) v(vdd)
 echo > offsets_trace.txt
 
 * Bisect on complete triggered reads, straight switch first. The NMOS latch
 * pair is off at DC, so a DC balance point would leave its offset out.
 * The search state is kept in shell variables because every tran opens a new plot.
-* Passes 2 and 3 repeat the search at 110 C on the same mismatch sample, so the
-* sense amplifier's drift with temperature is seen apart from the cell's.
 set pass = 0
-set passes = 4
-while $pass < $passes
+while $pass < 2
   if $pass = 0
     set switch = straight
     let polarity = 1
   end
   if $pass = 1
     set switch = crossed
-    let polarity = -1
-    alter Vstraight dc = 0
-    alter Vcrossed dc = $supply
-  end
-  if $pass = 2
-    set switch = straight_hot
-    let polarity = 1
-    alter Vstraight dc = $supply
-    alter Vcrossed dc = 0
-    option temp = 110
-  end
-  if $pass = 3
-    set switch = crossed_hot
     let polarity = -1
     alter Vstraight dc = 0
     alter Vcrossed dc = $supply
@@ -121,7 +101,6 @@ while $pass < $passes
     meas tran bit find v(dout) at=98n
     meas tran out90 find output at=90n
     meas tran level find v(vdd) at=98n
-    meas tran celsius find v(temperature) at=1n
     set supply = "$&level"
     echo "$switch $middle $&bit $&out90" >> offsets_trace.txt
 
@@ -135,14 +114,6 @@ while $pass < $passes
     let step = $step + 1
   end
 
-  * Skip the hot search where the corner is already hot
-  if $pass = 1
-    let hot = celsius - 100
-    if hot > 0
-      set passes = 2
-      echo "corner at $&celsius C, no hot search"
-    end
-  end
   let pass = $pass + 1
   set pass = "$&pass"
 end

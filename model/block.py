@@ -96,8 +96,6 @@ def offset_at(population, temp, own_drift=True):
     from enrollment. The own term adds a random temperature coefficient to each
     cell pair, which the kit's mismatch models leave out.
     """
-    if temp == ENROLL_TEMP and temp not in population.cell_shift:
-        return population.cell + population.sa[:, None]
     offset = population.cell + population.cell_shift[temp] + (population.sa + population.sa_shift[temp])[:, None]
     if own_drift:
         offset = offset + population.cell_tempco * (temp - ENROLL_TEMP)
@@ -109,7 +107,8 @@ def read(offset, forced_mv, noise_mv, generator, repeats=1):
 
     Returns bits of shape (repeats,) + offset.shape.
     """
-    noise = generator.normal(0.0, noise_mv, (repeats,) + offset.shape) if noise_mv > 0 else 0.0
+    shape = (repeats,) + offset.shape
+    noise = generator.normal(0.0, noise_mv, shape) if noise_mv > 0 else np.zeros(shape)
     return (offset + forced_mv + noise > 0).astype(np.uint8)
 
 

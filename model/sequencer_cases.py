@@ -55,7 +55,9 @@ def forced_population(offsets_mv):
     """Make a population of given V_cell + V_sa for each block, with no drift."""
     cell = np.asarray(offsets_mv, dtype=float)
     blocks = cell.shape[0]
-    return block.Population(cell, np.zeros(blocks), {}, {}, np.zeros_like(cell))
+    still_cells = {temp: np.zeros_like(cell) for temp in block.READ_TEMPS}
+    still_blocks = {temp: np.zeros(blocks) for temp in block.READ_TEMPS}
+    return block.Population(cell, np.zeros(blocks), still_cells, still_blocks, np.zeros_like(cell))
 
 
 def forced_offsets(step, seed):

@@ -17,7 +17,7 @@ CAPTURE_END = 95e-9
 FORCED_STEP_MV = 5.0
 
 # Column switch words of the bisection trace and the sign each gives the input
-SWITCH_POLARITY = {"straight": 1.0, "crossed": -1.0, "straight_hot": 1.0, "crossed_hot": -1.0}
+SWITCH_POLARITY = {"straight": 1.0, "crossed": -1.0}
 
 
 def run_dir():

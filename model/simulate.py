@@ -1,0 +1,497 @@
+# Block simulations that set the model's parameters
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+import sense  # noqa: E402
+
+NOMINAL_VDD = 1.8
+ENROLL_TEMP = 27.0
+READ_TEMPS = (-40.0, 27.0, 110.0)
+AMPLIFY_NS = 80.0
+NOISE_LOW_HZ = 1.0
+NOISE_HIGH_HZ = 6.25e6
+
+# Bisection of the triggered read, over the whole span at enrollment and
+# around the enrollment's point at a read
+ENROLL_SPAN_MV = 128.0
+ENROLL_STEPS = 11
+READ_WINDOW_MV = 0.5
+READ_STEPS = 3
+WIDE_SCALE = 16.0
+WIDE_EXTRA_STEPS = 4
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that sign-off names in the environment of a command bench."""
+
+    def __init__(self, environment=None):
+        environment = os.environ if environment is None else environment
+        try:
+            self.name = environment["SIGNOFF_CORNER"]
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+            self.header = environment["SIGNOFF_HEADER"]
+            self.netlist = environment["SIGNOFF_NETLIST"]
+            self.folder = Path(environment["SIGNOFF_DIR"])
+        except KeyError as error:
+            raise SimulationError(f"{error.args[0]} is not set; run this under signoff") from error
+        except ValueError as error:
+            raise SimulationError(f"corner supply or temperature is not a number: {error}") from error
+        for path in (self.header, self.netlist):
+            if not Path(path).is_file():
+                raise SimulationError(f"{path} is missing")
+
+
+def run_ngspice(folder, name, text):
+    """Write a deck, run it in batch mode and return its log, failing on any error."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    output = log.read_text(errors="replace")
+    bad = [line for line in output.splitlines()
+           if re.search(r"\berror\b|failed|singular|timestep too small|no convergence", line, re.I)
+           and "Warning" not in line]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit {result.returncode}"
+        raise SimulationError(f"{deck}: {detail}")
+    return output
+
+
+def printed(output, name):
+    """Return the last value that a deck printed as 'name = value'."""
+    matches = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)
+    if not matches:
+        raise SimulationError(f"the deck printed no {name}")
+    try:
+        value = float(matches[-1])
+    except ValueError as error:
+        raise SimulationError(f"{name} = {matches[-1]} is not a number") from error
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} is not finite")
+    return value
+
+
+def supplies(vdd):
+    return f"""Vdd vdd 0 {vdd}
+Vlogic vdd_logic 0 {vdd}
+Vref vref_src 0 0.4
+Rref vref_src vref 1k
+"""
+
+
+def set_supplies(vdd, names):
+    return "\n".join(f"alter {name} dc = {vdd}" for name in names)
+
+
+def block_header(corner, seed=None, mismatch=False):
+    """Title, kit header, mismatch switch and cells of a deck of the whole block."""
+    lines = ["* PUF block model parameters"]
+
+    # The first seed option wins in ngspice, so a sample's own seed goes ahead of the header's.
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines.append(f".include {corner.header}")
+    if mismatch:
+        lines.append(".param MC_MM_SWITCH=1")
+    lines.append(f".include {corner.netlist}")
+    lines.append(f".include {ROOT}/ip/puf_rows.spice")
+    lines.append(f".include {ROOT}/ip/puf_core.spice")
+    return "\n".join(lines) + "\n"
+
+
+# Amplify state of cell r4c0 through the drawn slice, with pre-selection sources
+AMPLIFY_STATE = """
+Vsign sign_in 0 {sign}
+Vmag0 mag0_in 0 {mag0}
+Vmag1 mag1_in 0 {mag1}
+Vmag2 mag2_in 0 {mag2}
+Xb_sign sign_in 0 0 vdd_logic vdd_logic psel_sign sky130_fd_sc_hd__buf_2
+Xb_mag0 mag0_in 0 0 vdd_logic vdd_logic psel_mag0 sky130_fd_sc_hd__buf_2
+Xb_mag1 mag1_in 0 0 vdd_logic vdd_logic psel_mag1 sky130_fd_sc_hd__buf_2
+Xb_mag2 mag2_in 0 0 vdd_logic vdd_logic psel_mag2 sky130_fd_sc_hd__buf_2
+Xb_high vdd_logic 0 0 vdd_logic vdd_logic high sky130_fd_sc_hd__buf_2
+Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
+xbias vref ref_p_bias ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 vdd 0 puf_bias
+Vin ref_p ref_p_bias dc 0 ac {vin_ac}
+xcore ref_p ref_n tail
++ low low low low high low low low low low low low
++ high low low low high low low dout vdd 0 puf_core
+Xb_dout dout 0 0 vdd_logic vdd_logic dout_buf sky130_fd_sc_hd__buf_2
+.nodeset v(xcore.xlatch.q)=0 v(xcore.xlatch.qb)={vdd}
+"""
+
+PAIR_GM = "@m.xcore.xrows.xr4c0.xmp.msky130_fd_pr__nfet_01v8[gm]"
+
+
+def code_levels(code, vdd):
+    """Logic levels of the sign and magnitude sources for a code from -7 to +7."""
+    magnitude = abs(code)
+    return {
+        "sign": vdd if code > 0 else 0.0,
+        "mag0": vdd if magnitude & 1 else 0.0,
+        "mag1": vdd if magnitude & 2 else 0.0,
+        "mag2": vdd if magnitude & 4 else 0.0,
+    }
+
+
+def set_code(code, vdd):
+    levels = code_levels(code, vdd)
+    return "\n".join(f"alter V{name} dc = {level}" for name, level in levels.items())
+
+
+def small_signal(corner, codes=(5, -5)):
+    """Return gm of the pair, G and C of one side, the DC gain's offset and forced offsets at the corner.
+
+    gm comes from the operating point of the pair r4c0. An AC current of half an
+    ampere into one sense node and out of the other gives 1/G volts low down and
+    1/(2 pi f C) high up.
+    """
+    deck = block_header(corner) + supplies(corner.vdd)
+    deck += AMPLIFY_STATE.format(vin_ac=0, vdd=corner.vdd, **code_levels(0, corner.vdd))
+    deck += """
+Itest_n 0 xcore.sens_n dc 0 ac 0.5
+Itest_p xcore.sens_p 0 dc 0 ac 0.5
+
+.control
+set num_threads=1
+op
+let pair_gm_us = 1e6 * {gm}
+let output_dc_mv = 1e3 * (v(xcore.sens_n) - v(xcore.sens_p))
+let sense_cm_v = 0.5 * (v(xcore.sens_p) + v(xcore.sens_n))
+print pair_gm_us output_dc_mv sense_cm_v
+ac dec 10 1k 100meg
+let output = v(xcore.sens_n) - v(xcore.sens_p)
+meas ac low find vr(output) at=1k
+meas ac high find vm(output) at=100meg
+let net_g_us = 1e6 / low
+let side_c_ff = 1e15 / (2 * 3.14159265 * 1e8 * high)
+print net_g_us side_c_ff
+""".format(gm=PAIR_GM)
+    for code in codes:
+        label = f"{'plus' if code > 0 else 'minus'}{abs(code)}"
+        deck += set_code(code, corner.vdd) + "\nop\n"
+        deck += f"let forced_{label}_mv = 1e3 * (v(ref_p) - v(ref_n))\nprint forced_{label}_mv\n"
+    deck += ".endc\n.end\n"
+    output = run_ngspice(corner.folder, "small_signal", deck)
+    values = {name: printed(output, name) for name in ("pair_gm_us", "output_dc_mv", "net_g_us", "side_c_ff")}
+    for code in codes:
+        label = f"{'plus' if code > 0 else 'minus'}{abs(code)}"
+        values[f"forced_{label}_mv"] = printed(output, f"forced_{label}_mv")
+    return values
+
+
+def noise_and_step(corner):
+    """Return input-referred noise at enrollment and at each read temperature, and the pre-selection step.
+
+    Enrollment is at 27 C and the nominal supply. Reads are at the corner's
+    supply. The step is the forced offset of codes +7 and -7 over 14 at enrollment.
+    """
+    deck = block_header(corner) + supplies(NOMINAL_VDD)
+    deck += AMPLIFY_STATE.format(vin_ac=1, vdd=NOMINAL_VDD, **code_levels(0, NOMINAL_VDD))
+    deck += "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+
+    # Enrollment: noise, then the forced offsets of the end codes
+    deck += f"option temp = {ENROLL_TEMP}\n"
+    deck += "noise v(xcore.sens_n, xcore.sens_p) Vin dec 50 1 10meg\nsetplot noise1\n"
+    deck += "wrdata noise_enroll.txt inoise_spectrum\n"
+    for code in (7, -7):
+        label = "plus7" if code > 0 else "minus7"
+        deck += set_code(code, NOMINAL_VDD) + "\nop\n"
+        deck += f"let forced_{label}_mv = 1e3 * (v(ref_p) - v(ref_n))\nprint forced_{label}_mv\n"
+    deck += set_code(0, NOMINAL_VDD) + "\n"
+
+    # Reads at the corner's supply
+    deck += set_supplies(corner.vdd, ("Vdd", "Vlogic")) + "\n"
+    for index, temp in enumerate(READ_TEMPS):
+        deck += f"option temp = {temp}\n"
+        deck += f"noise v(xcore.sens_n, xcore.sens_p) Vin dec 50 1 10meg\nsetplot noise{2 * index + 3}\n"
+        deck += f"wrdata noise_read{index}.txt inoise_spectrum\n"
+    deck += ".endc\n.end\n"
+    output = run_ngspice(corner.folder, "noise_step", deck)
+
+    def rms_mv(name):
+        frequency, density = sense.read_spectrum(corner.folder / name)
+        return 1e3 * sense.integrated_rms(frequency, density, NOISE_LOW_HZ, NOISE_HIGH_HZ)
+
+    step = (printed(output, "forced_plus7_mv") - printed(output, "forced_minus7_mv")) / 14.0
+    return {
+        "enroll_noise_mv": rms_mv("noise_enroll.txt"),
+        "read_noise_mv": {temp: rms_mv(f"noise_read{index}.txt") for index, temp in enumerate(READ_TEMPS)},
+        "step_mv": step,
+    }
+
+
+# One cell behind a straight and a crossed column switch, as in the offsets bench.
+# The phase waveforms are scaled to the logic supply, which a sample changes.
+SAMPLE_CIRCUIT = """
+Vpre pre_unit 0 dc 0 pwl(0 0 10n 0 10.1n 1)
+Vtrig trig_unit 0 dc 0 pwl(0 0 90n 0 90.1n 1)
+Vcapture capture_unit 0 dc 0 pwl(0 0 90n 0 90.1n 1 95n 1 95.1n 0)
+Bpre pre_n_in 0 v = v(vdd_logic) * v(pre_unit)
+Btrig trig_in 0 v = v(vdd_logic) * v(trig_unit)
+Bcapture capture_in 0 v = v(vdd_logic) * v(capture_unit)
+Vstraight straight_in 0 {vdd}
+Vcrossed crossed_in 0 0
+Xb_pre pre_n_in 0 0 vdd_logic vdd_logic pre_n sky130_fd_sc_hd__buf_2
+Xb_trig trig_in 0 0 vdd_logic vdd_logic trig sky130_fd_sc_hd__buf_2
+Xb_capture capture_in 0 0 vdd_logic vdd_logic capture sky130_fd_sc_hd__buf_2
+Xb_straight straight_in 0 0 vdd_logic vdd_logic select_straight sky130_fd_sc_hd__buf_2
+Xb_crossed crossed_in 0 0 vdd_logic vdd_logic select_crossed sky130_fd_sc_hd__buf_2
+Xb_high vdd_logic 0 0 vdd_logic vdd_logic high sky130_fd_sc_hd__buf_2
+Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
+xbias vref ref_p_bias ref_n tail low low low low vdd 0 puf_bias
+Vin ref_p ref_p_bias dc 0
+xcell col_p col_n ref_p ref_n tail high 0 cell_drain_p cell_drain_n puf_cell
+{rows}
+xstraight col_p col_n sens_p sens_n select_straight 0 puf_colsw
+xcrossed col_n col_p sens_p sens_n select_crossed 0 puf_colsw
+xidle1 tail tail sens_p sens_n low 0 puf_colsw
+xidle2 tail tail sens_p sens_n low 0 puf_colsw
+xsa sens_p sens_n pre_n trig vdd 0 puf_sa
+xlatch sens_p sens_n capture dout vdd 0 puf_latch
+Xb_dout dout 0 0 vdd_logic vdd_logic dout_buf sky130_fd_sc_hd__buf_2
+Cw_col_p col_p 0 3f
+Cw_col_n col_n 0 3f
+Cw_sens_p sens_p 0 3f
+Cw_sens_n sens_n 0 3f
+Cw_ref_p ref_p 0 15f
+Cw_ref_n ref_n 0 15f
+Cw_tail tail 0 15f
+Cw_dout dout 0 5f
+"""
+
+# Triggered bisection in ngspice's control language. The bounds live in shell
+# variables because every tran opens a new plot.
+BISECTION = """
+set low = "$&center"
+set high = "$&center"
+let bound = $low - {window}
+set low = "$&bound"
+let bound = $high + {window}
+set high = "$&bound"
+let step = 0
+while step < {steps}
+  set step = "$&step"
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter Vin dc = $middle
+  tran 0.5n 100n
+  let output = v(sens_n) - v(sens_p)
+  meas tran bit find v(dout) at=98n
+  meas tran out90 find output at=90n
+  echo "{word} $middle $&bit $&out90" >> sample_trace.txt
+  let above = {polarity} * (bit - {half})
+  if above > 0
+    set high = $middle
+  else
+    set low = $middle
+  end
+  let step = $step + 1
+end
+let middle = ($low + $high) / 2
+set {word} = "$&middle"
+"""
+
+
+def switch_to(crossed, vdd):
+    return f"alter Vstraight dc = {0 if crossed else vdd}\nalter Vcrossed dc = {vdd if crossed else 0}\n"
+
+
+def sample_deck(corner, seed, wide):
+    """Deck of one mismatch sample: triggered balance points at enrollment and at every read temperature.
+
+    Enrollment searches the whole span. A read searches a narrow window around
+    the enrollment's point, widened when a first run found its point outside.
+    """
+    rows = "\n".join(f"xr{row} col_p col_n ref_p ref_n tail low 0 r{row}_drain_p r{row}_drain_n puf_cell"
+                     for row in range(1, 12))
+    deck = block_header(corner, seed=seed, mismatch=True) + supplies(NOMINAL_VDD)
+    deck += SAMPLE_CIRCUIT.format(vdd=NOMINAL_VDD, rows=rows)
+    deck += "\n.control\nset num_threads=1\nsave v(sens_p) v(sens_n) v(dout)\n"
+    deck += "echo > sample_trace.txt\n"
+
+    # Enrollment at 27 C and the nominal supply
+    deck += f"option temp = {ENROLL_TEMP}\n"
+    for crossed in (False, True):
+        word = "crossed" if crossed else "straight"
+        deck += switch_to(crossed, NOMINAL_VDD) + "let center = 0\n"
+        deck += BISECTION.format(polarity=-1 if crossed else 1, window=ENROLL_SPAN_MV * 1e-3,
+                                 steps=ENROLL_STEPS, word=f"trig_enroll_{word}", half=NOMINAL_VDD / 2)
+
+    # Reads at the corner's supply and each read temperature
+    window = READ_WINDOW_MV * (WIDE_SCALE if wide else 1.0)
+    steps = READ_STEPS + (WIDE_EXTRA_STEPS if wide else 0)
+    deck += set_supplies(corner.vdd, ("Vdd", "Vlogic")) + "\n"
+    for index, temp in enumerate(READ_TEMPS):
+        deck += f"option temp = {temp}\n"
+        for crossed in (False, True):
+            word = "crossed" if crossed else "straight"
+            deck += switch_to(crossed, corner.vdd) + f"let center = $trig_enroll_{word}\n"
+            deck += BISECTION.format(polarity=-1 if crossed else 1, window=window * 1e-3,
+                                     steps=steps, word=f"trig_read{index}_{word}", half=corner.vdd / 2)
+    deck += ".endc\n.end\n"
+    return deck
+
+
+def read_trace(path):
+    """Read the triggered trace: search word, raw input, dout and output before the trigger."""
+    reads = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 4 or not re.fullmatch(r"trig_(enroll|read\d)_(straight|crossed)", fields[0]):
+            raise SimulationError(f"{path}: bad line {line!r}")
+        try:
+            vin, dout, output = (float(field) for field in fields[1:])
+        except ValueError as error:
+            raise SimulationError(f"{path}: bad number in {line!r}") from error
+        if not all(math.isfinite(value) for value in (vin, dout, output)):
+            raise SimulationError(f"{path}: value that is not finite in {line!r}")
+        reads.append({"word": fields[0], "vin": vin, "dout": dout, "output": output})
+    return reads
+
+
+def triggered_balance(reads, word, vdd):
+    """Return one search's balance point referred to the sense amplifier, or None if one bit was never seen."""
+    switch = word.rsplit("_", 1)[1]
+    chosen = [dict(read, switch=switch) for read in reads if read["word"] == word]
+    if not chosen:
+        raise SimulationError(f"no triggered reads of {word}")
+    bits = {int(read["dout"] > 0.5 * vdd) for read in chosen}
+    if len(bits) < 2:
+        return None
+    try:
+        balance, _ = sense.balance_point(chosen, vdd)
+    except ValueError as error:
+        raise SimulationError(f"{word}: {error}") from error
+    return balance
+
+
+def mismatch_sample(corner, seed):
+    """Return the cell and sense amplifier offsets of one sample at enrollment, and their moves at each read, in mV.
+
+    Every balance point comes from complete triggered reads, so the NMOS latch
+    pair counts. A balance point outside the enrollment's span fails.
+    """
+    folder = corner.folder / f"sample_{seed}"
+    folder.mkdir(exist_ok=True)
+    conditions = [("enroll", NOMINAL_VDD)] + [(f"read{index}", corner.vdd) for index in range(len(READ_TEMPS))]
+    for wide in (False, True):
+        run_ngspice(folder, "sample", sample_deck(corner, seed, wide))
+        reads = read_trace(folder / "sample_trace.txt")
+        balances = {}
+        for condition, vdd in conditions:
+            for switch in ("straight", "crossed"):
+                balances[(condition, switch)] = triggered_balance(reads, f"trig_{condition}_{switch}", vdd)
+        if all(value is not None for value in balances.values()):
+            break
+        print(f"model: sample {seed} has a balance point outside its window, searching {WIDE_SCALE:g} times wider",
+              flush=True)
+    else:
+        raise SimulationError(f"sample {seed}: a balance point lies outside the span or the widened window")
+
+    offsets = {condition: sense.split_offsets(balances[(condition, "straight")], balances[(condition, "crossed")])
+               for condition, _ in conditions}
+    cell, sa = offsets["enroll"]
+    result = {"cell_mv": 1e3 * cell, "sa_mv": 1e3 * sa}
+    for index, temp in enumerate(READ_TEMPS):
+        read_cell, read_sa = offsets[f"read{index}"]
+        result[f"cell_shift_{temp:g}"] = 1e3 * (read_cell - cell)
+        result[f"sa_shift_{temp:g}"] = 1e3 * (read_sa - sa)
+    return result
+
+
+def spreads(samples):
+    """Reduce the samples to the model's spreads: sigma of each offset and (mean, rms) of each shift."""
+    if len(samples) < 2:
+        raise SimulationError("at least two samples are needed for a spread")
+
+    def column(name):
+        return np.array([sample[name] for sample in samples])
+
+    values = {
+        "cell_sigma_mv": float(np.std(column("cell_mv"), ddof=1)),
+        "sa_mean_mv": float(np.mean(column("sa_mv"))),
+        "sa_sigma_mv": float(np.std(column("sa_mv"), ddof=1)),
+        "cell_shift_mv": {},
+        "sa_shift_mv": {},
+    }
+    for temp in READ_TEMPS:
+        for kind in ("cell", "sa"):
+            shift = column(f"{kind}_shift_{temp:g}")
+            values[f"{kind}_shift_mv"][temp] = (float(np.mean(shift)), float(np.std(shift, ddof=1)))
+    return values
+
+
+# Two reads of cell r0c0 in the drawn slice, code +5 from 0 to 100 ns and -5 from 100 to 200 ns
+TRANSIENT = """
+Vpre pre_n_in 0 pwl(0 0 10n 0 10.1n {vdd} 100n {vdd} 100.1n 0 110n 0 110.1n {vdd})
+Vtrig trig_in 0 pwl(0 0 90n 0 90.1n {vdd} 100n {vdd} 100.1n 0 190n 0 190.1n {vdd})
+Vcapture capture_in 0 pwl(0 0 90n 0 90.1n {vdd} 95n {vdd} 95.1n 0 190n 0 190.1n {vdd} 195n {vdd} 195.1n 0)
+Vsign sign_in 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+Vmag mag_in 0 {vdd}
+Xb_pre pre_n_in 0 0 vdd_logic vdd_logic pre_n sky130_fd_sc_hd__buf_2
+Xb_trig trig_in 0 0 vdd_logic vdd_logic trig sky130_fd_sc_hd__buf_2
+Xb_capture capture_in 0 0 vdd_logic vdd_logic capture sky130_fd_sc_hd__buf_2
+Xb_sign sign_in 0 0 vdd_logic vdd_logic psel_sign sky130_fd_sc_hd__buf_2
+Xb_mag0 mag_in 0 0 vdd_logic vdd_logic psel_mag0 sky130_fd_sc_hd__buf_2
+Xb_mag1 0 0 0 vdd_logic vdd_logic psel_mag1 sky130_fd_sc_hd__buf_2
+Xb_mag2 mag_in 0 0 vdd_logic vdd_logic psel_mag2 sky130_fd_sc_hd__buf_2
+Xb_high vdd_logic 0 0 vdd_logic vdd_logic high sky130_fd_sc_hd__buf_2
+Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
+xbias vref ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 vdd 0 puf_bias
+xcore ref_p ref_n tail
++ high low low low low low low low low low low low
++ high low low low pre_n trig capture dout vdd 0 puf_core
+Xb_dout dout 0 0 vdd_logic vdd_logic dout_buf sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+save v(xcore.sens_p) v(xcore.sens_n) v(ref_p) v(ref_n)
+tran 50p 200n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata amplify_wave.txt v(xcore.sens_p) v(xcore.sens_n) v(ref_p) v(ref_n)
+.endc
+.end
+"""
+
+TRANSIENT_READS = ((0.0, 5), (100e-9, -5))
+
+
+def amplify_transient(corner):
+    """Return the output before the trigger of the transistor transient at codes +5 and -5, in mV.
+
+    The output is v(sens_n) - v(sens_p) at the trigger, signed as simulated.
+    """
+    deck = block_header(corner) + supplies(corner.vdd) + TRANSIENT.format(vdd=corner.vdd)
+    run_ngspice(corner.folder, "amplify", deck)
+    names = ["v(xcore.sens_p)", "v(xcore.sens_n)", "v(ref_p)", "v(ref_n)"]
+    try:
+        waves = sense.read_waves(corner.folder / "amplify_wave.txt", names)
+        outputs = {}
+        for start, code in TRANSIENT_READS:
+            output = sense.value_at(waves, names[1], start + sense.TRIGGER) - sense.value_at(
+                waves, names[0], start + sense.TRIGGER)
+            outputs[code] = 1e3 * output
+    except ValueError as error:
+        raise SimulationError(str(error)) from error
+    return outputs
