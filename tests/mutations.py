@@ -100,9 +100,9 @@ MUTATIONS = [
      "read current window ends 10 ns early"),
 ]
 
-# The sequencer bench is left out, since no mutation touches the RTL
+# The logic benches are left out, since no mutation touches the RTL
 PYTEST = [sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", "tests",
-          "--ignore=tests/test_read_ctrl.py"]
+          "--ignore=tests/test_read_ctrl.py", "--ignore=tests/test_sequencer.py"]
 
 
 def copy_tree(folder):
