@@ -114,7 +114,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | sense_wiring_balance (slice) | at most 1% | extraction |
 | column_wiring_balance (slice) | at most 3% | extraction |
 
-Three faults are planted, each a patch applied to a copy: `row_decode_alias` (the row decoder drives row 8 for row 9) must fail read_typical, `minimum_latch_pair` (the NMOS latch pair at the minimum nfet_01v8 size) must fail sa_offset_sigma, and `sens_p_detour` (the sens_p track runs 6 um past the last column) must fail sense_wiring_balance. To run one bench at one corner while you design, use:
+Four faults are planted, each a patch applied to a copy: `row_decode_alias` (the row decoder drives row 8 for row 9) must fail read_typical, `minimum_latch_pair` (the NMOS latch pair at the minimum nfet_01v8 size) must fail sa_offset_sigma, `sens_p_detour` (the sens_p track runs 6 um past the last column) must fail sense_wiring_balance, and `enroll_step_low` (enrollment counts the step down also at the step that it keeps) must fail sequencer_bench. To run one bench at one corner while you design, use:
 
 ```
 signoff sim signoff/puf.toml amplify --corner ss_cold
@@ -193,6 +193,28 @@ A read is 10 cycles of a 100 MHz clock. Every phase signal changes on the rising
 
 In the read bench every sequencer output reaches the block through a sky130_fd_sc_hd__buf_2 at transistor level, powered from a logic supply of its own, so the block's supply current is measured alone.
 
+## Enrollment sequencer
+
+`rtl/puf_enroll.sv` chooses the cells that are stable enough for the key. For each step from 7 down to 1, it reads every cell 16 times at a forced code of +step and 16 times at -step, and masks a cell whose 32 reads are not all equal. It stops at the first step that keeps at least 32 of the 48 cells. When no step keeps 32 cells, enroll_fail is set, step reads 0 and the mask is that of step 1.
+
+Enrollment starts each read once the bit of the previous one has returned, so a read takes 12 cycles. An enrollment that stops at step 7 takes 18,400 cycles (184 us at 100 MHz), and one that reaches step 1 takes 129,000 cycles (1.29 ms).
+
+`rtl/puf_ctrl.sv` joins the enrollment sequencer and the read sequencer, and is the top level of the logic in the OpenROAD flow. The SoC reads through the same read sequencer while enrollment is idle. While enrollment is busy, read_ready is low and read_start is ignored. A SoC read that was accepted before enrollment started is completed first, and its bit is returned on read_valid. The ports to the block (row, col, pre_n, trig, capture, psel_sign, psel_mag and dout) are those of the read sequencer.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk, rst_n | input | 1 each | 100 MHz clock, asynchronous reset, active low |
+| enroll_start | input | 1 | starts an enrollment unless one is running |
+| enroll_busy | output | 1 | enrollment is running |
+| enroll_done | output | 1 | one-cycle strobe, after which mask, step and enroll_fail are valid |
+| enroll_fail | output | 1 | no step kept 32 cells |
+| mask | output | 48 | bit i is 1 when cell i is masked |
+| step | output | 3 | step of the mask, 0 when enrollment failed |
+| read_start, read_address, read_code_sign, read_code_magnitude | input | 1, 6, 1, 3 | SoC read, as start, address and code of the read sequencer |
+| read_ready, read_valid, read_data, read_address_error | output | 1 each | as ready, valid, data and address_error of the read sequencer, for SoC reads only |
+
+While enrollment runs, mask and step change. They hold their values from enroll_done until the next enrollment starts.
+
 ## Benches
 
 | Bench | Rows | Method |
@@ -209,9 +231,13 @@ In the read bench every sequencer output reaches the block through a sky130_fd_s
 | bias_loop | bias_loop_phase_margin | reference loop broken at the OTA output |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
 | population | ones_fraction (stretch) | whole block reads all 48 cells at code 0, 10 mismatch samples |
+| sequencer | sequencer_bench | puf_ctrl in Icarus with a stand-in for the block, which answers each read from a table of bits written by the model for 22 typical blocks and for forced blocks that stop at each step from 7 to 1 and fail. Counts each mask, step, fail flag or done strobe that differs from the model's own enrollment of the same bits, a 17th read of a cell at one code, a read at a code that the returned step rules out, a SoC read accepted while enrollment is busy, a wrong SoC bit, and an enrollment without done within 150,000 cycles. Prints the number of cases and the steps that they reach (`benches/sequencer.py`) |
+| sequencer_reset | sequencer_reset | puf_ctrl in Icarus, reset at time 0, in the middle of an enrollment and in the middle of a SoC read, with unknown inputs while reset is held. Counts the outputs that are unknown after either clock edge, port by port (`benches/sequencer_reset.py`) |
 | wiring (slice) | sense_wiring_balance, column_wiring_balance | sums the extracted capacitors on sens_p, sens_n and each column's col_p and col_n, and prints the worst difference over the mean of each pair (`benches/wiring_balance.py`) |
 
 Figures beyond a single measure are computed by the scripts in `benches/post/`, which have their own tests in `tests/`. `make mutations` applies single-line mutations to those scripts, each in a copy of the tree, and reports for each one whether the tests caught it. A mutation that is missed is reported and does not fail the target. The run uses two cores and takes about a minute and a half.
+
+To run the enrollment bench on a folder of your own cases in place of the model's, use `python3 benches/sequencer.py --cases tests/cases/sequencer`. A case folder holds `cases.txt` with one name a line, and for each name `NAME.reads.hex` and `NAME.expect`. The reads table has one 4-digit hex word for each address and code, on line address * 15 + code + 7, and bit r of a word answers the r-th read of that address at that code. The expect file holds one line, the mask as 12 hex digits, the step and the fail flag.
 
 ## Requirements
 
