@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import block, simulate  # noqa: E402
 
-SAMPLES = 30
+SAMPLES = 20
 WORKERS = 4
 BLOCKS = 22
 SEED = 2026
@@ -109,15 +109,19 @@ def report_parameters(parameters, small, gain, ratio):
     log(f"  own term, not simulated because the kit's mismatch varies the threshold voltage alone: "
         f"{FLIP_SHARE * 100:g}% of TSID cells change sign between {FLIP_LOW_C:g} and {FLIP_HIGH_C:g} C "
         "(A Reliable Low-area Low-power PUF-based Key Generator, Section II), "
-        f"which gives a tempco sigma of {ratio * 1e3:.4f} of the offset sigma per kelvin")
+        f"which gives a tempco sigma of {ratio * 1e3:.4f} thousandths of the offset sigma per kelvin")
 
 
 def report_population(result):
     """Print the population's error after masking and its enrollment."""
     worst = result.worst_temp
     for temp in block.READ_TEMPS:
+        label = f"{temp:g}".replace("-", "m")
         log(f"  {temp:+5.0f} C: error {result.error_pct[temp]:.4f}% with the own drift term, "
             f"{result.error_no_own_pct[temp]:.4f}% without")
+        figure(f"error_{label}_pct", result.error_pct[temp])
+        figure(f"error_no_own_{label}_pct", result.error_no_own_pct[temp])
+        figure(f"error_unmasked_{label}_pct", result.error_unmasked_pct[temp])
     figure("error_pct", result.error_pct[worst])
     figure("worst_temp_c", worst)
     figure("error_no_own_drift_pct", max(result.error_no_own_pct.values()))

@@ -21,11 +21,10 @@ def figure(name, value):
 def predict(small, codes):
     """Return the model's output before the trigger for each code, in mV.
 
-    The block's own offset comes from the DC output at code 0 over the DC gain gm/G.
+    The block's own offset comes from the DC output at code 0 over the DC gain
+    gm/G. A negative G, a load that latches, makes the gain grow without bound.
     """
     gm, g, c = small["pair_gm_us"], small["net_g_us"], small["side_c_ff"]
-    if not g > 0:
-        raise ValueError(f"net conductance {g:.4g} uS is not positive, so the amplify state has no DC gain")
     offset = small["output_dc_mv"] * g / gm
     predictions = {}
     for code in codes:
@@ -55,6 +54,9 @@ def main():
     figure("net_g_us", small["net_g_us"])
     figure("side_c_ff", small["side_c_ff"])
     figure("block_offset_mv", offset)
+    for code in CODES:
+        label = "plus" if code > 0 else "minus"
+        figure(f"forced_{label}5_mv", small[f"forced_{label}5_mv"])
 
     log("transistor transient of two reads, codes +5 and -5")
     simulated = simulate.amplify_transient(corner)

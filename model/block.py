@@ -152,6 +152,7 @@ def enroll(reads, blocks):
 class Result:
     error_pct: dict
     error_no_own_pct: dict
+    error_unmasked_pct: dict
     masked_pct: float
     steps: np.ndarray
     failed_blocks: list
@@ -160,7 +161,7 @@ class Result:
 
     @property
     def worst_temp(self):
-        return max(self.error_pct, key=lambda temp: (self.error_pct[temp], -abs(temp - ENROLL_TEMP)))
+        return max(self.error_pct, key=lambda temp: (self.error_pct[temp], abs(temp - ENROLL_TEMP)))
 
 
 def error_after_masking(population, parameters, steps, masks, keys, seed, reads_per_temp):
@@ -184,6 +185,18 @@ def error_after_masking(population, parameters, steps, masks, keys, seed, reads_
     return with_own, without_own
 
 
+def error_without_masking(population, parameters, seed, reads_per_temp):
+    """Return the share of all cells, in %, whose read at code 0 differs from one read at enrollment."""
+    generator = np.random.default_rng((seed, 99))
+    enrolled = population.cell + population.sa[:, None]
+    reference = read(enrolled, 0.0, parameters.enroll_noise_mv, generator, 1)[0]
+    errors = {}
+    for temp in READ_TEMPS:
+        bits = read(offset_at(population, temp), 0.0, parameters.read_noise_mv[temp], generator, reads_per_temp)
+        errors[temp] = 100.0 * (bits != reference[None]).mean()
+    return errors
+
+
 def run(parameters, blocks=22, seed=2026, reads_per_temp=100):
     """Draw a population, enroll it at 27 C and return its error after masking."""
     population = draw_population(parameters, blocks, seed)
@@ -195,6 +208,7 @@ def run(parameters, blocks=22, seed=2026, reads_per_temp=100):
     return Result(
         error_pct=with_own,
         error_no_own_pct=without_own,
+        error_unmasked_pct=error_without_masking(population, parameters, seed + 3, reads_per_temp),
         masked_pct=100.0 * masks[steps > 0].mean() if (steps > 0).any() else 100.0,
         steps=steps,
         failed_blocks=[int(block) for block in np.flatnonzero(steps == 0)],

@@ -24,10 +24,12 @@ NOISE_HIGH_HZ = 6.25e6
 # around the enrollment's point at a read
 ENROLL_SPAN_MV = 128.0
 ENROLL_STEPS = 11
-READ_WINDOW_MV = 0.5
-READ_STEPS = 3
-WIDE_SCALE = 16.0
-WIDE_EXTRA_STEPS = 4
+CROSSED_WINDOW_MV = 8.0
+CROSSED_STEPS = 7
+READ_WINDOW_MV = 1.0
+READ_STEPS = 4
+WIDE_SCALE = 8.0
+WIDE_EXTRA_STEPS = 3
 
 
 class SimulationError(RuntimeError):
@@ -316,8 +318,10 @@ def switch_to(crossed, vdd):
 def sample_deck(corner, seed, wide):
     """Deck of one mismatch sample: triggered balance points at enrollment and at every read temperature.
 
-    Enrollment searches the whole span. A read searches a narrow window around
-    the enrollment's point, widened when a first run found its point outside.
+    Enrollment searches the whole span through the straight switch and a window
+    around that point through the crossed one. A read searches a narrow window
+    around the enrollment's point. A second run, after a point fell outside its
+    window, searches the whole span crossed and wider windows at the reads.
     """
     rows = "\n".join(f"xr{row} col_p col_n ref_p ref_n tail low 0 r{row}_drain_p r{row}_drain_n puf_cell"
                      for row in range(1, 12))
@@ -327,12 +331,21 @@ def sample_deck(corner, seed, wide):
     deck += "echo > sample_trace.txt\n"
 
     # Enrollment at 27 C and the nominal supply
+    # The cell dominates both balance points, so the crossed search starts from
+    # the straight one and needs a few steps less.
     deck += f"option temp = {ENROLL_TEMP}\n"
-    for crossed in (False, True):
-        word = "crossed" if crossed else "straight"
-        deck += switch_to(crossed, NOMINAL_VDD) + "let center = 0\n"
-        deck += BISECTION.format(polarity=-1 if crossed else 1, window=ENROLL_SPAN_MV * 1e-3,
-                                 steps=ENROLL_STEPS, word=f"trig_enroll_{word}", half=NOMINAL_VDD / 2)
+    deck += switch_to(False, NOMINAL_VDD) + "let center = 0\n"
+    deck += BISECTION.format(polarity=1, window=ENROLL_SPAN_MV * 1e-3, steps=ENROLL_STEPS,
+                             word="trig_enroll_straight", half=NOMINAL_VDD / 2)
+    deck += switch_to(True, NOMINAL_VDD)
+    if wide:
+        deck += "let center = 0\n"
+        deck += BISECTION.format(polarity=-1, window=ENROLL_SPAN_MV * 1e-3, steps=ENROLL_STEPS,
+                                 word="trig_enroll_crossed", half=NOMINAL_VDD / 2)
+    else:
+        deck += "let center = $trig_enroll_straight\n"
+        deck += BISECTION.format(polarity=-1, window=CROSSED_WINDOW_MV * 1e-3, steps=CROSSED_STEPS,
+                                 word="trig_enroll_crossed", half=NOMINAL_VDD / 2)
 
     # Reads at the corner's supply and each read temperature
     window = READ_WINDOW_MV * (WIDE_SCALE if wide else 1.0)

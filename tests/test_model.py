@@ -124,6 +124,14 @@ def test_own_drift_term_counts_only_when_asked():
     assert all(value == 0.0 for value in result.error_no_own_pct.values())
 
 
+def test_masking_lowers_the_error():
+    drifting = parameters(cell_sigma_mv=20.0, cell_tempco_uv_per_k=15.0, enroll_noise_mv=0.5,
+                          read_noise_mv={temp: 0.5 for temp in block.READ_TEMPS})
+    result = block.run(drifting, blocks=100, seed=9, reads_per_temp=5)
+    assert result.error_unmasked_pct[110.0] > 1.0
+    assert result.error_pct[110.0] < 0.2 * result.error_unmasked_pct[110.0]
+
+
 def test_drift_grows_with_the_temperature_distance():
     drifting = parameters(cell_sigma_mv=40.0, cell_tempco_uv_per_k=100.0)
     result = block.run(drifting, blocks=200, seed=6, reads_per_temp=1)
@@ -133,7 +141,7 @@ def test_drift_grows_with_the_temperature_distance():
 
 @pytest.mark.parametrize("hot, cold, worst", [(0.5, 0.2, 110.0), (0.2, 0.5, -40.0)])
 def test_worst_temperature_in_both_orders(hot, cold, worst):
-    result = block.Result({-40.0: cold, 27.0: 0.0, 110.0: hot}, {}, 0.0, np.array([7]), [], 0.5, 32)
+    result = block.Result({-40.0: cold, 27.0: 0.0, 110.0: hot}, {}, {}, 0.0, np.array([7]), [], 0.5, 32)
     assert result.worst_temp == worst
 
 
@@ -332,9 +340,10 @@ def test_prediction_carries_the_block_offset():
     assert predictions[5] / predictions[-5] == pytest.approx(-6.0 / 4.0, rel=1e-4)
 
 
-def test_prediction_refuses_a_latching_load():
-    with pytest.raises(ValueError):
-        model_agreement.predict(small_signal(net_g_us=-0.5), (5, -5))
+def test_prediction_of_a_latching_load_grows():
+    predictions, _ = model_agreement.predict(small_signal(net_g_us=-1.5), (5, -5))
+    assert predictions[5] == pytest.approx(5.0 * (40.0 / 1.5) * (math.exp(0.8) - 1.0), rel=1e-9)
+    assert predictions[5] > 5.0 * 40.0 * 80.0 / 150.0
 
 
 @pytest.mark.parametrize("plus, minus, worst", [(80.0, -73.43, 8.21), (73.43, -80.0, 8.21)])
