@@ -10,7 +10,7 @@ READ_LOG := build/read.log
 READ_SOURCES := rtl/puf_read_ctrl.sv benches/read_driver.sv
 CTRL_SOURCES := rtl/puf_read_ctrl.sv rtl/puf_enroll.sv rtl/puf_ctrl.sv
 
-.PHONY: all deps rtl layout layout-picture read test pytest mutations signoff pending crossings clean
+.PHONY: all deps rtl layout layout-picture read test pytest mutations signoff pending crossings plots clean
 
 all: rtl
 
@@ -80,6 +80,12 @@ pending:
 
 clean:
 	rm -rf build
+
+# Datasheet curves from the last sign-off run of the block
+plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) doc/plots.py
 
 # Each block's bench at the crossings of the ranges, outside CI
 crossings: deps rtl

@@ -101,6 +101,7 @@ def report_parameters(parameters, small, gain, ratio):
         label = f"{temp:g}".replace("-", "m")
         figure(f"read_noise_{label}_mv", parameters.read_noise_mv[temp])
         figure(f"cell_shift_{label}_mv", parameters.cell_shift_mv[temp][1])
+        figure(f"cell_shift_mean_{label}_mv", parameters.cell_shift_mv[temp][0])
         figure(f"sa_shift_{label}_mv", parameters.sa_shift_mv[temp][1])
         figure(f"sa_shift_mean_{label}_mv", parameters.sa_shift_mv[temp][0])
     log(f"  noise from .noise, 1 Hz to 6.25 MHz, an estimate for a clocked circuit; shifts are the rms move "
