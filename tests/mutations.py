@@ -98,6 +98,30 @@ MUTATIONS = [
      "stop = edges[-1] + (READ_NS - TRIGGER_NS) * 1e-9",
      "stop = edges[-1] + (READ_NS - TRIGGER_NS - 10) * 1e-9",
      "read current window ends 10 ns early"),
+    ("model/block.py",
+     "return (offset + forced_mv + noise > 0).astype(np.uint8)",
+     "return (offset - forced_mv + noise > 0).astype(np.uint8)",
+     "forced offset of a read with its sign swapped"),
+    ("model/block.py",
+     "if stable.sum() >= KEEP:",
+     "if stable.sum() > KEEP:",
+     "enrollment wants 33 stable cells"),
+    ("model/block.py",
+     "gain = (gm_us / g_us) * (1.0 - math.exp(-rate))",
+     "gain = (gm_us / g_us) * (1.0 - math.exp(-2.0 * rate))",
+     "amplify time constant halved"),
+    ("model/simulate.py",
+     '"sa_sigma_mv": float(np.std(column("sa_mv"), ddof=1)),',
+     '"sa_sigma_mv": float(np.std(column("cell_mv"), ddof=1)),',
+     "sense amplifier sigma taken from the cell offsets"),
+    ("benches/model_agreement.py",
+     "errors[code] = 100.0 * abs(predictions[code] - value) / abs(value)",
+     "errors[code] = 100.0 * abs(predictions[code] - value) / abs(predictions[code])",
+     "agreement referred to the model in place of the transient"),
+    ("benches/model_agreement.py",
+     "return max(errors.values()), errors",
+     "return min(errors.values()), errors",
+     "agreement taken from the better code"),
 ]
 
 # The logic benches are left out, since no mutation touches the RTL
@@ -107,7 +131,7 @@ PYTEST = [sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", 
 
 def copy_tree(folder):
     """Copy the scripts and tests into a scratch folder."""
-    for part in ("benches", "tests"):
+    for part in ("benches", "model", "tests"):
         shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
 
 
