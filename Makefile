@@ -9,7 +9,7 @@ READ_LOG := build/read.log
 
 READ_SOURCES := rtl/puf_read_ctrl.sv benches/read_driver.sv
 
-.PHONY: all deps rtl layout layout-picture read test pytest mutations signoff pending crossings clean
+.PHONY: all deps rtl layout layout-picture read test pytest mutations signoff pending crossings flow clean
 
 all: rtl
 
@@ -69,6 +69,10 @@ pending:
 
 clean:
 	rm -rf build
+
+# Stock OpenROAD flow of the logic, outside sign-off
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Each block's bench at the crossings of the ranges, outside CI
 crossings: deps rtl
