@@ -98,6 +98,22 @@ MUTATIONS = [
      "stop = edges[-1] + (READ_NS - TRIGGER_NS) * 1e-9",
      "stop = edges[-1] + (READ_NS - TRIGGER_NS - 10) * 1e-9",
      "read current window ends 10 ns early"),
+    ("flow/run_flow.py",
+     "return drc[-1], antenna[-1]",
+     "return drc[0], antenna[-1]",
+     "routing violations taken after the first iteration"),
+    ("flow/run_flow.py",
+     "slacks[key] = min(slacks.get(key, math.inf), slack)",
+     "slacks[key] = slack",
+     "slack of a corner taken from its last path group"),
+    ("flow/run_flow.py",
+     'expected = required - arrival if check == "setup" else arrival - required',
+     "expected = required - arrival",
+     "hold rows checked with the sign of setup"),
+    ("flow/run_flow.py",
+     """print(f"hold_slack_ns = {min(slacks[corner, 'hold'] for corner in CORNERS):.4f}")""",
+     """print(f"hold_slack_ns = {max(slacks[corner, 'hold'] for corner in CORNERS):.4f}")""",
+     "hold slack taken from the better corner"),
 ]
 
 # The logic benches are left out, since no mutation touches the RTL
@@ -107,7 +123,7 @@ PYTEST = [sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", 
 
 def copy_tree(folder):
     """Copy the scripts and tests into a scratch folder."""
-    for part in ("benches", "tests"):
+    for part in ("benches", "flow", "model", "tests"):
         shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
 
 
