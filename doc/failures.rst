@@ -78,3 +78,7 @@ The degeneration segments were first drawn 0.16 um shorter than the schematic, b
 Read bench voided by a co-simulation time reversal
 --------------------------------------------------
 With the extracted slice in the block, the read bench at ss_cold and ss_cold_passives_low stopped with "time reversal in Icarus Shim VPI", at the falling clock edges of 1.425, 2.825 and 4.225 us. ngspice had rejected a time step by 3 to 19 ps after the Verilog side had advanced, and the shim reports any step back of more than one Verilog tick, which was 1 ps. The sequencer and its driver now run at a precision of 100 ps, within which the shim takes such a step as the normal misalignment of the two time bases. The phases are 5 to 80 ns long, so 100 ps costs them nothing. All 48 reads then return the right bit at every corner. Shown by ``signoff run signoff/puf.toml`` (read at ss_cold and ss_cold_passives_low), then ``signoff sim signoff/puf.toml read --corner ss_cold``.
+
+Pins beside a power stripe on the core's edge
+---------------------------------------------
+With the flow's default margin of 1 um between core and die, a trial of the logic flow at 30% core utilisation still had 5 to 11 metal spacing violations on met3 after 20 iterations of detailed routing. A met4 power stripe fell on the right edge of the core, and the met3 pads of its via stack sat beside the met3 pins at the die edge. The core margin is now 4 um, and the same trial routed clean after four iterations. The trial ran on a stand-in for puf_ctrl with the same ports, before the controller was merged. Shown by ``python3 flow/run_flow.py CORE_UTILIZATION=30 PLACE_DENSITY=0.5``.
