@@ -215,6 +215,40 @@ Enrollment starts each read once the bit of the previous one has returned, so a 
 
 While enrollment runs, mask and step change. They hold their values from enroll_done until the next enrollment starts.
 
+## Logic flow
+
+`flow/run_flow.py` runs the kit's stock OpenROAD flow scripts (under `FLOW_HOME`) on puf_ctrl, from synthesis to the final report, on sky130hd at 100 MHz. The RTL is read by read_slang. The core is placed at 40% utilisation with a placement density of 0.65 and a margin of 4 um to the die edge. Timing is repaired at two corners, slow (ss_100C_1v60) and fast (ff_n40C_1v95), with a hold margin of 0.1 ns. After the final extraction, `flow/corner_slack.tcl` reports the worst path of each check at each corner.
+
+To run the flow outside sign-off, use `make flow`. It takes about 2.5 minutes on two cores. The flow works in `build/flow/orfs` (in its own run folder under sign-off), its output goes to `build/flow/flow.log`, and a line is printed as each stage starts. At the end the script prints three figures:
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_ns | worst setup or recovery slack of the routed design over both corners |
+| hold_slack_ns | worst hold or removal slack over both corners |
+| route_violations | violations left after the last iteration of detailed routing, plus the nets that the flow's last antenna check reports |
+
+The script exits with an error when the flow fails or when a report is missing or cannot be read. The design name and the source list are set in `flow/config.mk`. Arguments of the form NAME=VALUE are passed on to the flow, for example `python3 flow/run_flow.py CORE_UTILIZATION=30`.
+
+The constraints are in `flow/puf_ctrl.sdc`. Every delay is derated by 5%, by 0.95 on early paths and 1.05 on late ones.
+
+| Ports | Constraint |
+|---|---|
+| clk | 10 ns period, uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| rst_n, enroll_start, read_start, read_address, read_code_sign, read_code_magnitude | input delay 0.5 to 3.0 ns, driven by sky130_fd_sc_hd__buf_2 |
+| enroll_busy, enroll_done, enroll_fail, mask, step, read_ready, read_valid, read_data, read_address_error | output delay 0 to 3.0 ns, 10 fF load |
+| row, col, pre_n, trig, psel_sign, psel_mag | at the pin within 3 ns of the rising edge (output delay 7.0 ns), 5 fF load |
+| capture | at the pin within 3 ns of the falling edge that closes it (output delay 2.0 ns, checked against the next rising edge), 5 fF load |
+| dout | input delay 0.5 to 8.0 ns from the edge that raises trig, which allows 3 ns to the block and the 5 ns regeneration limit |
+
+The last run, of 2026-12-22 with the settings above, gave the figures below. The design holds 107 flip-flops, 327 logic cells and 103 buffers from timing repair in 6082 um^2, at 53% utilisation. The worst setup path is the fall of capture at the slow corner.
+
+| Corner | Setup slack | Hold slack |
+|---|---|---|
+| slow | 0.816 ns | 0.463 ns |
+| fast | 1.744 ns | 0.235 ns |
+
+Detailed routing ended with no violations after four iterations, and the antenna check found no nets.
+
 ## Benches
 
 | Bench | Rows | Method |
@@ -233,6 +267,7 @@ While enrollment runs, mask and step change. They hold their values from enroll_
 | population | ones_fraction (stretch) | whole block reads all 48 cells at code 0, 10 mismatch samples |
 | sequencer | sequencer_bench | puf_ctrl in Icarus with a stand-in for the block, which answers each read from a table of bits written by the model for 22 typical blocks and for forced blocks that stop at each step from 7 to 1 and fail. Counts each mask, step, fail flag or done strobe that differs from the model's own enrollment of the same bits, a 17th read of a cell at one code, a read at a code that the returned step rules out, a SoC read accepted while enrollment is busy, a wrong SoC bit, and an enrollment without done within 150,000 cycles. Prints the number of cases and the steps that they reach (`benches/sequencer.py`) |
 | sequencer_reset | sequencer_reset | puf_ctrl in Icarus, reset at time 0, in the middle of an enrollment and in the middle of a SoC read, with unknown inputs while reset is held. Counts the outputs that are unknown after either clock edge, port by port (`benches/sequencer_reset.py`) |
+| flow | flow_setup_slack, flow_hold_slack, flow_violations | the kit's stock OpenROAD flow over puf_ctrl, slow and fast corners in one run (`flow/run_flow.py`, see Logic flow) |
 | wiring (slice) | sense_wiring_balance, column_wiring_balance | sums the extracted capacitors on sens_p, sens_n and each column's col_p and col_n, and prints the worst difference over the mean of each pair (`benches/wiring_balance.py`) |
 
 Figures beyond a single measure are computed by the scripts in `benches/post/`, which have their own tests in `tests/`. `make mutations` applies single-line mutations to those scripts, each in a copy of the tree, and reports for each one whether the tests caught it. A mutation that is missed is reported and does not fail the target. The run uses two cores and takes about a minute and a half.
@@ -241,7 +276,7 @@ To run the enrollment bench on a folder of your own cases in place of the model'
 
 ## Requirements
 
-The design machines provide ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, Magic and netgen, the sky130A PDK under `PDK_ROOT`, a Python with the klayout module under `PYTHON_EXE`, and `signoff`. The Python scripts use Python 3 with numpy, and the tests use pytest. `make` and `.ci/run` install numpy and pytest from PyPI when they are missing, and `.ci/run` installs klayout from PyPI when `PYTHON_EXE` has no klayout module.
+The design machines provide ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, Magic and netgen, the sky130A PDK under `PDK_ROOT`, a Python with the klayout module under `PYTHON_EXE`, the OpenROAD flow scripts under `FLOW_HOME` with their Yosys, OpenROAD and KLayout, and `signoff`. The Python scripts use Python 3 with numpy, and the tests use pytest. `make` and `.ci/run` install numpy and pytest from PyPI when they are missing, and `.ci/run` installs klayout from PyPI when `PYTHON_EXE` has no klayout module.
 
 ## Documents
 
