@@ -10,7 +10,7 @@ READ_LOG := build/read.log
 READ_SOURCES := rtl/puf_read_ctrl.sv benches/read_driver.sv
 CTRL_SOURCES := rtl/puf_read_ctrl.sv rtl/puf_enroll.sv rtl/puf_ctrl.sv
 
-.PHONY: all deps rtl layout layout-picture read test pytest mutations signoff pending crossings plots clean
+.PHONY: all deps rtl layout layout-picture read test pytest mutations signoff pending crossings plots flow clean
 
 all: rtl
 
@@ -86,6 +86,10 @@ plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) doc/plots.py
+
+# Stock OpenROAD flow of the logic, outside sign-off
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Each block's bench at the crossings of the ranges, outside CI
 crossings: deps rtl
