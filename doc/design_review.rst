@@ -56,7 +56,7 @@ The plan of the block was reviewed before design work started, by reviewers who 
      - The model-agreement row took the model's gain from the same transient that it was compared with, so it could never fail.
      - Serious
      - The model predicts the output from gm, G and C of operating-point and small-signal runs, and is compared with the transient at codes +5 and -5.
-     - Waits for the model (model_agreement and the circuit fault that moves a model figure are on the pending list).
+     - model_agreement at every corner (model_agreement bench). The planted fault ``short_cross_degeneration`` (cross degeneration segments cut to 12 um in the schematic and the layout) latches the load in the amplify state and gives 198% at tt (``signoff sim signoff/puf.toml model_agreement --corner tt`` on a patched copy).
    * - 10
      - Scaling vref to force an exact offset also scales the tail current.
      - Minor
@@ -66,7 +66,7 @@ The plan of the block was reviewed before design work started, by reviewers who 
      - A real population keeps 32 cells at step 7, so enrollment's lower steps and its failure flag never run.
      - Serious
      - The sequencer bench forces populations that reach every step and the failure flag.
-     - Waits for the enrollment sequencer (on the pending list).
+     - sequencer_bench. Besides 22 typical blocks, the model writes forced blocks that stop at each step from 7 to 1 and one that fails. The planted fault ``enroll_step_low`` (the step also counted down at the step that is kept) fails it.
    * - 12
      - The whole-block read cannot tell which cell was read. A row decoder that drives row 8 for row 9, or two rows at once, still returns bits that follow their codes, because the cells have no mismatch and share ref_p and ref_n.
      - Serious
@@ -103,7 +103,7 @@ The first cut (every block as transistors, every transistor row met on the schem
      - The low-threshold cross bypass switches leaked 0.39 uA each at ff_hot, 7% of the cross device's current, so the load's own net conductance fell from 1.72 uS at tt to 0.71 uS at ff_hot and the sense amplifier's offset moved by about 1.1 mV rms between tt and ff_hot.
      - Loses margin
      - The bypass and every new reset switch are standard-threshold pfet_01v8. The load's own net conductance is now measured without the pair.
-     - load_conductance (at least 0.5 uS, every corner) in the load bench, sa_offset_sigma_corners (40 samples at ss_cold, ff_hot and ss_cold_passives_low), and the offsets bench's sa_shift_mv, the shift from the corner's temperature to 110 C on the same sample.
+     - load_conductance (at least 0.5 uS, every corner) in the load bench, sa_offset_sigma_corners (40 samples at ss_cold, ff_hot and ss_cold_passives_low), and the model bench's sa_shift figures, the rms move of the sense amplifier's offset from enrollment at 27 C to each read temperature on the same samples.
    * - 16
      - At ss_cold_passives_low the pair's Vds minus Vdsat was 46 mV, the switches dropped 147 mV and the pair's output conductance set the gain. Both references 30 mV high gave 54.2 mV for 5 mV.
      - Loses margin

@@ -82,3 +82,12 @@ With the extracted slice in the block, the read bench at ss_cold and ss_cold_pas
 Pins beside a power stripe on the core's edge
 ---------------------------------------------
 With the flow's default margin of 1 um between core and die, a trial of the logic flow at 30% core utilisation still had 5 to 11 metal spacing violations on met3 after 20 iterations of detailed routing. A met4 power stripe fell on the right edge of the core, and the met3 pads of its via stack sat beside the met3 pins at the die edge. The core margin is now 4 um, and the same trial routed clean after four iterations. The trial ran on a stand-in for puf_ctrl with the same ports, before the controller was merged. Shown by ``python3 flow/run_flow.py CORE_UTILIZATION=30 PLACE_DENSITY=0.5``.
+
+Model samples slowed by DC sweeps
+---------------------------------
+The model bench first found each sample's balance points from a DC sweep of the amplify state and searched the triggered read only near them. Under the sign-off's ngspice settings one sample took 7.7 minutes against 20 s in a plain run, because each point of the sweep near balance needed dynamic gmin stepping (2432 times in one sample). The bench now searches triggered reads alone, over the whole span at enrollment and in a window around the enrollment's point at each read temperature. A sample takes about 25 s. Shown by a hand run of one sample with the sign-off's ngspice settings (``SPICE_USERINIT_DIR``).
+
+Model read window too narrow
+----------------------------
+With a window of 0.5 mV around the enrollment's balance point, 5 of the first 14 samples at tt moved further at -40 C or 110 C (up to 0.44 mV plus the search's resolution), and each of them was run again with wide windows. The window is now 1 mV. Shown by ``signoff sim signoff/puf.toml model --corner tt``.
+

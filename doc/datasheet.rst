@@ -1,0 +1,274 @@
+dulcet-seed PUF block
+=====================
+
+dulcet-seed is a physically unclonable function (PUF) block of 48 two-stage identification (TSID) cells on SKY130. It is the key source of a secure-boot root key in an SoC without non-volatile memory. Each cell is an nfet_01v8 differential pair. A shared sense amplifier first amplifies the selected pair's mismatch for 80 ns at high impedance and only then latches it, so that noise at the moment of decision counts little. Weak cells are found at enrollment by pre-selection, which forces an offset of either sign onto the cell inputs, and are masked. Twenty-two blocks give the 1056 cells of a key generator.
+
+The block is held to a key-bit error of 1% after masking from -40 C to 110 C at supplies of 1.62 V to 1.98 V, with enrollment at 27 C.
+
+.. code-block:: text
+
+     vref --> puf_bias ---- ref_p, ref_n, tail ------------------+
+                ^  psel_sign, psel_mag[2:0]                      |
+                |                                                v
+     +----------------------------------------------------------------+
+     | 12 rows x 4 columns of bit cells, column switches, sense       |
+     | amplifier (load, trigger, NMOS latch pair), output latch       |
+     +----------------------------------------------------------------+
+           ^ row[11:0], col[3:0], pre_n, trig, capture      | dout
+           |                                                v
+     SoC <--> puf_ctrl (enrollment sequencer and read sequencer)
+
+Key figures
+-----------
+
+Every figure names its source: the extracted layout of the drawn core slice with the rest of the block as schematics (extracted), the schematic, the block model, or the logic flow. All figures are from the sign-off run named under Characteristics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Typical (tt)
+     - Worst corner
+     - Source
+   * - Key-bit error after masking, -40 C to 110 C
+     - @ERROR_TT@
+     - @ERROR_WORST@
+     - model, 1056 cells
+   * - Cells masked at enrollment
+     - @MASKED_TT@
+     - @MASKED_WORST@
+     - model, 1056 cells
+   * - Output before the trigger for 5 mV
+     - 115.4 mV
+     - 65.9 mV (ss_cold_passives_low)
+     - extracted
+   * - Input-referred noise (estimate from .noise)
+     - 488 uV
+     - 505 uV (ff_hot)
+     - extracted
+   * - Cell offset sigma
+     - 20.8 mV
+     -
+     - schematic, 40 samples
+   * - Sense amplifier offset sigma
+     - 1.56 mV
+     - 1.83 mV (ss_cold_passives_low)
+     - schematic, 40 samples
+   * - Supply current while reading
+     - 58.4 uA
+     -
+     - extracted
+   * - Read time
+     - 100 ns (10 cycles of 100 MHz)
+     -
+     - logic
+   * - Drawn core slice (rows 0 to 3 and the sensing path)
+     - 40.6 um x 122.8 um
+     -
+     - layout
+
+Pins
+----
+
+The analog block has these pins. Every logic input is driven by a sky130_fd_sc_hd__buf_2 or a cell of the same strength.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V
+   * - vref
+     - input
+     - 0.40 V reference, gates only. It sets the tail current and the pre-selection step (vref/400, 1.0 mV)
+   * - row[11:0], col[3:0]
+     - input
+     - one-hot selects of the addressed cell
+   * - pre_n
+     - input
+     - precharges the sense nodes to the supply while low
+   * - trig
+     - input
+     - switches the sense amplifier from amplify to latch while high
+   * - capture
+     - input
+     - output latch transparent while high
+   * - psel_sign, psel_mag[2:0]
+     - input
+     - forced offset, sign (1 for a positive offset) and magnitude in steps
+   * - dout
+     - output
+     - 1 when the total input offset, forced plus the cell's own, is positive
+
+The logic top level ``puf_ctrl`` (``rtl/puf_ctrl.sv``) drives the analog pins and talks to the SoC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 48
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - clk, rst_n
+     - input
+     - 1 each
+     - 100 MHz clock, asynchronous reset, active low
+   * - enroll_start
+     - input
+     - 1
+     - starts an enrollment unless one is running
+   * - enroll_busy
+     - output
+     - 1
+     - enrollment is running
+   * - enroll_done
+     - output
+     - 1
+     - one-cycle strobe, after which mask, step and enroll_fail are valid
+   * - enroll_fail
+     - output
+     - 1
+     - no step kept 32 cells
+   * - mask
+     - output
+     - 48
+     - bit i is 1 when cell i is masked
+   * - step
+     - output
+     - 3
+     - pre-selection step of the mask, 0 when enrollment failed
+   * - read_start, read_address
+     - input
+     - 1, 6
+     - starts a read of cell 0 to 47 when read_ready is high
+   * - read_code_sign, read_code_magnitude
+     - input
+     - 1, 3
+     - forced offset of the read. Key reads use code 0
+   * - read_ready
+     - output
+     - 1
+     - a read can start. Low while enrollment runs
+   * - read_valid, read_data
+     - output
+     - 1, 1
+     - returned bit and its one-cycle strobe
+   * - read_address_error
+     - output
+     - 1
+     - the address was 48 or more, and no cell was selected
+   * - row, col, pre_n, trig, capture, psel_sign, psel_mag
+     - output
+     - 12, 4, 1, 1, 1, 1, 3
+     - to the analog block
+   * - dout
+     - input
+     - 1
+     - from the analog block
+
+Reading a cell
+--------------
+
+A read takes 10 cycles of the 100 MHz clock. Every phase signal changes on the rising edge except capture, which closes on the falling edge so that the output latch holds the bit 5 ns before the next precharge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 8 8 10 50
+
+   * - Cycle
+     - Time (ns)
+     - pre_n
+     - trig
+     - capture
+     - Action
+   * - 0
+     - 0 to 10
+     - 0
+     - 0
+     - 0
+     - new address and code, sense nodes precharged to the supply
+   * - 1 to 8
+     - 10 to 90
+     - 1
+     - 0
+     - 0
+     - amplify at high impedance
+   * - 9
+     - 90 to 95
+     - 1
+     - 1
+     - 1
+     - regenerate, output latch transparent
+   * - 9
+     - 95 to 100
+     - 1
+     - 1
+     - 0
+     - bit held
+
+To read a cell, assert read_start for one cycle with read_address and the code while read_ready is high. The bit arrives on read_data with a one-cycle read_valid strobe at the end of cycle 9. A new read can start in cycle 9 of the previous one, so reads run back to back at 100 ns each. To build the key, read the 48 cells at code 0 and drop the cells whose mask bit is 1.
+
+Enrollment
+----------
+
+Enrollment chooses the cells that are stable enough for the key. For each step from 7 down to 1, the sequencer reads every cell 16 times at a forced offset of +step and 16 times at -step, and masks every cell whose 32 reads are not all equal. It stops at the first step that keeps at least 32 of the 48 cells. If no step keeps 32 cells, enroll_fail is set, step reads 0, and the mask is the one of step 1.
+
+Run enrollment once, at production test, at 27 C and the nominal supply of 1.8 V. Assert enroll_start for one cycle. enroll_busy stays high until the enroll_done strobe, after which mask, step and enroll_fail hold their values until the next enrollment. The mask and the step are public helper data. Because the SoC has no non-volatile memory, store them with the signed boot image and hand the mask to the key reconstruction at each boot.
+
+Each enrollment read takes 12 cycles, because the sequencer starts a read once the previous bit has returned. An enrollment that stops at step 7 takes 18,400 cycles (184 us), and one that reaches step 1 takes 129,000 cycles (1.29 ms). SoC reads are refused while enrollment runs. A SoC read that was accepted before enroll_start completes first.
+
+Characteristics
+---------------
+
+The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low) and the project's own ss_cold_passives_low (ss, 1.62 V, -40 C, resistors and capacitors low). All figures come from the sign-off run @RUN@.
+
+@ROWS@
+
+Population
+----------
+
+The block model (``model/``) runs 22 blocks of 48 cells at each corner with fixed seeds. A read decides the sign of V_cell + V_sa + V_forced + n. V_cell is drawn for each cell, V_sa once for each block, and n for each read. Enrollment runs at 27 C and 1.8 V with the corner's process. Each kept bit is then read 100 times at code 0 at -40 C, 27 C and 110 C, at the corner's supply, and every read that differs from enrollment counts as an error.
+
+The model bench takes every parameter from simulations of its own at the corner. gm, G and C come from the operating point and an AC run of the amplify state, the noise from ``.noise`` integrated from 1 Hz to 6.25 MHz, the step from the forced offsets of codes +7 and -7, and the offset spreads and their moves with temperature from 20 mismatch samples of complete triggered reads through a straight and a crossed column switch, so the NMOS latch pair counts. The kit's mismatch varies the threshold voltage alone, so simulation shows little drift of a cell's offset with temperature. The model therefore adds a random temperature coefficient to each cell pair. Its sigma follows from the 3.4% of TSID cells that change sign between -40 C and +120 C in "A Reliable Low-area Low-power PUF-based Key Generator", Section II, which gives 0.67 thousandths of the offset sigma per kelvin (about 15 uV/K at tt). The error is given with and without this term.
+
+@POPULATION@
+
+Curves
+------
+
+.. figure:: amplified_output.png
+
+   Output before the trigger against the forced offset. The lines are the model, A (V_forced + V_offset) with A = (gm/G)(1 - exp(-G T / C)) from the operating point and AC run at each corner. The points are transistor transients of the block with the extracted slice at codes +5 and -5 (model_agreement bench).
+
+.. figure:: preselect_transfer.png
+
+   Forced offset of the 15 pre-selection codes at each corner (preselect bench, schematic bias generator with the extracted slice as load).
+
+.. figure:: error_after_masking.png
+
+   Model error of 1056 cells against the read temperature, after masking and without masking, with the own drift term (model bench).
+
+.. figure:: puf_slice_layout.png
+
+   The drawn core slice, 40.6 um x 122.8 um (``layout/puf_slice.py``).
+
+``make plots`` redraws the first three from the last sign-off run (``doc/plots.py``), and ``make layout-picture`` redraws the layout.
+
+Logic implementation
+--------------------
+
+``flow/run_flow.py`` runs the PDK's stock OpenROAD flow over puf_ctrl on sky130hd at 100 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a derate of 5% on every path. The capture strobe is timed as a half-cycle path from its falling-edge register. @FLOW@
+
+Limitations
+-----------
+
+- The noise figures are estimates from ``.noise`` in the amplify state, because ngspice has no periodic noise analysis.
+- The cell pair's temperature coefficient mismatch is not in the PDK's models. The model's own term is derived from a published Monte Carlo result and is an assumption, not a simulation.
+- The offsets and model benches place one cell, its column switches and the sense amplifier as schematic blocks, because the crossed column switch that separates the cell's offset from the sense amplifier's exists only in these benches. Rows 4 to 11, the bias generator and the output latch are schematics in every bench.
+- The drawn slice has dummy columns but no dummy rows, because rows 4 to 11 continue the array.

@@ -215,6 +215,23 @@ Enrollment starts each read once the bit of the previous one has returned, so a 
 
 While enrollment runs, mask and step change. They hold their values from enroll_done until the next enrollment starts.
 
+## Block model
+
+`model/` holds a model of the block in Python. `model/block.py` holds its equations. A read decides the sign of V_cell + V_sa + V_forced + n, where V_cell is drawn for each cell, V_sa once for each block and n for each read. Enrollment runs the sequencer's procedure at 27 C and 1.8 V, and the error after masking is the share of single reads of kept bits at -40 C, 27 C and 110 C that differ from enrollment, over 22 blocks of 48 cells with fixed seeds. `model/simulate.py` writes and runs the decks that set the parameters, and `model/sequencer_cases.py` writes the tables that the enrollment bench answers reads from.
+
+The model bench (`benches/block_model.py`) simulates the block at its corner through the sign-off header and netlist and prints every parameter with its source:
+
+| Parameter | Source |
+|---|---|
+| gm of the pair, G and C of a side | operating point and AC run of the amplify state, cell r4c0, with the extracted slice |
+| noise n at enrollment and at each read temperature | `.noise` integrated from 1 Hz to 6.25 MHz, an estimate |
+| pre-selection step | forced offsets of codes +7 and -7 at enrollment |
+| V_cell and V_sa sigma, V_sa mean | triggered balance points of 20 mismatch samples through a straight and a crossed column switch, at 27 C and 1.8 V |
+| moves of V_cell and V_sa at -40 C, 27 C and 110 C | the same samples searched again at each read temperature at the corner's supply |
+| temperature coefficient of each cell pair | not in the PDK's models. Its sigma is 0.67 thousandths of the offset sigma per kelvin, from the 3.4% of TSID cells that change sign between -40 C and +120 C in "A Reliable Low-area Low-power PUF-based Key Generator", Section II |
+
+The bench prints the error with and without the last term, the share of masked cells, the step of each block, the blocks that kept fewer than 32 cells, the ones fraction, and the error without masking. Its 20 samples run four at a time, each ngspice run on one thread. The datasheet gives the figures of every corner.
+
 ## Logic flow
 
 `flow/run_flow.py` runs the kit's stock OpenROAD flow scripts (under `FLOW_HOME`) on puf_ctrl, from synthesis to the final report, on sky130hd at 100 MHz. The RTL is read by read_slang. The core is placed at 40% utilisation with a placement density of 0.65 and a margin of 4 um to the die edge. Timing is repaired at two corners, slow (ss_100C_1v60) and fast (ff_n40C_1v95), with a hold margin of 0.1 ns. After the final extraction, `flow/corner_slack.tcl` reports the worst path of each check at each corner.
@@ -260,13 +277,15 @@ Detailed routing ended with no violations after four iterations, and the antenna
 | headroom | pair_headroom, pair_headroom_fast_low_supply, switch_drop | operating point of the amplify state on cell r4c0, which lies outside the slice so that its devices keep their names. Also prints the net conductance and capacitance of a side (net_g_us, side_c_ff) from the impedance of the sense nodes |
 | load | load_conductance | the sense amplifier alone, with two equal DC sinks of 8, 10 and 12 uA in place of the pair, so the net conductance is the load's own. The least of the three is printed |
 | noise | input_noise | `.noise` in the amplify state, source in series with ref_p, integrated from 1 Hz to 6.25 MHz |
-| offsets | cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, found by bisection. Half the sum is the sense amplifier's offset and half the difference is the cell's. At corners below 100 C the deck repeats the search at 110 C on the same sample, and the shift of the sense amplifier's offset (sa_shift_mv) is printed. Also counts reads that latched during amplify, in both searches. The crossed switch exists only here, so this bench places the cell, the switches and the sense amplifier as schematic blocks |
+| offsets | cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, found by bisection. Half the sum is the sense amplifier's offset and half the difference is the cell's. Also counts reads that latched during amplify, in both searches. The crossed switch exists only here, so this bench places the cell, the switches and the sense amplifier as schematic blocks |
 | preselect | preselect rows | forced offset for the 15 codes, DC, with the array as load |
 | bias_loop | bias_loop_phase_margin | reference loop broken at the OTA output |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
 | population | ones_fraction (stretch) | whole block reads all 48 cells at code 0, 10 mismatch samples |
 | sequencer | sequencer_bench | puf_ctrl in Icarus with a stand-in for the block, which answers each read from a table of bits written by the model for 22 typical blocks and for forced blocks that stop at each step from 7 to 1 and fail. Counts each mask, step, fail flag or done strobe that differs from the model's own enrollment of the same bits, a 17th read of a cell at one code, a read at a code that the returned step rules out, a SoC read accepted while enrollment is busy, a wrong SoC bit, and an enrollment without done within 150,000 cycles. Prints the number of cases and the steps that they reach (`benches/sequencer.py`) |
 | sequencer_reset | sequencer_reset | puf_ctrl in Icarus, reset at time 0, in the middle of an enrollment and in the middle of a SoC read, with unknown inputs while reset is held. Counts the outputs that are unknown after either clock edge, port by port (`benches/sequencer_reset.py`) |
+| model | error_after_masking, error_after_masking_stretch | the block model of a 1056-cell population, with parameters from simulations of its own at the corner (`benches/block_model.py`, see Block model) |
+| model_agreement | model_agreement | the model's output before the trigger, A (V_forced + V_offset) with gm, G and C from an operating point and an AC run, against the transistor transient of the block at codes +5 and -5. The figure is the larger difference over the transient (`benches/model_agreement.py`) |
 | flow | flow_setup_slack, flow_hold_slack, flow_violations | the kit's stock OpenROAD flow over puf_ctrl, slow and fast corners in one run (`flow/run_flow.py`, see Logic flow) |
 | wiring (slice) | sense_wiring_balance, column_wiring_balance | sums the extracted capacitors on sens_p, sens_n and each column's col_p and col_n, and prints the worst difference over the mean of each pair (`benches/wiring_balance.py`) |
 
@@ -280,6 +299,7 @@ The design machines provide ngspice 45 with XSPICE and the Icarus co-simulation 
 
 ## Documents
 
+- `doc/datasheet.rst` is the datasheet of the block: pins, timing, read and enrollment, every row at every corner, the model's population and the main curves (`make plots` redraws them from the last sign-off run).
 - `doc/design_review.rst` lists the findings of the design reviews with the bench or row that covers each.
 - `doc/failures.rst` records the design failures met so far, with cause, fix and the run that showed each.
 - `doc/crossings.rst` records each bench at the crossings of the ranges that no sign-off corner reaches, written by `make crossings`.
