@@ -228,7 +228,7 @@ Characteristics
 
 The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low) and the project's own ss_cold_passives_low (ss, 1.62 V, -40 C, resistors and capacitors low). All figures come from the sign-off run @RUN@.
 
-@ROWS@
+.. include:: rows.rst
 
 Population
 ----------
@@ -237,7 +237,7 @@ The block model (``model/``) runs 22 blocks of 48 cells at each corner with fixe
 
 The model bench takes every parameter from simulations of its own at the corner. gm, G and C come from the operating point and an AC run of the amplify state, the noise from ``.noise`` integrated from 1 Hz to 6.25 MHz, the step from the forced offsets of codes +7 and -7, and the offset spreads and their moves with temperature from 20 mismatch samples of complete triggered reads through a straight and a crossed column switch, so the NMOS latch pair counts. The kit's mismatch varies the threshold voltage alone, so simulation shows little drift of a cell's offset with temperature. The model therefore adds a random temperature coefficient to each cell pair. Its sigma follows from the 3.4% of TSID cells that change sign between -40 C and +120 C in "A Reliable Low-area Low-power PUF-based Key Generator", Section II, which gives 0.67 thousandths of the offset sigma per kelvin (about 15 uV/K at tt). The error is given with and without this term.
 
-@POPULATION@
+.. include:: population.rst
 
 Curves
 ------
