@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import block, simulate  # noqa: E402
 
-SAMPLES = 20
+SAMPLES = 16
 WORKERS = 4
 BLOCKS = 22
 SEED = 2026

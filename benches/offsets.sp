@@ -75,23 +75,31 @@ echo > offsets_trace.txt
 * Bisect on complete triggered reads, straight switch first. The NMOS latch
 * pair is off at DC, so a DC balance point would leave its offset out.
 * The search state is kept in shell variables because every tran opens a new plot.
+* The cell dominates both balance points, so the crossed search covers 32 mV
+* either side of the straight one, in 9 steps of the same 0.125 mV resolution.
 set pass = 0
 while $pass < 2
   if $pass = 0
     set switch = straight
     let polarity = 1
+    set low = -0.128
+    set high = 0.128
+    set steps = 11
   end
   if $pass = 1
     set switch = crossed
     let polarity = -1
     alter Vstraight dc = 0
     alter Vcrossed dc = $supply
+    let bound = ($low + $high) / 2 - 0.032
+    set low = "$&bound"
+    let bound = bound + 0.064
+    set high = "$&bound"
+    set steps = 9
   end
   set polarity = "$&polarity"
-  set low = -0.16
-  set high = 0.16
   let step = 0
-  while step < 12
+  while step < $steps
     set step = "$&step"
     let middle = ($low + $high) / 2
     set middle = "$&middle"

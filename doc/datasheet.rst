@@ -235,7 +235,7 @@ Population
 
 The block model (``model/``) runs 22 blocks of 48 cells at each corner with fixed seeds. A read decides the sign of V_cell + V_sa + V_forced + n. V_cell is drawn for each cell, V_sa once for each block, and n for each read. Enrollment runs at 27 C and 1.8 V with the corner's process. Each kept bit is then read 100 times at code 0 at -40 C, 27 C and 110 C, at the corner's supply, and every read that differs from enrollment counts as an error.
 
-The model bench takes every parameter from simulations of its own at the corner. gm, G and C come from the operating point and an AC run of the amplify state, the noise from ``.noise`` integrated from 1 Hz to 6.25 MHz, the step from the forced offsets of codes +7 and -7, and the offset spreads and their moves with temperature from 20 mismatch samples of complete triggered reads through a straight and a crossed column switch, so the NMOS latch pair counts. The kit's mismatch varies the threshold voltage alone, so simulation shows little drift of a cell's offset with temperature. The model therefore adds a random temperature coefficient to each cell pair. Its sigma follows from the 3.4% of TSID cells that change sign between -40 C and +120 C in "A Reliable Low-area Low-power PUF-based Key Generator", Section II, which gives 0.67 thousandths of the offset sigma per kelvin (about 15 uV/K at tt). The error is given with and without this term.
+The model bench takes every parameter from simulations of its own at the corner. gm, G and C come from the operating point and an AC run of the amplify state, the noise from ``.noise`` integrated from 1 Hz to 6.25 MHz, the step from the forced offsets of codes +7 and -7, and the offset spreads and their moves with temperature from 16 mismatch samples of complete triggered reads through a straight and a crossed column switch, so the NMOS latch pair counts. The kit's mismatch varies the threshold voltage alone, so simulation shows little drift of a cell's offset with temperature. The model therefore adds a random temperature coefficient to each cell pair. Its sigma follows from the 3.4% of TSID cells that change sign between -40 C and +120 C in "A Reliable Low-area Low-power PUF-based Key Generator", Section II, which gives 0.67 thousandths of the offset sigma per kelvin (about 15 uV/K at tt). The error is given with and without this term.
 
 .. include:: population.rst
 

@@ -97,7 +97,7 @@ def error_over_temperature(run, output):
         unmasked = need(values, [f"error_unmasked_{label}_pct" for label, _ in TEMPS], path)
         line, = axes.plot(temps, masked, "o-", label=f"{corner}, after masking")
         axes.plot(temps, unmasked, "s--", color=line.get_color(), alpha=0.6, label=f"{corner}, no masking")
-    axes.axhline(1.0, color="black", linewidth=0.8, linestyle=":")
+    axes.axhline(1.0, color="black", linewidth=0.8, linestyle=":", label="limit after masking")
     axes.set_xlabel("read temperature (C), enrolled at 27 C")
     axes.set_ylabel("bit error (%)")
     axes.set_title("Model error of 1056 cells, own drift term included", fontsize=9)

@@ -315,6 +315,11 @@ def switch_to(crossed, vdd):
     return f"alter Vstraight dc = {0 if crossed else vdd}\nalter Vcrossed dc = {vdd if crossed else 0}\n"
 
 
+def same_as_enrollment(corner, temp):
+    """A read at the enrollment's temperature and supply is the enrollment's own simulation."""
+    return temp == ENROLL_TEMP and corner.vdd == NOMINAL_VDD
+
+
 def sample_deck(corner, seed, wide):
     """Deck of one mismatch sample: triggered balance points at enrollment and at every read temperature.
 
@@ -352,6 +357,8 @@ def sample_deck(corner, seed, wide):
     steps = READ_STEPS + (WIDE_EXTRA_STEPS if wide else 0)
     deck += set_supplies(corner.vdd, ("Vdd", "Vlogic")) + "\n"
     for index, temp in enumerate(READ_TEMPS):
+        if same_as_enrollment(corner, temp):
+            continue
         deck += f"option temp = {temp}\n"
         for crossed in (False, True):
             word = "crossed" if crossed else "straight"
@@ -405,7 +412,8 @@ def mismatch_sample(corner, seed):
     """
     folder = corner.folder / f"sample_{seed}"
     folder.mkdir(exist_ok=True)
-    conditions = [("enroll", NOMINAL_VDD)] + [(f"read{index}", corner.vdd) for index in range(len(READ_TEMPS))]
+    conditions = [("enroll", NOMINAL_VDD)] + [(f"read{index}", corner.vdd) for index, temp in enumerate(READ_TEMPS)
+                                              if not same_as_enrollment(corner, temp)]
     for wide in (False, True):
         run_ngspice(folder, "sample", sample_deck(corner, seed, wide))
         reads = read_trace(folder / "sample_trace.txt")
@@ -425,7 +433,7 @@ def mismatch_sample(corner, seed):
     cell, sa = offsets["enroll"]
     result = {"cell_mv": 1e3 * cell, "sa_mv": 1e3 * sa}
     for index, temp in enumerate(READ_TEMPS):
-        read_cell, read_sa = offsets[f"read{index}"]
+        read_cell, read_sa = offsets.get(f"read{index}", offsets["enroll"])
         result[f"cell_shift_{temp:g}"] = 1e3 * (read_cell - cell)
         result[f"sa_shift_{temp:g}"] = 1e3 * (read_sa - sa)
     return result

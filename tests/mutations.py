@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-WORKERS = 2
+WORKERS = 6
 
 # File, original line, mutated line, description
 MUTATIONS = [
@@ -166,7 +166,7 @@ def apply(folder, path, original, mutated):
 
 def run_pytest(folder):
     """Run the tests in a scratch folder and return the first failed test, or None."""
-    # Hold numpy to one thread, so that two workers use two cores
+    # Hold numpy to one thread, so that each worker uses one core
     environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1", OMP_NUM_THREADS="1",
                        OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
     result = subprocess.run(PYTEST, cwd=folder, capture_output=True, text=True, env=environment)

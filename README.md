@@ -114,7 +114,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | sense_wiring_balance (slice) | at most 1% | extraction |
 | column_wiring_balance (slice) | at most 3% | extraction |
 
-Four faults are planted, each a patch applied to a copy: `row_decode_alias` (the row decoder drives row 8 for row 9) must fail read_typical, `minimum_latch_pair` (the NMOS latch pair at the minimum nfet_01v8 size) must fail sa_offset_sigma, `sens_p_detour` (the sens_p track runs 6 um past the last column) must fail sense_wiring_balance, and `enroll_step_low` (enrollment counts the step down also at the step that it keeps) must fail sequencer_bench. To run one bench at one corner while you design, use:
+Five faults are planted, each a patch applied to a copy: `row_decode_alias` (the row decoder drives row 8 for row 9) must fail read_typical, `minimum_latch_pair` (the NMOS latch pair at the minimum nfet_01v8 size) must fail sa_offset_sigma, `short_cross_degeneration` (the cross branches' degeneration segments cut to 12 um in the schematic and the layout) must fail model_agreement, `sens_p_detour` (the sens_p track runs 6 um past the last column) must fail sense_wiring_balance, and `enroll_step_low` (enrollment counts the step down also at the step that it keeps) must fail sequencer_bench. To run one bench at one corner while you design, use:
 
 ```
 signoff sim signoff/puf.toml amplify --corner ss_cold
@@ -226,11 +226,11 @@ The model bench (`benches/block_model.py`) simulates the block at its corner thr
 | gm of the pair, G and C of a side | operating point and AC run of the amplify state, cell r4c0, with the extracted slice |
 | noise n at enrollment and at each read temperature | `.noise` integrated from 1 Hz to 6.25 MHz, an estimate |
 | pre-selection step | forced offsets of codes +7 and -7 at enrollment |
-| V_cell and V_sa sigma, V_sa mean | triggered balance points of 20 mismatch samples through a straight and a crossed column switch, at 27 C and 1.8 V |
-| moves of V_cell and V_sa at -40 C, 27 C and 110 C | the same samples searched again at each read temperature at the corner's supply |
+| V_cell and V_sa sigma, V_sa mean | triggered balance points of 16 mismatch samples through a straight and a crossed column switch, at 27 C and 1.8 V |
+| moves of V_cell and V_sa at -40 C, 27 C and 110 C | the same samples searched again at each read temperature at the corner's supply. A read at 27 C and 1.8 V is the enrollment's own simulation, so its move is zero |
 | temperature coefficient of each cell pair | not in the PDK's models. Its sigma is 0.67 thousandths of the offset sigma per kelvin, from the 3.4% of TSID cells that change sign between -40 C and +120 C in "A Reliable Low-area Low-power PUF-based Key Generator", Section II |
 
-The bench prints the error with and without the last term, the share of masked cells, the step of each block, the blocks that kept fewer than 32 cells, the ones fraction, and the error without masking. Its 20 samples run four at a time, each ngspice run on one thread. The datasheet gives the figures of every corner.
+The bench prints the error with and without the last term, the share of masked cells, the step of each block, the blocks that kept fewer than 32 cells, the ones fraction, and the error without masking. Its 16 samples run four at a time, each ngspice run on one thread. The datasheet gives the figures of every corner.
 
 ## Logic flow
 
@@ -289,7 +289,7 @@ Detailed routing ended with no violations after four iterations, and the antenna
 | flow | flow_setup_slack, flow_hold_slack, flow_violations | the kit's stock OpenROAD flow over puf_ctrl, slow and fast corners in one run (`flow/run_flow.py`, see Logic flow) |
 | wiring (slice) | sense_wiring_balance, column_wiring_balance | sums the extracted capacitors on sens_p, sens_n and each column's col_p and col_n, and prints the worst difference over the mean of each pair (`benches/wiring_balance.py`) |
 
-Figures beyond a single measure are computed by the scripts in `benches/post/`, which have their own tests in `tests/`. `make mutations` applies single-line mutations to those scripts, each in a copy of the tree, and reports for each one whether the tests caught it. A mutation that is missed is reported and does not fail the target. The run uses two cores and takes about a minute and a half.
+Figures beyond a single measure are computed by the scripts in `benches/post/`, which have their own tests in `tests/`. `make mutations` applies single-line mutations to those scripts, each in a copy of the tree, and reports for each one whether the tests caught it. A mutation that is missed is reported and does not fail the target. The run uses six cores and takes about a minute.
 
 To run the enrollment bench on a folder of your own cases in place of the model's, use `python3 benches/sequencer.py --cases tests/cases/sequencer`. A case folder holds `cases.txt` with one name a line, and for each name `NAME.reads.hex` and `NAME.expect`. The reads table has one 4-digit hex word for each address and code, on line address * 15 + code + 7, and bit r of a word answers the r-th read of that address at that code. The expect file holds one line, the mask as 12 hex digits, the step and the fail flag.
 
