@@ -32,12 +32,12 @@ Every figure names its source: the extracted layout of the drawn core slice with
      - Worst corner
      - Source
    * - Key-bit error after masking, -40 C to 110 C
-     - @ERROR_TT@
-     - @ERROR_WORST@
+     - 0% (755 kept bits, 100 reads each at each temperature)
+     - 0.004% (ss_cold_passives_low, 110 C)
      - model, 1056 cells
    * - Cells masked at enrollment
-     - @MASKED_TT@
-     - @MASKED_WORST@
+     - 28.5%
+     - 28.6% (ff_hot)
      - model, 1056 cells
    * - Output before the trigger for 5 mV
      - 115.4 mV
@@ -53,7 +53,7 @@ Every figure names its source: the extracted layout of the drawn core slice with
      - schematic, 40 samples
    * - Sense amplifier offset sigma
      - 1.56 mV
-     - 1.83 mV (ss_cold_passives_low)
+     - 1.85 mV (ss_cold_passives_low)
      - schematic, 40 samples
    * - Supply current while reading
      - 58.4 uA
@@ -71,7 +71,7 @@ Every figure names its source: the extracted layout of the drawn core slice with
 Pins
 ----
 
-The analog block has these pins. Every logic input is driven by a sky130_fd_sc_hd__buf_2 or a cell of the same strength.
+The analog block has these pins. The block is characterised with every logic input driven through a sky130_fd_sc_hd__buf_2, as the synthesised logic drives it.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +226,7 @@ Each enrollment read takes 12 cycles, because the sequencer starts a read once t
 Characteristics
 ---------------
 
-The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low) and the project's own ss_cold_passives_low (ss, 1.62 V, -40 C, resistors and capacitors low). All figures come from the sign-off run @RUN@.
+The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low) and the project's own ss_cold_passives_low (ss, 1.62 V, -40 C, resistors and capacitors low). All figures come from the sign-off run of 2026-12-22 on a clean clone of commit 58e0dd0, made by ``.ci/run`` (``make test``). Both ``signoff run signoff/puf.toml`` and ``signoff run signoff/puf_slice.toml`` ended in SIGNOFF PASS, and all five planted faults were caught. The logic rows have no process corner and stand in the tt column.
 
 .. include:: rows.rst
 
@@ -235,9 +235,11 @@ Population
 
 The block model (``model/``) runs 22 blocks of 48 cells at each corner with fixed seeds. A read decides the sign of V_cell + V_sa + V_forced + n. V_cell is drawn for each cell, V_sa once for each block, and n for each read. Enrollment runs at 27 C and 1.8 V with the corner's process. Each kept bit is then read 100 times at code 0 at -40 C, 27 C and 110 C, at the corner's supply, and every read that differs from enrollment counts as an error.
 
-The model bench takes every parameter from simulations of its own at the corner. gm, G and C come from the operating point and an AC run of the amplify state, the noise from ``.noise`` integrated from 1 Hz to 6.25 MHz, the step from the forced offsets of codes +7 and -7, and the offset spreads and their moves with temperature from 16 mismatch samples of complete triggered reads through a straight and a crossed column switch, so the NMOS latch pair counts. The kit's mismatch varies the threshold voltage alone, so simulation shows little drift of a cell's offset with temperature. The model therefore adds a random temperature coefficient to each cell pair. Its sigma follows from the 3.4% of TSID cells that change sign between -40 C and +120 C in "A Reliable Low-area Low-power PUF-based Key Generator", Section II, which gives 0.67 thousandths of the offset sigma per kelvin (about 15 uV/K at tt). The error is given with and without this term.
+The model bench takes every parameter from simulations of its own at the corner. gm, G and C come from the operating point and an AC run of the amplify state, the noise from ``.noise`` integrated from 1 Hz to 6.25 MHz, the step from the forced offsets of codes +7 and -7, and the offset spreads and their moves with temperature from 16 mismatch samples of complete triggered reads through a straight and a crossed column switch, so the NMOS latch pair counts. The kit's mismatch varies the threshold voltage alone, so simulation shows little drift of a cell's offset with temperature. The model therefore adds a random temperature coefficient to each cell pair. Its sigma follows from the 3.4% of TSID cells that change sign between -40 C and +120 C in "A Reliable Low-area Low-power PUF-based Key Generator", Section II, which gives 0.67 thousandths of the offset sigma per kelvin (12.7 uV/K at tt). The error is given with and without this term.
 
 .. include:: population.rst
+
+No kept bit differs from enrollment at tt, ss_cold and ff_hot. At ss_cold_passives_low the simulated move of the cell offsets to 110 C is largest (2.55 mV rms at ss, 1.62 V and 110 C), and one kept cell of 757 errs at 110 C: 3 of its 100 reads with the own drift term (0.004%), and another cell 36 of 100 without it (0.048%). Without masking the error is 1.5% to 3.9%. The 16-sample cell sigma of the model (18.8 to 19.1 mV) lies below the 20.8 mV of the offsets bench's 40 samples, A smaller sigma puts more cells near the masking threshold, so with it the model masks more cells and, other things equal, finds more errors than with 20.8 mV.
 
 Curves
 ------
@@ -263,7 +265,7 @@ Curves
 Logic implementation
 --------------------
 
-``flow/run_flow.py`` runs the PDK's stock OpenROAD flow over puf_ctrl on sky130hd at 100 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a derate of 5% on every path. The capture strobe is timed as a half-cycle path from its falling-edge register. @FLOW@
+``flow/run_flow.py`` runs the PDK's stock OpenROAD flow over puf_ctrl on sky130hd at 100 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a derate of 5% on every path. The capture strobe is timed as a half-cycle path from its falling-edge register. In the same run the routed design had a worst setup slack of 0.816 ns at the slow corner, on the half-cycle fall of capture, a worst hold slack of 0.235 ns at the fast corner, and no routing or antenna violations.
 
 Limitations
 -----------

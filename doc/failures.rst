@@ -85,7 +85,7 @@ With the flow's default margin of 1 um between core and die, a trial of the logi
 
 Model samples slowed by DC sweeps
 ---------------------------------
-The model bench first found each sample's balance points from a DC sweep of the amplify state and searched the triggered read only near them. Under the sign-off's ngspice settings one sample took 7.7 minutes against 20 s in a plain run, because each point of the sweep near balance needed dynamic gmin stepping (2432 times in one sample). The bench now searches triggered reads alone, over the whole span at enrollment and in a window around the enrollment's point at each read temperature. A sample takes about 25 s. Shown by a hand run of one sample with the sign-off's ngspice settings (``SPICE_USERINIT_DIR``).
+The model bench first found each sample's balance points from a DC sweep of the amplify state and searched the triggered read only near them. Under the sign-off's ngspice settings one sample took 7.7 minutes against 20 s in a plain run, because each point of the sweep near balance needed dynamic gmin stepping (2432 times in one sample). The bench now searches triggered reads alone, over the whole span at enrollment and in a window around the enrollment's point at each read temperature. A sample takes about 20 s on one core. Shown by a hand run of one sample with the sign-off's ngspice settings (``SPICE_USERINIT_DIR``).
 
 Model read window too narrow
 ----------------------------

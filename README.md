@@ -36,10 +36,10 @@ make test     # measurement and logic tests, then the whole sign-off run
 
 ## Results
 
-The figures come from two runs of 2026-12-22 at the corners of the specification, tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and at the project's own corner ss_cold_passives_low (ss, 1.62 V, -40 C, resistors and capacitors low):
+The figures come from runs of 2026-12-22 at the corners of the specification, tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and at the project's own corner ss_cold_passives_low (ss, 1.62 V, -40 C, resistors and capacitors low):
 
-- extracted: `signoff run signoff/puf.toml` with the drawn slice in the block, verdict SIGNOFF OPEN (every open item is a part not built yet), and `signoff run signoff/puf_slice.toml`, verdict SIGNOFF PASS;
-- schematic: the same block run with the slice still a schematic, made just before the slice was drawn. Its spec stage ran in full, and the run was stopped in its faults stage.
+- extracted, model and logic: `.ci/run` on a clean clone of commit 58e0dd0, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice in the block. Both ended in SIGNOFF PASS, in 23 minutes 41 seconds on 8 cores;
+- schematic: the same block run with the slice still a schematic, made earlier that day just before the slice was drawn. Its spec stage ran in full, and the run was stopped in its faults stage.
 
 Every bench that reaches the core through puf_slice (read, amplify, resolve, memory, noise, preselect, bias_loop, startup, population, headroom) simulates the extracted slice in the extracted run, with rows 4 to 11, the bias generator and the output latch as schematics. The offsets and load benches place their blocks as schematics in both runs. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples.
 
@@ -55,7 +55,7 @@ Every bench that reaches the core through puf_slice (read, amplify, resolve, mem
 | resolve_2mv: wrong bits over 16 reads of +-2 mV | 0 bits | extracted | 0 | 0 | 0 | 0 |
 | input_noise: input-referred noise, estimate from .noise | at most 1000 uV | extracted | 488 uV | 455 uV | 505 uV | 440 uV |
 | cell_offset_sigma: pair offset sigma | at least 16 mV | schematic | 20.8 mV | | | |
-| sa_offset_sigma, sa_offset_sigma_corners: sense amplifier offset sigma | at most 3.2 mV | schematic | 1.56 mV | 1.46 mV | 1.70 mV | 1.83 mV |
+| sa_offset_sigma, sa_offset_sigma_corners: sense amplifier offset sigma | at most 3.2 mV | schematic | 1.56 mV | 1.45 mV | 1.71 mV | 1.85 mV |
 | latched_in_amplify: reads that latched before the trigger | 0 in every sample | schematic | 0 | 0 | 0 | 0 |
 | preselect_step_min, preselect_step_max: steps over codes -7 to +7 | 0.75 to 1.25 mV | extracted | 0.996 to 1.005 mV | 0.978 to 0.987 mV | 1.005 to 1.012 mV | 0.976 to 0.986 mV |
 | preselect_monotonic: reversed steps | 0 | extracted | 0 | 0 | 0 | 0 |
@@ -73,7 +73,13 @@ Every bench that reaches the core through puf_slice (read, amplify, resolve, mem
 | sense_wiring_balance (slice): sens_p against sens_n | at most 1% | extracted | 0.33% | | | |
 | column_wiring_balance (slice): worst column | at most 3% | extracted | 1.43% | | | |
 | ones_fraction (stretch): share of ones, 10 samples at code 0 | 0.4 to 0.6 | extracted | 0.510 | | | |
-| error_after_masking, model_agreement | | | not built | | | |
+| error_after_masking: error after masking, -40 C to 110 C, 1056 cells | at most 1% | model | 0% | 0% | 0% | 0.004% |
+| error_after_masking_stretch | at most 0.3% | model | 0% | 0% | 0% | 0.004% |
+| model_agreement: model against the transient, output before trigger | at most 15% | model and extracted | 6.5% | 5.6% | 0.7% | 1.6% |
+| sequencer_bench: failed checks of the enrollment bench | 0 | logic | 0 | | | |
+| sequencer_reset: unknown outputs after reset | 0 | logic | 0 | | | |
+| flow_setup_slack, flow_hold_slack: slow and fast corners, 5% derate | at least 0 ns | logic | 0.816 ns, 0.235 ns | | | |
+| flow_violations: routing and antenna violations | 0 | logic | 0 | | | |
 
 The gain budget of the design is A = (gm/G)(1 - exp(-G T / C)) with T = 80 ns. The headroom bench measures gm of the pair, the net conductance G and the capacitance C of a side in the amplify state, and the amplify bench measures the gain in a transient. Both are from the extracted run.
 
@@ -84,13 +90,13 @@ The gain budget of the design is A = (gm/G)(1 - exp(-G T / C)) with T = 80 ns. T
 | ff_hot | 52.2 uS | 1.97 uS | 148 fF | 75 ns | 17.4 | 17.4 |
 | ss_cold_passives_low | 60.0 uS | 4.08 uS | 129 fF | 32 ns | 13.5 | 13.2 |
 
-The transient reads up to 6% above the formula at tt, because the sense nodes start from the supply and integrate the pair's current with no load for the first 15 to 20 ns. At ss_cold_passives_low the gain is set by G, which there still holds the pair's output conductance (the load alone has 1.39 uS), so the wiring of the drawn slice costs that corner little.
+The model_agreement row makes the same comparison in one bench, from its own operating point and AC run at each corner (6.5% at tt). The transient reads up to 6% above the formula at tt, because the sense nodes start from the supply and integrate the pair's current with no load for the first 15 to 20 ns. At ss_cold_passives_low the gain is set by G, which there still holds the pair's output conductance (the load alone has 1.39 uS), so the wiring of the drawn slice costs that corner little.
 
-The same extracted run printed the shift of the sense amplifier's offset from the corner's temperature to 110 C on each of the 40 samples: 0.21 mV rms from 27 C (largest 0.55 mV), 0.60 mV rms from -40 C at ss_cold, and 1.06 mV rms from -40 C at ss_cold_passives_low. With the first cut's low-threshold cross bypass, the review of the first cut found a shift of 1.1 to 1.2 mV rms between tt and ff_hot on the same samples, a measure that includes the change of process as well.
+The model bench searches the same 16 mismatch samples again at each read temperature. The sense amplifier's offset moves by 0.20 mV rms from 27 C to 110 C at tt, 0.46 mV at ss_cold and 0.93 mV at ss_cold_passives_low, and the cell's simulated offset by 0.15, 1.13 and 2.55 mV. The model adds its own cell drift of 12.7 uV/K rms (1.05 mV from 27 C to 110 C). At every corner, 28.3% to 28.6% of the cells are masked, and no block fails. The model's population results and parameters at every corner are in the datasheet (`doc/datasheet.rst`). With the first cut's low-threshold cross bypass, the review of the first cut found a shift of 1.1 to 1.2 mV rms between tt and ff_hot on the same samples, a measure that includes the change of process as well.
 
-Three faults are planted and were caught in the same runs: `row_decode_alias` fails read_typical, `minimum_latch_pair` fails sa_offset_sigma, and `sens_p_detour` fails sense_wiring_balance (3.2% against 1%). The crossings of the ranges that no sign-off corner reaches are run by `make crossings`, outside CI, and recorded in `doc/crossings.rst`.
+Five faults are planted and were caught in the same runs: `row_decode_alias` fails read_typical, `minimum_latch_pair` fails sa_offset_sigma, `short_cross_degeneration` fails model_agreement, `enroll_step_low` fails sequencer_bench, and `sens_p_detour` fails sense_wiring_balance. The crossings of the ranges that no sign-off corner reaches are run by `make crossings`, outside CI, and recorded in `doc/crossings.rst`. That record predates the model, the sequencer and the flow.
 
-Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`, which `make test` prints.
+Rows that are not met yet, and parts of the specification that are not built yet, would be listed in `signoff/pending`, which `make test` prints. The list is empty.
 
 ## Sign-off
 
