@@ -2,7 +2,7 @@
 
 dulcet-seed is a 48-cell physically unclonable function (PUF) block on SKY130, built as the key source of a secure-boot root key in an SoC without non-volatile memory. It uses the two-stage identification (TSID) cell. A selected bit cell is an nfet_01v8 differential pair whose drain currents flow through row and column switches into a shared PMOS load. The load first amplifies the pair's mismatch at high impedance for 80 ns, and only then does a trigger turn it into a latch, so noise at the moment of decision matters far less than in a latch or SRAM cell. Weak cells are found by pre-selection, which forces an offset of either sign onto the cell inputs through res_high_po resistors.
 
-Every block is a hand-written SPICE subcircuit at transistor level on the sky130A PDK. The read sequencer is synthesisable SystemVerilog and runs in ngspice's d_cosim under Icarus in the whole-block bench.
+Every block is a hand-written SPICE subcircuit at transistor level on the sky130A PDK. The read and enrollment sequencers are synthesisable SystemVerilog. The read sequencer runs in ngspice's d_cosim under Icarus in the whole-block bench, and both go through the PDK's stock OpenROAD flow. A Python model of the block, whose parameters come from simulations of the block at each corner, runs a population of 1056 cells (22 blocks) through enrollment and reads over temperature. The datasheet is `doc/datasheet.rst`.
 
 ```
   vref --> puf_bias ---- ref_p, ref_n, tail -------------------+
