@@ -130,6 +130,13 @@ def report_population(result):
     figure("failed_blocks", len(result.failed_blocks))
     figure("ones_fraction", result.ones_fraction)
     figure("kept_bits", result.kept_bits)
+
+    # Bound the share of cells that drift across, since drift is fixed for each cell
+    erring = result.erring_cells[worst]
+    figure("erring_cells", erring)
+    figure("erring_cells_upper_pct", 100.0 * block.upper_bound(erring, result.kept_bits))
+    log(f"  {erring} of {result.kept_bits} kept cells erred at {worst:g} C; the share of cells that err is "
+        "below the upper figure with 95% confidence, and 100 reads of a bit add no resolution to it")
     log("steps by block: " + " ".join(str(step) for step in result.steps))
     if result.failed_blocks:
         log("blocks that kept fewer than 32 cells: " + " ".join(str(index) for index in result.failed_blocks))

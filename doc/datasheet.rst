@@ -239,7 +239,7 @@ The model bench takes every parameter from simulations of its own at the corner.
 
 .. include:: population.rst
 
-No kept bit differs from enrollment at tt, ss_cold and ff_hot. At ss_cold_passives_low the simulated move of the cell offsets to 110 C is largest (2.55 mV rms at ss, 1.62 V and 110 C), and one kept cell of 757 errs at 110 C: 3 of its 100 reads with the own drift term (0.004%), and another cell 36 of 100 without it (0.048%). Without masking the error is 1.5% to 3.9%. The 16-sample cell sigma of the model (18.8 to 19.1 mV) lies below the 20.8 mV of the offsets bench's 40 samples, A smaller sigma puts more cells near the masking threshold, so with it the model masks more cells and, other things equal, finds more errors than with 20.8 mV.
+No kept bit differs from enrollment at tt, ss_cold and ff_hot. At ss_cold_passives_low the simulated move of the cell offsets to 110 C is largest (2.55 mV rms at ss, 1.62 V and 110 C), and one kept cell of 757 errs at 110 C: 3 of its 100 reads with the own drift term (0.004%), and another cell 36 of 100 without it (0.048%). Without masking the error is 1.5% to 3.9%. The 16-sample cell sigma of the model (18.8 to 19.1 mV) lies below the 20.8 mV of the offsets bench's 40 samples. A smaller sigma puts more cells near the masking threshold, so with it the model masks more cells and, other things equal, finds more errors than with 20.8 mV.
 
 Curves
 ------

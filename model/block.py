@@ -158,6 +158,7 @@ class Result:
     failed_blocks: list
     ones_fraction: float
     kept_bits: int
+    erring_cells: dict = field(default_factory=dict)
 
     @property
     def worst_temp(self):
@@ -175,6 +176,7 @@ def error_after_masking(population, parameters, steps, masks, keys, seed, reads_
         raise ValueError("no block kept a bit, so the error after masking is undefined")
     with_own = {}
     without_own = {}
+    erring = {}
     for index, temp in enumerate(READ_TEMPS):
         noise = parameters.read_noise_mv[temp]
         for own, table in ((True, with_own), (False, without_own)):
@@ -182,7 +184,29 @@ def error_after_masking(population, parameters, steps, masks, keys, seed, reads_
             bits = read(offset_at(population, temp, own), 0.0, noise, generator, reads_per_temp)
             wrong = (bits != keys[None]) & kept[None]
             table[temp] = 100.0 * wrong.sum() / (kept.sum() * reads_per_temp)
-    return with_own, without_own
+            if own:
+                erring[temp] = int(wrong.any(axis=0).sum())
+    return with_own, without_own, erring
+
+
+def upper_bound(events, trials, confidence=0.95):
+    """One-sided upper bound of a binomial share from events in trials (Clopper-Pearson)."""
+    if trials <= 0 or not 0 <= events <= trials:
+        raise ValueError(f"{events} events in {trials} trials")
+    if events == trials:
+        return 1.0
+
+    def below(share):
+        return sum(math.comb(trials, k) * share ** k * (1.0 - share) ** (trials - k) for k in range(events + 1))
+
+    lower, upper = events / trials, 1.0
+    for _ in range(100):
+        middle = 0.5 * (lower + upper)
+        if below(middle) > 1.0 - confidence:
+            lower = middle
+        else:
+            upper = middle
+    return upper
 
 
 def error_without_masking(population, parameters, seed, reads_per_temp):
@@ -202,8 +226,8 @@ def run(parameters, blocks=22, seed=2026, reads_per_temp=100):
     population = draw_population(parameters, blocks, seed)
     reads = enrollment_reads(population, parameters, seed + 1)
     steps, masks, keys = enroll(reads, blocks)
-    with_own, without_own = error_after_masking(population, parameters, steps, masks, keys, seed + 2,
-                                                reads_per_temp)
+    with_own, without_own, erring = error_after_masking(population, parameters, steps, masks, keys, seed + 2,
+                                                        reads_per_temp)
     kept = ~masks & (steps > 0)[:, None]
     return Result(
         error_pct=with_own,
@@ -214,6 +238,7 @@ def run(parameters, blocks=22, seed=2026, reads_per_temp=100):
         failed_blocks=[int(block) for block in np.flatnonzero(steps == 0)],
         ones_fraction=float(keys[kept].mean()),
         kept_bits=int(kept.sum()),
+        erring_cells=erring,
     )
 
 

@@ -64,8 +64,10 @@ def forced_offsets(step, seed):
     """Offsets, in steps, whose enrollment stops at the given step, or fails at step 0.
 
     Seventeen cells just above the step are masked one step higher, so that step
-    keeps 31 cells. Step 7 gets 16 cells inside it and keeps exactly 32. Step 0
-    puts 17 cells inside the smallest step, which no step can keep.
+    keeps at most 31 cells. Five cells just inside the step are masked there too,
+    so the mask differs from one step to the next. Step 7 gets 16 cells inside it
+    and keeps exactly 32. Step 0 puts 17 cells inside the smallest step, which no
+    step can keep.
     """
     generator = np.random.default_rng(seed)
     offsets = generator.uniform(10.0, 40.0, block.CELLS)
@@ -76,6 +78,7 @@ def forced_offsets(step, seed):
         offsets[chosen[:17]] = generator.uniform(0.0, 0.3, 17)
     else:
         offsets[chosen[:17]] = step + 0.5
+        offsets[chosen[17:22]] = step - 0.5
     return offsets * generator.choice((-1.0, 1.0), block.CELLS)
 
 

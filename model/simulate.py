@@ -17,6 +17,11 @@ NOMINAL_VDD = 1.8
 ENROLL_TEMP = 27.0
 READ_TEMPS = (-40.0, 27.0, 110.0)
 AMPLIFY_NS = 80.0
+AC_LOW_HZ = 1e3
+AC_HIGH_HZ = 1e8
+
+# Output at code 0 beyond this share of the supply means a latched amplify state
+LATCHED_FRACTION = 0.1
 NOISE_LOW_HZ = 1.0
 NOISE_HIGH_HZ = 6.25e6
 
@@ -157,6 +162,29 @@ def set_code(code, vdd):
     return "\n".join(f"alter V{name} dc = {level}" for name, level in levels.items())
 
 
+def net_conductance_us(impedance_low):
+    """G of one side from the differential impedance low down, 1/G for half an ampere each way."""
+    if not impedance_low > 0:
+        raise SimulationError(f"differential impedance {impedance_low:g} Ohm is not positive")
+    return 1e6 / impedance_low
+
+
+def side_capacitance_ff(impedance_high, frequency):
+    """C of one side from the differential impedance high up, 1/(2 pi f C) for half an ampere each way."""
+    if not impedance_high > 0:
+        raise SimulationError(f"differential impedance {impedance_high:g} Ohm is not positive")
+    return 1e15 / (2.0 * math.pi * frequency * impedance_high)
+
+
+def pre_selection_step(forced_plus7_mv, forced_minus7_mv):
+    """The step of one code, from the forced offsets of codes +7 and -7, 14 steps apart."""
+    step = (forced_plus7_mv - forced_minus7_mv) / 14.0
+    if not step > 0:
+        raise SimulationError(f"codes +7 and -7 force {forced_plus7_mv:g} and {forced_minus7_mv:g} mV, "
+                              "so the step is not positive")
+    return step
+
+
 def small_signal(corner, codes=(5, -5)):
     """Return gm of the pair, G and C of one side, the DC gain's offset and forced offsets at the corner.
 
@@ -179,19 +207,24 @@ let sense_cm_v = 0.5 * (v(xcore.sens_p) + v(xcore.sens_n))
 print pair_gm_us output_dc_mv sense_cm_v
 ac dec 10 1k 100meg
 let output = v(xcore.sens_n) - v(xcore.sens_p)
-meas ac low find vr(output) at=1k
-meas ac high find vm(output) at=100meg
-let net_g_us = 1e6 / low
-let side_c_ff = 1e15 / (2 * 3.14159265 * 1e8 * high)
-print net_g_us side_c_ff
-""".format(gm=PAIR_GM)
+meas ac low find vr(output) at={low_hz}
+meas ac high find vm(output) at={high_hz}
+let impedance_low = low
+let impedance_high = high
+print impedance_low impedance_high
+""".format(gm=PAIR_GM, low_hz=f"{AC_LOW_HZ:g}", high_hz=f"{AC_HIGH_HZ:g}")
     for code in codes:
         label = f"{'plus' if code > 0 else 'minus'}{abs(code)}"
         deck += set_code(code, corner.vdd) + "\nop\n"
         deck += f"let forced_{label}_mv = 1e3 * (v(ref_p) - v(ref_n))\nprint forced_{label}_mv\n"
     deck += ".endc\n.end\n"
     output = run_ngspice(corner.folder, "small_signal", deck)
-    values = {name: printed(output, name) for name in ("pair_gm_us", "output_dc_mv", "net_g_us", "side_c_ff")}
+    values = {name: printed(output, name) for name in ("pair_gm_us", "output_dc_mv")}
+    values["net_g_us"] = net_conductance_us(printed(output, "impedance_low"))
+    values["side_c_ff"] = side_capacitance_ff(printed(output, "impedance_high"), AC_HIGH_HZ)
+    if abs(values["output_dc_mv"]) > LATCHED_FRACTION * 1e3 * corner.vdd:
+        raise SimulationError(f"the amplify state's operating point is latched ({values['output_dc_mv']:.1f} mV "
+                              "between the sense nodes at code 0), so it has no small-signal gain")
     for code in codes:
         label = f"{'plus' if code > 0 else 'minus'}{abs(code)}"
         values[f"forced_{label}_mv"] = printed(output, f"forced_{label}_mv")
@@ -231,7 +264,7 @@ def noise_and_step(corner):
         frequency, density = sense.read_spectrum(corner.folder / name)
         return 1e3 * sense.integrated_rms(frequency, density, NOISE_LOW_HZ, NOISE_HIGH_HZ)
 
-    step = (printed(output, "forced_plus7_mv") - printed(output, "forced_minus7_mv")) / 14.0
+    step = pre_selection_step(printed(output, "forced_plus7_mv"), printed(output, "forced_minus7_mv"))
     return {
         "enroll_noise_mv": rms_mv("noise_enroll.txt"),
         "read_noise_mv": {temp: rms_mv(f"noise_read{index}.txt") for index, temp in enumerate(READ_TEMPS)},
@@ -428,8 +461,18 @@ def mismatch_sample(corner, seed):
     else:
         raise SimulationError(f"sample {seed}: a balance point lies outside the span or the widened window")
 
+    return sample_offsets(balances)
+
+
+def sample_offsets(balances):
+    """Cell and sense amplifier offsets at enrollment, and their moves at each read, in mV.
+
+    balances maps (condition, switch) to the balance point in volts referred to
+    the sense amplifier. A read with no balance points of its own repeats enrollment.
+    """
+    conditions = {condition for condition, _ in balances}
     offsets = {condition: sense.split_offsets(balances[(condition, "straight")], balances[(condition, "crossed")])
-               for condition, _ in conditions}
+               for condition in conditions}
     cell, sa = offsets["enroll"]
     result = {"cell_mv": 1e3 * cell, "sa_mv": 1e3 * sa}
     for index, temp in enumerate(READ_TEMPS):

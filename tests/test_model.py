@@ -44,7 +44,8 @@ def test_far_offsets_give_no_mask_and_no_error():
     assert list(steps) == [7, 7, 7]
     assert not masks.any()
     assert np.array_equal(keys, (offsets > 0).astype(np.uint8))
-    with_own, without_own = block.error_after_masking(population, quiet, steps, masks, keys, 1, 10)
+    with_own, without_own, erring = block.error_after_masking(population, quiet, steps, masks, keys, 1, 10)
+    assert all(count == 0 for count in erring.values())
     assert all(value == 0.0 for value in with_own.values())
     assert all(value == 0.0 for value in without_own.values())
 
@@ -76,6 +77,96 @@ def test_block_without_32_stable_cells_fails():
     _, (steps, masks, _) = enroll_offsets(offsets, quiet)
     assert steps[0] == 0
     assert masks[0, :17].all() and masks[0].sum() == 17
+
+
+# Closed-form errors of single terms
+def phi(x):
+    return 0.5 * (1.0 + math.erf(x / math.sqrt(2.0)))
+
+
+def far_block(offset_mv=20.0, blocks=50):
+    return sequencer_cases.forced_population(np.full((blocks, block.CELLS), offset_mv))
+
+
+def single_read_errors(population, chosen, reads=20):
+    steps, masks, keys = block.enroll(block.enrollment_reads(population, chosen, 1), population.blocks)
+    assert set(steps.tolist()) == {7} and not masks.any()
+    with_own, _, _ = block.error_after_masking(population, chosen, steps, masks, keys, 2, reads)
+    return with_own
+
+
+@pytest.mark.parametrize("sigma", [10.0, 20.0])
+def test_read_noise_error_closed_form(sigma):
+    chosen = parameters(read_noise_mv={temp: sigma for temp in block.READ_TEMPS})
+    errors = single_read_errors(far_block(), chosen)
+    for temp in block.READ_TEMPS:
+        assert errors[temp] == pytest.approx(100.0 * phi(-20.0 / sigma), rel=0.08)
+
+
+@pytest.mark.parametrize("tempco", [150.0, 300.0])
+def test_own_tempco_error_closed_form(tempco):
+    chosen = parameters(cell_tempco_uv_per_k=tempco)
+    population = far_block(blocks=400)
+    population.cell_tempco = np.random.default_rng(4).normal(0.0, tempco * 1e-3, population.cell.shape)
+    errors = single_read_errors(population, chosen, reads=1)
+    assert errors[110.0] == pytest.approx(100.0 * phi(-20.0 / (83.0 * tempco * 1e-3)), rel=0.1)
+    assert errors[-40.0] == pytest.approx(100.0 * phi(-20.0 / (67.0 * tempco * 1e-3)), rel=0.1)
+    assert errors[27.0] == 0.0
+
+
+@pytest.mark.parametrize("sigma", [0.5, 1.0])
+def test_enrollment_noise_masks_as_the_equations_say(sigma):
+    chosen = parameters(enroll_noise_mv=sigma)
+    population = far_block(offset_mv=8.0, blocks=100)
+    reads = block.enrollment_reads(population, chosen, 3)
+    both = np.concatenate((reads[7], reads[-7]))
+    masked = 1.0 - np.all(both == both[0], axis=0).mean()
+
+    # The read at -7 sees 1 mV, and one wrong read in 16 masks the cell
+    expected = 1.0 - (1.0 - phi(-1.0 / sigma)) ** 16
+    assert masked == pytest.approx(expected, abs=0.03)
+
+
+@pytest.mark.parametrize("name, value", [("cell_sigma_mv", 30.0), ("sa_sigma_mv", 3.0), ("sa_mean_mv", -2.0),
+                                         ("cell_tempco_uv_per_k", 40.0)])
+def test_population_draws_follow_their_parameters(name, value):
+    drawn = block.draw_population(parameters(**{name: value}), blocks=2000, seed=5)
+    if name == "cell_sigma_mv":
+        assert np.std(drawn.cell) == pytest.approx(value, rel=0.03)
+    elif name == "sa_sigma_mv":
+        assert np.std(drawn.sa) == pytest.approx(value, rel=0.05)
+    elif name == "sa_mean_mv":
+        assert np.mean(drawn.sa) == pytest.approx(value, abs=0.01)
+    else:
+        assert np.std(drawn.cell_tempco) == pytest.approx(value * 1e-3, rel=0.03)
+
+
+@pytest.mark.parametrize("mean, rms", [(0.0, 2.0), (-3.0, 1.0)])
+def test_simulated_shift_draws_follow_their_parameters(mean, rms):
+    shift = {temp: (mean, rms) if temp == 110.0 else (0.0, 0.0) for temp in block.READ_TEMPS}
+    drawn = block.draw_population(parameters(cell_shift_mv=shift, sa_shift_mv=shift), blocks=2000, seed=6)
+    assert np.mean(drawn.cell_shift[110.0]) == pytest.approx(mean, abs=0.02)
+    assert np.std(drawn.cell_shift[110.0]) == pytest.approx(rms, rel=0.03)
+    assert np.mean(drawn.sa_shift[110.0]) == pytest.approx(mean, abs=0.1)
+    assert np.std(drawn.sa_shift[110.0]) == pytest.approx(rms, rel=0.05)
+    assert np.std(drawn.cell_shift[-40.0]) == 0.0
+
+
+def test_step_scales_the_forced_offset():
+    chosen = parameters(step_mv=0.8)
+    offsets = np.full((1, block.CELLS), 20.0)
+    offsets[0, :17] = 2.6
+    _, (steps, masks, _) = enroll_offsets(offsets, chosen)
+    assert steps[0] == 3
+    assert not masks.any()
+
+
+def test_upper_bound_known_answers():
+    assert block.upper_bound(0, 1000) == pytest.approx(1.0 - 0.05 ** (1.0 / 1000.0), rel=1e-6)
+    assert block.upper_bound(0, 1000) == pytest.approx(0.003, rel=0.01)
+    assert block.upper_bound(1, 1000) == pytest.approx(0.00474, rel=0.01)
+    with pytest.raises(ValueError):
+        block.upper_bound(3, 2)
 
 
 # Signs of the forced offset
@@ -250,6 +341,34 @@ def test_answer_table_holds_the_reads(tmp_path):
 
 
 # Simulation results
+def test_conductance_and_capacitance_known_answers():
+    assert simulate.net_conductance_us(1.0 / 1.5e-6) == pytest.approx(1.5)
+    impedance = 1.0 / (2.0 * math.pi * 1e8 * 135e-15)
+    assert simulate.side_capacitance_ff(impedance, 1e8) == pytest.approx(135.0)
+    with pytest.raises(simulate.SimulationError):
+        simulate.net_conductance_us(-2e5)
+
+
+def test_pre_selection_step_known_answer():
+    assert simulate.pre_selection_step(7.0, -7.0) == pytest.approx(1.0)
+    assert simulate.pre_selection_step(5.6, -5.6) == pytest.approx(0.8)
+    with pytest.raises(simulate.SimulationError):
+        simulate.pre_selection_step(-7.0, 7.0)
+
+
+def test_sample_offsets_known_answer():
+    # Cell -20 mV and amplifier +1 mV at enrollment, amplifier +1.5 mV and cell -19 mV at 110 C
+    balances = {("enroll", "straight"): 0.019, ("enroll", "crossed"): -0.021,
+                ("read2", "straight"): 0.0175, ("read2", "crossed"): -0.0205,
+                ("read0", "straight"): 0.019, ("read0", "crossed"): -0.021}
+    result = simulate.sample_offsets(balances)
+    assert result["cell_mv"] == pytest.approx(-20.0)
+    assert result["sa_mv"] == pytest.approx(1.0)
+    assert result["cell_shift_110"] == pytest.approx(1.0)
+    assert result["sa_shift_110"] == pytest.approx(0.5)
+    assert result["cell_shift_-40"] == 0.0 and result["cell_shift_27"] == 0.0
+
+
 def test_printed_value_is_read_and_missing_one_fails():
     output = "pair_gm_us = 5.388e+01\nnet_g_us = 1.39\n"
     assert simulate.printed(output, "pair_gm_us") == pytest.approx(53.88)
