@@ -18,8 +18,10 @@ STEPS = range(7, 0, -1)
 NAME = re.compile(r"^[A-Za-z0-9_.-]+$")
 WORD = re.compile(r"^[0-9a-fA-F]{4}$")
 EXPECT = re.compile(r"^([0-9a-fA-F]{12}) ([0-7]) ([01])$")
-SUMMARY = re.compile(r"^sequencer_tb: mask (\S+) step (\S+) fail (\S+) done (\d+) cycles (\d+) "
-                     r"failures (\d+)$", re.MULTILINE)
+ENROLLMENT = re.compile(r"^sequencer_tb: enrollment (\d+) mask (\S+) step (\S+) fail (\S+) "
+                        r"done (\d+) cycles (\d+)$", re.MULTILINE)
+FAILURES = re.compile(r"^sequencer_tb: failures (\d+)$", re.MULTILINE)
+ENROLLMENTS = 2
 
 
 def log(message):
@@ -71,13 +73,21 @@ def read_expect(path):
 
 
 def parse_summary(text):
-    """Return the bench's closing figures, or raise when its summary line is missing."""
-    found = SUMMARY.findall(text)
-    if len(found) != 1:
-        raise ValueError(f"the bench printed {len(found)} summary lines, expected one")
-    mask, step, fail, done, cycles, failures = found[0]
-    return {"mask": mask, "step": step, "fail": fail, "done": int(done), "cycles": int(cycles),
-            "failures": int(failures)}
+    """Return the result of each enrollment and the failure count, or raise when a line is missing."""
+    found = ENROLLMENT.findall(text)
+    numbers = [int(row[0]) for row in found]
+    if numbers != list(range(1, ENROLLMENTS + 1)):
+        raise ValueError(f"the bench printed enrollments {numbers}, expected 1 and 2 in turn")
+    counts = FAILURES.findall(text)
+    if len(counts) != 1:
+        raise ValueError(f"the bench printed {len(counts)} failure counts, expected one")
+    enrollments = [{"mask": mask, "step": step, "fail": fail, "done": int(done),
+                    "cycles": int(cycles)} for _, mask, step, fail, done, cycles in found]
+    return {"enrollments": enrollments, "failures": int(counts[0])}
+
+
+def summary_line(line):
+    return bool(ENROLLMENT.match(line) or FAILURES.match(line))
 
 
 def mismatches(expect, outcome):
@@ -136,20 +146,28 @@ def run(case_folder, work):
     failures = 0
     reached = {}
     for index, (name, expect) in enumerate(cases):
+        # Enroll again from the next case's table, the last case from the first one's
+        second, second_expect = cases[(index + 1) % len(cases)]
+
         # Vary the start against the SoC read and the SoC addresses from case to case
-        arguments = [f"+reads={case_folder / f'{name}.reads.hex'}", f"+lead={index % 13}",
+        arguments = [f"+reads={case_folder / f'{name}.reads.hex'}",
+                     f"+second={case_folder / f'{second}.reads.hex'}", f"+lead={index % 13}",
                      f"+first={7 * index % CELLS}", f"+last={(7 * index + 23) % CELLS}"]
         text = simulate(image, arguments)
         for line in text.splitlines():
-            if line.startswith("sequencer_tb:") and not SUMMARY.match(line):
+            if line.startswith("sequencer_tb:") and not summary_line(line):
                 log(f"{name}: {line}")
         outcome = parse_summary(text)
-        count = outcome["failures"] + mismatches(expect, outcome)
+        count = outcome["failures"]
+        for label, wanted, enrolled in zip((name, second), (expect, second_expect),
+                                           outcome["enrollments"]):
+            count += mismatches(wanted, enrolled)
+            log(f"{name}: {label} expected mask {wanted[0]:012x} step {wanted[1]} fail {wanted[2]}, "
+                f"enrolled mask {enrolled['mask']} step {enrolled['step']} fail {enrolled['fail']} "
+                f"in {enrolled['cycles']} cycles")
         failures += count
         reached[expect[1]] = reached.get(expect[1], 0) + 1
-        log(f"{name}: expected mask {expect[0]:012x} step {expect[1]} fail {expect[2]}, "
-            f"enrolled mask {outcome['mask']} step {outcome['step']} fail {outcome['fail']} "
-            f"in {outcome['cycles']} cycles, {count} failures")
+        log(f"{name}: {count} failures")
 
     # Show the steps that the cases reach
     listing = ", ".join(f"step {step}: {reached.get(step, 0)}" for step in STEPS)

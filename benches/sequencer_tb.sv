@@ -11,6 +11,9 @@ module sequencer_tb;
   localparam int READS_PER_CODE = 16;
   localparam int CYCLE_LIMIT = 150_000;
   localparam int REPORTED_LIMIT = 10;
+  localparam int READ_CYCLES = 12;
+  localparam int CELL_CYCLES = 2 * READS_PER_CODE * READ_CYCLES;
+  localparam logic [2:0] FIRST_STEP = 3'd7;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -62,6 +65,8 @@ module sequencer_tb;
   logic [15:0] answers [WORDS];
   int          reads [WORDS];
   logic        sensed;
+  int          last_entry = -1;
+  int          triggers = 0;
 
   initial
     foreach (reads[index])
@@ -76,6 +81,8 @@ module sequencer_tb;
         if (row[r] && col[c])
           address = 4 * r + c;
     code = psel_sign ? int'(psel_mag) : -int'(psel_mag);
+    triggers++;
+    last_entry = address < 0 ? -1 : entry(address, code);
 
     if (!$onehot(row) || !$onehot(col)) begin
       failure($sformatf("trigger with row %b and col %b", row, col));
@@ -102,6 +109,7 @@ module sequencer_tb;
   // while enrollment was busy.
   int   soc_accepted = 0;
   int   soc_returned = 0;
+  int   soc_issued = 0;
   logic soc_expected [$];
 
   always @(posedge clk) begin
@@ -127,11 +135,13 @@ module sequencer_tb;
     read_address = 6'(address);
     read_code_sign = 1'b0;
     read_code_magnitude = 3'd0;
+    soc_issued++;
     @(negedge clk);
     read_start = 1'b0;
   endtask
 
   // Enrollment monitor
+  int   enrollment = 0;
   int   done_pulses = 0;
   int   cycles = 0;
   logic started = 1'b0;
@@ -155,6 +165,71 @@ module sequencer_tb;
     end
   end
 
+  // Cycles into the running step
+  int         step_cycles = 0;
+  logic [2:0] step_seen = '0;
+
+  always @(posedge clk) begin
+    #1;
+    if (enroll_busy !== 1'b1 || step !== step_seen)
+      step_cycles = 0;
+    else
+      step_cycles++;
+    step_seen = step;
+  end
+
+  // Start pulse while busy
+  // The pulse lands on read 6 of cell 20 in the first step below 7, where a
+  // restart would change the step or move the reads to another code. When the
+  // first enrollment stops at step 7, the pulse goes to the same point of the
+  // second enrollment instead, so every case takes exactly one pulse.
+  localparam int PULSE_CYCLES = 20 * CELL_CYCLES + 6 * READ_CYCLES + 5;
+  localparam int PULSE_READS = 4;
+  logic pulsed = 1'b0;
+
+  task automatic pulse_while_busy();
+    int          counts [WORDS];
+    int          entry_before;
+    int          triggers_before;
+    int          expected;
+    logic [47:0] mask_before;
+    logic [2:0]  step_before;
+
+    // Take the state before the pulse
+    pulsed = 1'b1;
+    foreach (reads[index])
+      counts[index] = reads[index];
+    entry_before = last_entry;
+    triggers_before = triggers;
+    mask_before = mask;
+    step_before = step;
+
+    // Pulse and let four reads pass
+    enroll_start = 1'b1;
+    @(negedge clk);
+    enroll_start = 1'b0;
+    repeat (PULSE_READS * READ_CYCLES - 1) @(negedge clk);
+
+    // Compare with the state before
+    if (step !== step_before || mask !== mask_before)
+      failure($sformatf("enroll_start while busy changed step %0d to %0d or the mask",
+                        step_before, step));
+    if (triggers - triggers_before != PULSE_READS)
+      failure($sformatf("%0d reads in the %0d cycles after enroll_start while busy, expected %0d",
+                        triggers - triggers_before, PULSE_READS * READ_CYCLES, PULSE_READS));
+    foreach (reads[index]) begin
+      expected = counts[index] + (index == entry_before ? triggers - triggers_before : 0);
+      if (reads[index] != expected)
+        failure($sformatf("cell %0d read %0d times at code %0d after the pulse, expected %0d",
+                          index / CODES, reads[index], index % CODES - 7, expected));
+    end
+  endtask
+
+  always @(negedge clk)
+    if (!pulsed && enroll_busy === 1'b1 && step_cycles == PULSE_CYCLES
+        && (step !== FIRST_STEP || enrollment == 2))
+      pulse_while_busy();
+
   // Read counts after enrollment
   // Every step from 7 down to the one returned (step 1 on failure) must read
   // each cell exactly 16 times at each sign, and no other code may be read.
@@ -172,28 +247,17 @@ module sequencer_tb;
       end
   endtask
 
-  string path;
-  int    lead;
-  int    first_address;
-  int    last_address;
-  int    handle;
-  int    soc_reads [];
-  logic [47:0] mask_done;
-  logic [2:0]  step_done;
-  logic        fail_done;
+  int soc_reads [];
 
-  initial begin
-    // Read the plusargs and the answer table
-    if (!$value$plusargs("reads=%s", path)) begin
-      $display("sequencer_tb: error: no +reads=FILE");
-      $finish;
-    end
-    if (!$value$plusargs("lead=%d", lead))
-      lead = 3;
-    if (!$value$plusargs("first=%d", first_address))
-      first_address = 5;
-    if (!$value$plusargs("last=%d", last_address))
-      last_address = 42;
+  task automatic clear_counts();
+    foreach (reads[index])
+      reads[index] = 0;
+    foreach (soc_reads[index])
+      soc_reads[index] = 0;
+  endtask
+
+  task automatic load_answers(input string path);
+    int handle;
     handle = $fopen(path, "r");
     if (handle == 0) begin
       $display("sequencer_tb: error: cannot open %s", path);
@@ -208,34 +272,23 @@ module sequencer_tb;
         $display("sequencer_tb: error: %s has no word on line %0d", path, index + 1);
         $finish;
       end
-    soc_reads = new[CELLS];
-    foreach (soc_reads[index])
-      soc_reads[index] = 0;
+  endtask
 
-    // Reset
-    repeat (3) @(negedge clk);
-    rst_n = 1'b1;
-    repeat (2) @(negedge clk);
-
-    // SoC read, with enrollment started lead cycles after it
-    // Leads of 0 to 12 cycles put the enrollment start on every phase of the
-    // SoC read, including its last phase and the cycle of its valid strobe.
+  task automatic start_enrollment();
+    enrollment++;
+    finished = 1'b0;
+    done_pulses = 0;
+    cycles = 0;
+    enroll_start = 1'b1;
+    started = 1'b1;
     @(negedge clk);
-    read_start = 1'b1;
-    read_address = 6'(first_address);
-    soc_reads[first_address]++;
-    enroll_start = lead == 0;
-    started = lead == 0;
-    @(negedge clk);
-    read_start = 1'b0;
     enroll_start = 1'b0;
-    if (lead > 0) begin
-      repeat (lead - 1) @(negedge clk);
-      enroll_start = 1'b1;
-      started = 1'b1;
-      @(negedge clk);
-      enroll_start = 1'b0;
-    end
+  endtask
+
+  task automatic finish_enrollment(input int soc_address);
+    logic [47:0] mask_done;
+    logic [2:0]  step_done;
+    logic        fail_done;
 
     // Wait for done, trying SoC reads that must be refused
     while (!finished && cycles < CYCLE_LIMIT) begin
@@ -256,18 +309,82 @@ module sequencer_tb;
 
     // SoC read after enrollment
     repeat (3) @(negedge clk);
-    soc_read(last_address);
-    soc_reads[last_address]++;
+    soc_read(soc_address);
+    soc_reads[soc_address]++;
     repeat (14) @(negedge clk);
     if (mask !== mask_done || step !== step_done || enroll_fail !== fail_done)
       failure("result changed after enroll_done");
-    if (soc_accepted != 2 || soc_returned != 2)
-      failure($sformatf("%0d SoC reads accepted and %0d returned, expected 2", soc_accepted,
-                        soc_returned));
+    if (soc_accepted != soc_issued || soc_returned != soc_issued)
+      failure($sformatf("%0d SoC reads accepted and %0d returned, expected %0d", soc_accepted,
+                        soc_returned, soc_issued));
     check_read_counts(step_done == 0 ? 1 : int'(step_done), soc_reads);
 
-    $display("sequencer_tb: mask %012h step %0d fail %0b done %0d cycles %0d failures %0d",
-             mask_done, step_done, fail_done, done_pulses, cycles, failures);
+    $display("sequencer_tb: enrollment %0d mask %012h step %0d fail %0b done %0d cycles %0d",
+             enrollment, mask_done, step_done, fail_done, done_pulses, cycles);
+  endtask
+
+  string path;
+  string second_path;
+  int    lead;
+  int    first_address;
+  int    last_address;
+
+  initial begin
+    // Read the plusargs and the first answer table
+    if (!$value$plusargs("reads=%s", path)) begin
+      $display("sequencer_tb: error: no +reads=FILE");
+      $finish;
+    end
+    if (!$value$plusargs("second=%s", second_path)) begin
+      $display("sequencer_tb: error: no +second=FILE");
+      $finish;
+    end
+    if (!$value$plusargs("lead=%d", lead))
+      lead = 3;
+    if (!$value$plusargs("first=%d", first_address))
+      first_address = 5;
+    if (!$value$plusargs("last=%d", last_address))
+      last_address = 42;
+    load_answers(path);
+    soc_reads = new[CELLS];
+    clear_counts();
+
+    // Reset
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (2) @(negedge clk);
+
+    // SoC read, with enrollment started lead cycles after it
+    // Leads of 0 to 12 cycles put the enrollment start on every phase of the
+    // SoC read, including its last phase and the cycle of its valid strobe.
+    @(negedge clk);
+    read_start = 1'b1;
+    read_address = 6'(first_address);
+    soc_reads[first_address]++;
+    soc_issued++;
+    if (lead == 0) begin
+      start_enrollment();
+      read_start = 1'b0;
+    end else begin
+      @(negedge clk);
+      read_start = 1'b0;
+      repeat (lead - 1) @(negedge clk);
+      start_enrollment();
+    end
+    finish_enrollment(last_address);
+
+    // Enroll again without reset, answered from the second table
+    // The counts start again from zero, so every check above applies to the
+    // second enrollment alone.
+    clear_counts();
+    load_answers(second_path);
+    repeat (3) @(negedge clk);
+    start_enrollment();
+    finish_enrollment((last_address + 1) % CELLS);
+
+    if (!pulsed)
+      failure("enroll_start was never pulsed while enrollment was busy");
+    $display("sequencer_tb: failures %0d", failures);
     $finish;
   end
 

@@ -15,7 +15,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import sequencer  # noqa: E402
 import sequencer_reset  # noqa: E402
 
-GOOD_SUMMARY = "sequencer_tb: mask 810000420009 step 7 fail 0 done 1 cycles 18443 failures 0\n"
+FIRST_LINE = "sequencer_tb: enrollment 1 mask 810000420009 step 7 fail 0 done 1 cycles 18443\n"
+SECOND_LINE = "sequencer_tb: enrollment 2 mask 9c1911f6c723 step 0 fail 1 done 1 cycles 129031\n"
+FAILURES_LINE = "sequencer_tb: failures 0\n"
+GOOD_SUMMARY = FIRST_LINE + SECOND_LINE + FAILURES_LINE
 
 
 def run_script(script, *arguments, root=ROOT):
@@ -80,14 +83,15 @@ def test_known_cases_pass():
     assert values == {"cases": 4, "steps_reached": 3, "fail_cases": 1, "failures": 0}
 
 
+# A single case is also its own second enrollment, so each wrong field counts twice
 @pytest.mark.parametrize("expect, failures", [
-    ("810000420008 7 0", 1),
-    ("810000420009 6 0", 1),
-    ("010000420009 5 0", 2),
-    ("810000420009 0 1", 2),
+    ("810000420008 7 0", 2),
+    ("810000420009 6 0", 2),
+    ("010000420009 5 0", 4),
+    ("810000420009 0 1", 4),
 ])
 def test_wrong_expectation_counted(tmp_path, expect, failures):
-    print(f"steady case against {expect}")
+    print(f"steady case, enrolled twice, against {expect}")
     values = judged("--cases", str(one_case(tmp_path, expect=expect)))
     assert values["failures"] == failures
     assert values["cases"] == 1
@@ -146,15 +150,25 @@ def test_garbled_or_missing_case_fails(tmp_path, case):
 
 def test_summary_parsed():
     outcome = sequencer.parse_summary("sequencer_tb: FAIL at 10 ns: something\n" + GOOD_SUMMARY)
-    assert outcome == {"mask": "810000420009", "step": "7", "fail": "0", "done": 1,
-                       "cycles": 18443, "failures": 0}
+    assert outcome == {
+        "enrollments": [
+            {"mask": "810000420009", "step": "7", "fail": "0", "done": 1, "cycles": 18443},
+            {"mask": "9c1911f6c723", "step": "0", "fail": "1", "done": 1, "cycles": 129031},
+        ],
+        "failures": 0,
+    }
 
 
 @pytest.mark.parametrize("text", [
     "",
     "sequencer_tb: error: no +reads=FILE\n",
-    GOOD_SUMMARY.replace(" failures 0", ""),
-    GOOD_SUMMARY + GOOD_SUMMARY,
+    FIRST_LINE + SECOND_LINE,
+    FIRST_LINE + FAILURES_LINE,
+    SECOND_LINE + FIRST_LINE + FAILURES_LINE,
+    FIRST_LINE + FIRST_LINE + SECOND_LINE + FAILURES_LINE,
+    GOOD_SUMMARY + FAILURES_LINE,
+    GOOD_SUMMARY.replace("failures 0", "failures"),
+    GOOD_SUMMARY.replace(" cycles 18443", ""),
 ])
 def test_summary_missing_fails(text):
     with pytest.raises(ValueError):
@@ -163,7 +177,7 @@ def test_summary_missing_fails(text):
 
 def test_mismatches_counted_one_each():
     expect = (0x810000420009, 7, 0)
-    outcome = sequencer.parse_summary(GOOD_SUMMARY)
+    outcome = sequencer.parse_summary(GOOD_SUMMARY)["enrollments"][0]
     assert sequencer.mismatches(expect, outcome) == 0
     assert sequencer.mismatches(expect, dict(outcome, mask="81000042000x")) == 1
     assert sequencer.mismatches(expect, dict(outcome, step="x")) == 1
@@ -207,11 +221,26 @@ def test_model_writer_used_and_required(tmp_path):
     assert "no population" in result.stderr
 
 
-def test_planted_fault_caught(tmp_path):
-    root = project_copy(tmp_path / "project")
-    patch = ROOT / "tests" / "faults" / "enroll_step_low.patch"
+def planted(folder, fault):
+    """Copy the project and apply one fault patch to the copy."""
+    root = project_copy(folder)
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+    print(f"applying {patch.name} to a copy")
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=root, check=True)
-    values = judged("--cases", str(one_case(tmp_path / "cases")), root=root)
+    return root
+
+
+# The failed case runs first, so its first enrollment takes the start pulse
+# below step 7 and its second enrollment, from the steady case, must clear
+# enroll_fail.
+@pytest.mark.parametrize("fault", ["enroll_step_low", "enroll_fail_kept", "enroll_restart_busy"])
+def test_planted_fault_caught(tmp_path, fault):
+    root = planted(tmp_path / "project", fault)
+    folder = tmp_path / "cases"
+    for name in ("failed", "steady"):
+        one_case(folder, name)
+    (folder / "cases.txt").write_text("failed\nsteady\n")
+    values = judged("--cases", str(folder), root=root)
     assert values["failures"] > 0
 
 
@@ -220,6 +249,14 @@ def test_reset_bench_clean():
     print(result.stderr)
     assert result.returncode == 0
     assert result.stdout == "unknown_outputs = 0\n"
+
+
+def test_reset_fault_caught(tmp_path):
+    root = planted(tmp_path / "project", "psel_mag_no_reset")
+    result = run_script("sequencer_reset.py", root=root)
+    print(result.stderr)
+    assert result.returncode == 0
+    assert figures(result.stdout)["unknown_outputs"] > 0
 
 
 @pytest.mark.parametrize("text", [

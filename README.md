@@ -288,7 +288,7 @@ Detailed routing ended with no violations after four iterations, and the antenna
 | bias_loop | bias_loop_phase_margin | reference loop broken at the OTA output |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
 | population | ones_fraction (stretch) | whole block reads all 48 cells at code 0, 10 mismatch samples |
-| sequencer | sequencer_bench | puf_ctrl in Icarus with a stand-in for the block, which answers each read from a table of bits written by the model for 22 typical blocks and for forced blocks that stop at each step from 7 to 1 and fail. Counts each mask, step, fail flag or done strobe that differs from the model's own enrollment of the same bits, a 17th read of a cell at one code, a read at a code that the returned step rules out, a SoC read accepted while enrollment is busy, a wrong SoC bit, and an enrollment without done within 150,000 cycles. Prints the number of cases and the steps that they reach (`benches/sequencer.py`) |
+| sequencer | sequencer_bench | puf_ctrl in Icarus with a stand-in for the block, which answers each read from a table of bits written by the model for 22 typical blocks and for forced blocks that stop at each step from 7 to 1 and fail. Each case is enrolled twice without reset, the second time from the table of the next case (the last case from the table of the first), with the read counts cleared in between. In each case enroll_start is pulsed once while enrollment is busy, on read 6 of cell 20 in the first step below 7, or in step 7 of the second enrollment when the first stops at step 7. Counts each mask, step, fail flag or done strobe of either enrollment that differs from the model's own enrollment of the same bits, a change of step or mask or a read of another cell or code in the four reads after that pulse, a 17th read of a cell at one code, a read at a code that the returned step rules out, a SoC read accepted while enrollment is busy, a wrong SoC bit, and an enrollment without done within 150,000 cycles. Prints the number of cases and the steps that they reach (`benches/sequencer.py`) |
 | sequencer_reset | sequencer_reset | puf_ctrl in Icarus, reset at time 0, in the middle of an enrollment and in the middle of a SoC read, with unknown inputs while reset is held. Counts the outputs that are unknown after either clock edge, port by port (`benches/sequencer_reset.py`) |
 | model | error_after_masking, error_after_masking_stretch | the block model of a 1056-cell population, with parameters from simulations of its own at the corner (`benches/block_model.py`, see Block model) |
 | model_agreement | model_agreement | the model's output before the trigger, A (V_forced + V_offset) with gm, G and C from an operating point and an AC run, against the transistor transient of the block at codes +5 and -5. The figure is the larger difference over the transient (`benches/model_agreement.py`) |
@@ -297,7 +297,9 @@ Detailed routing ended with no violations after four iterations, and the antenna
 
 Figures beyond a single measure are computed by the scripts in `benches/post/`, which have their own tests in `tests/`. `make mutations` applies single-line mutations to those scripts, each in a copy of the tree, and reports for each one whether the tests caught it. A mutation that is missed is reported and does not fail the target. The run uses six cores and takes about a minute.
 
-To run the enrollment bench on a folder of your own cases in place of the model's, use `python3 benches/sequencer.py --cases tests/cases/sequencer`. A case folder holds `cases.txt` with one name a line, and for each name `NAME.reads.hex` and `NAME.expect`. The reads table has one 4-digit hex word for each address and code, on line address * 15 + code + 7, and bit r of a word answers the r-th read of that address at that code. The expect file holds one line, the mask as 12 hex digits, the step and the fail flag.
+To run the enrollment bench on a folder of your own cases in place of the model's, use `python3 benches/sequencer.py --cases tests/cases/sequencer`. A case folder holds `cases.txt` with one name a line, and for each name `NAME.reads.hex` and `NAME.expect`. The reads table has one 4-digit hex word for each address and code, on line address * 15 + code + 7, and bit r of a word answers the r-th read of that address at that code. The expect file holds one line, the mask as 12 hex digits, the step and the fail flag. Because the second enrollment of each case is answered from the next case in `cases.txt`, list a failing case before one that passes, so that the bench checks that a new enrollment clears enroll_fail.
+
+The tests of the logic benches (`tests/test_sequencer.py`) plant three more faults in copies of the RTL. With `enroll_fail_kept` (a new enrollment leaves enroll_fail set) or `enroll_restart_busy` (enroll_start is taken while enrollment is busy), the enrollment bench must count failures. With `psel_mag_no_reset` (psel_mag is left out of the reset), the reset bench must count unknown outputs.
 
 ## Requirements
 
