@@ -27,12 +27,21 @@ set_output_delay -clock clk -min 0.0 $soc_outputs
 set_output_delay -clock clk -max 7.0 $block_outputs
 set_output_delay -clock clk -min 0.0 $block_outputs
 
+# Capture rises with trig, so its rise has the budget of the other phases
+set_output_delay -clock clk -rise -max 7.0 [get_ports capture]
+set_output_delay -clock clk -rise -min 0.0 [get_ports capture]
+
 # Capture falls from the falling-edge register trig_late, so its check
 # against the next rising edge covers half a cycle. The latch then closes
 # within 3 ns of the falling edge, 2 ns before trig falls and the next
 # precharge starts.
-set_output_delay -clock clk -max 2.0 [get_ports capture]
-set_output_delay -clock clk -min 0.0 [get_ports capture]
+set_output_delay -clock clk -fall -max 2.0 [get_ports capture]
+set_output_delay -clock clk -fall -min 0.0 [get_ports capture]
+
+# Capture is trig and not trig_late, and trig_late falls half a cycle after
+# trig has fallen, so a fall of trig_late never raises capture. Cut that arc,
+# which would otherwise be checked as a half-cycle path against the 7 ns rise.
+set_false_path -from [get_cells -hier *trig_late*] -rise_to [get_ports capture]
 
 # The bit settles within 8 ns of the edge that raises trig (3 ns to the
 # block, the 5 ns regeneration limit), and changes only when capture opens

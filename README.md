@@ -260,15 +260,18 @@ The constraints are in `flow/puf_ctrl.sdc`. Every delay is derated by 5%, by 0.9
 | rst_n, enroll_start, read_start, read_address, read_code_sign, read_code_magnitude | input delay 0.5 to 3.0 ns, driven by sky130_fd_sc_hd__buf_2 |
 | enroll_busy, enroll_done, enroll_fail, mask, step, read_ready, read_valid, read_data, read_address_error | output delay 0 to 3.0 ns, 10 fF load |
 | row, col, pre_n, trig, psel_sign, psel_mag | at the pin within 3 ns of the rising edge (output delay 7.0 ns), 5 fF load |
-| capture | at the pin within 3 ns of the falling edge that closes it (output delay 2.0 ns, checked against the next rising edge), 5 fF load |
+| capture, rise | at the pin within 3 ns of the rising edge that raises trig (output delay 7.0 ns), 5 fF load |
+| capture, fall | at the pin within 3 ns of the falling edge that closes it (output delay 2.0 ns, checked against the next rising edge) |
 | dout | input delay 0.5 to 8.0 ns from the edge that raises trig, which allows 3 ns to the block and the 5 ns regeneration limit |
 
-The last run, of 2026-12-22 with the settings above, gave the figures below. The design holds 107 flip-flops, 327 logic cells and 103 buffers from timing repair in 6082 um^2, at 53% utilisation. The worst setup path is the fall of capture at the slow corner.
+Capture is trig and not trig_late, where trig_late is trig taken on the falling edge. Because trig_late falls half a cycle after trig has fallen, its fall never raises capture, and the path from trig_late to the rise of capture is declared false.
+
+The last run, of 2026-12-22 with the settings above, gave the figures below. The design holds 107 flip-flops, 327 logic cells and 103 buffers from timing repair in 6035 um^2, at 53% utilisation. The worst setup path is the rise of capture at the slow corner, which reaches the pin 2.06 ns after the clock edge. The fall of capture has 0.879 ns of slack there.
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow | 0.816 ns | 0.463 ns |
-| fast | 1.744 ns | 0.235 ns |
+| slow | 0.745 ns | 0.459 ns |
+| fast | 1.746 ns | 0.235 ns |
 
 Detailed routing ended with no violations after four iterations, and the antenna check found no nets.
 
