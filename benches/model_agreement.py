@@ -48,7 +48,10 @@ def main():
     log(f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C")
 
     log("operating point, AC and forced offsets of codes +5 and -5")
-    small = simulate.small_signal(corner, codes=CODES)
+    small = simulate.small_signal(corner, codes=CODES, refuse_latched=False)
+    if small["latched"]:
+        log(f"the operating point at code 0 is latched ({small['output_dc_mv']:.1f} mV between the sense nodes), "
+            "so the formula below takes a gain that the amplify state does not have")
     predictions, offset = predict(small, CODES)
     figure("pair_gm_us", small["pair_gm_us"])
     figure("net_g_us", small["net_g_us"])

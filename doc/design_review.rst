@@ -56,7 +56,7 @@ The plan of the block was reviewed before design work started, by reviewers who 
      - The model-agreement row took the model's gain from the same transient that it was compared with, so it could never fail.
      - Serious
      - The model predicts the output from gm, G and C of operating-point and small-signal runs, and is compared with the transient at codes +5 and -5.
-     - model_agreement at every corner (model_agreement bench). The planted fault ``short_cross_degeneration`` (cross degeneration segments cut to 12 um in the schematic and the layout) latches the load in the amplify state. The agreement bench then refuses the latched operating point of its small-signal run and gives no figure, so the row fails (``signoff sim signoff/puf.toml model_agreement --corner tt`` on a patched copy). Before that refusal was added, the same fault gave 198% at tt.
+     - model_agreement at every corner (model_agreement bench). The planted fault ``short_cross_degeneration`` (cross degeneration segments cut to 12 um in the schematic and the layout) latches the load in the amplify state. The small-signal run then finds a latched operating point, the bench says so, and the formula's prediction misses the transient by 198% at tt (``signoff sim signoff/puf.toml model_agreement --corner tt`` on a patched copy). The model bench refuses such a point outright.
    * - 10
      - Scaling vref to force an exact offset also scales the tail current.
      - Minor

@@ -185,8 +185,11 @@ def pre_selection_step(forced_plus7_mv, forced_minus7_mv):
     return step
 
 
-def small_signal(corner, codes=(5, -5)):
+def small_signal(corner, codes=(5, -5), refuse_latched=True):
     """Return gm of the pair, G and C of one side, the DC gain's offset and forced offsets at the corner.
+
+    An operating point that has latched at code 0 has no small-signal gain. It
+    is refused unless the caller compares its prediction with a transient.
 
     gm comes from the operating point of the pair r4c0. An AC current of half an
     ampere into one sense node and out of the other gives 1/G volts low down and
@@ -222,7 +225,8 @@ print impedance_low impedance_high
     values = {name: printed(output, name) for name in ("pair_gm_us", "output_dc_mv")}
     values["net_g_us"] = net_conductance_us(printed(output, "impedance_low"))
     values["side_c_ff"] = side_capacitance_ff(printed(output, "impedance_high"), AC_HIGH_HZ)
-    if abs(values["output_dc_mv"]) > LATCHED_FRACTION * 1e3 * corner.vdd:
+    values["latched"] = abs(values["output_dc_mv"]) > LATCHED_FRACTION * 1e3 * corner.vdd
+    if values["latched"] and refuse_latched:
         raise SimulationError(f"the amplify state's operating point is latched ({values['output_dc_mv']:.1f} mV "
                               "between the sense nodes at code 0), so it has no small-signal gain")
     for code in codes:
