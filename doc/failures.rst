@@ -91,3 +91,7 @@ Model read window too narrow
 ----------------------------
 With a window of 0.5 mV around the enrollment's balance point, 5 of the first 14 samples at tt moved further at -40 C or 110 C (up to 0.44 mV plus the search's resolution), and each of them was run again with wide windows. The window is now 1 mV. Shown by ``signoff sim signoff/puf.toml model --corner tt``.
 
+
+Planted fault uncaught when the agreement bench refused to run
+--------------------------------------------------------------
+The agreement bench was made to stop with an error when its operating point at code 0 was latched. Under the planted fault ``short_cross_degeneration`` every corner then gave no figure, and the sign-off's faults check counts only a row that goes from a figure that passes to one that fails, so the fault went uncaught. The agreement bench now says that the point is latched and still compares the formula's prediction with the transient, which misses by 198% at tt. The model bench, which gates no row on the gain, still refuses a latched point. Shown by ``.ci/run`` on a clean clone of commit 5a49cd1 (SIGNOFF FAIL, faults 3 of 4).
