@@ -226,7 +226,7 @@ Each enrollment read takes 12 cycles, because the sequencer starts a read once t
 Characteristics
 ---------------
 
-The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low) and the project's own ss_cold_passives_low (ss, 1.62 V, -40 C, resistors and capacitors low). All figures come from the sign-off run of 2026-12-22 on a clean clone of commit 58e0dd0, made by ``.ci/run`` (``make test``). Both ``signoff run signoff/puf.toml`` and ``signoff run signoff/puf_slice.toml`` ended in SIGNOFF PASS, and all five planted faults were caught. The logic rows have no process corner and stand in the tt column.
+The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low) and the project's own ss_cold_passives_low (ss, 1.62 V, -40 C, resistors and capacitors low). All figures come from the sign-off run of 2026-12-22 on a clean clone of commit 818dc7e, made by ``.ci/run`` (``make test``). Both ``signoff run signoff/puf.toml`` and ``signoff run signoff/puf_slice.toml`` ended in SIGNOFF PASS, and all five planted faults were caught. The logic rows have no process corner and stand in the tt column.
 
 .. include:: rows.rst
 
@@ -239,7 +239,7 @@ The model bench takes every parameter from simulations of its own at the corner.
 
 .. include:: population.rst
 
-No kept bit differs from enrollment at tt, ss_cold and ff_hot. At ss_cold_passives_low the simulated move of the cell offsets to 110 C is largest (2.55 mV rms at ss, 1.62 V and 110 C), and one kept cell of 757 errs at 110 C: 3 of its 100 reads with the own drift term (0.004%), and another cell 36 of 100 without it (0.048%). Without masking the error is 1.5% to 3.9%. The 16-sample cell sigma of the model (18.8 to 19.1 mV) lies below the 20.8 mV of the offsets bench's 40 samples. A smaller sigma puts more cells near the masking threshold, so with it the model masks more cells and, other things equal, finds more errors than with 20.8 mV.
+No kept bit differs from enrollment at tt, ss_cold and ff_hot. At ss_cold_passives_low the simulated move of the cell offsets to 110 C is largest (2.55 mV rms at ss, 1.62 V and 110 C), and one kept cell of 757 errs at 110 C: 3 of its 100 reads with the own drift term (0.004%), and another cell 36 of 100 without it (0.048%). Without masking the error is 1.5% to 3.9%. Because a cell's drift is fixed, the 100 reads of a bit add no resolution to the share of cells that drift across. With no erring cell among 755, that share lies below 0.40% with 95% confidence (erring_cells_upper_pct), so the model resolves the 1% row but not the 0.3% stretch row. The 16-sample cell sigma of the model (18.8 to 19.1 mV) lies below the 20.8 mV of the offsets bench's 40 samples. A smaller sigma puts more cells near the masking threshold, so with it the model masks more cells and, other things equal, finds more errors than with 20.8 mV.
 
 Curves
 ------
@@ -265,7 +265,7 @@ Curves
 Logic implementation
 --------------------
 
-``flow/run_flow.py`` runs the PDK's stock OpenROAD flow over puf_ctrl on sky130hd at 100 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a derate of 5% on every path. The capture strobe is timed as a half-cycle path from its falling-edge register. In the same run the routed design had a worst setup slack of 0.816 ns at the slow corner, on the half-cycle fall of capture, a worst hold slack of 0.235 ns at the fast corner, and no routing or antenna violations.
+``flow/run_flow.py`` runs the PDK's stock OpenROAD flow over puf_ctrl on sky130hd at 100 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a derate of 5% on every path. The capture strobe is timed as a half-cycle path from its falling-edge register. In the same run the routed design had a worst setup slack of 0.745 ns at the slow corner, on the rise of capture, a worst hold slack of 0.235 ns at the fast corner, and no routing or antenna violations.
 
 Limitations
 -----------

@@ -38,7 +38,7 @@ make test     # measurement and logic tests, then the whole sign-off run
 
 The figures come from runs of 2026-12-22 at the corners of the specification, tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and at the project's own corner ss_cold_passives_low (ss, 1.62 V, -40 C, resistors and capacitors low):
 
-- extracted, model and logic: `.ci/run` on a clean clone of commit 58e0dd0, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice in the block. Both ended in SIGNOFF PASS, in 23 minutes 41 seconds on 8 cores;
+- extracted, model and logic: `.ci/run` on a clean clone of commit 818dc7e, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice in the block. Both ended in SIGNOFF PASS, in 23 minutes 4 seconds on 8 cores;
 - schematic: the same block run with the slice still a schematic, made earlier that day just before the slice was drawn. Its spec stage ran in full, and the run was stopped in its faults stage.
 
 Every bench that reaches the core through puf_slice (read, amplify, resolve, memory, noise, preselect, bias_loop, startup, population, headroom) simulates the extracted slice in the extracted run, with rows 4 to 11, the bias generator and the output latch as schematics. The offsets and load benches place their blocks as schematics in both runs. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples.
@@ -78,7 +78,7 @@ Every bench that reaches the core through puf_slice (read, amplify, resolve, mem
 | model_agreement: model against the transient, output before trigger | at most 15% | model and extracted | 6.5% | 5.6% | 0.7% | 1.6% |
 | sequencer_bench: failed checks of the enrollment bench | 0 | logic | 0 | | | |
 | sequencer_reset: unknown outputs after reset | 0 | logic | 0 | | | |
-| flow_setup_slack, flow_hold_slack: slow and fast corners, 5% derate | at least 0 ns | logic | 0.816 ns, 0.235 ns | | | |
+| flow_setup_slack, flow_hold_slack: slow and fast corners, 5% derate | at least 0 ns | logic | 0.745 ns, 0.235 ns | | | |
 | flow_violations: routing and antenna violations | 0 | logic | 0 | | | |
 
 The gain budget of the design is A = (gm/G)(1 - exp(-G T / C)) with T = 80 ns. The headroom bench measures gm of the pair, the net conductance G and the capacitance C of a side in the amplify state, and the amplify bench measures the gain in a transient. Both are from the extracted run.
@@ -92,7 +92,7 @@ The gain budget of the design is A = (gm/G)(1 - exp(-G T / C)) with T = 80 ns. T
 
 The model_agreement row makes the same comparison in one bench, from its own operating point and AC run at each corner (6.5% at tt). The transient reads up to 6% above the formula at tt, because the sense nodes start from the supply and integrate the pair's current with no load for the first 15 to 20 ns. At ss_cold_passives_low the gain is set by G, which there still holds the pair's output conductance (the load alone has 1.39 uS), so the wiring of the drawn slice costs that corner little.
 
-The model bench searches the same 16 mismatch samples again at each read temperature. The sense amplifier's offset moves by 0.20 mV rms from 27 C to 110 C at tt, 0.46 mV at ss_cold and 0.93 mV at ss_cold_passives_low, and the cell's simulated offset by 0.15, 1.13 and 2.55 mV. The model adds its own cell drift of 12.7 uV/K rms (1.05 mV from 27 C to 110 C). At every corner, 28.3% to 28.6% of the cells are masked, and no block fails. The model's population results and parameters at every corner are in the datasheet (`doc/datasheet.rst`). With the first cut's low-threshold cross bypass, the review of the first cut found a shift of 1.1 to 1.2 mV rms between tt and ff_hot on the same samples, a measure that includes the change of process as well.
+The model bench searches the same 16 mismatch samples again at each read temperature. The sense amplifier's offset moves by 0.20 mV rms from 27 C to 110 C at tt, 0.46 mV at ss_cold and 0.93 mV at ss_cold_passives_low, and the cell's simulated offset by 0.15, 1.13 and 2.55 mV. The model adds its own cell drift of 12.7 uV/K rms (1.05 mV from 27 C to 110 C). At every corner, 28.3% to 28.6% of the cells are masked, and no block fails. A cell's drift is fixed, so the error's resolution is set by the 755 kept cells: with none erring, the share of cells that err lies below 0.40% with 95% confidence, which resolves the 1% row but not the 0.3% stretch row. The model's population results and parameters at every corner are in the datasheet (`doc/datasheet.rst`). With the first cut's low-threshold cross bypass, the review of the first cut found a shift of 1.1 to 1.2 mV rms between tt and ff_hot on the same samples, a measure that includes the change of process as well.
 
 Five faults are planted and were caught in the same runs: `row_decode_alias` fails read_typical, `minimum_latch_pair` fails sa_offset_sigma, `short_cross_degeneration` fails model_agreement, `enroll_step_low` fails sequencer_bench, and `sens_p_detour` fails sense_wiring_balance. The crossings of the ranges that no sign-off corner reaches are run by `make crossings`, outside CI, and recorded in `doc/crossings.rst`. That record predates the model, the sequencer and the flow.
 
