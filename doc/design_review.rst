@@ -165,3 +165,52 @@ The repairs above changed the sense amplifier, so the changed design was reviewe
      - None. The bit does not depend on it, and the pre-selection steps are judged at DC.
      - precharge_memory shows no dependence on the previous bit. The read history of two cells (codes -7, +1, +7, +1) gave +1 outputs within 3 uV of each other.
 
+Review of the model, the sequencer and the flow
+-----------------------------------------------
+
+The block model, the enrollment sequencer, the flow script and their tests were reviewed by reading them and by runs on patched copies, by a reviewer who had no part in them. Nothing was found that changes a sign-off figure. The findings are kept here with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The model's tests passed with a factor of 2 in the read noise, the enrollment noise, the sense amplifier sigma, the own temperature coefficient, a simulated shift, or the step (the step was 1.0 mV in every test), and with the step or the capacitance off by 2 in the parameter arithmetic.
+     - Serious
+     - Closed-form tests of each term on populations of known offsets, a test at a step of 0.8 mV, and the step, G and C arithmetic moved into tested Python functions.
+     - tests/test_model.py (70 tests). Four more mutations in ``make mutations`` (35 of 35 caught).
+   * - 26
+     - Under the planted fault ``short_cross_degeneration`` the small-signal run found a latched operating point (-1226 mV at code 0) and its gain was used without notice, so only one code missed.
+     - Loses margin
+     - The agreement bench says when its operating point is latched and still compares the prediction with the transient. The model bench refuses a latched point.
+     - model_agreement. The fault fails it by 198% at tt in the faults check.
+   * - 27
+     - No bench enrolled twice without reset or pulsed enroll_start while busy, so a kept fail flag or a restart while busy went unseen.
+     - Minor
+     - The enrollment bench enrolls every case a second time without reset and pulses enroll_start in the middle of each enrollment.
+     - sequencer_bench. Test-only faults ``enroll_fail_kept`` and ``enroll_restart_busy`` in tests/test_sequencer.py.
+   * - 28
+     - The forced blocks for steps 6 to 1 all expected an empty mask.
+     - Minor
+     - Five cells of each forced block lie just inside its step, so every step's mask differs from the next.
+     - sequencer_bench.
+   * - 29
+     - No test showed that the reset bench ever counts an unknown output.
+     - Minor
+     - A test runs the reset bench on a copy with the reset of psel_mag removed and expects a count above 0 (33).
+     - tests/test_sequencer.py.
+   * - 30
+     - The capture port was constrained by one output delay on both edges, so its rise, launched on the rising edge, had 7.8 ns where the other phase outputs have 2.8 ns.
+     - Minor
+     - Rise and fall are constrained apart, and the arc from trig_late to the rise of capture, which cannot occur, is cut.
+     - flow_setup_slack (0.745 ns, the rise of capture at the slow corner).
+   * - 31
+     - A cell's drift is fixed, so the reads of a bit add no resolution to the share of cells that err. With about 755 kept cells and none erring, a share of 0.4% cannot be told from 0.
+     - Minor
+     - The model bench prints the erring cells and a 95% upper bound of their share (0.40% with none).
+     - error_after_masking is resolved. The 0.3% stretch row is not, and the datasheet says so.
