@@ -188,7 +188,7 @@ The block model, the enrollment sequencer, the flow script and their tests were 
      - Under the planted fault ``short_cross_degeneration`` the small-signal run found a latched operating point (-1226 mV at code 0) and its gain was used without notice, so only one code missed.
      - Loses margin
      - The agreement bench says when its operating point is latched and still compares the prediction with the transient. The model bench refuses a latched point.
-     - model_agreement. The fault fails it by 198% at tt in the faults check.
+     - model_agreement. The fault fails it by 198% to 199% at every corner in the faults check of the clean-clone run of 818dc7e.
    * - 27
      - No bench enrolled twice without reset or pulsed enroll_start while busy, so a kept fail flag or a restart while busy went unseen.
      - Minor
