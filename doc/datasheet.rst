@@ -221,7 +221,7 @@ Enrollment chooses the cells that are stable enough for the key. For each step f
 
 Run enrollment once, at production test, at 27 C and the nominal supply of 1.8 V. Assert enroll_start for one cycle. enroll_busy stays high until the enroll_done strobe, after which mask, step and enroll_fail hold their values until the next enrollment. The mask and the step are public helper data. Because the SoC has no non-volatile memory, store them with the signed boot image and hand the mask to the key reconstruction at each boot.
 
-Each enrollment read takes 12 cycles, because the sequencer starts a read once the previous bit has returned. An enrollment that stops at step 7 takes 18,400 cycles (184 us), and one that reaches step 1 takes 129,000 cycles (1.29 ms). SoC reads are refused while enrollment runs. A SoC read that was accepted before enroll_start completes first.
+Each enrollment read takes 12 cycles, because the sequencer starts a read once the previous bit has returned. A step takes 48 x 32 x 12 = 18,432 cycles (184 us), so an enrollment that stops at step 7 takes 184 us and one that reaches step 1 takes seven steps, 129,024 cycles (1.29 ms). SoC reads are refused while enrollment runs. A SoC read that was accepted before enroll_start completes first.
 
 Characteristics
 ---------------

@@ -76,7 +76,7 @@ The plan of the block was reviewed before design work started, by reviewers who 
      - A DC balance point exists only in the amplify state, where the NMOS latch pair is off, so the sense amplifier's offset row leaves that pair out. A fast NMOS pair adds about 5 mV at the inputs.
      - Serious
      - Each balance point is the input at which a complete triggered read flips, through the straight and the crossed column switch.
-     - sa_offset_sigma and cell_offset_sigma over 40 samples. The planted fault ``minimum_latch_pair`` (NMOS latch pair at nfet_01v8 W 0.42 um, L 0.15 um) gives a sense amplifier sigma of 6.7 mV (``signoff sim signoff/puf.toml offsets --corner tt --samples 40`` on a patched copy) and fails sa_offset_sigma in the faults check of the sign-off run.
+     - sa_offset_sigma and cell_offset_sigma over 40 samples. The planted fault ``minimum_latch_pair`` (NMOS latch pair at nfet_01v8 W 0.42 um, L 0.15 um) gave a sense amplifier sigma of 6.7 mV on the first cut (``signoff sim signoff/puf.toml offsets --corner tt --samples 40`` on a patched copy). On the present sense amplifier it gives 3.59 mV and fails sa_offset_sigma in the faults check of the clean-clone sign-off run of commit 818dc7e.
 
 The reviewers also checked and found sound: the supply-current budget, the ratio-metric pre-selection step, leakage of the unselected cells at ff_hot, kickback on ref_p and ref_n at the trigger, and the CI time.
 

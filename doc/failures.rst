@@ -95,3 +95,8 @@ With a window of 0.5 mV around the enrollment's balance point, 5 of the first 14
 Planted fault uncaught when the agreement bench refused to run
 --------------------------------------------------------------
 The agreement bench was made to stop with an error when its operating point at code 0 was latched. Under the planted fault ``short_cross_degeneration`` every corner then gave no figure, and the sign-off's faults check counts only a row that goes from a figure that passes to one that fails, so the fault went uncaught. The agreement bench now says that the point is latched and still compares the formula's prediction with the transient, which misses by 198% at tt. The model bench, which gates no row on the gain, still refuses a latched point. Shown by ``.ci/run`` on a clean clone of commit 5a49cd1 (SIGNOFF FAIL, faults 3 of 4).
+
+CI over its 30 minutes
+----------------------
+The first clean-clone CI run with the model, the sequencer and the flow took 30 min 52 s on 8 cores, and its spec stage 1381 s. The model bench (20 samples at four corners, with four searches for each sample) and the offsets bench (160 runs of 24 reads) took most of the time, and the faults stage waited on the 40 offsets samples of ``minimum_latch_pair``. The offsets bench's crossed search now starts from the straight balance point (9 reads over 32 mV in place of 12 over 160 mV, 11 reads for the straight one), the model takes 16 samples and skips a read search that repeats enrollment, and the mutation run uses six cores. The next run took 23 min 41 s. Shown by ``.ci/run`` on clean clones of commits 75a6853 and 58e0dd0.
+

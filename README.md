@@ -150,33 +150,9 @@ The slice is mirror-symmetric about its vertical axis, with the p side of every 
 
 The row and column switches are nfet_01v8_lvt rather than nfet_01v8. A standard-threshold switch passes at most the supply minus its threshold, which put the pair in triode at ff_hot with a 1.62 V supply (see `doc/failures.rst`). The level puf_core exists so that the benches can place a source in series with ref_p between puf_bias and the array.
 
-## Pins
+## Pins and read timing
 
-| Pin | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.62 V to 1.98 V |
-| vref | input | 0.40 V reference, drives gates only. It sets the tail current and the pre-selection step (vref/400 = 1.0 mV) |
-| row[11:0] | input | one-hot row select |
-| col[3:0] | input | one-hot column select |
-| pre_n | input | precharges the sense nodes and the load's source nodes to the supply while low |
-| trig | input | switches the sense amplifier from amplify to latch while high |
-| capture | input | output latch transparent while high |
-| psel_sign | input | sign of the forced offset, 1 for V(ref_p) > V(ref_n) |
-| psel_mag[2:0] | input | magnitude of the forced offset in steps of 1 mV |
-| dout | output | 1 when the p side of the selected pair carries more current |
-
-A positive total input offset (forced plus the cell's own) reads as 1.
-
-## Read timing
-
-A read is 10 cycles of a 100 MHz clock. Every phase signal changes on the rising edge except capture, which closes on the falling edge so that the output latch holds the bit 5 ns before the next precharge.
-
-| Cycle | Time (ns) | pre_n | trig | capture | Action |
-|---|---|---|---|---|---|
-| 0 | 0 to 10 | 0 | 0 | 0 | new address and code, sense nodes precharged to the supply |
-| 1 to 8 | 10 to 90 | 1 | 0 | 0 | amplify at high impedance |
-| 9 | 90 to 95 | 1 | 1 | 1 | regenerate, latch transparent |
-| 9 | 95 to 100 | 1 | 1 | 0 | bit held |
+The block's pins, the 10-cycle read timing, the ports of puf_ctrl and the enrollment sequence are given once, in the datasheet (`doc/datasheet.rst`).
 
 ## Read sequencer
 
@@ -203,21 +179,9 @@ In the read bench every sequencer output reaches the block through a sky130_fd_s
 
 `rtl/puf_enroll.sv` chooses the cells that are stable enough for the key. For each step from 7 down to 1, it reads every cell 16 times at a forced code of +step and 16 times at -step, and masks a cell whose 32 reads are not all equal. It stops at the first step that keeps at least 32 of the 48 cells. When no step keeps 32 cells, enroll_fail is set, step reads 0 and the mask is that of step 1.
 
-Enrollment starts each read once the bit of the previous one has returned, so a read takes 12 cycles. An enrollment that stops at step 7 takes 18,400 cycles (184 us at 100 MHz), and one that reaches step 1 takes 129,000 cycles (1.29 ms).
+Enrollment starts each read once the bit of the previous one has returned, so a read takes 12 cycles and a step takes 48 x 32 x 12 = 18,432 cycles (184 us at 100 MHz).
 
-`rtl/puf_ctrl.sv` joins the enrollment sequencer and the read sequencer, and is the top level of the logic in the OpenROAD flow. The SoC reads through the same read sequencer while enrollment is idle. While enrollment is busy, read_ready is low and read_start is ignored. A SoC read that was accepted before enrollment started is completed first, and its bit is returned on read_valid. The ports to the block (row, col, pre_n, trig, capture, psel_sign, psel_mag and dout) are those of the read sequencer.
-
-| Port | Direction | Width | Description |
-|---|---|---|---|
-| clk, rst_n | input | 1 each | 100 MHz clock, asynchronous reset, active low |
-| enroll_start | input | 1 | starts an enrollment unless one is running |
-| enroll_busy | output | 1 | enrollment is running |
-| enroll_done | output | 1 | one-cycle strobe, after which mask, step and enroll_fail are valid |
-| enroll_fail | output | 1 | no step kept 32 cells |
-| mask | output | 48 | bit i is 1 when cell i is masked |
-| step | output | 3 | step of the mask, 0 when enrollment failed |
-| read_start, read_address, read_code_sign, read_code_magnitude | input | 1, 6, 1, 3 | SoC read, as start, address and code of the read sequencer |
-| read_ready, read_valid, read_data, read_address_error | output | 1 each | as ready, valid, data and address_error of the read sequencer, for SoC reads only |
+`rtl/puf_ctrl.sv` joins the enrollment sequencer and the read sequencer, and is the top level of the logic in the OpenROAD flow. The SoC reads through the same read sequencer while enrollment is idle. While enrollment is busy, read_ready is low and read_start is ignored. A SoC read that was accepted before enrollment started is completed first, and its bit is returned on read_valid. The ports to the block (row, col, pre_n, trig, capture, psel_sign, psel_mag and dout) are those of the read sequencer. The ports of puf_ctrl are listed in the datasheet.
 
 While enrollment runs, mask and step change. They hold their values from enroll_done until the next enrollment starts.
 
@@ -266,14 +230,14 @@ The constraints are in `flow/puf_ctrl.sdc`. Every delay is derated by 5%, by 0.9
 
 Capture is trig and not trig_late, where trig_late is trig taken on the falling edge. Because trig_late falls half a cycle after trig has fallen, its fall never raises capture, and the path from trig_late to the rise of capture is declared false.
 
-The last run, of 2026-12-22 with the settings above, gave the figures below. The design holds 107 flip-flops, 327 logic cells and 103 buffers from timing repair in 6035 um^2, at 53% utilisation. The worst setup path is the rise of capture at the slow corner, which reaches the pin 2.06 ns after the clock edge. The fall of capture has 0.879 ns of slack there.
+The flow bench of the clean-clone sign-off run of commit 818dc7e gave the figures below. The routed design takes 6035 um^2 at 53% utilisation. The worst setup path is the rise of capture at the slow corner, which reaches the pin 2.06 ns after the clock edge.
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
 | slow | 0.745 ns | 0.459 ns |
 | fast | 1.746 ns | 0.235 ns |
 
-Detailed routing ended with no violations after four iterations, and the antenna check found no nets.
+Detailed routing ended with no violations, and the antenna check found no nets.
 
 ## Benches
 
@@ -286,7 +250,7 @@ Detailed routing ended with no violations after four iterations, and the antenna
 | headroom | pair_headroom, pair_headroom_fast_low_supply, switch_drop | operating point of the amplify state on cell r4c0, which lies outside the slice so that its devices keep their names. Also prints the net conductance and capacitance of a side (net_g_us, side_c_ff) from the impedance of the sense nodes |
 | load | load_conductance | the sense amplifier alone, with two equal DC sinks of 8, 10 and 12 uA in place of the pair, so the net conductance is the load's own. The least of the three is printed |
 | noise | input_noise | `.noise` in the amplify state, source in series with ref_p, integrated from 1 Hz to 6.25 MHz |
-| offsets | cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, found by bisection. Half the sum is the sense amplifier's offset and half the difference is the cell's. Also counts reads that latched during amplify, in both searches. The crossed switch exists only here, so this bench places the cell, the switches and the sense amplifier as schematic blocks |
+| offsets | cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, found by bisection over 128 mV either side of zero through the straight switch, then over 32 mV either side of that point through the crossed one, both to 0.125 mV. A crossed point more than 32 mV away fails the sample. Half the sum is the sense amplifier's offset and half the difference is the cell's. Also counts reads that latched during amplify, in both searches. The crossed switch exists only here, so this bench places the cell, the switches and the sense amplifier as schematic blocks |
 | preselect | preselect rows | forced offset for the 15 codes, DC, with the array as load |
 | bias_loop | bias_loop_phase_margin | reference loop broken at the OTA output |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
