@@ -92,5 +92,5 @@ flow:
 	$(PYTHON) flow/run_flow.py
 
 # Each block's bench at the crossings of the ranges, outside CI
-crossings: deps rtl
+crossings: deps rtl layout
 	$(PYTHON) benches/crossings.py

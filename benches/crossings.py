@@ -1,90 +1,248 @@
-# Crossings of the specification's ranges
+# Sweep of the specification's whole range
 
-import os
+import argparse
+import datetime
+import itertools
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-CONFIG = "benches/crossings.toml"
+CONFIG = Path("build/crossings/crossings.toml")
+RUNS = Path("build/crossings/runs")
 REPORT = Path("doc/crossings.rst")
-# The offsets bench runs 40 mismatch samples, so it goes first.
-BENCHES = ["offsets", "read", "amplify", "memory", "headroom", "load", "resolve", "noise", "preselect",
-           "bias_loop", "startup"]
+BENCHES = ["resolve", "memory", "amplify", "headroom", "load"]
 
-# corner, extra --at setting, description
-CROSSINGS = [
-    ("ss_cold", "vdd=1.98", "slow and cold at the high supply (1.98 V)"),
-    ("ff_hot", "vdd=1.62", "fast and hot at the low supply (1.62 V)"),
-    ("ss_cold_passives_low", None, "slow transistors, cold, 1.62 V, with low resistors and capacitors"),
-    ("ff_hot_passives_high", None, "fast transistors, hot, 1.98 V, with high resistors and capacitors"),
+PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
+SUPPLIES = [1.62, 1.98]
+TEMPERATURES = [-40, 110]
+PASSIVES = ["low", "high"]
+
+# Targets of the sweep: the specification's limits, and 1.3 times the gain row's
+TARGETS = {
+    "vout5_mv": ("min", 65),
+    "vout5_stress_mv": ("min", 65),
+    "pair_margin_mv": ("min", 50),
+    "switch_drop_mv": ("max", 100),
+    "net_g_us": ("max", 3.0),
+    "wrong_bits": ("max", 0),
+    "load_g_us": ("min", 0.5),
+    "memory_uv": ("max", 100),
+}
+
+# column, source bench, figure, run label (None for the plain run)
+COLUMNS = [
+    ("5 mV out (mV)", "amplify", "vout5_mv", None),
+    ("+30 mV refs (mV)", "amplify", "vout5_stress_mv", "ref_shift=0.03"),
+    ("pair margin (mV)", "headroom", "pair_margin_mv", None),
+    ("switch drop (mV)", "headroom", "switch_drop_mv", None),
+    ("G (uS)", "headroom", "net_g_us", None),
+    ("gm (uS)", "headroom", "pair_gm_us", None),
+    ("C (fF)", "headroom", "side_c_ff", None),
+    ("tail Vds (mV)", "headroom", "tail_vds_mv", None),
+    ("sense CM (mV)", "headroom", "sense_cm_mv", None),
+    ("wrong bits", "resolve", "wrong_bits", None),
+    ("load G (uS)", "load", "load_g_us", None),
+    ("memory (uV)", "memory", "memory_uv", None),
 ]
 
-ROW = re.compile(r"^row (\S+), (met|missed)[^:]*: (.*)$")
+FIGURES = re.compile(r"^(\w+) (\S+)((?: \S+=\S+)*): (.*)$")
 
 
-def run(bench, corner, at):
-    """Run one bench at one crossing and return its row lines, or raise."""
-    out = f"build/signoff/crossings/{bench}.{corner}.{at or 'corner'}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", out]
-    if at:
-        command += ["--at", at]
-    print(f"crossings: {bench} at {corner} {at or ''}", flush=True)
-    result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
-    rows = [ROW.match(line) for line in result.stdout.splitlines()]
-    rows = [(match.group(1), match.group(2), match.group(3)) for match in rows if match]
-    # A missed row also ends the run non-zero, so only a run that judged no row is an error.
-    if not rows:
+def points():
+    """Every extreme of the range, and the typical corner first."""
+    listed = [("tt", "tt", 1.8, 27, None)]
+    for process, vdd, temp, passives in itertools.product(PROCESSES, SUPPLIES, TEMPERATURES, PASSIVES):
+        name = f"{process}_{str(vdd).replace('.', 'v')}_{'m40' if temp < 0 else temp}c_{passives}"
+        listed.append((name, process, vdd, temp, passives))
+    return listed
+
+
+def write_config(listed):
+    """Add every point as a corner of the block's own configuration."""
+    lines = ["# Written by benches/crossings.py", 'include = "signoff/puf.toml"', ""]
+    for name, process, vdd, temp, passives in listed:
+        if passives is None:
+            continue
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
+                  f"temp = {temp}", f'res = "{passives}"', f'cap = "{passives}"', ""]
+    CONFIG.parent.mkdir(parents=True, exist_ok=True)
+    CONFIG.write_text("\n".join(lines))
+
+
+def parse(text, bench):
+    """Figures of each run of one bench, keyed by the run's extra settings."""
+    runs = {}
+    for line in text.splitlines():
+        match = FIGURES.match(line)
+        if not match or match.group(1) != bench:
+            continue
+        extras = [item for item in match.group(3).split() if not item.startswith("vdd=")]
+        figures = {}
+        for item in match.group(4).split(", "):
+            key, _, value = item.partition("=")
+            try:
+                figures[key] = float(value)
+            except ValueError:
+                continue
+        runs[" ".join(extras) or None] = figures
+    return runs
+
+
+def run(bench, point):
+    """Simulate one bench at one point and return its figures by run."""
+    name, _, vdd, _, _ = point
+    out = RUNS / f"{bench}.{name}"
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", name, "--at", f"vdd={vdd}",
+               "-j", "1", "--out", str(out)]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=3600)
+    runs = parse(result.stdout, bench)
+    if not runs:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise RuntimeError(f"{bench} at {corner} {at or ''}: no row judged: {' / '.join(tail)}")
-    return rows
+        raise RuntimeError(f"{bench} at {name}: no figure: {' / '.join(tail)}")
+    print(f"crossings: {bench} at {name} done", flush=True)
+    return runs
+
+
+def value(results, point, bench, figure, label):
+    """One figure of one point, or None where its run gave none."""
+    runs = results.get((bench, point[0]))
+    if not runs:
+        return None
+    if figure == "vout5_stress_mv":
+        figure = "vout5_mv"
+    return runs.get(label, {}).get(figure)
+
+
+def missed(figure, number):
+    sense, limit = TARGETS.get(figure, (None, None))
+    if number is None:
+        return True
+    if sense == "min":
+        return number < limit
+    if sense == "max":
+        return number > limit
+    return False
+
+
+def section(title, note, listed, results):
+    """The record of one sweep as an RST section."""
+    lines = [title, "-" * len(title), "", note, "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Point"]
+    lines += [f"     - {heading}" for heading, *_ in COLUMNS]
+    worst = {}
+    for point in listed:
+        lines.append(f"   * - {point[0]}")
+        for _, bench, figure, label in COLUMNS:
+            number = value(results, point, bench, figure, label)
+            text = "not run" if number is None else f"{number:.4g}"
+            if figure in TARGETS and missed(figure, number):
+                text += " (miss)"
+            lines.append(f"     - {text}")
+            if number is not None and figure in TARGETS:
+                sense = TARGETS[figure][0]
+                best = worst.get(figure)
+                if best is None or (number < best[0] if sense == "min" else number > best[0]):
+                    worst[figure] = (number, point[0])
+    lines += ["", "Worst point of each figure against its target:", ""]
+    for heading, _, figure, _ in COLUMNS:
+        if figure not in TARGETS:
+            continue
+        sense, limit = TARGETS[figure]
+        if figure in worst:
+            number, where = worst[figure]
+            verdict = "missed" if missed(figure, number) else "met"
+            lines.append(f"- {heading}: {number:.4g} at {where}, "
+                         f"{'at least' if sense == 'min' else 'at most'} {limit}, {verdict}")
+        else:
+            lines.append(f"- {heading}: no figure")
+    misses = sum(missed(figure, value(results, point, bench, figure, label))
+                 for point in listed for _, bench, figure, label in COLUMNS if figure in TARGETS)
+    lines += ["", f"Figures that miss their target or did not run: {misses}.", ""]
+    return lines, misses
+
+
+HEADER = """Crossings
+=========
+
+``make crossings`` (``benches/crossings.py``) runs the short benches at every extreme of the
+specification's range, every process of the kit (tt, ss, ff, sf, fs) at 1.62 V and 1.98 V,
+-40 C and 110 C, with resistors and capacitors both low and both high, and at the typical corner.
+It uses one thread a run and eight workers, and takes about an hour. Benches that reach the core
+through puf_slice simulate its extraction. puf_bias, puf_rows and puf_latch are schematics.
+
+The targets are the specification's limits, with the gain held to 65 mV (1.3 times its limit)
+also with both references 30 mV high, the pair's Vds at least 50 mV above its Vdsat, the
+drop across the row and column switches at most 100 mV, and the net conductance G of a side
+at most 3 uS. A figure that misses is marked (miss). Each section is written by one run of the
+generator and names its commit. Edit the generator, not this file.
+
+"""
+
+
+def write_report(title, lines):
+    """Replace the section of this title, or add it, and keep the others."""
+    sections = []
+    if REPORT.exists():
+        text = REPORT.read_text()
+        body = text[len(HEADER):] if text.startswith(HEADER) else ""
+        current = []
+        for line in body.splitlines():
+            if current and re.fullmatch(r"-+", line) and len(line) == len(current[-1]):
+                sections.append(current[:-1])
+                current = [current[-1]]
+            current.append(line)
+        sections.append(current)
+    sections = [part for part in sections if part and any(part)]
+    kept = [part for part in sections if part[0] != title]
+    if len(kept) == len(sections):
+        kept.append(lines)
+    else:
+        kept = [lines if part[0] == title else part for part in sections]
+    REPORT.write_text(HEADER + "\n".join("\n".join(part).strip("\n") + "\n" for part in kept))
 
 
 def main():
-    jobs = [(bench, corner, at, text) for bench in BENCHES for corner, at, text in CROSSINGS]
-    with ThreadPoolExecutor(max_workers=min(8, os.cpu_count() or 1)) as pool:
-        futures = [pool.submit(run, bench, corner, at) for bench, corner, at, _ in jobs]
-        results = []
-        failed = False
-        for (bench, corner, at, text), future in zip(jobs, futures):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--title", default="After the repairs")
+    parser.add_argument("--workers", type=int, default=8)
+    parser.add_argument("--points", help="point names, with commas, in place of all")
+    parser.add_argument("--benches", default=",".join(BENCHES), help="benches, with commas")
+    arguments = parser.parse_args()
+
+    listed = points()
+    if arguments.points:
+        wanted = arguments.points.split(",")
+        listed = [point for point in listed if point[0] in wanted]
+        if len(listed) != len(wanted):
+            parser.error("unknown point name")
+    write_config(points())
+
+    # Run the long benches first so that the workers finish together
+    jobs = [(bench, point) for bench in arguments.benches.split(",") for point in listed]
+    print(f"crossings: {len(jobs)} runs on {arguments.workers} workers", flush=True)
+    results = {}
+    failed = 0
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        futures = {pool.submit(run, bench, point): (bench, point) for bench, point in jobs}
+        for future, (bench, point) in futures.items():
             try:
-                rows = future.result()
+                results[(bench, point[0])] = future.result()
             except (RuntimeError, subprocess.TimeoutExpired) as error:
                 print(f"crossings: {error}", file=sys.stderr)
-                rows = [("(bench)", "did not run", str(error))]
-                failed = True
-            results.append((bench, corner, at, text, rows))
+                failed += 1
 
-    # Write the record
-    lines = [
-        "Crossings",
-        "=========",
-        "",
-        "This file is written by ``make crossings`` (``benches/crossings.py``), which runs each block's",
-        "bench once, outside CI, at crossings of the specification's ranges beyond its three corners.",
-        "The crossing ss_cold_passives_low has since become a corner of the sign-off configuration.",
-        "Benches that reach the core through puf_slice simulate its extraction, and the offsets",
-        "bench uses schematic blocks. Every row is judged at every crossing, so switch_drop,",
-        "which holds at the slow, cold corners alone, shows as missed at the fast crossings, where",
-        "the switches run as cascodes and the pair keeps its margin (pair_headroom).",
-        "Edit the generator, not this file.",
-        "",
-    ]
-    for corner, at, text in CROSSINGS:
-        lines += [text[0].upper() + text[1:], "-" * len(text), "",
-                  f"Corner ``{corner}``" + (f" with ``--at {at}``." if at else "."), "",
-                  ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Row",
-                  "     - Status", "     - Figure"]
-        for bench, row_corner, row_at, _, rows in results:
-            if (row_corner, row_at) != (corner, at):
-                continue
-            for name, status, figure in rows:
-                lines += [f"   * - {bench}", f"     - {name}", f"     - {status}", f"     - {figure}"]
-        lines.append("")
-    REPORT.write_text("\n".join(lines))
-    missed = sum(status != "met" for *_, rows in results for _, status, _ in rows)
-    print(f"crossings: {missed} rows missed or not run, record in {REPORT}")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "ip", "benches", "signoff", ":!benches/crossings.py"],
+                           capture_output=True, text=True).stdout.strip()
+    source = f"commit {commit}" + (" with uncommitted changes to ip, benches or signoff" if dirty else "")
+    note = (f"Run of ``python3 benches/crossings.py --title \"{arguments.title}\"`` on {source}, "
+            f"{datetime.date.today().isoformat()}.")
+    lines, misses = section(arguments.title, note, listed, results)
+    write_report(arguments.title, lines)
+    print(f"crossings: {misses} figures miss their target or did not run, record in {REPORT}")
     return 1 if failed else 0
 
 

@@ -122,10 +122,25 @@ XMdiode7 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 p
 * tail sink, 40 units
 XMts tail gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* common-mode diode
-* Fed with 13.5 uA, of which the DAC always takes 3.5 uA.
-* L 2.7 sets Vgs to the pair's Vgs plus about 0.26 V of tail Vds at ss_cold.
-XMcm cm cm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* common-mode replica
+* Fed with 13.5 uA, of which the DAC always takes 3.5 uA. The diode is the pair's own device
+* at the pair's current, so its Vgs follows the pair's over process and temperature, and its
+* source sits on 13 units of the reference resistor, which holds the tail sink's Vds at
+* 10 uA x 13 / (2.5 uA x 50) x vref = 0.26 V at every corner.
+XMcm cm cm cm_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRcm0 cm_source cms1 vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm1 cms1 cms2 vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm2 cms2 cms3 vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm3 cms3 cms4 vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm4 cms4 cms5 vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm5 cms5 cms6 vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm6 cms6 cms7 vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm7 cms7 cms8 vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm8 cms8 cms9 vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm9 cms9 cms10 vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm10 cms10 cms11 vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm11 cms11 cms12 vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm12 cms12 vss vss sky130_fd_pr__res_high_po w=1 l=5
 
 * forcing resistors, one unit each
 XRp cm ref_p vss sky130_fd_pr__res_high_po w=1 l=5
