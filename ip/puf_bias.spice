@@ -125,8 +125,10 @@ XMts tail gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd
 * common-mode replica
 * Fed with 13.5 uA, of which the DAC always takes 3.5 uA. The diode is the pair's own device
 * at the pair's current, so its Vgs follows the pair's over process and temperature, and its
-* source sits on 13 units of the reference resistor, which holds the tail sink's Vds at
-* 10 uA x 13 / (2.5 uA x 50) x vref = 0.26 V at every corner.
+* source sits on 14 units of the reference resistor, which holds the tail sink's Vds at
+* 2.5 x 14 / 50 x vref = 0.28 V at every corner, because the replica runs at 2.5 times the
+* reference current. 0.26 V left the tail sink
+* 197 mV late in amplify at fs, 1.62 V, 110 C.
 XMcm cm cm cm_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRcm0 cm_source cms1 vss sky130_fd_pr__res_high_po w=1 l=5
 XRcm1 cms1 cms2 vss sky130_fd_pr__res_high_po w=1 l=5
@@ -140,7 +142,8 @@ XRcm8 cms8 cms9 vss sky130_fd_pr__res_high_po w=1 l=5
 XRcm9 cms9 cms10 vss sky130_fd_pr__res_high_po w=1 l=5
 XRcm10 cms10 cms11 vss sky130_fd_pr__res_high_po w=1 l=5
 XRcm11 cms11 cms12 vss sky130_fd_pr__res_high_po w=1 l=5
-XRcm12 cms12 vss vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm12 cms12 cms13 vss sky130_fd_pr__res_high_po w=1 l=5
+XRcm13 cms13 vss vss sky130_fd_pr__res_high_po w=1 l=5
 
 * forcing resistors, one unit each
 XRp cm ref_p vss sky130_fd_pr__res_high_po w=1 l=5
