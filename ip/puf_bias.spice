@@ -36,9 +36,13 @@ XMin_fb out vr source source sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16
 XMload_d mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMload_o out mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* compensation
-* About 3.4 pF of gate. Low threshold keeps it inverted at ss_cold, where out sits 1 V below vdd.
-XCcomp vdd out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* compensation, 3.25 pF of MiM in four units of 0.81 pF
+* The capacitor goes to vss, the rail of the loop driver XMdrv. Tied to vdd, it moved out
+* with every supply step and threw the reference current off for up to 300 ns.
+XCcomp0 out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCcomp1 out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCcomp2 out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCcomp3 out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends
 
 .subckt puf_bias_mirrors out vr ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 vdd vss
