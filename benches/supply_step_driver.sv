@@ -1,0 +1,114 @@
+// Supply step bench driver for d_cosim
+
+`timescale 1ns / 100ps
+
+module supply_step_bench #(
+    parameter int READS = 28
+) (
+    input  logic [2:0]  pins_in,
+    output logic [22:0] pins_out
+);
+
+  logic        clk;
+  logic        rst_n;
+  logic        dout;
+  logic        start;
+  logic [5:0]  address;
+  logic        code_sign;
+  logic [2:0]  code_magnitude;
+  logic        ready;
+  logic [11:0] row;
+  logic [3:0]  col;
+  logic        pre_n;
+  logic        trig;
+  logic        capture;
+  logic        psel_sign;
+  logic [2:0]  psel_mag;
+  logic        valid;
+  logic        data;
+  logic        address_error;
+
+  assign {dout, rst_n, clk} = pins_in;
+  assign pins_out = {psel_mag, psel_sign, capture, trig, pre_n, col, row};
+
+  puf_read_ctrl sequencer (.*);
+
+  // Address and code walk
+  // Codes repeat +1, -1, +7, -7 from read 3 on, so that every four
+  // back-to-back reads hold both signs of the smallest and the largest step,
+  // and reads 7 and 20, which span the supply steps, force +1 and -1. The
+  // address moves by 7 cells a read, so that every row and column is read.
+  int issued;
+  int returned;
+  int strobes;
+  int quiet_cycles;
+  bit written;
+  logic [5:0] read_address [READS];
+  logic       read_sign [READS];
+  logic [2:0] read_magnitude [READS];
+  logic       read_bit [READS];
+  logic       read_flag [READS];
+
+  assign start = issued < READS;
+  assign address = 6'(issued * 7 % 48);
+  assign code_sign = issued % 2 == 1;
+  assign code_magnitude = (issued + 1) % 4 < 2 ? 3'd1 : 3'd7;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      issued <= 0;
+      returned <= 0;
+      strobes <= 0;
+      quiet_cycles <= 0;
+    end else begin
+      // Record each accepted read
+      if (start && ready) begin
+        read_address[issued] <= address;
+        read_sign[issued] <= code_sign;
+        read_magnitude[issued] <= code_magnitude;
+        issued <= issued + 1;
+      end
+
+      // Collect returned bits in order
+      if (valid) begin
+        strobes <= strobes + 1;
+        if (returned < issued) begin
+          read_bit[returned] <= data;
+          read_flag[returned] <= address_error;
+          returned <= returned + 1;
+        end
+      end
+
+      quiet_cycles <= start ? 0 : quiet_cycles + 1;
+    end
+  end
+
+  // Write the read log
+  // The format is the read bench's, so that one parser serves both.
+  initial written = 1'b0;
+
+  always @(posedge clk) begin
+    if (rst_n && !written && issued == READS && quiet_cycles == 12) begin
+      int log_file;
+      written = 1'b1;
+      log_file = $fopen("read_log.txt", "w");
+      $fdisplay(log_file, "# read address sign magnitude bit");
+      for (int k = 0; k < READS; k++) begin
+        if (k < returned && !read_flag[k])
+          $fdisplay(log_file, "%0d %0d %0d %0d %0d", k, read_address[k], read_sign[k],
+                    read_magnitude[k], read_bit[k]);
+        else if (k < returned)
+          $fdisplay(log_file, "%0d %0d %0d %0d flagged", k, read_address[k], read_sign[k],
+                    read_magnitude[k]);
+        else
+          $fdisplay(log_file, "%0d %0d %0d %0d missing", k, read_address[k], read_sign[k],
+                    read_magnitude[k]);
+      end
+      $fdisplay(log_file, "# strobes %0d", strobes);
+      $fclose(log_file);
+      $display("supply_step_bench: %0d reads issued, %0d returned, %0d strobes", issued,
+               returned, strobes);
+    end
+  end
+
+endmodule
