@@ -1,0 +1,199 @@
+# Supply step measurement tests
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import supply_step  # noqa: E402
+
+READS = supply_step.READS
+LOW = 1.62
+HIGH = 1.98
+TRIGGERS = 120e-9 + np.arange(READS) * 100e-9
+RISE = (738e-9, 818e-9)
+FALL = (2038e-9, 2118e-9)
+HEADER = "time v(vdd) v(trig) v(xblock.ref_p) v(xblock.ref_n)"
+
+
+def log_codes(name="supply_step_log_good.txt"):
+    codes = []
+    for line in (CASES / name).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] != "#":
+            codes.append(int(fields[3]) if fields[2] == "1" else -int(fields[3]))
+    return codes
+
+
+def supply_wave(time):
+    """The bench's supply, a rise during read 7 and a fall during read 20."""
+    return np.interp(time, [0, RISE[0], RISE[1], FALL[0], FALL[1], 1],
+                     [LOW, LOW, HIGH, HIGH, LOW, LOW])
+
+
+def synthetic_run(folder, errors=None, high_gain=1.01, flat=False, triggers=READS,
+                  log="supply_step_log_good.txt"):
+    """Write a run folder whose figures are known.
+
+    Read k triggers at 120 ns + k x 100 ns, and its forced offset is its code
+    in mV from 90 ns before its trigger to 10 ns after it, times high_gain where
+    the supply is high at the trigger, times 1 + errors[k].
+    """
+    errors = errors or {}
+    time = np.arange(0, 2900e-9, 50e-12)
+    supply = np.full_like(time, LOW) if flat else supply_wave(time)
+    trig = np.zeros_like(time)
+    forced = np.zeros_like(time)
+    for read, (code, trigger) in enumerate(zip(log_codes(log), TRIGGERS)):
+        if read < triggers:
+            trig[(time >= trigger) & (time < trigger + 10e-9)] = 1.0
+        gain = high_gain if supply_wave(trigger) > (LOW + HIGH) / 2 else 1.0
+        window = (time >= trigger - 90e-9) & (time < trigger + 10e-9)
+        forced[window] = code * 1e-3 * gain * (1 + errors.get(read, 0.0))
+    trig *= supply
+    np.savetxt(folder / "supply_step_wave.txt",
+               np.column_stack([time, supply, trig, 1.2 + forced / 2, 1.2 - forced / 2]),
+               header=HEADER, comments="")
+    shutil.copy(CASES / log, folder / "read_log.txt")
+
+
+def run_script(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "supply_step.py")],
+                          capture_output=True, text=True, env=environment, cwd=ROOT)
+
+
+def figures(folder):
+    result = run_script(folder)
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+def test_clean_run(tmp_path):
+    print("steady forced offsets through both steps")
+    synthetic_run(tmp_path)
+    values = figures(tmp_path)
+    assert values["read_errors"] == 0
+    assert values["offset_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert values["settled_spread_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_known_error(tmp_path):
+    print("read 7 forces 30% too much, read 20 40% too little")
+    synthetic_run(tmp_path, errors={7: 0.30, 20: -0.40})
+    values = figures(tmp_path)
+    assert values["offset_error_pct"] == pytest.approx(40.0, abs=0.01)
+    assert values["worst_read"] == 20
+
+
+@pytest.mark.parametrize("errors, worst", [({7: 0.1, 21: 0.25}, 21), ({7: 0.25, 21: 0.1}, 7)])
+def test_worst_in_both_orders(tmp_path, errors, worst):
+    print(f"errors {errors}")
+    synthetic_run(tmp_path, errors=errors)
+    values = figures(tmp_path)
+    assert values["offset_error_pct"] == pytest.approx(25.0, abs=0.01)
+    assert values["worst_read"] == worst
+
+
+def test_reversed_offset(tmp_path):
+    print("read 8 forces its code with the wrong sign")
+    synthetic_run(tmp_path, errors={8: -2.0})
+    assert figures(tmp_path)["offset_error_pct"] == pytest.approx(200.0, abs=0.01)
+
+
+def test_each_end_has_its_own_settled_value(tmp_path):
+    print("offsets 10% larger at the high supply, none disturbed")
+    synthetic_run(tmp_path, high_gain=1.10)
+    assert figures(tmp_path)["offset_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_trigger_inside_a_step_is_interpolated():
+    print("trigger at 1.80 V, settled 1.0 mV at 1.62 V and 1.2 mV at 1.98 V")
+    values = {(1, "low"): 1.0e-3, (1, "high"): 1.2e-3}
+    errors = supply_step.offset_errors([1, 1], [1.1e-3, 1.21e-3], [1.80, 1.80], values, LOW, HIGH)
+    assert errors == pytest.approx([0.0, 10.0], abs=1e-6)
+
+
+def test_read_errors(tmp_path):
+    print("one wrong bit and one missing bit")
+    synthetic_run(tmp_path, log="supply_step_log_errors.txt")
+    assert figures(tmp_path)["read_errors"] == 2
+
+
+def test_settled_reads():
+    print("settled reads lie 400 ns or more after the start or a step, and before the next")
+    edges = [(*RISE, True), (*FALL, False)]
+    settled = supply_step.settled_mask(TRIGGERS, edges, 0.0)
+    assert list(np.nonzero(settled)[0]) == [3, 4, 5, 6] + list(range(11, 20)) + [24, 25, 26, 27]
+
+
+def test_steps_found_in_order():
+    print("a rise and then a fall")
+    time = np.arange(0, 2900e-9, 1e-9)
+    edges = supply_step.supply_edges(time, supply_wave(time), LOW, HIGH)
+    assert [rising for _, _, rising in edges] == [True, False]
+    assert edges[0][0] == pytest.approx(RISE[0], abs=1.5e-9)
+    assert edges[0][1] == pytest.approx(RISE[1], abs=1.5e-9)
+    assert edges[1][0] == pytest.approx(FALL[0], abs=1.5e-9)
+    assert edges[1][1] == pytest.approx(FALL[1], abs=1.5e-9)
+
+
+def test_rise_alone_is_refused():
+    print("a supply that only rises")
+    time = np.arange(0, 2900e-9, 1e-9)
+    supply = np.interp(time, [0, RISE[0], RISE[1], 1], [LOW, LOW, HIGH, HIGH])
+    with pytest.raises(ValueError):
+        supply_step.supply_edges(time, supply, LOW, HIGH)
+
+
+def test_unsettled_run_fails(tmp_path):
+    print("read 11, settled at the high supply, 5% off the other reads of its code")
+    synthetic_run(tmp_path, errors={11: 0.05})
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "not settled" in result.stderr
+
+
+def test_flat_supply_fails(tmp_path):
+    print("no supply step")
+    synthetic_run(tmp_path, flat=True)
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_missing_trigger_fails(tmp_path):
+    print("the last read has no trigger")
+    synthetic_run(tmp_path, triggers=READS - 1)
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_missing_wave_fails(tmp_path):
+    print("no wave file")
+    synthetic_run(tmp_path)
+    (tmp_path / "supply_step_wave.txt").unlink()
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_garbled_wave_fails(tmp_path):
+    print("wave file cut in the middle of a line")
+    synthetic_run(tmp_path)
+    shutil.copy(CASES / "supply_step_wave_garbled.txt", tmp_path / "supply_step_wave.txt")
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_garbled_log_fails(tmp_path):
+    print("read log with a garbled line")
+    synthetic_run(tmp_path)
+    shutil.copy(CASES / "read_log_garbled.txt", tmp_path / "read_log.txt")
+    assert run_script(tmp_path).returncode != 0
