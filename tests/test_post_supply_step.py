@@ -48,7 +48,7 @@ def synthetic_run(folder, errors=None, high_gain=1.01, flat=False, triggers=READ
     the supply is high at the trigger, times 1 + errors[k].
     """
     errors = errors or {}
-    time = np.arange(0, 2900e-9, 50e-12)
+    time = np.arange(0, 2900e-9, 0.5e-9)
     supply = np.full_like(time, LOW) if flat else supply_wave(time)
     trig = np.zeros_like(time)
     forced = np.zeros_like(time)
@@ -164,6 +164,13 @@ def test_unsettled_run_fails(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "not settled" in result.stderr
+
+
+def test_small_spread_passes(tmp_path):
+    print("read 11, settled at the high supply, 2% off the other reads of its code")
+    synthetic_run(tmp_path, errors={11: 0.02})
+    values = figures(tmp_path)
+    assert values["settled_spread_pct"] == pytest.approx(2 / 1.00667, abs=0.01)
 
 
 def test_flat_supply_fails(tmp_path):
