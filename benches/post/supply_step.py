@@ -10,9 +10,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from read import crossings, load_log, read_errors  # noqa: E402
 from wrdata import read_named  # noqa: E402
 
-READS = 28
+READS = 32
 READ_NS = 100.0
-SETTLE_NS = 400.0
+SETTLE_NS = 500.0
 LEVEL_TOLERANCE = 1e-3
 MIN_STEP = 0.1
 SPREAD_LIMIT_PCT = 2.5
@@ -64,13 +64,17 @@ def trigger_times(time, trig, low, reads):
 
 
 def settled_mask(triggers, edges, start, settle=SETTLE_NS * 1e-9):
-    """Reads that trigger at least `settle` after the run's start or the last step,
-    and before the next step starts."""
-    mask = []
-    for trigger in triggers:
-        last_end = max([end for _, end, _ in edges if end <= trigger], default=start)
-        inside = any(begin < trigger < end for begin, end, _ in edges)
-        mask.append(not inside and trigger - last_end >= settle)
+    """Reads that give the settled values.
+
+    These trigger at least `settle` after the start of the run and before the
+    first step, or at least `settle` after the first step and before the
+    second. Reads after the second step are judged only, so that a slow
+    recovery from it cannot move the values that they are judged against.
+    """
+    if len(edges) < 2:
+        raise ValueError(f"{len(edges)} supply steps, expected two or more")
+    stretches = [(start, edges[0][0]), (edges[0][1], edges[1][0])]
+    mask = [any(begin + settle <= trigger < end for begin, end in stretches) for trigger in triggers]
     return np.array(mask, dtype=bool)
 
 
