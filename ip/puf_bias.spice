@@ -36,9 +36,10 @@ XMin_fb out vr source source sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16
 XMload_d mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMload_o out mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* compensation, 3.25 pF of MiM in four units of 0.81 pF
-* The capacitor goes to vss, the rail of the loop driver XMdrv. Tied to vdd, it moved out
-* with every supply step and threw the reference current off for up to 300 ns.
+* compensation, four MiM units of 0.81 pF
+* 3.25 pF puts the loop's crossing near 3 MHz with over 70 deg of margin. It goes to vss,
+* the rail of the loop driver XMdrv, so that a supply step leaves the driver's gate (out)
+* where it is.
 XCcomp0 out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCcomp1 out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCcomp2 out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
