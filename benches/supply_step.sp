@@ -11,11 +11,11 @@
 
 * supply steps
 * The supply moves between the ends of its range whatever the corner's own supply. Read k
-* triggers at 120 + 100 k ns. The rise spans the amplify phase of read 13 and the fall that of
-* read 26, each ending 2 ns before the trigger, so every trigger sees one end of the range.
+* triggers at 120 + 100 k ns. The rise spans the amplify phase of read 14 and the fall that of
+* read 31, each ending 2 ns before the trigger, so every trigger sees one end of the range.
 .param supply_low=1.62 supply_high=1.98
-Vdd vdd 0 pwl(0 {supply_low} 1338n {supply_low} 1418n {supply_high}
-+ 2638n {supply_high} 2718n {supply_low})
+Vdd vdd 0 pwl(0 {supply_low} 1438n {supply_low} 1518n {supply_high}
++ 3138n {supply_high} 3218n {supply_low})
 
 * reference
 Vref vref_source 0 0.4
@@ -87,7 +87,7 @@ xblock vdd 0 vref row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
 .save v(vdd) v(trig) v(xblock.ref_p) v(xblock.ref_n) v(xblock.xcore.sens_p) v(xblock.xcore.sens_n)
 + v(xblock.tail) v(xblock.xbias.out)
 
-.tran 1n 3.3u
+.tran 1n 3.7u
 
 .control
 set num_threads=1

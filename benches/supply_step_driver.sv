@@ -3,7 +3,7 @@
 `timescale 1ns / 100ps
 
 module supply_step_bench #(
-    parameter int READS = 32
+    parameter int READS = 36
 ) (
     input  logic [2:0]  pins_in,
     output logic [22:0] pins_out
@@ -34,9 +34,9 @@ module supply_step_bench #(
   puf_read_ctrl sequencer (.*);
 
   // Address and code walk
-  // Codes repeat +1, -1, +7, -7 from read 1 on, so that every four
+  // Codes repeat +1, -1, +7, -7 from read 2 on, so that every four
   // back-to-back reads hold both signs of the smallest and the largest step,
-  // and reads 13 and 26, which span the supply steps, force +1 and -1. The
+  // and reads 14 and 31, which span the supply steps, force +1 and -1. The
   // address moves by 7 cells a read, so that every row and column is read.
   int issued;
   int returned;
@@ -51,8 +51,8 @@ module supply_step_bench #(
 
   assign start = issued < READS;
   assign address = 6'(issued * 7 % 48);
-  assign code_sign = issued % 2 == 1;
-  assign code_magnitude = (issued + 3) % 4 < 2 ? 3'd1 : 3'd7;
+  assign code_sign = issued % 2 == 0;
+  assign code_magnitude = (issued + 2) % 4 < 2 ? 3'd1 : 3'd7;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -19,8 +19,8 @@ READS = supply_step.READS
 LOW = 1.62
 HIGH = 1.98
 TRIGGERS = 120e-9 + np.arange(READS) * 100e-9
-RISE = (1338e-9, 1418e-9)
-FALL = (2638e-9, 2718e-9)
+RISE = (1438e-9, 1518e-9)
+FALL = (3138e-9, 3218e-9)
 HEADER = "time v(vdd) v(trig) v(xblock.ref_p) v(xblock.ref_n)"
 
 
@@ -34,7 +34,7 @@ def log_codes(name="supply_step_log_good.txt"):
 
 
 def supply_wave(time):
-    """The bench's supply, a rise during read 13 and a fall during read 26."""
+    """The bench's supply, a rise during read 14 and a fall during read 31."""
     return np.interp(time, [0, RISE[0], RISE[1], FALL[0], FALL[1], 1],
                      [LOW, LOW, HIGH, HIGH, LOW, LOW])
 
@@ -48,7 +48,7 @@ def synthetic_run(folder, errors=None, high_gain=1.01, flat=False, triggers=READ
     the supply is high at the trigger, times 1 + errors[k].
     """
     errors = errors or {}
-    time = np.arange(0, 3300e-9, 0.5e-9)
+    time = np.arange(0, 3700e-9, 0.5e-9)
     supply = np.full_like(time, LOW) if flat else supply_wave(time)
     trig = np.zeros_like(time)
     forced = np.zeros_like(time)
@@ -91,14 +91,14 @@ def test_clean_run(tmp_path):
 
 
 def test_known_error(tmp_path):
-    print("read 13 forces 30% too much, read 26 40% too little")
-    synthetic_run(tmp_path, errors={13: 0.30, 26: -0.40})
+    print("read 14 forces 30% too much, read 31 40% too little")
+    synthetic_run(tmp_path, errors={14: 0.30, 31: -0.40})
     values = figures(tmp_path)
     assert values["offset_error_pct"] == pytest.approx(40.0, abs=0.01)
-    assert values["worst_read"] == 26
+    assert values["worst_read"] == 31
 
 
-@pytest.mark.parametrize("errors, worst", [({13: 0.1, 27: 0.25}, 27), ({13: 0.25, 27: 0.1}, 13)])
+@pytest.mark.parametrize("errors, worst", [({14: 0.1, 32: 0.25}, 32), ({14: 0.25, 32: 0.1}, 14)])
 def test_worst_in_both_orders(tmp_path, errors, worst):
     print(f"errors {errors}")
     synthetic_run(tmp_path, errors=errors)
@@ -108,8 +108,8 @@ def test_worst_in_both_orders(tmp_path, errors, worst):
 
 
 def test_reversed_offset(tmp_path):
-    print("read 14 forces its code with the wrong sign")
-    synthetic_run(tmp_path, errors={14: -2.0})
+    print("read 15 forces its code with the wrong sign")
+    synthetic_run(tmp_path, errors={15: -2.0})
     assert figures(tmp_path)["offset_error_pct"] == pytest.approx(200.0, abs=0.01)
 
 
@@ -133,15 +133,15 @@ def test_read_errors(tmp_path):
 
 
 def test_settled_reads():
-    print("settled reads lie 500 ns or more after the start or the first step, and before the next")
+    print("settled reads lie 700 ns or more after the start or the first step, and before the next")
     edges = [(*RISE, True), (*FALL, False)]
     settled = supply_step.settled_mask(TRIGGERS, edges, 0.0)
-    assert list(np.nonzero(settled)[0]) == list(range(4, 13)) + list(range(18, 26))
+    assert list(np.nonzero(settled)[0]) == list(range(6, 14)) + list(range(21, 31))
 
 
 def test_late_reads_are_judged_only(tmp_path):
-    print("the last read, 500 ns after the fall, 20% off")
-    synthetic_run(tmp_path, errors={31: 0.20})
+    print("the last read, 400 ns after the fall, 20% off")
+    synthetic_run(tmp_path, errors={35: 0.20})
     values = figures(tmp_path)
     assert values["offset_error_pct"] == pytest.approx(20.0, abs=0.01)
     assert values["settled_spread_pct"] == pytest.approx(0, abs=1e-3)
@@ -149,7 +149,7 @@ def test_late_reads_are_judged_only(tmp_path):
 
 def test_steps_found_in_order():
     print("a rise and then a fall")
-    time = np.arange(0, 3300e-9, 1e-9)
+    time = np.arange(0, 3700e-9, 1e-9)
     edges = supply_step.supply_edges(time, supply_wave(time), LOW, HIGH)
     assert [rising for _, _, rising in edges] == [True, False]
     assert edges[0][0] == pytest.approx(RISE[0], abs=1.5e-9)
@@ -160,25 +160,25 @@ def test_steps_found_in_order():
 
 def test_rise_alone_is_refused():
     print("a supply that only rises")
-    time = np.arange(0, 3300e-9, 1e-9)
+    time = np.arange(0, 3700e-9, 1e-9)
     supply = np.interp(time, [0, RISE[0], RISE[1], 1], [LOW, LOW, HIGH, HIGH])
     with pytest.raises(ValueError):
         supply_step.supply_edges(time, supply, LOW, HIGH)
 
 
 def test_unsettled_run_fails(tmp_path):
-    print("read 18, settled at the high supply, 5% off the other read of its code")
-    synthetic_run(tmp_path, errors={18: 0.05})
+    print("read 21, settled at the high supply, 5% off the other reads of its code")
+    synthetic_run(tmp_path, errors={21: 0.05})
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "not settled" in result.stderr
 
 
 def test_small_spread_passes(tmp_path):
-    print("read 18, settled at the high supply, 2% off the other read of its code")
-    synthetic_run(tmp_path, errors={18: 0.02})
+    print("read 21, settled at the high supply, 2% off the other reads of its code")
+    synthetic_run(tmp_path, errors={21: 0.02})
     values = figures(tmp_path)
-    assert values["settled_spread_pct"] == pytest.approx(2 / 1.01, abs=0.01)
+    assert values["settled_spread_pct"] == pytest.approx(2 / 1.00667, abs=0.01)
 
 
 def test_flat_supply_fails(tmp_path):

@@ -10,9 +10,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from read import crossings, load_log, read_errors  # noqa: E402
 from wrdata import read_named  # noqa: E402
 
-READS = 32
+READS = 36
 READ_NS = 100.0
-SETTLE_NS = 500.0
+SETTLE_NS = 700.0
 LEVEL_TOLERANCE = 1e-3
 MIN_STEP = 0.1
 SPREAD_LIMIT_PCT = 2.5
