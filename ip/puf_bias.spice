@@ -49,8 +49,10 @@ XCcomp3 out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .subckt puf_bias_mirrors out vr ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 vdd vss
 
 * loop driver
-* low threshold fits the OTA output range at ss_cold
-XMdrv gate_p out vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Low threshold fits the OTA output range at ss_cold. W 8 keeps its Vgs, and so the OTA output,
+* low enough that the feedback input stays in saturation at fs, 1.62 V, 110 C, where W 4 left
+* 19 dB of loop gain and the reference 4.6% low.
+XMdrv gate_p out vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS mirror, W 4 L 2 per 1 uA
 * Every copy has the same L so that the ratios hold over the corners. The master runs at
