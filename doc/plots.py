@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_passives_low")
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold_passives_low", "fs_hot_low_supply")
 AMPLIFY_NS = 80.0
 TEMPS = (("m40", -40.0), ("27", 27.0), ("110", 110.0))
 
