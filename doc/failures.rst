@@ -100,3 +100,19 @@ CI over its 30 minutes
 ----------------------
 The first clean-clone CI run with the model, the sequencer and the flow took 30 min 52 s on 8 cores, and its spec stage 1381 s. The model bench (20 samples at four corners, with four searches for each sample) and the offsets bench (160 runs of 24 reads) took most of the time, and the faults stage waited on the 40 offsets samples of ``minimum_latch_pair``. The offsets bench's crossed search now starts from the straight balance point (9 reads over 32 mV in place of 12 over 160 mV, 11 reads for the straight one), the model takes 16 samples and skips a read search that repeats enrollment, and the mutation run uses six cores. The next run took 23 min 41 s. Shown by ``.ci/run`` on clean clones of commits 75a6853 and 58e0dd0.
 
+
+Forced offsets lost in a supply step
+------------------------------------
+A read during a step of the supply from 1.62 V to 1.98 V in 80 ns forced 8.16 mV at code +1 at tt and 11.55 mV at ss_cold, where 1.0 mV is settled, and one bit of code -1 came back wrong at ss_cold. The error lasted about 500 ns after each edge. The loop's compensation capacitor tied the OTA output to vdd, while the loop driver XMdrv is an NMOS referenced to vss, so every supply edge moved the driver's gate and with it the reference current and the DAC. The compensation is now four MiM units (3.25 pF) from the OTA output to vss. The same reads now force within 4.6% of their settled values at ss_cold and 3.9% at tt, with no wrong bit. The old netlist is kept as the planted fault ``compensation_to_vdd``. Shown by ``signoff sim signoff/puf.toml supply_step --corner tt`` and ``--corner ss_cold``, on the old netlist and on the repaired one.
+
+Supply-step references taken too early
+--------------------------------------
+The first supply-step bench took its settled values 400 ns after each edge. On the old netlist the reads of one code then differed by 157% at tt, and the post script stopped without a figure, so the row could not fail. The settled values now come only from the stretches before the rise and before the fall, at least 700 ns after the run start or the rise, and the reads after the fall are judged against the values before the rise. Shown by ``signoff sim signoff/puf.toml supply_step --corner tt`` on a copy with the old compensation.
+
+Tail sink short of 200 mV at fs, 1.62 V, 110 C
+----------------------------------------------
+With the common-mode replica on 13 resistor units (0.26 V), the read bench at fs, 1.62 V, 110 C with low-value passives found the tail sink at 197.1 mV late in amplify, against 216 mV in the operating point. With 15 units (0.30 V) the tail is safe, but at sf, 1.62 V, -40 C with low passives the pair's output conductance grows and the 5 mV output falls from 74.1 mV to 66.0 mV (59.5 mV with both references 30 mV high). The replica now sits on 14 units (0.28 V). The tail sink then keeps 212 mV at fs and the output at sf is 70.1 mV (64.2 mV with the references high). Shown by ``signoff sim build/crossings/crossings.toml read --corner fs_1v62_110c_low`` and ``python3 benches/crossings.py --points sf_1v62_m40c_low --benches amplify``, with ``build/crossings/crossings.toml`` written by ``benches/crossings.py``.
+
+Reference 4.6% low at fs, 1.62 V, 110 C
+---------------------------------------
+At the fs corner at 1.62 V and 110 C with low passives the reference node settled at 381.4 mV against 400 mV, with 19 dB of loop gain. The loop driver XMdrv (W 4 um) needed 0.59 V of Vgs there, so the OTA output sat at 0.59 V, while the low-threshold input pair's source was only 0.77 V. The feedback input had 0.16 V of Vsd against 0.23 V of Vdsat, in triode. XMdrv is now W 8 um, and the reference is within 0.5% of vref at all five corners (398.1 mV at fs), with 28 dB of loop gain at fs and 67.8 to 75.6 degrees of phase margin. A W 16 um driver gave 35 dB at fs, but the OTA's systematic offset put the reference 1.3% high there and the margin fell to 64.4 degrees. Shown by ``signoff sim signoff/puf.toml bias_loop --corner fs_hot_low_supply`` and an operating point of its deck.
