@@ -1,463 +1,498 @@
 Crossings
 =========
 
-This file is written by ``make crossings`` (``benches/crossings.py``), which runs each block's
-bench once, outside CI, at crossings of the specification's ranges beyond its three corners.
-The crossing ss_cold_passives_low has since become a corner of the sign-off configuration.
-Benches that reach the core through puf_slice simulate its extraction, and the offsets
-bench uses schematic blocks. Every row is judged at every crossing, so switch_drop,
-which holds at the slow, cold corners alone, shows as missed at the fast crossings, where
-the switches run as cascodes and the pair keeps its margin (pair_headroom).
-Edit the generator, not this file.
+``make crossings`` (``benches/crossings.py``) runs the short benches at every extreme of the
+specification's range, every process of the kit (tt, ss, ff, sf, fs) at 1.62 V and 1.98 V,
+-40 C and 110 C, with resistors and capacitors both low and both high, and at the typical corner.
+It uses one thread a run and eight workers, and takes about an hour. Benches that reach the core
+through puf_slice simulate its extraction. puf_bias, puf_rows and puf_latch are schematics.
 
-Slow and cold at the high supply (1.98 V)
------------------------------------------
+The targets are the specification's limits, with the gain held to 65 mV (1.3 times its limit)
+also with both references 30 mV high, the pair's Vds at least 50 mV above its Vdsat, the
+drop across the row and column switches at most 100 mV, and the net conductance G of a side
+at most 3 uS. A figure that misses is marked (miss). Each section is written by one run of the
+generator and names its commit. Edit the generator, not this file.
 
-Corner ``ss_cold`` with ``--at vdd=1.98``.
+Before the repairs
+------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Row
-     - Status
-     - Figure
-   * - offsets
-     - cell_offset_sigma
-     - met
-     - 20.79871 mV (at least 16) at ss_cold vdd=1.98, sigma of 40 samples
-   * - offsets
-     - sa_offset_sigma
-     - met
-     - 1.363699 mV (at most 3.2) at ss_cold vdd=1.98, sigma of 40 samples
-   * - offsets
-     - latched_in_amplify
-     - met
-     - 0 reads (at most 0) at ss_cold vdd=1.98 sample 1; 40 values from 0 to 0
-   * - offsets
-     - sa_offset_sigma_corners
-     - met
-     - 1.363699 mV (at most 3.2) at ss_cold vdd=1.98, sigma of 40 samples
-   * - read
-     - read_typical
-     - met
-     - 0 bits (at most 0) at ss_cold vdd=1.98
-   * - read
-     - read_corners
-     - met
-     - 0 bits (at most 0) at ss_cold vdd=1.98
-   * - read
-     - read_current
-     - met
-     - 53.549 uA (at most 120) at ss_cold vdd=1.98
-   * - read
-     - regeneration_time
-     - met
-     - 2.117 ns (at most 5) at ss_cold vdd=1.98
-   * - read
-     - tail_sink_headroom
-     - met
-     - 267.9 mV (at least 200) at ss_cold vdd=1.98
-   * - read
-     - sense_common_mode
-     - met
-     - 1130.1 mV (at least 670) at ss_cold vdd=1.98
-   * - amplify
-     - amplified_output
-     - met
-     - 124.399 mV (at least 50) at ss_cold vdd=1.98
-   * - amplify
-     - amplified_output_fast_low_supply
-     - met
-     - 124.399 mV (at least 50) at ss_cold vdd=1.98
-   * - amplify
-     - amplified_output_low_threshold_pair
-     - met
-     - 123.709 mV (at least 50) at ss_cold ref_shift=0.03 vdd=1.98
-   * - memory
-     - precharge_memory
-     - met
-     - 2.16086 uV (at most 100) at ss_cold vdd=1.98
-   * - headroom
-     - pair_headroom
-     - met
-     - 533.0827 mV (at least 50) at ss_cold vdd=1.98
-   * - headroom
-     - pair_headroom_fast_low_supply
-     - met
-     - 533.0827 mV (at least 50) at ss_cold vdd=1.98
-   * - headroom
-     - switch_drop
-     - met
-     - 93.76753 mV (at most 100) at ss_cold vdd=1.98
-   * - load
-     - load_conductance
-     - met
-     - 1.167901 uS (at least 0.5) at ss_cold vdd=1.98
-   * - resolve
-     - resolve_2mv
-     - met
-     - 0 bits (at most 0) at ss_cold vdd=1.98
-   * - noise
-     - input_noise
-     - met
-     - 480.772 uV (at most 1000) at ss_cold vdd=1.98
-   * - preselect
-     - preselect_step_min
-     - met
-     - 0.9977 mV (at least 0.75) at ss_cold vdd=1.98
-   * - preselect
-     - preselect_step_max
-     - met
-     - 1.0064 mV (at most 1.25) at ss_cold vdd=1.98
-   * - preselect
-     - preselect_monotonic
-     - met
-     - 0 steps (at most 0) at ss_cold vdd=1.98
-   * - bias_loop
-     - bias_loop_phase_margin
-     - met
-     - 64.94 deg (at least 60) at ss_cold vdd=1.98
-   * - startup
-     - bias_startup
-     - met
-     - 1.8031 us (at most 5) at ss_cold vdd=1.98
-
-Fast and hot at the low supply (1.62 V)
----------------------------------------
-
-Corner ``ff_hot`` with ``--at vdd=1.62``.
+Run of ``python3 benches/crossings.py --title "Before the repairs"`` on commit 3d81ce9, 2026-12-22.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Row
-     - Status
-     - Figure
-   * - offsets
-     - cell_offset_sigma
-     - met
-     - 20.70607 mV (at least 16) at ff_hot vdd=1.62, sigma of 40 samples
-   * - offsets
-     - sa_offset_sigma
-     - met
-     - 1.808687 mV (at most 3.2) at ff_hot vdd=1.62, sigma of 40 samples
-   * - offsets
-     - latched_in_amplify
-     - met
-     - 0 reads (at most 0) at ff_hot vdd=1.62 sample 1; 40 values from 0 to 0
-   * - offsets
-     - sa_offset_sigma_corners
-     - met
-     - 1.808687 mV (at most 3.2) at ff_hot vdd=1.62, sigma of 40 samples
-   * - read
-     - read_typical
-     - met
-     - 0 bits (at most 0) at ff_hot vdd=1.62
-   * - read
-     - read_corners
-     - met
-     - 0 bits (at most 0) at ff_hot vdd=1.62
-   * - read
-     - read_current
-     - met
-     - 64.448 uA (at most 120) at ff_hot vdd=1.62
-   * - read
-     - regeneration_time
-     - met
-     - 3.521 ns (at most 5) at ff_hot vdd=1.62
-   * - read
-     - tail_sink_headroom
-     - met
-     - 396.8 mV (at least 200) at ff_hot vdd=1.62
-   * - read
-     - sense_common_mode
-     - met
-     - 1180.4 mV (at least 670) at ff_hot vdd=1.62
-   * - amplify
-     - amplified_output
-     - met
-     - 79.8395 mV (at least 50) at ff_hot vdd=1.62
-   * - amplify
-     - amplified_output_fast_low_supply
-     - met
-     - 79.8395 mV (at least 50) at ff_hot vdd=1.62
-   * - amplify
-     - amplified_output_low_threshold_pair
-     - met
-     - 78.2911 mV (at least 50) at ff_hot ref_shift=0.03 vdd=1.62
-   * - memory
-     - precharge_memory
-     - met
-     - 2.27971 uV (at most 100) at ff_hot vdd=1.62
-   * - headroom
-     - pair_headroom
-     - met
-     - 124.1462 mV (at least 50) at ff_hot vdd=1.62
-   * - headroom
-     - pair_headroom_fast_low_supply
-     - met
-     - 124.1462 mV (at least 50) at ff_hot vdd=1.62
-   * - headroom
-     - switch_drop
-     - missed
-     - 295.1693 mV (at most 100) at ff_hot vdd=1.62
-   * - load
-     - load_conductance
-     - met
-     - 1.832179 uS (at least 0.5) at ff_hot vdd=1.62
-   * - resolve
-     - resolve_2mv
-     - met
-     - 0 bits (at most 0) at ff_hot vdd=1.62
-   * - noise
-     - input_noise
-     - met
-     - 471.04 uV (at most 1000) at ff_hot vdd=1.62
-   * - preselect
-     - preselect_step_min
-     - met
-     - 0.9865 mV (at least 0.75) at ff_hot vdd=1.62
-   * - preselect
-     - preselect_step_max
-     - met
-     - 0.995 mV (at most 1.25) at ff_hot vdd=1.62
-   * - preselect
-     - preselect_monotonic
-     - met
-     - 0 steps (at most 0) at ff_hot vdd=1.62
-   * - bias_loop
-     - bias_loop_phase_margin
-     - met
-     - 76.51 deg (at least 60) at ff_hot vdd=1.62
-   * - startup
-     - bias_startup
-     - met
-     - 1.7645 us (at most 5) at ff_hot vdd=1.62
+   * - Point
+     - 5 mV out (mV)
+     - +30 mV refs (mV)
+     - pair margin (mV)
+     - switch drop (mV)
+     - G (uS)
+     - tail Vds (mV)
+     - sense CM (mV)
+     - wrong bits
+     - load G (uS)
+     - memory (uV)
+   * - tt
+     - 115.4
+     - 114.8
+     - 335.9
+     - 187.5 (miss)
+     - 1.389
+     - 339.3
+     - 1138
+     - 0
+     - 1.215
+     - 2.246
+   * - tt_1v62_m40c_low
+     - 110.1
+     - 105.7
+     - 194.2
+     - 101.7 (miss)
+     - 2.413
+     - 298.4
+     - 828.5
+     - 0
+     - 1.388
+     - 1.395
+   * - tt_1v62_m40c_high
+     - 126.2
+     - 124.4
+     - 290
+     - 98.13
+     - 1.614
+     - 252.5
+     - 846.1
+     - 0
+     - 1.163
+     - 2.063
+   * - tt_1v62_110c_low
+     - 75.06
+     - 70.69
+     - 25.86 (miss)
+     - 281.7 (miss)
+     - 1.766
+     - 403.4
+     - 1088
+     - 0
+     - 1.391
+     - 2.531
+   * - tt_1v62_110c_high
+     - 86.86
+     - 85.46
+     - 137.5
+     - 279.7 (miss)
+     - 1.277
+     - 365.8
+     - 1110
+     - 0
+     - 1.183
+     - 3.583
+   * - tt_1v98_m40c_low
+     - 137.9
+     - 137.2
+     - 532.9
+     - 117.6 (miss)
+     - 1.803
+     - 308.3
+     - 1189
+     - 0
+     - 1.394
+     - 1.358
+   * - tt_1v98_m40c_high
+     - 142.2
+     - 141.9
+     - 630.6
+     - 114.6 (miss)
+     - 1.359
+     - 258.4
+     - 1206
+     - 0
+     - 1.167
+     - 0.7641
+   * - tt_1v98_110c_low
+     - 91.53
+     - 91.06
+     - 324.6
+     - 301.8 (miss)
+     - 1.567
+     - 454
+     - 1448
+     - 0
+     - 1.399
+     - 2.343
+   * - tt_1v98_110c_high
+     - 94.01
+     - 93.78
+     - 470
+     - 299.9 (miss)
+     - 1.231
+     - 379.1
+     - 1470
+     - 0
+     - 1.188
+     - 0.4673
+   * - ss_1v62_m40c_low
+     - 65.88
+     - 57.31 (miss)
+     - 92.71
+     - 83.56
+     - 4.084 (miss)
+     - 311.1
+     - 741.9
+     - 0
+     - 1.386
+     - 1.262
+   * - ss_1v62_m40c_high
+     - 96.71
+     - 92.65
+     - 193.1
+     - 78.08
+     - 2.226
+     - 266.7
+     - 759.5
+     - 0
+     - 1.163
+     - 2.104
+   * - ss_1v62_110c_low
+     - 59.38 (miss)
+     - 54.33 (miss)
+     - -40.55 (miss)
+     - 261.2 (miss)
+     - 1.882
+     - 368.1
+     - 1003
+     - 0
+     - 1.255
+     - 2.557
+   * - ss_1v62_110c_high
+     - 73.7
+     - 69.52
+     - 27.44 (miss)
+     - 258 (miss)
+     - 1.277
+     - 379.5
+     - 1024
+     - 0
+     - 1.07
+     - 3.662
+   * - ss_1v98_m40c_low
+     - 116.4
+     - 115.1
+     - 427
+     - 98.52
+     - 2.119
+     - 329.5
+     - 1102
+     - 0
+     - 1.393
+     - 1.484
+   * - ss_1v98_m40c_high
+     - 124.4
+     - 123.7
+     - 533.1
+     - 93.77
+     - 1.548
+     - 275.8
+     - 1119
+     - 0
+     - 1.168
+     - 2.161
+   * - ss_1v98_110c_low
+     - 84.14
+     - 83.09
+     - 189.9
+     - 283.6 (miss)
+     - 1.48
+     - 486.9
+     - 1362
+     - 0
+     - 1.263
+     - 2.552
+   * - ss_1v98_110c_high
+     - 89.31
+     - 88.88
+     - 346.1
+     - 281 (miss)
+     - 1.133
+     - 408.5
+     - 1384
+     - 0
+     - 1.076
+     - 3.523
+   * - ff_1v62_m40c_low
+     - 138.5
+     - 136.6
+     - 289.7
+     - 120.1 (miss)
+     - 1.888
+     - 284.9
+     - 914.4
+     - 0
+     - 1.393
+     - 1.332
+   * - ff_1v62_m40c_high
+     - 146
+     - 145.2
+     - 379.9
+     - 118.1 (miss)
+     - 1.381
+     - 240.3
+     - 932
+     - 0
+     - 1.167
+     - 1.881
+   * - ff_1v62_110c_low
+     - 79.84
+     - 78.29
+     - 124.2
+     - 295.2 (miss)
+     - 2.048
+     - 406.9
+     - 1174
+     - 0
+     - 1.833
+     - 2.28
+   * - ff_1v62_110c_high
+     - 84.31
+     - 83.86
+     - 251
+     - 293.8 (miss)
+     - 1.612
+     - 347.3
+     - 1197
+     - 0
+     - 1.548
+     - 3.117
+   * - ff_1v98_m40c_low
+     - 153.5
+     - 153.2
+     - 631.4
+     - 134.9 (miss)
+     - 1.667
+     - 291.3
+     - 1274
+     - 0
+     - 1.398
+     - 0.1396
+   * - ff_1v98_m40c_high
+     - 155.3
+     - 155.3
+     - 722.6
+     - 133.2 (miss)
+     - 1.283
+     - 244.5
+     - 1292
+     - 0
+     - 1.171
+     - 1.183
+   * - ff_1v98_110c_low
+     - 86.93
+     - 86.73
+     - 452.6
+     - 312.1 (miss)
+     - 1.966
+     - 426.7
+     - 1534
+     - 0
+     - 1.842
+     - 0.1635
+   * - ff_1v98_110c_high
+     - 87.76
+     - 87.68
+     - 588.8
+     - 310.6 (miss)
+     - 1.589
+     - 355.8
+     - 1556
+     - 0
+     - 1.554
+     - 1.487
+   * - sf_1v62_m40c_low
+     - 53.54 (miss)
+     - 45.61 (miss)
+     - 112.3
+     - 31.43
+     - 5.891 (miss)
+     - 307
+     - 687.6
+     - 0
+     - 1.391
+     - 0.8462
+   * - sf_1v62_m40c_high
+     - 83.22
+     - 78.43
+     - 209.4
+     - 25.67
+     - 3.205 (miss)
+     - 262.7
+     - 705
+     - 0
+     - 1.166
+     - 1.455
+   * - sf_1v62_110c_low
+     - 47.52 (miss)
+     - 40.54 (miss)
+     - 24.55 (miss)
+     - 115.5 (miss)
+     - 3.875 (miss)
+     - 430
+     - 947.9
+     - 0
+     - 1.224
+     - 1.665
+   * - sf_1v62_110c_high
+     - 75.05
+     - 72.34
+     - 155.3
+     - 108.2 (miss)
+     - 1.867
+     - 379.4
+     - 970.1
+     - 0
+     - 1.042
+     - 2.701
+   * - sf_1v98_m40c_low
+     - 105.2
+     - 103.6
+     - 463.9
+     - 34.24
+     - 2.852
+     - 319
+     - 1048
+     - 0
+     - 1.398
+     - 0.2413
+   * - sf_1v98_m40c_high
+     - 113.7
+     - 112.8
+     - 563.7
+     - 28.21
+     - 2.121
+     - 269.7
+     - 1065
+     - 0
+     - 1.171
+     - 1.007
+   * - sf_1v98_110c_low
+     - 85.29
+     - 84.31
+     - 347.1
+     - 128.4 (miss)
+     - 1.901
+     - 465.9
+     - 1308
+     - 0
+     - 1.231
+     - 0.03213
+   * - sf_1v98_110c_high
+     - 90.99
+     - 90.53
+     - 496.7
+     - 121.6 (miss)
+     - 1.375
+     - 391
+     - 1330
+     - 0
+     - 1.047
+     - 1.51
+   * - fs_1v62_m40c_low
+     - 136.3
+     - 134.1
+     - 159.8
+     - 294.8 (miss)
+     - 1.591
+     - 283.6
+     - 973.2
+     - 0
+     - 1.394
+     - 1.802
+   * - fs_1v62_m40c_high
+     - 142
+     - 141.2
+     - 251.3
+     - 295.1 (miss)
+     - 1.229
+     - 238.8
+     - 991.2
+     - 0
+     - 1.171
+     - 2.543
+   * - fs_1v62_110c_low
+     - 50.46 (miss)
+     - 47.75 (miss)
+     - 8.525 (miss)
+     - 489 (miss)
+     - 2.97
+     - 369.5
+     - 1240
+     - 0
+     - 2.808
+     - 2.752
+   * - fs_1v62_110c_high
+     - 56.9 (miss)
+     - 55.86 (miss)
+     - 104.9
+     - 487.3 (miss)
+     - 2.463
+     - 343.7
+     - 1260
+     - 0
+     - 2.316
+     - 3.892
+   * - fs_1v98_m40c_low
+     - 147.6
+     - 147.3
+     - 491.1
+     - 316.3 (miss)
+     - 1.542
+     - 295.5
+     - 1333
+     - 0
+     - 1.401
+     - 1.69
+   * - fs_1v98_m40c_high
+     - 148.6
+     - 148.6
+     - 586.5
+     - 316.4 (miss)
+     - 1.212
+     - 245.4
+     - 1351
+     - 0
+     - 1.175
+     - 2.358
+   * - fs_1v98_110c_low
+     - 60.5 (miss)
+     - 60.2 (miss)
+     - 285.6
+     - 507.4 (miss)
+     - 2.875
+     - 435.8
+     - 1595
+     - 0
+     - 2.825
+     - 2.614
+   * - fs_1v98_110c_high
+     - 61.73 (miss)
+     - 61.6 (miss)
+     - 427.2
+     - 506.2 (miss)
+     - 2.437
+     - 362.9
+     - 1616
+     - 0
+     - 2.327
+     - 3.541
 
-Slow transistors, cold, 1.62 V, with low resistors and capacitors
------------------------------------------------------------------
+Worst point of each figure against its target:
 
-Corner ``ss_cold_passives_low``.
+- 5 mV out (mV): 47.52 at sf_1v62_110c_low, at least 65, missed
+- +30 mV refs (mV): 40.54 at sf_1v62_110c_low, at least 65, missed
+- pair margin (mV): -40.55 at ss_1v62_110c_low, at least 50, missed
+- switch drop (mV): 507.4 at fs_1v98_110c_low, at most 100, missed
+- G (uS): 5.891 at sf_1v62_m40c_low, at most 3.0, missed
+- wrong bits: 0 at tt, at most 0, met
+- load G (uS): 1.042 at sf_1v62_110c_high, at least 0.5, met
+- memory (uV): 3.892 at fs_1v62_110c_high, at most 100, met
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Row
-     - Status
-     - Figure
-   * - offsets
-     - cell_offset_sigma
-     - met
-     - 20.79108 mV (at least 16) at ss_cold_passives_low, sigma of 40 samples
-   * - offsets
-     - sa_offset_sigma
-     - met
-     - 1.831917 mV (at most 3.2) at ss_cold_passives_low, sigma of 40 samples
-   * - offsets
-     - latched_in_amplify
-     - met
-     - 0 reads (at most 0) at ss_cold_passives_low sample 1; 40 values from 0 to 0
-   * - offsets
-     - sa_offset_sigma_corners
-     - met
-     - 1.831917 mV (at most 3.2) at ss_cold_passives_low, sigma of 40 samples
-   * - read
-     - read_typical
-     - met
-     - 0 bits (at most 0) at ss_cold_passives_low
-   * - read
-     - read_corners
-     - met
-     - 0 bits (at most 0) at ss_cold_passives_low
-   * - read
-     - read_current
-     - met
-     - 65.31 uA (at most 120) at ss_cold_passives_low
-   * - read
-     - regeneration_time
-     - met
-     - 3.368 ns (at most 5) at ss_cold_passives_low
-   * - read
-     - tail_sink_headroom
-     - met
-     - 305.5 mV (at least 200) at ss_cold_passives_low
-   * - read
-     - sense_common_mode
-     - met
-     - 754.3 mV (at least 670) at ss_cold_passives_low
-   * - amplify
-     - amplified_output
-     - met
-     - 65.8757 mV (at least 50) at ss_cold_passives_low
-   * - amplify
-     - amplified_output_fast_low_supply
-     - met
-     - 65.8757 mV (at least 50) at ss_cold_passives_low vdd=1.62
-   * - amplify
-     - amplified_output_low_threshold_pair
-     - met
-     - 57.3115 mV (at least 50) at ss_cold_passives_low ref_shift=0.03
-   * - memory
-     - precharge_memory
-     - met
-     - 1.26182 uV (at most 100) at ss_cold_passives_low
-   * - headroom
-     - pair_headroom
-     - met
-     - 92.71389 mV (at least 50) at ss_cold_passives_low
-   * - headroom
-     - pair_headroom_fast_low_supply
-     - met
-     - 92.71389 mV (at least 50) at ss_cold_passives_low vdd=1.62
-   * - headroom
-     - switch_drop
-     - met
-     - 83.5571 mV (at most 100) at ss_cold_passives_low
-   * - load
-     - load_conductance
-     - met
-     - 1.385729 uS (at least 0.5) at ss_cold_passives_low
-   * - resolve
-     - resolve_2mv
-     - met
-     - 0 bits (at most 0) at ss_cold_passives_low
-   * - noise
-     - input_noise
-     - met
-     - 439.909 uV (at most 1000) at ss_cold_passives_low
-   * - preselect
-     - preselect_step_min
-     - met
-     - 0.9762 mV (at least 0.75) at ss_cold_passives_low
-   * - preselect
-     - preselect_step_max
-     - met
-     - 0.9858 mV (at most 1.25) at ss_cold_passives_low
-   * - preselect
-     - preselect_monotonic
-     - met
-     - 0 steps (at most 0) at ss_cold_passives_low
-   * - bias_loop
-     - bias_loop_phase_margin
-     - met
-     - 68.96 deg (at least 60) at ss_cold_passives_low
-   * - startup
-     - bias_startup
-     - met
-     - 1.4293 us (at most 5) at ss_cold_passives_low
-
-Fast transistors, hot, 1.98 V, with high resistors and capacitors
------------------------------------------------------------------
-
-Corner ``ff_hot_passives_high``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Row
-     - Status
-     - Figure
-   * - offsets
-     - cell_offset_sigma
-     - met
-     - 20.669 mV (at least 16) at ff_hot_passives_high, sigma of 40 samples
-   * - offsets
-     - sa_offset_sigma
-     - met
-     - 1.439189 mV (at most 3.2) at ff_hot_passives_high, sigma of 40 samples
-   * - offsets
-     - latched_in_amplify
-     - met
-     - 0 reads (at most 0) at ff_hot_passives_high sample 1; 40 values from 0 to 0
-   * - offsets
-     - sa_offset_sigma_corners
-     - met
-     - 1.439189 mV (at most 3.2) at ff_hot_passives_high, sigma of 40 samples
-   * - read
-     - read_typical
-     - met
-     - 0 bits (at most 0) at ff_hot_passives_high
-   * - read
-     - read_corners
-     - met
-     - 0 bits (at most 0) at ff_hot_passives_high
-   * - read
-     - read_current
-     - met
-     - 54.958 uA (at most 120) at ff_hot_passives_high
-   * - read
-     - regeneration_time
-     - met
-     - 2.895 ns (at most 5) at ff_hot_passives_high
-   * - read
-     - tail_sink_headroom
-     - met
-     - 341.2 mV (at least 200) at ff_hot_passives_high
-   * - read
-     - sense_common_mode
-     - met
-     - 1536.2 mV (at least 670) at ff_hot_passives_high
-   * - amplify
-     - amplified_output
-     - met
-     - 87.7627 mV (at least 50) at ff_hot_passives_high
-   * - amplify
-     - amplified_output_fast_low_supply
-     - met
-     - 84.3154 mV (at least 50) at ff_hot_passives_high vdd=1.62
-   * - amplify
-     - amplified_output_low_threshold_pair
-     - met
-     - 87.6793 mV (at least 50) at ff_hot_passives_high ref_shift=0.03
-   * - memory
-     - precharge_memory
-     - met
-     - 1.48718 uV (at most 100) at ff_hot_passives_high
-   * - headroom
-     - pair_headroom
-     - met
-     - 588.7636 mV (at least 50) at ff_hot_passives_high
-   * - headroom
-     - pair_headroom_fast_low_supply
-     - met
-     - 251.0207 mV (at least 50) at ff_hot_passives_high vdd=1.62
-   * - headroom
-     - switch_drop
-     - missed
-     - 310.6036 mV (at most 100) at ff_hot_passives_high
-   * - load
-     - load_conductance
-     - met
-     - 1.55171 uS (at least 0.5) at ff_hot_passives_high
-   * - resolve
-     - resolve_2mv
-     - met
-     - 0 bits (at most 0) at ff_hot_passives_high
-   * - noise
-     - input_noise
-     - met
-     - 497.294 uV (at most 1000) at ff_hot_passives_high
-   * - preselect
-     - preselect_step_min
-     - met
-     - 1.0096 mV (at least 0.75) at ff_hot_passives_high
-   * - preselect
-     - preselect_step_max
-     - met
-     - 1.017 mV (at most 1.25) at ff_hot_passives_high
-   * - preselect
-     - preselect_monotonic
-     - met
-     - 0 steps (at most 0) at ff_hot_passives_high
-   * - bias_loop
-     - bias_loop_phase_margin
-     - met
-     - 72.15 deg (at least 60) at ff_hot_passives_high
-   * - startup
-     - bias_startup
-     - met
-     - 2.1177 us (at most 5) at ff_hot_passives_high
+Figures that miss their target or did not run: 56.
