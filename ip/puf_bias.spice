@@ -108,37 +108,46 @@ XRref48 ref48 ref49 vss sky130_fd_pr__res_high_po w=1 l=5
 XRref49 ref49 vss vss sky130_fd_pr__res_high_po w=1 l=5
 
 * tail and DAC mirror, 4 uA into eight units of 0.5 uA
-* W 1 L 4 units keep Vdsat near 0.1 V for the tail's 0.2 V at ss_cold. The diode and DAC
-* units are repeated so that each draws its own mismatch.
-XMdiode0 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode1 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode2 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode3 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode4 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode5 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode6 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode7 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 2 L 8 units keep Vdsat near 0.1 V for the tail's 0.2 V at ss_cold, and their area holds
+* each step within 15% over mismatch. The diode and DAC units are repeated so that each
+* draws its own mismatch.
+XMdiode0 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdiode1 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdiode2 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdiode3 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdiode4 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdiode5 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdiode6 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdiode7 gate_t gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail sink, 40 units
-XMts tail gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the diode's own unit, so the ratio holds over the corners
+XMts tail gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * common-mode diode
 * Fed with 13.5 uA, of which the DAC always takes 3.5 uA.
 * L 2.7 sets Vgs to the pair's Vgs plus about 0.26 V of tail Vds at ss_cold.
 XMcm cm cm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* forcing resistors, one unit each
-XRp cm ref_p vss sky130_fd_pr__res_high_po w=1 l=5
-XRn cm ref_n vss sky130_fd_pr__res_high_po w=1 l=5
+* forcing resistors, four units each, two in parallel twice in series
+* The value and head share of one R_ref unit are kept, and the area halves the mismatch.
+XRp0 cm force_p0 vss sky130_fd_pr__res_high_po w=1 l=5
+XRp1 cm force_p0 vss sky130_fd_pr__res_high_po w=1 l=5
+XRp2 force_p0 ref_p vss sky130_fd_pr__res_high_po w=1 l=5
+XRp3 force_p0 ref_p vss sky130_fd_pr__res_high_po w=1 l=5
+XRn0 cm force_n0 vss sky130_fd_pr__res_high_po w=1 l=5
+XRn1 cm force_n0 vss sky130_fd_pr__res_high_po w=1 l=5
+XRn2 force_n0 ref_n vss sky130_fd_pr__res_high_po w=1 l=5
+XRn3 force_n0 ref_n vss sky130_fd_pr__res_high_po w=1 l=5
 
 * DAC sinks, weights 1, 2 and 4
-XMunit0 sink0 gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMunit1 sink1 gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMunit2 sink1 gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMunit3 sink2 gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMunit4 sink2 gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMunit5 sink2 gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMunit6 sink2 gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMunit0 sink0 gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMunit1 sink1 gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMunit2 sink1 gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMunit3 sink2 gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMunit4 sink2 gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMunit5 sink2 gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMunit6 sink2 gate_t vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * code inverters
 * minimum size, each drives one switch gate
