@@ -38,6 +38,7 @@ set num_threads=1
 echo "# code offset_mv ref_common_v diode_v tail_v tail_ua vr_v" > preselect.dat
 
 * one operating point per code
+set sink_low = 10
 let code = -7
 while code < 8
   alter Vcode dc = $&code
@@ -51,8 +52,18 @@ while code < 8
   let vr = v(xbias.vr)
   echo "$&code $&offset_mv $&ref_common $&diode $&tail_v $&tail_ua $&vr" >> preselect.dat
   echo "code $&code forced $&offset_mv mV"
+
+  * Keep the least Vds of the three DAC sinks
+  let sink_a = v(xbias.xmirrors.sink0)
+  let sink_b = v(xbias.xmirrors.sink1)
+  let sink_c = v(xbias.xmirrors.sink2)
+  let sink_ab = (sink_a + sink_b - abs(sink_a - sink_b)) / 2
+  let sink_abc = (sink_ab + sink_c - abs(sink_ab - sink_c)) / 2
+  let sink_low = ($sink_low + sink_abc - abs($sink_low - sink_abc)) / 2
+  set sink_low = "$&sink_low"
   let code = code + 1
 end
 echo "pre-selection sweep written"
+echo "dac_sink_vds_min_v = $sink_low"
 .endc
 .end
