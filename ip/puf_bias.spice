@@ -109,7 +109,7 @@ XRref49 ref49 vss vss sky130_fd_pr__res_high_po w=1 l=5
 
 * tail and DAC mirror, 4 uA into eight units of 0.5 uA
 * W 1 L 4 devices keep Vdsat near 0.1 V for the tail's 0.2 V at ss_cold. Each diode and
-* DAC unit is four of them, two in parallel twice in series, which halves its mismatch
+* DAC unit is four of them, two in parallel twice in series, which about halves its mismatch
 * and keeps the tail sink's own device, so the ratio holds over the corners. The units
 * are repeated so that each draws its own mismatch.
 XMdiode0a gate_t gate_t diode0_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
