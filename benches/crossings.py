@@ -3,6 +3,7 @@
 import argparse
 import datetime
 import itertools
+import math
 import re
 import subprocess
 import sys
@@ -25,7 +26,7 @@ TARGETS = {
     "vout5_stress_mv": ("min", 65),
     "pair_margin_mv": ("min", 50),
     "switch_drop_mv": ("max", 100),
-    "net_g_us": ("max", 3.0),
+    "g_over_budget": ("max", 1.0),
     "wrong_bits": ("max", 0),
     "load_g_us": ("min", 0.5),
     "memory_uv": ("max", 100),
@@ -38,6 +39,8 @@ COLUMNS = [
     ("pair margin (mV)", "headroom", "pair_margin_mv", None),
     ("switch drop (mV)", "headroom", "switch_drop_mv", None),
     ("G (uS)", "headroom", "net_g_us", None),
+    ("G budget (uS)", "headroom", "g_budget_us", None),
+    ("G / budget", "headroom", "g_over_budget", None),
     ("gm (uS)", "headroom", "pair_gm_us", None),
     ("C (fF)", "headroom", "side_c_ff", None),
     ("tail Vds (mV)", "headroom", "tail_vds_mv", None),
@@ -46,6 +49,10 @@ COLUMNS = [
     ("load G (uS)", "load", "load_g_us", None),
     ("memory (uV)", "memory", "memory_uv", None),
 ]
+
+# Gain that the 65 mV target needs for 5 mV, and the sensing window
+GAIN_TARGET = 13.0
+WINDOW_NS = 80.0
 
 FIGURES = re.compile(r"^(\w+) (\S+)((?: \S+=\S+)*): (.*)$")
 
@@ -105,14 +112,41 @@ def run(bench, point):
     return runs
 
 
+def gain(gm_us, g_us, c_ff):
+    """Gain of the amplify phase, A = (gm/G)(1 - exp(-G T / C))."""
+    return gm_us / g_us * (1 - math.exp(-g_us * WINDOW_NS / c_ff))
+
+
+def g_budget(gm_us, c_ff):
+    """Largest net conductance at which the gain still reaches its target, 0 if none does."""
+    if gm_us * WINDOW_NS / c_ff <= GAIN_TARGET:
+        return 0.0
+    low, high = 1e-6, gm_us
+    for _ in range(60):
+        middle = (low + high) / 2
+        if gain(gm_us, middle, c_ff) > GAIN_TARGET:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
 def value(results, point, bench, figure, label):
     """One figure of one point, or None where its run gave none."""
     runs = results.get((bench, point[0]))
     if not runs:
         return None
+    figures = runs.get(label, {})
     if figure == "vout5_stress_mv":
-        figure = "vout5_mv"
-    return runs.get(label, {}).get(figure)
+        return figures.get("vout5_mv")
+    if figure in ("g_budget_us", "g_over_budget"):
+        if not all(name in figures for name in ("pair_gm_us", "side_c_ff", "net_g_us")):
+            return None
+        budget = g_budget(figures["pair_gm_us"], figures["side_c_ff"])
+        if figure == "g_budget_us":
+            return budget
+        return figures["net_g_us"] / budget if budget > 0 else math.inf
+    return figures.get(figure)
 
 
 def missed(figure, number):
@@ -173,12 +207,16 @@ It uses one thread a run and eight workers, and takes about an hour. Benches tha
 through puf_slice simulate its extraction. puf_bias, puf_rows and puf_latch are schematics.
 
 The targets are the specification's limits, with the gain held to 65 mV (1.3 times its limit)
-also with both references 30 mV high, the pair's Vds at least 50 mV above its Vdsat, the
-drop across the row and column switches at most 100 mV, and the net conductance G of a side
-at most 3 uS. A figure that misses is marked (miss). Each section is written by one run of the
-generator and names its commit. Edit the generator, not this file.
+also with both references 30 mV high, the pair's Vds at least 50 mV above its Vdsat, and the
+drop across the row and column switches at most 100 mV. The net conductance G of a side has a
+budget at each point, the G at which A = (gm/G)(1 - exp(-G T / C)) with T = 80 ns still reaches
+13, from the pair's gm and the side's C of the same operating point. A figure that misses is marked (miss). Each section is written by one run of the
+generator and names its commit. The section before the repairs comes from an earlier version
+of the generator, which held G to 3 uS and printed no gm, C or budget. Edit the generator, not
+this file.
 
 """
+MARKER = re.compile(r"Edit the generator, not\s+this file\.\n")
 
 
 def write_report(title, lines):
@@ -186,7 +224,8 @@ def write_report(title, lines):
     sections = []
     if REPORT.exists():
         text = REPORT.read_text()
-        body = text[len(HEADER):] if text.startswith(HEADER) else ""
+        parts = MARKER.split(text, 1)
+        body = parts[1] if len(parts) == 2 else ""
         current = []
         for line in body.splitlines():
             if current and re.fullmatch(r"-+", line) and len(line) == len(current[-1]):

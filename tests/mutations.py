@@ -14,6 +14,18 @@ WORKERS = 6
 
 # File, original line, mutated line, description
 MUTATIONS = [
+    ("benches/crossings.py",
+     "return gm_us / g_us * (1 - math.exp(-g_us * WINDOW_NS / c_ff))",
+     "return gm_us / g_us * (1 - math.exp(-g_us * WINDOW_NS / c_ff / 2))",
+     "sweep's gain formula with half the sensing window"),
+    ("benches/crossings.py",
+     "if gain(gm_us, middle, c_ff) > GAIN_TARGET:",
+     "if gain(gm_us, middle, c_ff) < GAIN_TARGET:",
+     "sweep's budget search moved the wrong bound"),
+    ("benches/crossings.py",
+     'if best is None or (number < best[0] if sense == "min" else number > best[0]):',
+     'if best is None or (number > best[0] if sense == "min" else number > best[0]):',
+     "sweep's worst point of a lower bound taken as the largest"),
     ("benches/post/preselect.py",
      'print(f"step_min_mv = {steps.min():.4f}")',
      'print(f"step_min_mv = {steps.max():.4f}")',
