@@ -116,3 +116,15 @@ With the common-mode replica on 13 resistor units (0.26 V), the read bench at fs
 Reference 4.6% low at fs, 1.62 V, 110 C
 ---------------------------------------
 At the fs corner at 1.62 V and 110 C with low passives the reference node settled at 381.4 mV against 400 mV, with 19 dB of loop gain. The loop driver XMdrv (W 4 um) needed 0.59 V of Vgs there, so the OTA output sat at 0.59 V, while the low-threshold input pair's source was only 0.77 V. The feedback input had 0.16 V of Vsd against 0.23 V of Vdsat, in triode. XMdrv is now W 8 um, and the reference is within 0.5% of vref at all five corners (398.1 mV at fs), with 28 dB of loop gain at fs and 67.8 to 75.6 degrees of phase margin. A W 16 um driver gave 35 dB at fs, but the OTA's systematic offset put the reference 1.3% high there and the margin fell to 64.4 degrees. Shown by ``signoff sim signoff/puf.toml bias_loop --corner fs_hot_low_supply`` and an operating point of its deck.
+
+Pre-selection steps spread under mismatch
+-----------------------------------------
+Over 10 mismatch samples at tt the least step of a sample ranged from 0.807 to 0.980 mV, with a sigma of 0.055 mV. Each DAC unit and each forcing resistor draws its own mismatch, and the step from code 3 to code 4 takes the difference of seven unit currents. Each diode and DAC unit is now four of the tail sink's W 1 um, L 4 um devices, two in parallel twice in series, and R_p and R_n are each four R_ref units in the same arrangement, so each keeps its value and its share of head resistance with half the mismatch. Over 40 samples the least step now ranges from 0.899 to 1.024 mV at tt and from 0.874 to 1.016 mV at ss_cold, the corner with the smallest step, with no reversal. The common part of the spread, about 3%, comes from the OTA's offset and the PMOS copies, which set the remaining margin. Shown by ``signoff sim signoff/puf.toml preselect --corner tt --samples 40`` and the same at ss_cold.
+
+Tail slowed by a larger sink
+----------------------------
+A first resizing put the diode, DAC and tail sink units at W 2 um, L 8 um. The read bench at ss_cold then found the tail sink at 180.9 mV at the first trigger (limit 200 mV) and the sense common mode at 699.1 mV, because the tail rises from 0 V when the first row is selected and four times the gate capacitance on gate_t recovered four times slower. The tail sink is now single W 1 um, L 4 um devices, and the read bench gives 252 mV. Shown by ``signoff sim signoff/puf.toml read --corner ss_cold``.
+
+Tail ratio broken by stacked units
+----------------------------------
+With single W 1 um, L 4 um devices in the tail sink against W 2 um, L 8 um diode units, the tail carried 14.75, 11.86, 18.33 and 16.23 uA at tt, ss_cold, ff_hot and ss_cold_passives_low, 0.68 to 0.85 of its design value and different at every corner. The diode units are now built from the tail's own device. A stack of four carries about 8% less than one device at every corner, so 37 devices make the 20 uA tail (19.4 uA at tt, 17.3 to 22.9 uA over the five corners). Shown by ``signoff sim signoff/puf.toml preselect --corner tt --samples 0`` and at each corner.
