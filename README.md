@@ -102,25 +102,51 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The locked limits are in `signoff/puf.limits.toml` and `signoff/puf_slice.limits.toml`, and each is included by the configuration of its name.
 
-`signoff/puf_slice.toml` (kind analog) judges the drawn slice alone: DRC in the kit's KLayout deck and in Magic's rules, LVS, extraction, the locked row slice_amplified_output on the extraction, and the project's rows on the wiring balance of sens_p and sens_n and of each column's lines. `signoff/puf.toml` (kind models) judges the whole block. Every bench that reaches the core through puf_slice simulates the extracted slice, while puf_rows, puf_bias and puf_latch stay schematics with estimated wire loads. The project adds the corner `ss_cold_passives_low` and its own rows:
+`signoff/puf_slice.toml` (kind analog) judges the drawn slice alone: DRC in the kit's KLayout deck and in Magic's rules, LVS, extraction, the locked row slice_amplified_output on the extraction, and the project's rows on the wiring balance of sens_p and sens_n and of each column's lines. `signoff/puf.toml` (kind models) judges the whole block. Every bench that reaches the core through puf_slice simulates the extracted slice, while puf_rows, puf_bias and puf_latch stay schematics with estimated wire loads.
+
+Besides the locked corners tt, ss_cold and ff_hot, the project holds the two worst points of the range that `make crossings` found for the sensing path:
+
+| Corner | Process | Supply | Temperature | Passives | Why |
+|---|---|---|---|---|---|
+| sf_cold_passives_low | sf | 1.62 V | -40 C | low | lowest sense common mode and largest net conductance of a side, because sf is the slowest corner for pfet_01v8_lvt |
+| fs_hot_low_supply | fs | 1.62 V | 110 C | low | least gain and least tail sink Vds |
+
+The project's own rows are:
 
 | Row | Limit | Corners |
 |---|---|---|
 | amplified_output_fast_low_supply | at least 50 mV | ff_hot at 1.62 V |
-| amplified_output_low_threshold_pair, both references 30 mV high | at least 50 mV | ss_cold_passives_low |
+| amplified_output_hot_low_supply | at least 50 mV | sf_cold_passives_low at 110 C |
+| amplified_output_low_threshold_pair, both references 30 mV high | at least 50 mV | sf_cold_passives_low, fs_hot_low_supply |
 | regeneration_time | at most 5 ns | every corner |
 | tail_sink_headroom | at least 200 mV | every corner |
 | sense_common_mode, at the trigger | at least 670 mV | every corner |
-| pair_headroom, pair Vds minus Vdsat | at least 50 mV | every corner, and ff_hot at 1.62 V |
-| switch_drop, row and column switches | at most 100 mV | ss_cold, ss_cold_passives_low |
+| pair_headroom, pair Vds minus Vdsat | at least 50 mV | every corner, ff_hot at 1.62 V, and ss_cold and sf_cold_passives_low at 110 C |
+| switch_drop, row and column switches | at most 100 mV | ss_cold, sf_cold_passives_low |
 | load_conductance, the load's own, per side | at least 0.5 uS | every corner |
 | precharge_memory, referred to the input | at most 100 uV | every corner |
-| latched_in_amplify, 40 samples | 0 in every sample | every corner |
-| sa_offset_sigma_corners, 40 samples | at most 3.2 mV | ss_cold, ff_hot, ss_cold_passives_low |
+| latched_in_amplify, 40 samples | 0 in every sample | tt, ss_cold, ff_hot, sf_cold_passives_low |
+| sa_offset_sigma_corners, 40 samples | at most 3.2 mV | ss_cold, ff_hot, sf_cold_passives_low |
+| preselect_step_min_mismatch, preselect_step_max_mismatch, 40 samples | 0.75 to 1.25 mV in every sample | tt, ss_cold (the smallest step) |
+| preselect_monotonic_mismatch, 40 samples | 0 reversals in every sample | tt, ss_cold |
+| preselect_cells, 8 samples | 0 cells | ss_cold |
+| supply_step_reads | 0 bits | tt, ss_cold |
+| supply_step_offset | at most 25% | tt, ss_cold |
 | sense_wiring_balance (slice) | at most 1% | extraction |
 | column_wiring_balance (slice) | at most 3% | extraction |
 
-Five faults are planted, each a patch applied to a copy: `row_decode_alias` (the row decoder drives row 8 for row 9) must fail read_typical, `minimum_latch_pair` (the NMOS latch pair at the minimum nfet_01v8 size) must fail sa_offset_sigma, `short_cross_degeneration` (the cross branches' degeneration segments cut to 12 um in the schematic and the layout) must fail model_agreement, `sens_p_detour` (the sens_p track runs 6 um past the last column) must fail sense_wiring_balance, and `enroll_step_low` (enrollment counts the step down also at the step that it keeps) must fail sequencer_bench. To run one bench at one corner while you design, use:
+Six faults are planted, each a patch applied to a copy:
+
+| Fault | Slip | Must fail |
+|---|---|---|
+| `row_decode_alias` | the row decoder drives row 8 for row 9 | read_typical |
+| `minimum_latch_pair` | the NMOS latch pair at the minimum nfet_01v8 size | sa_offset_sigma |
+| `short_cross_degeneration` | the cross branches' degeneration segments cut to 12 um in the schematic and the layout | model_agreement |
+| `compensation_to_vdd` | the reference loop's compensation tied to vdd, as in the first cut | supply_step_offset |
+| `sens_p_detour` | the sens_p track runs 6 um past the last column | sense_wiring_balance |
+| `enroll_step_low` | enrollment counts the step down also at the step that it keeps | sequencer_bench |
+
+To run one bench at one corner while you design, use:
 
 ```
 signoff sim signoff/puf.toml amplify --corner ss_cold
@@ -142,11 +168,13 @@ The slice is mirror-symmetric about its vertical axis, with the p side of every 
 | puf_colsw | `ip/puf_colsw.spice` | two nfet_01v8_lvt column switches (W 2 um) |
 | puf_sa | `ip/puf_sa.spice` | pfet_01v8_lvt diode and cross-coupled pairs, each device four W 8 um fingers in wells tied to its source, each with four equal res_high_po degeneration segments; diode-branch switches with always-on replicas in the cross branches; standard-threshold cross bypass; nfet_01v8_lvt latch pair with a footer switched by trig; precharge of the sense nodes and of the four degeneration source nodes to the supply |
 | puf_latch | `ip/puf_latch.spice` | static latch with gate-only inputs, transparent while capture is high |
-| puf_bias | `ip/puf_bias.spice` | reference loop (OTA with its own resistor bias, R_ref of 50 res_high_po units), mirrors, common-mode diode, R_p and R_n, 7-unit pre-selection DAC, 20 uA tail sink |
+| puf_bias | `ip/puf_bias.spice` | reference loop (OTA with its own resistor bias, R_ref of 50 res_high_po units, compensation of four MiM units to vss), mirrors, common-mode replica (the pair's own device at the pair's current on 14 R_ref units, which holds the tail sink at 0.28 V), R_p and R_n of four R_ref units each, 7-unit pre-selection DAC of stacked units, 20 uA tail sink |
 | puf_slice | `ip/puf_slice.spice` | puf_sa, 4 puf_colsw and rows 0 to 3, drawn by `layout/puf_slice.py` |
 | puf_rows | `ip/puf_rows.spice` | rows 4 to 11 |
 | puf_core | `ip/puf_core.spice` | puf_slice, puf_rows, puf_latch and the estimated wire loads of the routes outside the slice |
 | puf_block | `ip/puf_block.spice` | puf_bias and puf_core |
+
+The common mode of ref_p and ref_n is the Vgs of a replica of one pair device at the pair's current plus a fixed 0.28 V, set by the reference current in 14 units of the reference resistor. The replica follows the pair over process and temperature, so the tail sink keeps 0.28 V at every point of the range and the rest of the headroom goes to the pair. A diode of another length, as in the first cut, left the tail 430 mV where 200 mV is enough and put the pair in triode when hot at the low supply (see `doc/failures.rst`).
 
 The row and column switches are nfet_01v8_lvt rather than nfet_01v8. A standard-threshold switch passes at most the supply minus its threshold, which put the pair in triode at ff_hot with a 1.62 V supply (see `doc/failures.rst`). The level puf_core exists so that the benches can place a source in series with ref_p between puf_bias and the array.
 
@@ -251,7 +279,9 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | load | load_conductance | the sense amplifier alone, with two equal DC sinks of 8, 10 and 12 uA in place of the pair, so the net conductance is the load's own. The least of the three is printed |
 | noise | input_noise | `.noise` in the amplify state, source in series with ref_p, integrated from 1 Hz to 6.25 MHz |
 | offsets | cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, found by bisection over 128 mV either side of zero through the straight switch, then over 32 mV either side of that point through the crossed one, both to 0.125 mV. A crossed point more than 32 mV away fails the sample. Half the sum is the sense amplifier's offset and half the difference is the cell's. Also counts reads that latched during amplify, in both searches. The crossed switch exists only here, so this bench places the cell, the switches and the sense amplifier as schematic blocks |
-| preselect | preselect rows | forced offset for the 15 codes, DC, with the array as load |
+| preselect | preselect rows, and the same over 40 mismatch samples | forced offset for the 15 codes, DC, with the array as load. Also prints the tail current and the least Vds of the DAC sinks |
+| preselect_cells | preselect_cells | on each mismatch sample at ss_cold, cells r0c0 and r5c2 are found at their balance point by bisection of complete triggered reads through a series source in ref_p, then left 3.4 mV and -4.6 mV from it and read at all 15 codes. A cell whose bit toggles more than once, or steps more than one code from the code its residual predicts with a 1 mV step, counts. This is the behaviour of Table II of "A Reliable Low-area Low-power PUF-based Key Generator" |
+| supply_step | supply_step_reads, supply_step_offset | whole block and read sequencer, 36 reads of codes +1, -1, +7, -7 while vdd (logic buffers included) rises from 1.62 V to 1.98 V in 80 ns during read 14 and falls back during read 31. The forced offset v(ref_p) - v(ref_n) at each trigger is compared with its settled value at the same code and supply, the mean of the reads at least 700 ns after the start or the rise and before the next edge. Also counts wrong or missing bits (`benches/post/supply_step.py`) |
 | bias_loop | bias_loop_phase_margin | reference loop broken at the OTA output |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
 | population | ones_fraction (stretch) | whole block reads all 48 cells at code 0, 10 mismatch samples |
@@ -277,5 +307,5 @@ The design machines provide ngspice 45 with XSPICE and the Icarus co-simulation 
 - `doc/datasheet.rst` is the datasheet of the block: pins, timing, read and enrollment, every row at every corner, the model's population and the main curves (`make plots` redraws them from the last sign-off run).
 - `doc/design_review.rst` lists the findings of the design reviews with the bench or row that covers each.
 - `doc/failures.rst` records the design failures met so far, with cause, fix and the run that showed each.
-- `doc/crossings.rst` records each bench at the crossings of the ranges that no sign-off corner reaches, written by `make crossings`.
+- `doc/crossings.rst` records the sweep of the whole range (every process of the kit at 1.62 V and 1.98 V, -40 C and 110 C, passives low and high) on the short benches, before and after the repairs, written by `make crossings`.
 - `doc/puf_slice_layout.png` is the drawn slice, written by `make layout-picture`.
