@@ -8,10 +8,13 @@ It uses one thread a run and eight workers, and takes about an hour. Benches tha
 through puf_slice simulate its extraction. puf_bias, puf_rows and puf_latch are schematics.
 
 The targets are the specification's limits, with the gain held to 65 mV (1.3 times its limit)
-also with both references 30 mV high, the pair's Vds at least 50 mV above its Vdsat, the
-drop across the row and column switches at most 100 mV, and the net conductance G of a side
-at most 3 uS. A figure that misses is marked (miss). Each section is written by one run of the
-generator and names its commit. Edit the generator, not this file.
+also with both references 30 mV high, the pair's Vds at least 50 mV above its Vdsat, and the
+drop across the row and column switches at most 100 mV. The net conductance G of a side has a
+budget at each point, the G at which A = (gm/G)(1 - exp(-G T / C)) with T = 80 ns still reaches
+13, from the pair's gm and the side's C of the same operating point. A figure that misses is marked (miss). Each section is written by one run of the
+generator and names its commit. The section before the repairs comes from an earlier version
+of the generator, which held G to 3 uS and printed no gm, C or budget. Edit the generator, not
+this file.
 
 Before the repairs
 ------------------
@@ -496,3 +499,655 @@ Worst point of each figure against its target:
 - memory (uV): 3.892 at fs_1v62_110c_high, at most 100, met
 
 Figures that miss their target or did not run: 56.
+
+After the repairs
+-----------------
+
+Run of ``python3 benches/crossings.py --title "After the repairs"`` on commit 588773c, 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 5 mV out (mV)
+     - +30 mV refs (mV)
+     - pair margin (mV)
+     - switch drop (mV)
+     - G (uS)
+     - G budget (uS)
+     - G / budget
+     - gm (uS)
+     - C (fF)
+     - tail Vds (mV)
+     - sense CM (mV)
+     - wrong bits
+     - load G (uS)
+     - memory (uV)
+   * - tt
+     - 117.3
+     - 116.9
+     - 425
+     - 187.8 (miss)
+     - 1.368
+     - 3.717
+     - 0.3681
+     - 54.34
+     - 135.2
+     - 253.2
+     - 1138
+     - 0
+     - 1.215
+     - 2.256
+   * - tt_1v62_m40c_low
+     - 117.2
+     - 114.3
+     - 249.9
+     - 102.7 (miss)
+     - 2.206
+     - 5.02
+     - 0.4394
+     - 68.23
+     - 128.2
+     - 247
+     - 830.9
+     - 0
+     - 1.388
+     - 1.459
+   * - tt_1v62_m40c_high
+     - 126.4
+     - 124.7
+     - 294.9
+     - 99.17
+     - 1.59
+     - 4.341
+     - 0.3663
+     - 60.68
+     - 130.5
+     - 249.4
+     - 848.1
+     - 0
+     - 1.163
+     - 2.126
+   * - tt_1v62_110c_low
+     - 88.32
+     - 87.44
+     - 196
+     - 281.3 (miss)
+     - 1.597
+     - 2.827
+     - 0.5647
+     - 46.58
+     - 145.4
+     - 244.4
+     - 1088
+     - 0
+     - 1.391
+     - 2.584
+   * - tt_1v62_110c_high
+     - 90.83
+     - 90.35
+     - 258.7
+     - 280.2 (miss)
+     - 1.245
+     - 2.344
+     - 0.5313
+     - 42.35
+     - 147.5
+     - 250.6
+     - 1111
+     - 0
+     - 1.183
+     - 3.581
+   * - tt_1v98_m40c_low
+     - 138.8
+     - 138.2
+     - 588.8
+     - 118.7 (miss)
+     - 1.768
+     - 5.247
+     - 0.3369
+     - 70.73
+     - 125.8
+     - 255.8
+     - 1191
+     - 0
+     - 1.394
+     - 1.178
+   * - tt_1v98_m40c_high
+     - 141.7
+     - 141.4
+     - 634.5
+     - 115.8 (miss)
+     - 1.35
+     - 4.52
+     - 0.2986
+     - 62.45
+     - 127.9
+     - 256.1
+     - 1208
+     - 0
+     - 1.167
+     - 0.7093
+   * - tt_1v98_110c_low
+     - 94.47
+     - 94.35
+     - 529
+     - 301.5 (miss)
+     - 1.549
+     - 3.055
+     - 0.507
+     - 48.71
+     - 144.7
+     - 256.2
+     - 1447
+     - 0
+     - 1.399
+     - 0.4944
+   * - tt_1v98_110c_high
+     - 95.17
+     - 95.09
+     - 594
+     - 300.4 (miss)
+     - 1.225
+     - 2.511
+     - 0.4879
+     - 43.79
+     - 146.8
+     - 259.3
+     - 1471
+     - 0
+     - 1.188
+     - 0.625
+   * - ss_1v62_m40c_low
+     - 85.13
+     - 79.81
+     - 169.1
+     - 84.35
+     - 3.092
+     - 4.453
+     - 0.6943
+     - 61.95
+     - 130.8
+     - 242.3
+     - 744.5
+     - 0
+     - 1.386
+     - 1.438
+   * - ss_1v62_m40c_high
+     - 99.93
+     - 96.53
+     - 216.5
+     - 78.87
+     - 2.105
+     - 3.863
+     - 0.5449
+     - 55.77
+     - 133.9
+     - 246.6
+     - 761.7
+     - 0
+     - 1.163
+     - 2.188
+   * - ss_1v62_110c_low
+     - 79.56
+     - 77.59
+     - 107.5
+     - 260.9 (miss)
+     - 1.544
+     - 2.269
+     - 0.6803
+     - 41.2
+     - 144.2
+     - 236.8
+     - 1002
+     - 0
+     - 1.255
+     - 2.686
+   * - ss_1v62_110c_high
+     - 84.86
+     - 83.87
+     - 172.3
+     - 258.6 (miss)
+     - 1.164
+     - 1.903
+     - 0.6115
+     - 38.28
+     - 146.5
+     - 246.2
+     - 1025
+     - 0
+     - 1.07
+     - 3.761
+   * - ss_1v98_m40c_low
+     - 119.4
+     - 118.5
+     - 506.8
+     - 99.51
+     - 2.023
+     - 4.783
+     - 0.4229
+     - 65.49
+     - 128.2
+     - 254.9
+     - 1104
+     - 0
+     - 1.393
+     - 1.549
+   * - ss_1v98_m40c_high
+     - 124.5
+     - 123.9
+     - 555.7
+     - 94.73
+     - 1.524
+     - 4.112
+     - 0.3706
+     - 58.18
+     - 131
+     - 255.8
+     - 1122
+     - 0
+     - 1.168
+     - 2.24
+   * - ss_1v98_110c_low
+     - 89.8
+     - 89.55
+     - 435.2
+     - 283.6 (miss)
+     - 1.434
+     - 2.611
+     - 0.5493
+     - 44.22
+     - 143.2
+     - 253.8
+     - 1362
+     - 0
+     - 1.263
+     - 1.776
+   * - ss_1v98_110c_high
+     - 91.51
+     - 91.32
+     - 503.7
+     - 281.6 (miss)
+     - 1.122
+     - 2.138
+     - 0.5249
+     - 40.22
+     - 145.6
+     - 257.9
+     - 1385
+     - 0
+     - 1.076
+     - 0.7182
+   * - ff_1v62_m40c_low
+     - 140.5
+     - 139.1
+     - 327.9
+     - 121.2 (miss)
+     - 1.833
+     - 5.516
+     - 0.3323
+     - 73.95
+     - 126.4
+     - 249.5
+     - 916.6
+     - 0
+     - 1.393
+     - 1.367
+   * - ff_1v62_m40c_high
+     - 145.2
+     - 144.4
+     - 370.7
+     - 119.3 (miss)
+     - 1.375
+     - 4.759
+     - 0.2889
+     - 65.21
+     - 128.2
+     - 250.8
+     - 934
+     - 0
+     - 1.167
+     - 1.947
+   * - ff_1v62_110c_low
+     - 85.03
+     - 84.69
+     - 287.3
+     - 294.2 (miss)
+     - 1.984
+     - 3.269
+     - 0.6069
+     - 51.29
+     - 148.3
+     - 248.8
+     - 1173
+     - 0
+     - 1.833
+     - 2.109
+   * - ff_1v62_110c_high
+     - 85.82
+     - 85.62
+     - 347.9
+     - 293.9 (miss)
+     - 1.599
+     - 2.698
+     - 0.5928
+     - 45.96
+     - 149.9
+     - 253.3
+     - 1197
+     - 0
+     - 1.548
+     - 2.229
+   * - ff_1v98_m40c_low
+     - 153.4
+     - 153.2
+     - 669
+     - 136.1 (miss)
+     - 1.652
+     - 5.681
+     - 0.2907
+     - 75.83
+     - 124.7
+     - 256
+     - 1277
+     - 0
+     - 1.398
+     - 0.5917
+   * - ff_1v98_m40c_high
+     - 154.5
+     - 154.5
+     - 712.4
+     - 134.4 (miss)
+     - 1.278
+     - 4.889
+     - 0.2615
+     - 66.58
+     - 126.6
+     - 256
+     - 1294
+     - 0
+     - 1.171
+     - 1.073
+   * - ff_1v98_110c_low
+     - 88.47
+     - 88.46
+     - 624.4
+     - 311.2 (miss)
+     - 1.957
+     - 3.434
+     - 0.57
+     - 52.88
+     - 147.8
+     - 257.8
+     - 1532
+     - 0
+     - 1.842
+     - 0.6548
+   * - ff_1v98_110c_high
+     - 88.38
+     - 88.39
+     - 686.5
+     - 310.8 (miss)
+     - 1.586
+     - 2.822
+     - 0.5618
+     - 47.08
+     - 149.4
+     - 260.3
+     - 1556
+     - 0
+     - 1.554
+     - 0.7804
+   * - sf_1v62_m40c_low
+     - 70.37
+     - 64.45 (miss)
+     - 177.7
+     - 31.39
+     - 4.459
+     - 4.934
+     - 0.9038
+     - 67.48
+     - 131.3
+     - 248.3
+     - 690.3
+     - 0
+     - 1.391
+     - 0.9755
+   * - sf_1v62_m40c_high
+     - 85.64
+     - 81.35
+     - 224.6
+     - 25.66
+     - 3.066
+     - 4.261
+     - 0.7194
+     - 60.26
+     - 135.5
+     - 251.3
+     - 707.5
+     - 0
+     - 1.166
+     - 1.527
+   * - sf_1v62_110c_low
+     - 76.34
+     - 74.28
+     - 218.2
+     - 115.6 (miss)
+     - 2.223
+     - 2.831
+     - 0.7852
+     - 47.27
+     - 150.2
+     - 249.4
+     - 948.2
+     - 0
+     - 1.224
+     - 1.495
+   * - sf_1v62_110c_high
+     - 82.97
+     - 81.84
+     - 286.8
+     - 108.7 (miss)
+     - 1.582
+     - 2.314
+     - 0.6836
+     - 42.85
+     - 152.9
+     - 255
+     - 971.7
+     - 0
+     - 1.042
+     - 0.9286
+   * - sf_1v98_m40c_low
+     - 108.3
+     - 107
+     - 529.8
+     - 34.24
+     - 2.709
+     - 5.23
+     - 0.518
+     - 70.87
+     - 130.7
+     - 258.2
+     - 1050
+     - 0
+     - 1.398
+     - 0.5359
+   * - sf_1v98_m40c_high
+     - 113.4
+     - 112.5
+     - 578.3
+     - 28.23
+     - 2.093
+     - 4.474
+     - 0.4677
+     - 62.56
+     - 134.7
+     - 258.7
+     - 1068
+     - 0
+     - 1.171
+     - 0.8719
+   * - sf_1v98_110c_low
+     - 90.47
+     - 90.03
+     - 560
+     - 128.5 (miss)
+     - 1.742
+     - 3.058
+     - 0.5698
+     - 49.25
+     - 148.7
+     - 260
+     - 1308
+     - 0
+     - 1.231
+     - 0.6313
+   * - sf_1v98_110c_high
+     - 92.66
+     - 92.38
+     - 629.6
+     - 122.1 (miss)
+     - 1.325
+     - 2.487
+     - 0.5327
+     - 44.19
+     - 151.2
+     - 263.1
+     - 1332
+     - 0
+     - 1.047
+     - 0.7436
+   * - fs_1v62_m40c_low
+     - 138.8
+     - 137.5
+     - 205.4
+     - 296 (miss)
+     - 1.57
+     - 4.938
+     - 0.318
+     - 67.05
+     - 125.2
+     - 241.2
+     - 975
+     - 0
+     - 1.394
+     - 1.837
+   * - fs_1v62_m40c_high
+     - 141.4
+     - 140.6
+     - 246.7
+     - 296.2 (miss)
+     - 1.228
+     - 4.292
+     - 0.2861
+     - 59.82
+     - 127.2
+     - 244.3
+     - 992.6
+     - 0
+     - 1.171
+     - 2.582
+   * - fs_1v62_110c_low
+     - 58.7 (miss)
+     - 58.03 (miss)
+     - 142.6
+     - 482.9 (miss)
+     - 2.883
+     - 2.559
+     - 1.127 (miss)
+     - 45.29
+     - 154.4
+     - 236.8
+     - 1230
+     - 0
+     - 2.808
+     - 2.808
+   * - fs_1v62_110c_high
+     - 60.1 (miss)
+     - 59.73 (miss)
+     - 202.9
+     - 482.9 (miss)
+     - 2.439
+     - 2.119
+     - 1.151 (miss)
+     - 41.49
+     - 155.4
+     - 244.7
+     - 1254
+     - 0
+     - 2.316
+     - 3.935
+   * - fs_1v98_m40c_low
+     - 147.7
+     - 147.6
+     - 537.4
+     - 317.5 (miss)
+     - 1.537
+     - 5.191
+     - 0.2962
+     - 69.98
+     - 124.7
+     - 251.6
+     - 1335
+     - 0
+     - 1.401
+     - 1.732
+   * - fs_1v98_m40c_high
+     - 148.1
+     - 148.1
+     - 580.7
+     - 317.5 (miss)
+     - 1.211
+     - 4.479
+     - 0.2704
+     - 61.89
+     - 126.7
+     - 252
+     - 1352
+     - 0
+     - 1.175
+     - 2.441
+   * - fs_1v98_110c_low
+     - 62.88 (miss)
+     - 62.82 (miss)
+     - 468.3
+     - 502.8 (miss)
+     - 2.862
+     - 2.863
+     - 0.9997
+     - 48.05
+     - 153.7
+     - 253
+     - 1587
+     - 0
+     - 2.825
+     - 2.081
+   * - fs_1v98_110c_high
+     - 63.05 (miss)
+     - 63.01 (miss)
+     - 532.6
+     - 503 (miss)
+     - 2.43
+     - 2.335
+     - 1.04 (miss)
+     - 43.32
+     - 154.8
+     - 256.4
+     - 1611
+     - 0
+     - 2.327
+     - 1.32
+
+Worst point of each figure against its target:
+
+- 5 mV out (mV): 58.7 at fs_1v62_110c_low, at least 65, missed
+- +30 mV refs (mV): 58.03 at fs_1v62_110c_low, at least 65, missed
+- pair margin (mV): 107.5 at ss_1v62_110c_low, at least 50, met
+- switch drop (mV): 503 at fs_1v98_110c_high, at most 100, missed
+- G / budget: 1.151 at fs_1v62_110c_high, at most 1.0, missed
+- wrong bits: 0 at tt, at most 0, met
+- load G (uS): 1.042 at sf_1v62_110c_high, at least 0.5, met
+- memory (uV): 3.935 at fs_1v62_110c_high, at most 100, met
+
+Figures that miss their target or did not run: 44.

@@ -214,3 +214,48 @@ The block model, the enrollment sequencer, the flow script and their tests were 
      - Minor
      - The model bench prints the erring cells and a 95% upper bound of their share (0.40% with none).
      - error_after_masking is resolved. The 0.3% stretch row is not, and the datasheet says so.
+
+Review of the signed-off block over the whole range
+---------------------------------------------------
+
+The block at commit 3d81ce9, signed off at four corners, was reviewed by running points of the stated range that no corner reached, a supply step during reads, and the preselect bench under mismatch. The figures below are from the extracted slice with the other blocks as schematics. The fixes were then checked by ``make crossings`` over the 40 extremes of the range and the typical corner, before and after the repairs (``doc/crossings.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - At sf, 1.62 V, 110 C with low passives the output for 5 mV was 47.5 mV (40.5 mV with both references 30 mV high), with 24.5 mV of pair Vds over Vdsat, 115 mV across the switches and 430 mV on the tail sink where 200 mV is enough. sf is the slowest corner of pfet_01v8_lvt.
+     - Fails a locked row
+     - The common mode of the references is now a replica of one pair device at the pair's current on 14 units of the reference resistor, so the tail sink keeps 0.28 V at every point and the rest of the headroom goes to the pair. After the repairs that point gives 76.3 mV (74.3 mV with the references high) and 218 mV of margin.
+     - ``make crossings``. amplified_output_hot_low_supply (sf_cold_passives_low at 110 C) and the corner sf_cold_passives_low.
+   * - 33
+     - At ss, 1.62 V, 110 C with low passives the pair was in triode (Vds 40.5 mV below Vdsat), the switches dropped 261 mV, and gm fell to 35 uS.
+     - Loses margin
+     - As 32. The point now keeps 107.5 mV of margin, the least of the sweep.
+     - ``make crossings``. pair_headroom_hot_low_supply (ss_cold and sf_cold_passives_low at 110 C).
+   * - 34
+     - At sf, 1.62 V, -40 C with low passives the net conductance of a side was 5.89 uS, 4.5 uS of it the pair's output conductance, and the output was 53.5 mV (45.6 mV with the references high).
+     - Loses margin
+     - As 32, which gives 4.46 uS and 70.4 mV (64.5 mV). G is budgeted at each point as the value at which (gm/G)(1 - exp(-G T / C)) still reaches 13, from that point's gm and C. Where G exceeds it, the fs points at 110 C, the pair's gm is 41 to 47 uS and C 150 to 156 fF, and the load's own conductance sets G.
+     - ``make crossings`` prints G, its budget and their ratio at every point. The corner sf_cold_passives_low, with amplified_output_low_threshold_pair there. The misses of the 65 mV design target are listed in ``signoff/pending``.
+   * - 35
+     - A supply step from 1.62 V to 1.98 V in 80 ns during a read, and back, forced -13.7 mV for code -1 and 0.5 mV for code +3, and the bias took 100 to 300 ns to recover. The compensation tied the OTA output to vdd while the loop driver is referenced to vss.
+     - Wrong forced offsets
+     - Four MiM units (3.25 pF) from the OTA output to vss. The loop driver is also W 8 um, which keeps the OTA's feedback input saturated at fs, 1.62 V, 110 C.
+     - supply_step_reads and supply_step_offset at tt and ss_cold (3.9% and 4.5% against 25%). Planted fault ``compensation_to_vdd`` (708% and 1053% in a ``signoff sim`` of the patched copy).
+   * - 36
+     - Over 10 mismatch samples at tt the least step of a sample was 0.807 to 0.980 mV.
+     - Thin margin
+     - Diode and DAC units of four devices each and R_p, R_n of four resistor units each. Over 40 samples the least step is 0.899 mV at tt and 0.874 mV at ss_cold.
+     - preselect_step_min_mismatch, preselect_step_max_mismatch and preselect_monotonic_mismatch over 40 samples at tt and ss_cold. preselect_cells, the behaviour of Table II, on 8 samples at ss_cold.
+   * - 37
+     - The estimated wire loads of rows 4 to 11 assumed a row pitch of 2.5 um, against 4.45 um drawn.
+     - Minor
+     - The loads in puf_core now follow the drawn pitch and the drawn width of the array (3.6 fF a column line, 33 fF for each of ref_p, ref_n and tail).
+     - Every bench through puf_core. The rows are still schematics and are to be drawn.

@@ -128,3 +128,11 @@ A first resizing put the diode, DAC and tail sink units at W 2 um, L 8 um. The r
 Tail ratio broken by stacked units
 ----------------------------------
 With single W 1 um, L 4 um devices in the tail sink against W 2 um, L 8 um diode units, the tail carried 14.75, 11.86, 18.33 and 16.23 uA at tt, ss_cold, ff_hot and ss_cold_passives_low, 0.68 to 0.85 of its design value and different at every corner. The diode units are now built from the tail's own device. A stack of four carries about 8% less than one device at every corner, so 37 devices make the 20 uA tail (19.4 uA at tt, 17.3 to 22.9 uA over the five corners). Shown by ``signoff sim signoff/puf.toml preselect --corner tt --samples 0`` and at each corner.
+
+Gain short of its 65 mV target when hot at fs
+---------------------------------------------
+The sweep of the range holds the output for 5 mV to 65 mV, 1.3 times the specification's 50 mV, also with both references 30 mV high. After the repairs it misses at the four fs points at 110 C, with 58.7 mV at fs, 1.62 V, 110 C and low passives (58.0 mV with the references high), and with the references high at sf, 1.62 V, -40 C and low passives (64.5 mV). At the fs points the pair keeps 142 mV or more of margin, and the gain is set by the load. Its own net conductance there is 2.8 uS against 1.2 to 1.4 uS elsewhere, while the pair's gm falls to 45 uS and C rises to 154 fF. Three changes were tried. The common-mode replica raised the fs point from 50.5 mV to 58.7 mV but could not reach the load. Cross degeneration segments of 24.4 um in place of 24.75 um lowered the load's conductance at fs by only 0.24 uS, while it fell from 1.22 to 0.99 uS at tt and to 0.94 uS at the cold corners, closer to a load that latches during amplify. A tail of 24 uA raised the schematic output at fs from 63.4 mV to 67.4 mV, about 62 mV extracted, for 4 uA more supply current and 20 mV less sense common mode at sf, -40 C, where the margin to 670 mV is 20 mV. None was kept. The 50 mV limit holds at every point of the range, and the misses are listed in ``signoff/pending``. Shown by ``make crossings`` (section "After the repairs" of ``doc/crossings.rst``), ``signoff sim build/crossings/crossings.toml load --corner fs_1v62_110c_low --schematic`` and ``amplify`` at the same point.
+
+Switch drop above 100 mV wherever the switches saturate
+-------------------------------------------------------
+The sweep holds the drop across the row and column switches to 100 mV. It misses at 32 of the 41 points, up to 503 mV at fs, 1.98 V, 110 C. The switches are nfet_01v8_lvt with their gates at the supply, and at tt their threshold with body effect is 0.73 V, so wherever the sense nodes sit above the supply less that threshold the switches saturate and run as cascodes. There the drop costs the pair nothing: it keeps 107 mV or more of Vds over Vdsat at every point, and the net conductance of a side is lower than where the switches are in triode. Switches four times wider (W 4 um and W 8 um) gave 92 mV at tt and still 212 mV at ff, 1.98 V, 110 C, since no width takes the drain above the supply less the threshold. A lower sense common mode would break sense_common_mode at sf, -40 C. The switch_drop row is held where headroom is set (ss_cold, 78 mV, and sf_cold_passives_low, 31 mV), and the misses are listed in ``signoff/pending``. Shown by ``make crossings`` and ``signoff sim build/crossings/crossings.toml headroom --corner tt --schematic`` with the wider switches.
