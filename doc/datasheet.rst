@@ -32,31 +32,31 @@ Every figure names its source: the extracted layout of the drawn core slice with
      - Worst corner
      - Source
    * - Key-bit error after masking, -40 C to 110 C
-     - 0% (755 kept bits, 100 reads each at each temperature)
-     - 0.004% (ss_cold_passives_low, 110 C)
+     - 0% (100 reads of each kept bit at each temperature)
+     - 0% (every corner)
      - model, 1056 cells
    * - Cells masked at enrollment
-     - 28.5%
-     - 28.6% (ff_hot)
+     - 23.7%
+     - 24.5% (sf_cold_passives_low)
      - model, 1056 cells
    * - Output before the trigger for 5 mV
-     - 115.4 mV
-     - 65.9 mV (ss_cold_passives_low)
+     - 117.3 mV
+     - 58.7 mV (fs_hot_low_supply)
      - extracted
    * - Input-referred noise (estimate from .noise)
-     - 488 uV
-     - 505 uV (ff_hot)
+     - 493 uV
+     - 512 uV (ff_hot)
      - extracted
    * - Cell offset sigma
-     - 20.8 mV
+     - 23.5 mV
      -
      - schematic, 40 samples
    * - Sense amplifier offset sigma
-     - 1.56 mV
-     - 1.85 mV (ss_cold_passives_low)
+     - 1.28 mV
+     - 1.42 mV (sf_cold_passives_low)
      - schematic, 40 samples
    * - Supply current while reading
-     - 58.4 uA
+     - 58.2 uA
      -
      - extracted
    * - Read time
@@ -226,7 +226,7 @@ Each enrollment read takes 12 cycles, because the sequencer starts a read once t
 Characteristics
 ---------------
 
-The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low) and the project's own ss_cold_passives_low (ss, 1.62 V, -40 C, resistors and capacitors low). All figures come from the sign-off run of 2026-12-22 on a clean clone of commit 818dc7e, made by ``.ci/run`` (``make test``). Both ``signoff run signoff/puf.toml`` and ``signoff run signoff/puf_slice.toml`` ended in SIGNOFF PASS, and all five planted faults were caught. The logic rows have no process corner and stand in the tt column.
+The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and two points of the range that the sweep in ``doc/crossings.rst`` found worst for the sensing path: sf_cold_passives_low (sf, 1.62 V, -40 C, resistors and capacitors low) and fs_hot_low_supply (fs, 1.62 V, 110 C, resistors and capacitors low). A row held at a supply or temperature other than its corner's (an ``at`` row) stands in its corner's column. All figures come from the sign-off run of 2026-12-22 on a clean clone of commit 588773c, made by ``.ci/run`` (``make test``). ``signoff run signoff/puf_slice.toml`` ended in SIGNOFF PASS. In ``signoff run signoff/puf.toml`` the spec stage passed 40 of 40 items in 71 minutes on 8 cores, while ``make crossings`` shared the machine for its first 20 minutes, and its faults stage was still running when these tables were written, so this run's verdict is not stated here. The logic rows have no process corner and stand in the tt column.
 
 .. include:: rows.rst
 
@@ -239,7 +239,7 @@ The model bench takes every parameter from simulations of its own at the corner.
 
 .. include:: population.rst
 
-No kept bit differs from enrollment at tt, ss_cold and ff_hot. At ss_cold_passives_low the simulated move of the cell offsets to 110 C is largest (2.55 mV rms at ss, 1.62 V and 110 C), and one kept cell of 757 errs at 110 C: 3 of its 100 reads with the own drift term (0.004%), and another cell 36 of 100 without it (0.048%). Without masking the error is 1.5% to 3.9%. Because a cell's drift is fixed, the 100 reads of a bit add no resolution to the share of cells that drift across. With no erring cell among 755, that share lies below 0.40% with 95% confidence (erring_cells_upper_pct), so the model resolves the 1% row but not the 0.3% stretch row. The 16-sample cell sigma of the model (18.8 to 19.1 mV) lies below the 20.8 mV of the offsets bench's 40 samples. A smaller sigma puts more cells near the masking threshold, so with it the model masks more cells and, other things equal, finds more errors than with 20.8 mV.
+No kept bit differs from enrollment at any of the five corners in the run named under Characteristics, with or without the own drift term. Because a cell's drift is fixed, the 100 reads of a bit add no resolution to the share of cells that drift across, so the model resolves the 1% row but not the 0.3% stretch row (erring_cells_upper_pct in the table). The model's parameters are from this version's circuits, and its cell sigma from 16 samples lies below the 23.5 mV of the offsets bench's 40 samples.
 
 Curves
 ------
@@ -274,3 +274,4 @@ Limitations
 - The cell pair's temperature coefficient mismatch is not in the PDK's models. The model's own term is derived from a published Monte Carlo result and is an assumption, not a simulation.
 - The offsets and model benches place one cell, its column switches and the sense amplifier as schematic blocks, because the crossed column switch that separates the cell's offset from the sense amplifier's exists only in these benches. Rows 4 to 11, the bias generator and the output latch are schematics in every bench.
 - The drawn slice has dummy columns but no dummy rows, because rows 4 to 11 continue the array.
+- Over the whole range the output for 5 mV stays above the 50 mV limit but falls to 58.7 mV at fs, 1.62 V, 110 C with low-value passives, below the design's own target of 65 mV, because the load's net conductance doubles there.

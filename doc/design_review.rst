@@ -248,11 +248,11 @@ The block at commit 3d81ce9, signed off at four corners, was reviewed by running
      - A supply step from 1.62 V to 1.98 V in 80 ns during a read, and back, forced -13.7 mV for code -1 and 0.5 mV for code +3, and the bias took 100 to 300 ns to recover. The compensation tied the OTA output to vdd while the loop driver is referenced to vss.
      - Wrong forced offsets
      - Four MiM units (3.25 pF) from the OTA output to vss. The loop driver is also W 8 um, which keeps the OTA's feedback input saturated at fs, 1.62 V, 110 C.
-     - supply_step_reads and supply_step_offset at tt and ss_cold (3.9% and 4.5% against 25%). Planted fault ``compensation_to_vdd`` (708% and 1053% in a ``signoff sim`` of the patched copy).
+     - supply_step_reads and supply_step_offset at tt and ss_cold (4.77% and 4.34% against 25% in the clean-clone run of 588773c). Planted fault ``compensation_to_vdd`` (708% and 1053% in a ``signoff sim`` of the patched copy).
    * - 36
      - Over 10 mismatch samples at tt the least step of a sample was 0.807 to 0.980 mV.
      - Thin margin
-     - Diode and DAC units of four devices each and R_p, R_n of four resistor units each. Over 40 samples the least step is 0.899 mV at tt and 0.874 mV at ss_cold.
+     - Diode and DAC units of four devices each and R_p, R_n of four resistor units each. Over 40 samples the least step is 0.889 mV at tt and 0.861 mV at ss_cold (clean-clone run of 588773c).
      - preselect_step_min_mismatch, preselect_step_max_mismatch and preselect_monotonic_mismatch over 40 samples at tt and ss_cold. preselect_cells, the behaviour of Table II, on 8 samples at ss_cold.
    * - 37
      - The estimated wire loads of rows 4 to 11 assumed a row pitch of 2.5 um, against 4.45 um drawn.

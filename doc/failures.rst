@@ -119,7 +119,7 @@ At the fs corner at 1.62 V and 110 C with low passives the reference node settle
 
 Pre-selection steps spread under mismatch
 -----------------------------------------
-Over 10 mismatch samples at tt the least step of a sample ranged from 0.807 to 0.980 mV, with a sigma of 0.055 mV. Each DAC unit and each forcing resistor draws its own mismatch, and the step from code 3 to code 4 takes the difference of seven unit currents. Each diode and DAC unit is now four of the tail sink's W 1 um, L 4 um devices, two in parallel twice in series, and R_p and R_n are each four R_ref units in the same arrangement, so each keeps its value and its share of head resistance with half the mismatch. Over 40 samples the least step now ranges from 0.899 to 1.024 mV at tt and from 0.874 to 1.016 mV at ss_cold, the corner with the smallest step, with no reversal. The common part of the spread, about 3%, comes from the OTA's offset and the PMOS copies, which set the remaining margin. Shown by ``signoff sim signoff/puf.toml preselect --corner tt --samples 40`` and the same at ss_cold.
+Over 10 mismatch samples at tt the least step of a sample ranged from 0.807 to 0.980 mV, with a sigma of 0.055 mV. Each DAC unit and each forcing resistor draws its own mismatch, and the step from code 3 to code 4 takes the difference of seven unit currents. Each diode and DAC unit is now four of the tail sink's W 1 um, L 4 um devices, two in parallel twice in series, and R_p and R_n are each four R_ref units in the same arrangement, so each keeps its value and its share of head resistance with half the mismatch. Over 40 samples the least step of a sample is now at least 0.899 mV at tt and 0.874 mV at ss_cold, the corner with the smallest step, with no reversal. With the wider loop driver that followed, the clean-clone run of commit 588773c gives 0.889 mV and 0.861 mV. The common part of the spread, about 3%, comes from the OTA's offset and the PMOS copies, which set the remaining margin. Shown by ``signoff sim signoff/puf.toml preselect --corner tt --samples 40`` and the same at ss_cold.
 
 Tail slowed by a larger sink
 ----------------------------

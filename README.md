@@ -36,67 +36,21 @@ make test     # measurement and logic tests, then the whole sign-off run
 
 ## Results
 
-The figures come from runs of 2026-12-22 at the corners of the specification, tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and at the project's own corner ss_cold_passives_low (ss, 1.62 V, -40 C, resistors and capacitors low):
+Every row of the specification and of the project's own checks is given with its figure at each of the five corners in the datasheet (`doc/datasheet.rst`, Characteristics), in a table that `doc/tables.py` writes from a sign-off run. The last such run is `.ci/run` on a clean clone of commit 588773c, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice extracted in the block. `signoff run signoff/puf_slice.toml` ended in SIGNOFF PASS. In `signoff run signoff/puf.toml` the spec stage passed 40 of 40 items in 71 minutes on 8 cores, while `make crossings` shared the machine for its first 20 minutes, and its faults stage was still running when these tables were written, so this run's verdict is not stated here.
 
-- extracted, model and logic: `.ci/run` on a clean clone of commit 818dc7e, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice in the block. Both ended in SIGNOFF PASS, in 23 minutes 4 seconds on 8 cores;
-- schematic: the same block run with the slice still a schematic, made earlier that day just before the slice was drawn. Its spec stage ran in full, and the run was stopped in its faults stage.
+Every bench that reaches the core through puf_slice simulates its extraction, with rows 4 to 11, the bias generator and the output latch as schematics. The offsets, preselect_cells and load benches place their blocks as schematics. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples, preselect_cells 8.
 
-Every bench that reaches the core through puf_slice (read, amplify, resolve, memory, noise, preselect, bias_loop, startup, population, headroom) simulates the extracted slice in the extracted run, with rows 4 to 11, the bias generator and the output latch as schematics. The offsets and load benches place their blocks as schematics in both runs. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples.
+The whole range of the specification (every process of the kit at 1.62 V and 1.98 V, -40 C and 110 C, with passives low and high) is swept by `make crossings`, outside CI, on the amplify, headroom, resolve, load and memory benches. `doc/crossings.rst` holds the sweep before and after the repairs of this version. These are the worst figures of each, from the extracted slice with the other blocks as schematics:
 
-| Row | Limit | Netlist | tt | ss_cold | ff_hot | ss_cold_passives_low |
-|---|---|---|---|---|---|---|
-| read_typical, read_corners: read errors over 48 cells | 0 bits | extracted | 0 | 0 | 0 | 0 |
-| read_current: supply current while reading | at most 120 uA | extracted | 58.4 uA | | | |
-| amplified_output: output before trigger for 5 mV, worse sign | at least 50 mV | extracted | 115.4 mV | 96.7 mV | 86.9 mV | 65.9 mV |
-| | | schematic | 139.6 mV | 109.5 mV | 98.2 mV | 68.5 mV |
-| slice_amplified_output: the same, slice configuration | at least 50 mV | extracted | 115.4 mV | 96.7 mV | 86.9 mV | |
-| amplified_output_fast_low_supply: at ff_hot and 1.62 V | at least 50 mV | extracted | | | 79.8 mV | |
-| amplified_output_low_threshold_pair: both references +30 mV | at least 50 mV | extracted | | | | 57.3 mV |
-| resolve_2mv: wrong bits over 16 reads of +-2 mV | 0 bits | extracted | 0 | 0 | 0 | 0 |
-| input_noise: input-referred noise, estimate from .noise | at most 1000 uV | extracted | 488 uV | 455 uV | 505 uV | 440 uV |
-| cell_offset_sigma: pair offset sigma | at least 16 mV | schematic | 20.8 mV | | | |
-| sa_offset_sigma, sa_offset_sigma_corners: sense amplifier offset sigma | at most 3.2 mV | schematic | 1.56 mV | 1.45 mV | 1.71 mV | 1.85 mV |
-| latched_in_amplify: reads that latched before the trigger | 0 in every sample | schematic | 0 | 0 | 0 | 0 |
-| preselect_step_min, preselect_step_max: steps over codes -7 to +7 | 0.75 to 1.25 mV | extracted | 0.996 to 1.005 mV | 0.978 to 0.987 mV | 1.005 to 1.012 mV | 0.976 to 0.986 mV |
-| preselect_monotonic: reversed steps | 0 | extracted | 0 | 0 | 0 | 0 |
-| bias_loop_phase_margin | at least 60 deg | extracted | 71.3 deg | 67.7 deg | 75.0 deg | 69.0 deg |
-| bias_startup: settling to 1% after the supply ramp | at most 5 us | extracted | 1.78 us | 1.61 us | 1.82 us | 1.43 us |
-| regeneration_time: trigger to 80% of the supply, worst of 48 | at most 5 ns | extracted | 2.65 ns | 3.14 ns | 2.91 ns | 3.37 ns |
-| | | schematic | 2.05 ns | 2.34 ns | 2.32 ns | 2.50 ns |
-| tail_sink_headroom: tail sink Vds late in amplify, least of 48 | at least 200 mV | extracted | 331 mV | 258 mV | 417 mV | 306 mV |
-| sense_common_mode: at the trigger, least of 48 | at least 670 mV | extracted | 1148 mV | 770 mV | 1520 mV | 754 mV |
-| pair_headroom: pair Vds minus Vdsat | at least 50 mV | extracted | 336 mV | 193 mV | 453 mV | 93 mV |
-| pair_headroom_fast_low_supply: at ff_hot and 1.62 V | at least 50 mV | extracted | | | 124 mV | |
-| switch_drop: row and column switches | at most 100 mV | extracted | | 78 mV | | 84 mV |
-| load_conductance: the load's own, per side | at least 0.5 uS | schematic | 1.22 uS | 1.16 uS | 1.84 uS | 1.39 uS |
-| precharge_memory: previous bit referred to the input | at most 100 uV | extracted | 2.2 uV | 2.1 uV | 0.2 uV | 1.3 uV |
-| sense_wiring_balance (slice): sens_p against sens_n | at most 1% | extracted | 0.33% | | | |
-| column_wiring_balance (slice): worst column | at most 3% | extracted | 1.43% | | | |
-| ones_fraction (stretch): share of ones, 10 samples at code 0 | 0.4 to 0.6 | extracted | 0.510 | | | |
-| error_after_masking: error after masking, -40 C to 110 C, 1056 cells | at most 1% | model | 0% | 0% | 0% | 0.004% |
-| error_after_masking_stretch | at most 0.3% | model | 0% | 0% | 0% | 0.004% |
-| model_agreement: model against the transient, output before trigger | at most 15% | model and extracted | 6.5% | 5.6% | 0.7% | 1.6% |
-| sequencer_bench: failed checks of the enrollment bench | 0 | logic | 0 | | | |
-| sequencer_reset: unknown outputs after reset | 0 | logic | 0 | | | |
-| flow_setup_slack, flow_hold_slack: slow and fast corners, 5% derate | at least 0 ns | logic | 0.745 ns, 0.235 ns | | | |
-| flow_violations: routing and antenna violations | 0 | logic | 0 | | | |
+| Figure | Target | Before (3d81ce9) | After (7d95fc5) |
+|---|---|---|---|
+| output for 5 mV | at least 50 mV (limit), 65 mV (target) | 47.5 mV, sf, 1.62 V, 110 C, low | 58.7 mV, fs, 1.62 V, 110 C, low |
+| the same, both references 30 mV high | the same | 40.5 mV, sf, 1.62 V, 110 C, low | 58.0 mV, fs, 1.62 V, 110 C, low |
+| pair Vds over Vdsat | at least 50 mV | -40.5 mV, ss, 1.62 V, 110 C, low | 107.5 mV, same point |
+| resolve_2mv | 0 wrong bits | 0 | 0 |
+| precharge memory | at most 100 uV | 3.9 uV | 3.9 uV |
 
-The gain budget of the design is A = (gm/G)(1 - exp(-G T / C)) with T = 80 ns. The headroom bench measures gm of the pair, the net conductance G and the capacitance C of a side in the amplify state, and the amplify bench measures the gain in a transient. Both are from the extracted run.
-
-| Corner | gm | G | C | C/G | A from the formula | A from the transient |
-|---|---|---|---|---|---|---|
-| tt | 53.9 uS | 1.39 uS | 135 fF | 97 ns | 21.8 | 23.1 |
-| ss_cold | 55.7 uS | 2.23 uS | 133 fF | 60 ns | 18.5 | 19.3 |
-| ff_hot | 52.2 uS | 1.97 uS | 148 fF | 75 ns | 17.4 | 17.4 |
-| ss_cold_passives_low | 60.0 uS | 4.08 uS | 129 fF | 32 ns | 13.5 | 13.2 |
-
-The model_agreement row makes the same comparison in one bench, from its own operating point and AC run at each corner (6.5% at tt). The transient reads up to 6% above the formula at tt, because the sense nodes start from the supply and integrate the pair's current with no load for the first 15 to 20 ns. At ss_cold_passives_low the gain is set by G, which there still holds the pair's output conductance (the load alone has 1.39 uS), so the wiring of the drawn slice costs that corner little.
-
-The model bench searches the same 16 mismatch samples again at each read temperature. The sense amplifier's offset moves by 0.20 mV rms from 27 C to 110 C at tt, 0.46 mV at ss_cold and 0.93 mV at ss_cold_passives_low, and the cell's simulated offset by 0.15, 1.13 and 2.55 mV. The model adds its own cell drift of 12.7 uV/K rms (1.05 mV from 27 C to 110 C). At every corner, 28.3% to 28.6% of the cells are masked, and no block fails. A cell's drift is fixed, so the error's resolution is set by the 755 kept cells: with none erring, the share of cells that err lies below 0.40% with 95% confidence, which resolves the 1% row but not the 0.3% stretch row. The model's population results and parameters at every corner are in the datasheet (`doc/datasheet.rst`). With the first cut's low-threshold cross bypass, the review of the first cut found a shift of 1.1 to 1.2 mV rms between tt and ff_hot on the same samples, a measure that includes the change of process as well.
-
-Five faults are planted and were caught in the same runs: `row_decode_alias` fails read_typical, `minimum_latch_pair` fails sa_offset_sigma, `short_cross_degeneration` fails model_agreement, `enroll_step_low` fails sequencer_bench, and `sens_p_detour` fails sense_wiring_balance. The crossings of the ranges that no sign-off corner reaches are run by `make crossings`, outside CI, and recorded in `doc/crossings.rst`. That record predates the model, the sequencer and the flow.
-
-Rows that are not met yet, and parts of the specification that are not built yet, would be listed in `signoff/pending`, which `make test` prints. The list is empty.
+The specification's limits hold at every point after the repairs. Two design targets do not: 65 mV for 5 mV at the fs points at 110 C, where the load's own net conductance sets the gain, and 100 mV across the row and column switches at the 32 points where the switches saturate as cascodes. Both are listed in `signoff/pending`, which `make test` prints, with their best figures. `doc/failures.rst` records the attempts and the reasons. Nothing of the specification is unbuilt.
 
 ## Sign-off
 
