@@ -226,7 +226,7 @@ Each enrollment read takes 12 cycles, because the sequencer starts a read once t
 Characteristics
 ---------------
 
-The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and two points of the range that the sweep in ``doc/crossings.rst`` found worst for the sensing path: sf_cold_passives_low (sf, 1.62 V, -40 C, resistors and capacitors low) and fs_hot_low_supply (fs, 1.62 V, 110 C, resistors and capacitors low). A row held at a supply or temperature other than its corner's (an ``at`` row) stands in its corner's column. All figures come from the sign-off run of 2026-12-22 on a clean clone of commit 588773c, made by ``.ci/run`` (``make test``). ``signoff run signoff/puf_slice.toml`` ended in SIGNOFF PASS. In ``signoff run signoff/puf.toml`` the spec stage passed 40 of 40 items in 71 minutes on 8 cores, while ``make crossings`` shared the machine for its first 20 minutes, and its faults stage was still running when these tables were written, so this run's verdict is not stated here. The logic rows have no process corner and stand in the tt column.
+The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and two points of the range that the sweep in ``doc/crossings.rst`` found worst for the sensing path: sf_cold_passives_low (sf, 1.62 V, -40 C, resistors and capacitors low) and fs_hot_low_supply (fs, 1.62 V, 110 C, resistors and capacitors low). A row held at a supply or temperature other than its corner's (an ``at`` row) stands in its corner's column. All figures come from the sign-off run of 2026-12-22 on a clean clone of commit 588773c, made by ``.ci/run`` (``make test``). ``signoff run signoff/puf_slice.toml`` ended in SIGNOFF PASS. In ``signoff run signoff/puf.toml`` the spec stage passed 40 of 40 items in 71 minutes on 8 cores, while ``make crossings`` shared the machine for its first 20 minutes, and its faults stage caught four of the five faults it runs. ``minimum_latch_pair`` was not caught (3.02 mV against 3.2 mV), so that run ended in SIGNOFF FAIL. The fault now stands in ``signoff/pending`` as a listed miss, which makes the verdict SIGNOFF OPEN; no run has shown that yet. The logic rows have no process corner and stand in the tt column.
 
 .. include:: rows.rst
 

@@ -136,3 +136,7 @@ The sweep of the range holds the output for 5 mV to 65 mV, 1.3 times the specifi
 Switch drop above 100 mV wherever the switches saturate
 -------------------------------------------------------
 The sweep holds the drop across the row and column switches to 100 mV. It misses at 32 of the 41 points, up to 503 mV at fs, 1.98 V, 110 C. The switches are nfet_01v8_lvt with their gates at the supply, and at tt their threshold with body effect is 0.73 V, so wherever the sense nodes sit above the supply less that threshold the switches saturate and run as cascodes. There the drop costs the pair nothing: it keeps 107 mV or more of Vds over Vdsat at every point, and the net conductance of a side is lower than where the switches are in triode. Switches four times wider (W 4 um and W 8 um) gave 92 mV at tt and still 212 mV at ff, 1.98 V, 110 C, since no width takes the drain above the supply less the threshold. A lower sense common mode would break sense_common_mode at sf, -40 C. The switch_drop row is held where headroom is set (ss_cold, 78 mV, and sf_cold_passives_low, 31 mV), and the misses are listed in ``signoff/pending``. Shown by ``make crossings`` and ``signoff sim build/crossings/crossings.toml headroom --corner tt --schematic`` with the wider switches.
+
+Planted latch-pair fault no longer caught
+-----------------------------------------
+In the clean-clone run of commit 588773c the planted fault ``minimum_latch_pair`` (the NMOS latch pair at the minimum nfet_01v8 size) gave a sense amplifier sigma of 3.02 mV at tt over 40 samples, under the 3.2 mV limit, so the faults check failed. The design itself gives 1.28 mV. The stacked DAC units added devices ahead of the sense amplifier in the netlist, so every sample now draws other mismatch values, and the fault's figure moved from 6.7 mV in the first cut to 3.02 mV. The fault is kept as it is, as a listed miss in ``signoff/pending``. Shown by ``.ci/run`` on a clean clone of commit 588773c (faults 4 of 5).

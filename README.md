@@ -36,7 +36,7 @@ make test     # measurement and logic tests, then the whole sign-off run
 
 ## Results
 
-Every row of the specification and of the project's own checks is given with its figure at each of the five corners in the datasheet (`doc/datasheet.rst`, Characteristics), in a table that `doc/tables.py` writes from a sign-off run. The last such run is `.ci/run` on a clean clone of commit 588773c, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice extracted in the block. `signoff run signoff/puf_slice.toml` ended in SIGNOFF PASS. In `signoff run signoff/puf.toml` the spec stage passed 40 of 40 items in 71 minutes on 8 cores, while `make crossings` shared the machine for its first 20 minutes, and its faults stage was still running when these tables were written, so this run's verdict is not stated here.
+Every row of the specification and of the project's own checks is given with its figure at each of the five corners in the datasheet (`doc/datasheet.rst`, Characteristics), in a table that `doc/tables.py` writes from a sign-off run. The last such run is `.ci/run` on a clean clone of commit 588773c, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice extracted in the block. `signoff run signoff/puf_slice.toml` ended in SIGNOFF PASS. In `signoff run signoff/puf.toml` the spec stage passed 40 of 40 items in 71 minutes on 8 cores, while `make crossings` shared the machine for its first 20 minutes, and its faults stage caught four of the five faults it runs. `minimum_latch_pair` was not caught (3.02 mV against 3.2 mV), so that run ended in SIGNOFF FAIL. The fault now stands in `signoff/pending` as a listed miss, which makes the verdict SIGNOFF OPEN; no run has shown that yet.
 
 Every bench that reaches the core through puf_slice simulates its extraction, with rows 4 to 11, the bias generator and the output latch as schematics. The offsets, preselect_cells and load benches place their blocks as schematics. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples, preselect_cells 8.
 
