@@ -144,3 +144,7 @@ In the clean-clone run of commit 588773c the planted fault ``minimum_latch_pair`
 CI far over its 30 minutes
 --------------------------
 The clean-clone run of commit 588773c took 94 minutes on 8 cores, with ``make crossings`` sharing the machine for its first 20 minutes. The spec stage of the block took 71 minutes and the faults stage 16 minutes. The fifth corner, the offsets bench's 40 samples at four corners, the 80 preselect samples and the 8 preselect_cells samples (about 2 minutes each on one core) make most of the growth. No run without the sweep beside it has been timed yet, and the time has not been cut. Shown by ``.ci/run`` on a clean clone of commit 588773c.
+
+Pair in triode when hot at the low supply
+-----------------------------------------
+At ss, 1.62 V, 110 C with low passives the pair's Vds was 40.5 mV below its Vdsat, and at sf, 1.62 V, 110 C with low passives the output for 5 mV was 47.5 mV (40.5 mV with both references 30 mV high), under the 50 mV limit. The common mode of the references came from a diode of L 2.7 um, whose Vgs grows faster with temperature and falls slower with the resistors than the pair's (L 0.5 um), so the tail sink took 430 mV where 200 mV is enough and the pair was left none. The diode is now a replica of one pair device at the pair's current on 14 units of the reference resistor, which holds the tail at 0.28 V at every point. The worst pair margin of the range is now 107.5 mV and the worst output 58.7 mV. Shown by ``make crossings``, sections "Before the repairs" (commit 3d81ce9) and "After the repairs" (commit 7d95fc5) of ``doc/crossings.rst``.

@@ -115,7 +115,7 @@ XRref48 ref48 ref49 vss sky130_fd_pr__res_high_po w=1 l=5
 XRref49 ref49 vss vss sky130_fd_pr__res_high_po w=1 l=5
 
 * tail and DAC mirror, 4 uA into eight units of 0.5 uA
-* W 1 L 4 devices keep Vdsat near 0.1 V for the tail's 0.2 V at ss_cold. Each diode and
+* W 1 L 4 devices keep Vdsat near 0.1 V, well under the tail's 0.28 V. Each diode and
 * DAC unit is four of them, two in parallel twice in series, which about halves its mismatch
 * and keeps the tail sink's own device, so the ratio holds over the corners. The units
 * are repeated so that each draws its own mismatch.
@@ -163,8 +163,7 @@ XMts tail gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=37 ad=0.29 as=0.29 pd
 * at the pair's current, so its Vgs follows the pair's over process and temperature, and its
 * source sits on 14 units of the reference resistor, which holds the tail sink's Vds at
 * 2.5 x 14 / 50 x vref = 0.28 V at every corner, because the replica runs at 2.5 times the
-* reference current. 0.26 V left the tail sink
-* 197 mV late in amplify at fs, 1.62 V, 110 C.
+* reference current. 0.26 V left the tail sink 197 mV late in amplify at fs, 1.62 V, 110 C.
 XMcm cm cm cm_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRcm0 cm_source cms1 vss sky130_fd_pr__res_high_po w=1 l=5
 XRcm1 cms1 cms2 vss sky130_fd_pr__res_high_po w=1 l=5

@@ -128,7 +128,7 @@ The slice is mirror-symmetric about its vertical axis, with the p side of every 
 | puf_core | `ip/puf_core.spice` | puf_slice, puf_rows, puf_latch and the estimated wire loads of the routes outside the slice |
 | puf_block | `ip/puf_block.spice` | puf_bias and puf_core |
 
-The common mode of ref_p and ref_n is the Vgs of a replica of one pair device at the pair's current plus a fixed 0.28 V, set by the reference current in 14 units of the reference resistor. The replica follows the pair over process and temperature, so the tail sink keeps 0.28 V at every point of the range and the rest of the headroom goes to the pair. A diode of another length, as in the first cut, left the tail 430 mV where 200 mV is enough and put the pair in triode when hot at the low supply (see `doc/failures.rst`).
+The common mode of ref_p and ref_n is the Vgs of a replica of one pair device at the pair's current plus a fixed 0.28 V, set by the reference current in 14 units of the reference resistor. The replica follows the pair over process and temperature, so the tail sink keeps 0.28 V at every point of the range and the rest of the headroom goes to the pair. A diode of another length, as in the first cut, left the tail 430 mV where 200 mV is enough and put the pair in triode when hot at the low supply (`make crossings` on commit 3d81ce9, see `doc/failures.rst`).
 
 The row and column switches are nfet_01v8_lvt rather than nfet_01v8. A standard-threshold switch passes at most the supply minus its threshold, which put the pair in triode at ff_hot with a 1.62 V supply (see `doc/failures.rst`). The level puf_core exists so that the benches can place a source in series with ref_p between puf_bias and the array.
 
