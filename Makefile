@@ -29,17 +29,12 @@ layout:
 layout-picture:
 	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds --png doc/puf_slice_layout.png
 
-rtl: $(RTL_BUILD)/read_bench.vvp $(RTL_BUILD)/population_bench.vvp \
-     $(RTL_BUILD)/supply_step_bench.vvp \
+rtl: $(RTL_BUILD)/read_bench.vvp $(RTL_BUILD)/supply_step_bench.vvp \
      $(RTL_BUILD)/sequencer_tb.vvp $(RTL_BUILD)/sequencer_reset_tb.vvp
 
 $(RTL_BUILD)/read_bench.vvp: $(READ_SOURCES)
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -s read_bench -o $@ $(READ_SOURCES)
-
-$(RTL_BUILD)/population_bench.vvp: $(READ_SOURCES)
-	mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -s read_bench -P read_bench.FORCED_CODES=0 -o $@ $(READ_SOURCES)
 
 $(RTL_BUILD)/supply_step_bench.vvp: $(STEP_SOURCES)
 	mkdir -p $(RTL_BUILD)

@@ -3,7 +3,6 @@
 `timescale 1ns / 100ps
 
 module read_bench #(
-    parameter bit FORCED_CODES = 1'b1,
     parameter int READS = 48
 ) (
     input  logic [2:0]  pins_in,
@@ -50,8 +49,8 @@ module read_bench #(
 
   assign start = issued < READS;
   assign address = 6'(issued);
-  assign code_sign = FORCED_CODES ? issued % 2 == 0 : 1'b0;
-  assign code_magnitude = FORCED_CODES ? 3'(7 - issued / 2 % 7) : 3'd0;
+  assign code_sign = issued % 2 == 0;
+  assign code_magnitude = 3'(7 - issued / 2 % 7);
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

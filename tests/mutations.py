@@ -198,6 +198,18 @@ MUTATIONS = [
      "forced = np.interp(triggers, time, wave[REF_P] - wave[REF_N])",
      "forced = np.interp(triggers, time, wave[REF_N] - wave[REF_P])",
      "forced offset taken with the wrong sign"),
+    ("benches/post/population.py",
+     "return falls",
+     "return rises",
+     "population bits taken as trig rises, before the latch has the bit"),
+    ("benches/post/population.py",
+     "return (share >= LOGIC_HIGH).astype(int)",
+     "return (share < LOGIC_HIGH).astype(int)",
+     "population bits inverted"),
+    ("benches/post/population.py",
+     'print(f"ones_fraction = {bits.mean():.4f}")',
+     'print(f"ones_fraction = {bits.sum() / 24:.4f}")',
+     "ones fraction over half the reads"),
 ]
 
 # The logic benches are left out, since no mutation touches the RTL

@@ -238,7 +238,7 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | supply_step | supply_step_reads, supply_step_offset | whole block and read sequencer, 36 reads of codes +1, -1, +7, -7 while vdd (logic buffers included) rises from 1.62 V to 1.98 V in 80 ns during read 14 and falls back during read 31. The forced offset v(ref_p) - v(ref_n) at each trigger is compared with its settled value at the same code and supply, the mean of the reads at least 700 ns after the start or the rise and before the next edge. Also counts wrong or missing bits (`benches/post/supply_step.py`) |
 | bias_loop | bias_loop_phase_margin | reference loop broken at the OTA output |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
-| population | ones_fraction (stretch) | whole block reads all 48 cells at code 0, 10 mismatch samples |
+| population | ones_fraction (stretch) | whole block reads all 48 cells in address order at code 0, 10 mismatch samples. The phase, row and column inputs are pulse sources through the same buf_2 drivers, with the read sequencer's edges, and each bit is taken from the buffered dout as trig falls (`benches/post/population.py`) |
 | sequencer | sequencer_bench | puf_ctrl in Icarus with a stand-in for the block, which answers each read from a table of bits written by the model for 22 typical blocks and for forced blocks that stop at each step from 7 to 1 and fail. Each case is enrolled twice without reset, the second time from the table of the next case (the last case from the table of the first), with the read counts cleared in between. In each case enroll_start is pulsed once while enrollment is busy, on read 6 of cell 20 in the first step below 7, or in step 7 of the second enrollment when the first stops at step 7. Counts each mask, step, fail flag or done strobe of either enrollment that differs from the model's own enrollment of the same bits, a change of step or mask or a read of another cell or code in the four reads after that pulse, a 17th read of a cell at one code, a read at a code that the returned step rules out, a SoC read accepted while enrollment is busy, a wrong SoC bit, and an enrollment without done within 150,000 cycles. Prints the number of cases and the steps that they reach (`benches/sequencer.py`) |
 | sequencer_reset | sequencer_reset | puf_ctrl in Icarus, reset at time 0, in the middle of an enrollment and in the middle of a SoC read, with unknown inputs while reset is held. Counts the outputs that are unknown after either clock edge, port by port (`benches/sequencer_reset.py`) |
 | model | error_after_masking, error_after_masking_stretch | the block model of a 1056-cell population, with parameters from simulations of its own at the corner (`benches/block_model.py`, see Block model) |
