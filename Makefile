@@ -8,7 +8,6 @@ READ_RUN := build/signoff/puf.sim.read/spec/read/tt
 READ_LOG := build/read.log
 
 READ_SOURCES := rtl/puf_read_ctrl.sv benches/read_driver.sv
-STEP_SOURCES := rtl/puf_read_ctrl.sv benches/supply_step_driver.sv
 CTRL_SOURCES := rtl/puf_read_ctrl.sv rtl/puf_enroll.sv rtl/puf_ctrl.sv
 
 .PHONY: all deps rtl layout layout-picture read test pytest mutations signoff pending crossings plots flow clean
@@ -29,16 +28,12 @@ layout:
 layout-picture:
 	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds --png doc/puf_slice_layout.png
 
-rtl: $(RTL_BUILD)/read_bench.vvp $(RTL_BUILD)/supply_step_bench.vvp \
+rtl: $(RTL_BUILD)/read_bench.vvp \
      $(RTL_BUILD)/sequencer_tb.vvp $(RTL_BUILD)/sequencer_reset_tb.vvp
 
 $(RTL_BUILD)/read_bench.vvp: $(READ_SOURCES)
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -s read_bench -o $@ $(READ_SOURCES)
-
-$(RTL_BUILD)/supply_step_bench.vvp: $(STEP_SOURCES)
-	mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -s supply_step_bench -o $@ $(STEP_SOURCES)
 
 # Enrollment and reset benches, which their runners compile again in their own folders
 $(RTL_BUILD)/sequencer_tb.vvp: $(CTRL_SOURCES) benches/sequencer_tb.sv

@@ -1,7 +1,6 @@
 # Supply step measurement tests
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +9,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import supply_step  # noqa: E402
@@ -21,16 +19,11 @@ HIGH = 1.98
 TRIGGERS = 120e-9 + np.arange(READS) * 100e-9
 RISE = (1438e-9, 1518e-9)
 FALL = (3138e-9, 3218e-9)
-HEADER = "time v(vdd) v(trig) v(xblock.ref_p) v(xblock.ref_n)"
+HEADER = ("time v(vdd) v(trig) v(psel_sign) v(psel_mag0) v(psel_mag1) v(psel_mag2) v(dout_sampled) "
+          "v(xblock.ref_p) v(xblock.ref_n)")
 
-
-def log_codes(name="supply_step_log_good.txt"):
-    codes = []
-    for line in (CASES / name).read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0] != "#":
-            codes.append(int(fields[3]) if fields[2] == "1" else -int(fields[3]))
-    return codes
+# Codes +7, -7, +1, -1 in turn, as the bench forces them
+CODES = [(7 if (read + 2) % 4 < 2 else 1) * (1 if read % 2 == 0 else -1) for read in range(READS)]
 
 
 def supply_wave(time):
@@ -39,30 +32,38 @@ def supply_wave(time):
                      [LOW, LOW, HIGH, HIGH, LOW, LOW])
 
 
-def synthetic_run(folder, errors=None, high_gain=1.01, flat=False, triggers=READS,
-                  log="supply_step_log_good.txt"):
+def synthetic_run(folder, errors=None, high_gain=1.01, flat=False, triggers=READS, codes=CODES,
+                  wrong_bits=(), unclear_bits=()):
     """Write a run folder whose figures are known.
 
-    Read k triggers at 120 ns + k x 100 ns, and its forced offset is its code
-    in mV from 90 ns before its trigger to 10 ns after it, times high_gain where
-    the supply is high at the trigger, times 1 + errors[k].
+    Read k is set at 30 ns + k x 100 ns, triggers 90 ns later for 10 ns, and
+    forces its code in mV from its start to the end of its trigger, times
+    high_gain where the supply is high at the trigger, times 1 + errors[k]. The
+    latch takes the bit of the code's sign 2 ns after the trigger, the wrong
+    one on wrong_bits and half the supply on unclear_bits.
     """
     errors = errors or {}
-    time = np.arange(0, 3700e-9, 0.5e-9)
+    time = np.arange(0, 3635e-9, 0.5e-9)
     supply = np.full_like(time, LOW) if flat else supply_wave(time)
     trig = np.zeros_like(time)
+    sign = np.zeros_like(time)
+    magnitude = np.zeros((3, len(time)))
+    dout = np.zeros_like(time)
     forced = np.zeros_like(time)
-    for read, (code, trigger) in enumerate(zip(log_codes(log), TRIGGERS)):
+    for read, (code, trigger) in enumerate(zip(codes, TRIGGERS)):
+        window = (time >= trigger - 90e-9) & (time < trigger + 10e-9)
         if read < triggers:
             trig[(time >= trigger) & (time < trigger + 10e-9)] = 1.0
+        sign[window] = 1.0 if code > 0 else 0.0
+        for bit in range(3):
+            magnitude[bit, window] = (abs(code) >> bit) & 1
+        level = 0.5 if read in unclear_bits else float((code > 0) != (read in wrong_bits))
+        dout[time >= trigger + 2e-9] = level
         gain = high_gain if supply_wave(trigger) > (LOW + HIGH) / 2 else 1.0
-        window = (time >= trigger - 90e-9) & (time < trigger + 10e-9)
         forced[window] = code * 1e-3 * gain * (1 + errors.get(read, 0.0))
-    trig *= supply
-    np.savetxt(folder / "supply_step_wave.txt",
-               np.column_stack([time, supply, trig, 1.2 + forced / 2, 1.2 - forced / 2]),
-               header=HEADER, comments="")
-    shutil.copy(CASES / log, folder / "read_log.txt")
+    columns = [time, supply] + [row * supply for row in [trig, sign, *magnitude, dout]]
+    columns += [1.2 + forced / 2, 1.2 - forced / 2]
+    np.savetxt(folder / "supply_step_wave.txt", np.column_stack(columns), header=HEADER, comments="")
 
 
 def run_script(folder):
@@ -127,9 +128,29 @@ def test_trigger_inside_a_step_is_interpolated():
 
 
 def test_read_errors(tmp_path):
-    print("one wrong bit and one missing bit")
-    synthetic_run(tmp_path, log="supply_step_log_errors.txt")
+    print("a wrong bit on read 5 and an undecided one on read 20")
+    synthetic_run(tmp_path, wrong_bits=(5,), unclear_bits=(20,))
     assert figures(tmp_path)["read_errors"] == 2
+
+
+def test_bit_follows_the_code(tmp_path):
+    print("a wrong bit on read 14, the first read at the high supply")
+    synthetic_run(tmp_path, wrong_bits=(14,))
+    assert figures(tmp_path)["read_errors"] == 1
+
+
+def test_codes_decoded_from_pins(tmp_path):
+    print("codes +7, -7, +1, -1 in turn at the triggers")
+    synthetic_run(tmp_path)
+    wave = supply_step.read_named(tmp_path / "supply_step_wave.txt", ["time"] + supply_step.WAVE)
+    supply_at = np.interp(TRIGGERS, wave["time"], wave[supply_step.SUPPLY])
+    assert supply_step.decoded_codes(wave["time"], wave, supply_at, TRIGGERS) == CODES
+
+
+def test_code_zero_fails(tmp_path):
+    print("read 3 at code 0")
+    synthetic_run(tmp_path, codes=CODES[:3] + [0] + CODES[4:])
+    assert run_script(tmp_path).returncode != 0
 
 
 def test_settled_reads():
@@ -203,12 +224,7 @@ def test_missing_wave_fails(tmp_path):
 def test_garbled_wave_fails(tmp_path):
     print("wave file cut in the middle of a line")
     synthetic_run(tmp_path)
-    shutil.copy(CASES / "supply_step_wave_garbled.txt", tmp_path / "supply_step_wave.txt")
-    assert run_script(tmp_path).returncode != 0
-
-
-def test_garbled_log_fails(tmp_path):
-    print("read log with a garbled line")
-    synthetic_run(tmp_path)
-    shutil.copy(CASES / "read_log_garbled.txt", tmp_path / "read_log.txt")
+    path = tmp_path / "supply_step_wave.txt"
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2 + 7])
     assert run_script(tmp_path).returncode != 0

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from read import crossings, load_log, read_errors  # noqa: E402
+from read import crossings  # noqa: E402
 from wrdata import read_named  # noqa: E402
 
 READS = 36
@@ -16,11 +16,17 @@ SETTLE_NS = 700.0
 LEVEL_TOLERANCE = 1e-3
 MIN_STEP = 0.1
 SPREAD_LIMIT_PCT = 2.5
+TRIGGER_NS = 10.0
+LOGIC_LOW = 0.2
+LOGIC_HIGH = 0.8
 SUPPLY = "v(vdd)"
 TRIGGER = "v(trig)"
+SIGN = "v(psel_sign)"
+MAGNITUDE = ["v(psel_mag0)", "v(psel_mag1)", "v(psel_mag2)"]
+OUTPUT = "v(dout_sampled)"
 REF_P = "v(xblock.ref_p)"
 REF_N = "v(xblock.ref_n)"
-WAVE = [SUPPLY, TRIGGER, REF_P, REF_N]
+WAVE = [SUPPLY, TRIGGER, SIGN] + MAGNITUDE + [OUTPUT, REF_P, REF_N]
 
 
 def supply_levels(supply):
@@ -54,13 +60,44 @@ def supply_edges(time, supply, low, high):
 
 
 def trigger_times(time, trig, low, reads):
-    """Rising edges of trig, one for each read, spaced by one read period."""
+    """Rising and falling edges of trig, one pair for each read, spaced by one read period."""
     edges = crossings(time, trig, low / 2)
-    if len(edges) != reads:
-        raise ValueError(f"{len(edges)} trigger edges, expected {reads}")
+    ends = crossings(time, trig, low / 2, rising=False)
+    if len(edges) != reads or len(ends) != reads:
+        raise ValueError(f"{len(edges)} rising and {len(ends)} falling trigger edges, expected {reads}")
     if np.any(np.abs(np.diff(edges) * 1e9 - READ_NS) > 1.0):
         raise ValueError("reads are not spaced by one read period")
-    return edges
+    if np.any(np.abs((ends - edges) * 1e9 - TRIGGER_NS) > 1.0):
+        raise ValueError("trig is not high for one clock cycle in every read")
+    return edges, ends
+
+
+def logic_shares(time, value, supply, times):
+    """Level of a logic pin at each instant, as a share of the supply there."""
+    return np.interp(times, time, value) / supply
+
+
+def decoded_codes(time, wave, supply_at, times):
+    """Forced code at each instant, from the sign and magnitude pins, which must be clear."""
+    pins = [SIGN] + MAGNITUDE
+    shares = np.array([logic_shares(time, wave[name], supply_at, times) for name in pins])
+    unclear = np.nonzero(np.any((shares > LOGIC_LOW) & (shares < LOGIC_HIGH), axis=0))[0]
+    if len(unclear):
+        raise ValueError(f"instants {unclear.tolist()} find a code pin between the logic levels")
+    high = shares >= LOGIC_HIGH
+    magnitude = high[1] * 1 + high[2] * 2 + high[3] * 4
+    return [int(value) if positive else -int(value) for positive, value in zip(high[0], magnitude)]
+
+
+def read_bits(time, output, supply_at, ends):
+    """Bit on dout at the end of each read, None where it lies between the logic levels."""
+    shares = logic_shares(time, output, supply_at, ends)
+    return [1 if share >= LOGIC_HIGH else 0 if share <= LOGIC_LOW else None for share in shares]
+
+
+def bit_errors(codes, bits):
+    """Reads whose bit is missing or does not follow the sign of the code."""
+    return sum(1 for code, bit in zip(codes, bits) if bit != int(code > 0))
 
 
 def settled_mask(triggers, edges, start, settle=SETTLE_NS * 1e-9):
@@ -119,7 +156,6 @@ def main(folder):
     # Load the run
     print(f"supply_step: loading run data from {folder}", file=sys.stderr)
     wave = read_named(folder / "supply_step_wave.txt", ["time"] + WAVE)
-    records, strobes = load_log(folder / "read_log.txt", READS)
     time = wave["time"]
 
     # Find the steps and the reads
@@ -128,14 +164,15 @@ def main(folder):
     for begin, end, rising in edges:
         print(f"supply_step: {'rise' if rising else 'fall'} from {begin * 1e9:.1f} ns "
               f"to {end * 1e9:.1f} ns", file=sys.stderr)
-    triggers = trigger_times(time, wave[TRIGGER], low, READS)
+    triggers, ends = trigger_times(time, wave[TRIGGER], low, READS)
 
-    # Forced offsets at the triggers
-    codes = [magnitude if sign else -magnitude for _, sign, magnitude, _ in records]
-    if 0 in codes:
-        raise ValueError("the log holds a read at code 0, whose bit has no expected sign")
-    forced = np.interp(triggers, time, wave[REF_P] - wave[REF_N])
+    # Codes, bits and forced offsets of the reads
     supply_at = np.interp(triggers, time, wave[SUPPLY])
+    codes = decoded_codes(time, wave, supply_at, triggers)
+    if 0 in codes:
+        raise ValueError("a read at code 0, whose bit has no expected sign")
+    bits = read_bits(time, wave[OUTPUT], np.interp(ends, time, wave[SUPPLY]), ends)
+    forced = np.interp(triggers, time, wave[REF_P] - wave[REF_N])
 
     # Settled values at each end of the supply
     settled = settled_mask(triggers, edges, time[0])
@@ -145,9 +182,9 @@ def main(folder):
 
     # Judge every read
     errors = offset_errors(codes, forced, supply_at, values, low, high)
-    wrong = read_errors(records, strobes, [])
+    wrong = bit_errors(codes, bits)
     print("supply_step: read trigger_ns supply_v code bit forced_mv error_pct settled", file=sys.stderr)
-    for read, (_, _, _, bit) in enumerate(records):
+    for read, bit in enumerate(bits):
         print(f"supply_step: {read:4d} {triggers[read] * 1e9:10.1f} {supply_at[read]:8.3f} "
               f"{codes[read]:+4d} {str(bit):>3} {forced[read] * 1e3:9.4f} {errors[read]:9.2f} "
               f"{'yes' if settled[read] else 'no'}", file=sys.stderr)

@@ -235,7 +235,7 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | offsets | cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, found by bisection over 128 mV either side of zero through the straight switch, then over 32 mV either side of that point through the crossed one, both to 0.125 mV. A crossed point more than 32 mV away fails the sample. Half the sum is the sense amplifier's offset and half the difference is the cell's. Also counts reads that latched during amplify, in both searches. The crossed switch exists only here, so this bench places the cell, the switches and the sense amplifier as schematic blocks |
 | preselect | preselect rows, and the same over 40 mismatch samples | forced offset for the 15 codes, DC, with the array as load. Also prints the tail current and the least Vds of the DAC sinks |
 | preselect_cells | preselect_cells | on each mismatch sample at ss_cold, cells r0c0 and r5c2 are found at their balance point by bisection of complete triggered reads through a series source in ref_p, then left 3.4 mV and -4.6 mV from it and read at all 15 codes. A cell whose bit toggles more than once, or steps more than one code from the code its residual predicts with a 1 mV step, counts. This is the behaviour of Table II of "A Reliable Low-area Low-power PUF-based Key Generator" |
-| supply_step | supply_step_reads, supply_step_offset | whole block and read sequencer, 36 reads of codes +1, -1, +7, -7 while vdd (logic buffers included) rises from 1.62 V to 1.98 V in 80 ns during read 14 and falls back during read 31. The forced offset v(ref_p) - v(ref_n) at each trigger is compared with its settled value at the same code and supply, the mean of the reads at least 700 ns after the start or the rise and before the next edge. Also counts wrong or missing bits (`benches/post/supply_step.py`) |
+| supply_step | supply_step_reads, supply_step_offset | whole block, 36 reads of codes +1, -1, +7, -7 at addresses 7 k modulo 48, with the read sequencer's edges from pulse and PWL sources through buf_2 drivers, while vdd (logic buffers included) rises from 1.62 V to 1.98 V in 80 ns during read 14 and falls back during read 31. The forced offset v(ref_p) - v(ref_n) at each trigger is compared with its settled value at the same code and supply, the mean of the reads at least 700 ns after the start or the rise and before the next edge. The codes are read back from the psel pins. Also counts the reads whose buffered dout, as trig falls, is missing or does not follow the sign of the code (`benches/post/supply_step.py`) |
 | bias_loop | bias_loop_phase_margin | reference loop broken at the OTA output |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
 | population | ones_fraction (stretch) | whole block reads all 48 cells in address order at code 0, 10 mismatch samples. The phase, row and column inputs are pulse sources through the same buf_2 drivers, with the read sequencer's edges, and each bit is taken from the buffered dout as trig falls (`benches/post/population.py`) |
