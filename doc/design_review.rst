@@ -248,7 +248,7 @@ The block at commit 3d81ce9, signed off at four corners, was reviewed by running
      - A supply step from 1.62 V to 1.98 V in 80 ns during a read, and back, forced -13.7 mV for code -1 and 0.5 mV for code +3, and the bias took 100 to 300 ns to recover. The compensation tied the OTA output to vdd while the loop driver is referenced to vss.
      - Wrong forced offsets
      - Four MiM units (3.25 pF) from the OTA output to vss. The loop driver is also W 8 um, which keeps the OTA's feedback input saturated at fs, 1.62 V, 110 C.
-     - supply_step_reads and supply_step_offset at tt and ss_cold (4.77% and 4.34% against 25% in the clean-clone run of 588773c). Planted fault ``compensation_to_vdd`` (708% and 1053% in a ``signoff sim`` of the patched copy).
+     - supply_step_reads and supply_step_offset at tt and ss_cold (4.77% and 4.34% against 25% in the clean-clone run of 588773c). bias_step_offset at tt and ss_cold (3.57% and 4.24% in ``signoff sim``), which the planted fault ``compensation_to_vdd`` fails with 1073% and 1687% in a ``signoff sim`` of the patched copy.
    * - 36
      - Over 10 mismatch samples at tt the least step of a sample was 0.807 to 0.980 mV.
      - Thin margin

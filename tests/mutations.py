@@ -222,6 +222,18 @@ MUTATIONS = [
      'print(f"ones_fraction = {bits.mean():.4f}")',
      'print(f"ones_fraction = {bits.sum() / 24:.4f}")',
      "ones fraction over half the reads"),
+    ("benches/post/bias_step.py",
+     "times = (FIRST_SAMPLE_NS + SAMPLE_NS * np.arange(count)) * 1e-9",
+     "times = (FIRST_SAMPLE_NS - 50 + SAMPLE_NS * np.arange(count)) * 1e-9",
+     "bias step sampled in the middle of each code"),
+    ("benches/post/bias_step.py",
+     "forced = np.interp(times, time, wave[REF_P] - wave[REF_N])",
+     "forced = np.interp(times, time, wave[REF_N] - wave[REF_P])",
+     "bias step offset taken with the wrong sign"),
+    ("benches/post/bias_step.py",
+     "worst = int(np.argmax(errors))",
+     "worst = int(np.argmin(errors))",
+     "bias step error taken from the best sample"),
 ]
 
 # The logic benches are left out, since no mutation touches the RTL

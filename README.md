@@ -86,6 +86,7 @@ The project's own rows are:
 | preselect_cells, 8 samples | 0 cells | ss_cold |
 | supply_step_reads | 0 bits | tt, ss_cold |
 | supply_step_offset | at most 25% | tt, ss_cold |
+| bias_step_offset | at most 25% | tt, ss_cold |
 | sense_wiring_balance (slice) | at most 1% | extraction |
 | column_wiring_balance (slice) | at most 3% | extraction |
 
@@ -96,7 +97,7 @@ Six faults are planted, each a patch applied to a copy:
 | `row_decode_alias` | the row decoder drives row 8 for row 9 | read_typical |
 | `minimum_latch_pair` | the NMOS latch pair at the minimum nfet_01v8 size | sa_offset_sigma |
 | `short_cross_degeneration` | the cross branches' degeneration segments cut to 12 um in the schematic and the layout | model_agreement |
-| `compensation_to_vdd` | the reference loop's compensation tied to vdd, as in the first cut | supply_step_offset |
+| `compensation_to_vdd` | the reference loop's compensation tied to vdd, as in the first cut | bias_step_offset |
 | `sens_p_detour` | the sens_p track runs 6 um past the last column | sense_wiring_balance |
 | `enroll_step_low` | enrollment counts the step down also at the step that it keeps | sequencer_bench |
 
@@ -236,6 +237,7 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | preselect | preselect rows, and the same over 40 mismatch samples | forced offset for the 15 codes, DC, with the array as load. Also prints the tail current and the least Vds of the DAC sinks |
 | preselect_cells | preselect_cells | on each mismatch sample at ss_cold, cells r0c0 and r5c2 are found at their balance point by bisection of complete triggered reads through a series source in ref_p, then left 3.4 mV and -4.6 mV from it and read at all 15 codes. A cell whose bit toggles more than once, or steps more than one code from the code its residual predicts with a 1 mV step, counts. This is the behaviour of Table II of "A Reliable Low-area Low-power PUF-based Key Generator" |
 | supply_step | supply_step_reads, supply_step_offset | whole block, 36 reads of codes +1, -1, +7, -7 at addresses 7 k modulo 48, with the read sequencer's edges from pulse and PWL sources through buf_2 drivers, while vdd (logic buffers included) rises from 1.62 V to 1.98 V in 80 ns during read 14 and falls back during read 31. The forced offset v(ref_p) - v(ref_n) at each trigger is compared with its settled value at the same code and supply, the mean of the reads at least 700 ns after the start or the rise and before the next edge. The codes are read back from the psel pins. Also counts the reads whose buffered dout, as trig falls, is missing or does not follow the sign of the code (`benches/post/supply_step.py`) |
+| bias_step | bias_step_offset | whole block with the core held in amplify on cell r4c0, codes +1, -1, +7 in turn every 100 ns through buf_2 drivers on the stepping supply, while vdd rises from 1.62 V to 1.98 V in 80 ns at 1238 ns and falls back at 2538 ns. The forced offset v(ref_p) - v(ref_n) is sampled 90 ns into each code and judged as in supply_step (`benches/post/bias_step.py`) |
 | bias_loop | bias_loop_phase_margin | reference loop broken at the OTA output |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
 | population | ones_fraction (stretch) | whole block reads all 48 cells in address order at code 0, 10 mismatch samples. The phase, row and column inputs are pulse sources through the same buf_2 drivers, with the read sequencer's edges, and each bit is taken from the buffered dout as trig falls (`benches/post/population.py`) |
