@@ -148,3 +148,62 @@ The clean-clone run of commit 588773c took 94 minutes on 8 cores, with ``make cr
 Pair in triode when hot at the low supply
 -----------------------------------------
 At ss, 1.62 V, 110 C with low passives the pair's Vds was 40.5 mV below its Vdsat, and at sf, 1.62 V, 110 C with low passives the output for 5 mV was 47.5 mV (40.5 mV with both references 30 mV high), under the 50 mV limit. The common mode of the references came from a diode of L 2.7 um, whose Vgs grows faster with temperature and falls slower with the resistors than the pair's (L 0.5 um), so the tail sink took 430 mV where 200 mV is enough and the pair was left none. The diode is now a replica of one pair device at the pair's current on 14 units of the reference resistor, which holds the tail at 0.28 V at every point. The worst pair margin of the range is now 107.5 mV and the worst output 58.7 mV. Shown by ``make crossings``, sections "Before the repairs" (commit 3d81ce9) and "After the repairs" (commit 7d95fc5) of ``doc/crossings.rst``.
+
+Population and supply-step benches slowed by the sequencer co-simulation
+------------------------------------------------------------------------
+The population and supply_step benches ran the read sequencer in d_cosim under Icarus, although neither figure depends on the logic. The co-simulation's 10 ns clock puts a 100 ps edge into the transient every 5 ns, and the old supply_step run took 19,463 time points at tt and 20,079 at ss_cold for 3.7 us. Both benches now drive the same buf_2 drivers from pulse and PWL sources with the sequencer's edges (70 ps after each clock edge, 100 ps ramps), and read each bit from the buffered dout as trig falls. The new supply_step run keeps both supply ramps and takes 8,310 time points at tt, so the ramps were not the cost. The old bench took only 8% longer at ss_cold than at tt.
+
+The two versions were run side by side on a shared machine, with a load average of 6 to 11 on 8 cores, so the times are only comparable within a row. The population times are for both samples of ``--samples 2`` run at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Old figure
+     - New figure
+     - Old time
+     - New time
+   * - population, tt, samples 1 and 2
+     - 19 and 32 ones of 48
+     - the same 48 bits in each sample
+     - 276 s of CPU (152 s wall)
+     - 114 s of CPU (64 s wall), 61.3 and 59.7 s of analysis
+   * - population, ss_cold, samples 1 and 2
+     - 19 and 32 ones of 48
+     - the same 48 bits in each sample
+     - 303 s of CPU (194 s wall)
+     - 113 s of CPU (60 s wall), 53.8 and 57.6 s of analysis
+   * - supply_step, tt
+     - 4.770%, 0 bits
+     - 4.769%, 0 bits
+     - 97 s of CPU (104 s wall)
+     - 47 s of CPU (53 s wall), 50.3 s of analysis
+   * - supply_step, ss_cold
+     - 4.342%, 0 bits
+     - 4.343%, 0 bits
+     - 105 s of CPU (116 s wall)
+     - 50 s of CPU (56 s wall), 52.8 s of analysis
+
+In supply_step every one of the 36 reads returned the same code and bit in both versions, and the forced offsets at the triggers agree within 0.5 uV. A maximum time step of 5 ns in place of 1 ns in the population bench gave the same bits at both corners with about 8,000 time points in place of 11,000, and 45.7 to 55.0 s of analysis a sample in place of 53.8 to 61.3 s. The gain is within the spread of the shared machine, so the bench keeps 1 ns. Shown by ``signoff sim signoff/puf.toml population --corner tt --samples 2`` and ``--corner ss_cold --samples 2``, and by ``signoff sim signoff/puf.toml supply_step`` at tt and ss_cold, on commit d2e09b9 and on the new benches.
+
+Supply-step fault aimed at a long bench
+---------------------------------------
+The planted fault ``compensation_to_vdd`` was aimed at supply_step_offset, so the faults stage ran the whole 36-read block at two corners for it. The fault acts in the reference loop alone, so it now fails bias_step_offset, a row of its own on a bench that holds the core in amplify as the load of the bias generator and steps the supply as supply_step does. Codes +1, -1 and +7 take turns every 100 ns, and no read is triggered, so one run takes about 14 s of one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_cold
+   * - bias_step, clean design
+     - 3.571%
+     - 4.242%
+   * - bias_step, fault planted
+     - 1073%
+     - 1687%
+   * - supply_step at tt with the fault planted, old and new bench
+     - 1082% and 1080.6%, 2 wrong bits each
+     -
+
+In each run the worst sample is the first one after the rise. Shown by ``signoff sim signoff/puf.toml bias_step`` at tt and ss_cold, on the clean tree and on a copy with ``tests/faults/compensation_to_vdd.patch`` applied, and by ``signoff sim signoff/puf.toml supply_step --corner tt`` on the patched copies of both benches.
