@@ -40,7 +40,7 @@ Xb_dout dout 0 0 vdd_logic vdd_logic dout_buf sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(xcore.sens_p) v(xcore.sens_n) v(ref_p) v(ref_n) v(dout)
-tran 50p 400n
+tran 0.5n 400n
 
 * write waves for the post script
 set wr_singlescale

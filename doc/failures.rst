@@ -207,3 +207,105 @@ The planted fault ``compensation_to_vdd`` was aimed at supply_step_offset, so th
      -
 
 In each run the worst sample is the first one after the rise. Shown by ``signoff sim signoff/puf.toml bias_step`` at tt and ss_cold, on the clean tree and on a copy with ``tests/faults/compensation_to_vdd.patch`` applied, and by ``signoff sim signoff/puf.toml supply_step --corner tt`` on the patched copies of both benches.
+
+Resolve bench slowed by a 50 ps step
+------------------------------------
+The resolve bench ran its 1.6 us transient with a print step of 50 ps, which ngspice also takes as the maximum time step, so a run took 32,786 time points at ss_cold and about 110 s of one core. The sixteen reads need no step that fine, because the pulse edges are breakpoints and the time-step control still shortens the step during regeneration. The step is now 0.5 ns, and a run takes 5,083 time points. All sixteen bits are the same at all five corners, and each output before the trigger is the same to 0.1 mV. A 1 ns step gave the same bits in 15 to 16 s, which was not worth the smaller margin.
+
+Each time in these tables is the span of one run folder, from its first to its last file, with two runs at once on a machine shared with other work (load average 5 to 6 on 8 cores). A change of a figure was accepted when it stayed under 1% of the figure's margin to its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Old figure
+     - New figure
+     - Old time
+     - New time
+   * - tt
+     - 0 wrong bits, 47.162 mV least output
+     - 0 wrong bits, 47.166 mV
+     - 109.3 s
+     - 18.4 s
+   * - ss_cold
+     - 0 wrong bits, 39.707 mV
+     - 0 wrong bits, 39.708 mV
+     - 108.9 s
+     - 19.1 s
+
+At ff_hot, sf_cold_passives_low and fs_hot_low_supply the least outputs moved by at most 0.019 mV, and the runs took 19 to 22 s in place of 92 to 105 s. Shown by ``signoff sim signoff/puf.toml resolve`` at each corner with both steps, on commit 94300ff and on the new deck.
+
+Amplify bench slowed by a 50 ps step
+------------------------------------
+The amplify bench's 200 ns transient had the same 50 ps step as the resolve bench, and took 4,104 time points. The step is now 0.5 ns, which takes 601 points. The output is sampled at the trigger, which is a breakpoint of the PWL sources, so the coarser step costs no resolution there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Old figure
+     - New figure
+     - Old time
+     - New time
+   * - tt
+     - 117.26 mV
+     - 117.26 mV
+     - 14.0 s
+     - 3.2 s
+   * - ss_cold
+     - 99.926 mV
+     - 99.925 mV
+     - 13.9 s
+     - 3.0 s
+
+No run of the 24 at tt, ss_cold, ff_hot, sf_cold_passives_low and fs_hot_low_supply, with and without the rows' supply, temperature and reference shift, moved by more than 0.038 mV (tt at 110 C, 43 mV of margin). The least figure, 58.70 mV at fs_hot_low_supply, moved by 0.001 mV. Shown by ``signoff sim signoff/puf.toml amplify`` at each corner with both steps.
+
+Memory bench slowed by a 50 ps step
+-----------------------------------
+The memory bench's four reads took 8,231 time points with a 50 ps step. With a 0.5 ns step they take 1,235, and every bit is the same at all five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Old figure
+     - New figure
+     - Old time
+     - New time
+   * - tt
+     - 2.2559 uV
+     - 2.2579 uV
+     - 27.5 s
+     - 5.2 s
+   * - ss_cold
+     - 2.1876 uV
+     - 2.1865 uV
+     - 26.3 s
+     - 5.3 s
+
+At the other three corners the figure moved by at most 0.006 uV against a margin of 97 uV. Shown by ``signoff sim signoff/puf.toml memory`` at each corner with both steps.
+
+Agreement transient slowed by a 50 ps step
+------------------------------------------
+The transient that the model_agreement bench compares with the formula is the amplify bench's deck, and it had the same 50 ps step. It now has 0.5 ns, like the amplify bench. The times below are those of the whole bench, with its operating point and AC run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Old figure
+     - New figure
+     - Old time
+     - New time
+   * - tt
+     - 6.8677%
+     - 6.8689%
+     - 15.6 s
+     - 5.1 s
+   * - ss_cold
+     - 5.9830%
+     - 5.9825%
+     - 15.3 s
+     - 4.7 s
+
+At the other three corners the figure moved by at most 0.037 points (1.1048% to 1.1417% at ff_hot) against a margin of at least 11.4 points. Shown by ``signoff sim signoff/puf.toml model_agreement`` at each corner with both steps.

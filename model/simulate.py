@@ -533,7 +533,7 @@ Xb_dout dout 0 0 vdd_logic vdd_logic dout_buf sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(xcore.sens_p) v(xcore.sens_n) v(ref_p) v(ref_n)
-tran 50p 200n
+tran 0.5n 200n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
