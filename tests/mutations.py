@@ -234,6 +234,30 @@ MUTATIONS = [
      "worst = int(np.argmax(errors))",
      "worst = int(np.argmin(errors))",
      "bias step error taken from the best sample"),
+    ("doc/budget.py",
+     "total += stop - end",
+     "total += stop - start",
+     "overlapping intervals counted twice in the union"),
+    ("doc/budget.py",
+     "return stop - start - union_length(spans) + inside",
+     "return stop - start",
+     "processes of a pool counted as one"),
+    ("doc/budget.py",
+     "if stop <= start:",
+     "if stop < start:",
+     "run whose files all carry one time taken as a run of no time"),
+    ("doc/budget.py",
+     'rows.append(("spec", bench, len(runs), sum(core_seconds(run) for run in runs)))',
+     'rows.append(("spec", bench, len(runs), max(core_seconds(run) for run in runs)))',
+     "bench time taken from its longest run"),
+    ("doc/budget.py",
+     "serial = copy - union_length([interval(run) for run in runs])",
+     "serial = copy",
+     "fault's bench runs counted twice"),
+    ("doc/budget.py",
+     "value = seconds / 60",
+     "value = seconds / 30",
+     "core-minutes printed as half-minutes"),
 ]
 
 # The logic benches are left out, since no mutation touches the RTL
@@ -243,7 +267,7 @@ PYTEST = [sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", 
 
 def copy_tree(folder):
     """Copy the scripts and tests into a scratch folder."""
-    for part in ("benches", "flow", "model", "tests"):
+    for part in ("benches", "doc", "flow", "model", "tests"):
         shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
 
 
