@@ -22,7 +22,8 @@ def interval(folder):
     folder = Path(folder)
     if not folder.is_dir():
         raise BudgetError(f"{folder} is not a folder")
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    # Take a link's own time, since a run may link to a build product made long before it
+    times = [path.lstat().st_mtime for path in folder.rglob("*") if path.is_symlink() or path.is_file()]
     if not times:
         raise BudgetError(f"{folder} holds no files")
     return min(times), max(times)
@@ -53,7 +54,8 @@ def core_seconds(run):
     if stop <= start:
         raise BudgetError(f"{run}: every file has the same time, so its span cannot be read")
     children = [child for child in sorted(Path(run).iterdir())
-                if child.is_dir() and any(path.is_file() for path in child.rglob("*"))]
+                if child.is_dir() and not child.is_symlink()
+                and any(path.is_file() for path in child.rglob("*"))]
     if not children:
         return stop - start
     spans = [interval(child) for child in children]

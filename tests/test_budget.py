@@ -116,6 +116,17 @@ def test_fault(tmp_path):
     assert seconds == pytest.approx(1 + 19 + 60 + 90, abs=0.1)
 
 
+def test_link_to_old_file(tmp_path):
+    print("a run that links to a build product from an hour before")
+    product = tmp_path / "build" / "bench.vvp"
+    touch(product, -3600)
+    run = tmp_path / "spec" / "read" / "tt"
+    bench_run(run, 0, 120)
+    (run / "cosim").symlink_to(product)
+    os.utime(run / "cosim", (START + 1, START + 1), follow_symlinks=False)
+    assert budget.core_seconds(run) == pytest.approx(120, abs=0.1)
+
+
 def test_missing_folder_fails(tmp_path):
     print("a folder that is not there")
     with pytest.raises(budget.BudgetError):
