@@ -107,6 +107,52 @@ To run one bench at one corner while you design, use:
 signoff sim signoff/puf.toml amplify --corner ss_cold
 ```
 
+## CI time
+
+CI must finish within 30 minutes on 8 cores, which is 240 core-minutes for the tests, the mutation run, both sign-off runs and the flow, and it must still run on a machine with 2 cores. A sign-off run starts one process a core and every ngspice run uses one thread, so the core time of a run is the span of its run folder, from its first file to its last. `doc/budget.py` adds these spans up from finished runs and prints the table in core-minutes:
+
+```
+python3 doc/budget.py build/signoff/puf_slice build/signoff/puf
+```
+
+The table has a row for each bench of the spec stage with its number of runs, a row for each planted fault (its patch, its build and the runs of its copy), and a row for each other check, timed by the seconds in `report.json`. Add `--rst` for an RST list table. A bench that starts a pool of its own, such as the model bench with four samples at a time, is counted one core for each sample folder. The flow runs OpenROAD on two threads, and its span understates its core time (97 s of span against 137 s of CPU at tt). The script stops with an error when a folder is missing, holds no runs, or has a run whose files all carry one time.
+
+The slice's last run gave:
+
+| Configuration | Stage | Bench or check | Runs | Core-minutes |
+|---|---|---|---:|---:|
+| puf_slice | check | lock |  | < 0.01 |
+| puf_slice | check | drc |  | 0.05 |
+| puf_slice | check | lvs |  | 0.01 |
+| puf_slice | check | pex |  | 0.01 |
+| puf_slice | spec | amplify | 3 | 0.21 |
+| puf_slice | spec | wiring | 1 | < 0.01 |
+| puf_slice | faults | sens_p_detour (wiring) | 1 | 0.02 |
+| Total |  |  | 5 | 0.31 |
+
+No whole run of `signoff/puf.toml` has been timed on this version. The table below estimates it from one run of each bench at tt and at ss_cold, each timed by its folder's span with two runs at once on a shared machine, times the runs of a full sign-off. The offsets, model, preselect_cells, population and supply_step benches are not in it.
+
+| Bench | Runs | One run, tt | One run, ss_cold | Estimate, core-minutes |
+|---|---:|---:|---:|---:|
+| read | 5 | 134.4 s | 137.9 s | 11.3 |
+| preselect | 85 | 4.7 s | 5.0 s | 6.9 |
+| flow | 1 | 96.7 s | | 1.6 |
+| resolve | 5 | 18.4 s | 19.1 s | 1.6 |
+| sequencer | 1 | 35.5 s | | 0.6 |
+| startup | 5 | 6.0 s | 6.1 s | 0.5 |
+| amplify | 9 | 3.2 s | 3.0 s | 0.5 |
+| memory | 5 | 5.2 s | 5.3 s | 0.4 |
+| model_agreement | 5 | 5.1 s | 4.7 s | 0.4 |
+| bias_step | 2 | 12.7 s | 12.1 s | 0.4 |
+| headroom | 8 | 1.2 s | 0.9 s | 0.1 |
+| noise | 5 | 1.7 s | 1.7 s | 0.1 |
+| bias_loop | 5 | 1.8 s | 1.4 s | 0.1 |
+| load | 5 | 0.2 s | 0.2 s | < 0.1 |
+| sequencer_reset | 1 | 0.8 s | | < 0.1 |
+| Total | | | | 24.7 |
+
+The faults stage adds one read at tt for `row_decode_alias` (2.2 core-minutes), one sequencer run for `enroll_step_low` (0.6), five model_agreement runs for `short_cross_degeneration` (0.4) and two bias_step runs for `compensation_to_vdd` (0.4), besides the 40 offsets samples of `minimum_latch_pair` and the builds.
+
 ## Layout
 
 `layout/puf_slice.py` draws puf_slice with klayout.db, and `make layout` writes `build/layout/puf_slice.gds` (40.6 um by 122.8 um). The GDS is built, never committed. `make layout-picture` redraws `doc/puf_slice_layout.png` from it.
