@@ -47,8 +47,8 @@ def core_seconds(run):
     """Return the core seconds of one run folder.
 
     A run is one process on one core, except that a command bench may start a
-    pool of its own. Each subfolder is then taken as a process of its own, so
-    time inside overlapping subfolders counts once a subfolder.
+    pool of its own. Each subfolder is then taken as a process of its own, and
+    time that several subfolders share is counted once for each of them.
     """
     start, stop = interval(run)
     if stop <= start:
@@ -109,9 +109,13 @@ def check_seconds(report, skip):
 def read_report(folder):
     path = Path(folder) / "report.json"
     try:
-        return json.loads(path.read_text())
+        report = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise BudgetError(f"cannot read {path}: {error}") from error
+    missing = [key for key in ("name", "version", "verdict", "checks") if key not in report]
+    if missing:
+        raise BudgetError(f"{path} gives no {', '.join(missing)}")
+    return report
 
 
 def fault_row(folder):

@@ -154,6 +154,14 @@ def test_missing_fault_folder_fails(tmp_path):
         budget.budget(folder)
 
 
+def test_report_without_checks_fails(tmp_path):
+    print("a report without its checks")
+    folder = spec_folder(tmp_path, 60, 180)
+    (folder / "report.json").write_text(json.dumps({"name": "puf", "version": "1.6c", "verdict": "PASS"}))
+    with pytest.raises(budget.BudgetError, match="checks"):
+        budget.budget(folder)
+
+
 def test_run_of_one_time_fails(tmp_path):
     print("a run whose files all carry one time")
     folder = spec_folder(tmp_path, 60, 180)
