@@ -210,7 +210,7 @@ In each run the worst sample is the first one after the rise. Shown by ``signoff
 
 Resolve bench slowed by a 50 ps step
 ------------------------------------
-The resolve bench ran its 1.6 us transient with a print step of 50 ps, which ngspice also takes as the maximum time step, so a run took 32,786 time points at ss_cold and about 110 s of one core. The sixteen reads need no step that fine, because the pulse edges are breakpoints and the time-step control still shortens the step during regeneration. The step is now 0.5 ns, and a run takes 5,083 time points. All sixteen bits are the same at all five corners, and each output before the trigger is the same to 0.1 mV. A 1 ns step gave the same bits in 15 to 16 s, which was not worth the smaller margin.
+The resolve bench ran its 1.6 us transient with a print step of 50 ps, which ngspice also takes as the maximum time step, so a run took 32,786 time points at ss_cold and about 110 s of one core. The sixteen reads need no step that fine, because the pulse edges are breakpoints and the time-step control still shortens the step during regeneration. The step is now 0.5 ns, and a run takes 5,083 time points. All sixteen bits are the same at all five corners, and each output before the trigger is the same to 0.1 mV. A 1 ns step gave the same bits in 15 to 16 s, a gain too small to give up the finer waves.
 
 Each time in these tables is the span of one run folder, from its first to its last file, with two runs at once on a machine shared with other work (load average 5 to 6 on 8 cores). A change of a figure was accepted when it stayed under 1% of the figure's margin to its limit.
 
@@ -287,7 +287,7 @@ At the other three corners the figure moved by at most 0.006 uV against a margin
 
 Agreement transient slowed by a 50 ps step
 ------------------------------------------
-The transient that the model_agreement bench compares with the formula is the amplify bench's deck, and it had the same 50 ps step. It now has 0.5 ns, like the amplify bench. The times below are those of the whole bench, with its operating point and AC run.
+The transient that the model_agreement bench compares with the formula is a copy of the amplify bench's deck in ``model/simulate.py``, and it had the same 50 ps step. It now has 0.5 ns, like the amplify bench. The times below are those of the whole bench, with its operating point and AC run.
 
 .. list-table::
    :header-rows: 1
