@@ -10,6 +10,9 @@ import sense  # noqa: E402
 LATCH_WINDOW = 5e-3
 LATCH_LIMIT = 0.5
 
+# Both searches end on adjacent reads this far apart
+RESOLUTION = 0.125e-3
+
 def search(reads, straight_word, crossed_word, vdd):
     """Return the balance points, their widths and the reads of one straight and crossed search."""
     straight_reads = [read for read in reads if read["switch"] == straight_word]
@@ -23,6 +26,8 @@ def measure_offsets(path, vdd):
     """Return the signed offsets of this sample and the reads that latched during amplify."""
     reads = sense.read_trace(path)
     straight, crossed, width, corner_reads = search(reads, "straight", "crossed", vdd)
+    if width > RESOLUTION * (1 + 1e-6):
+        raise ValueError(f"a search ended {1e3 * width:g} mV wide, coarser than {1e3 * RESOLUTION:g} mV")
     cell, sense_amplifier = sense.split_offsets(straight, crossed)
     latched = sense.latched_in_amplify(corner_reads, straight, crossed, LATCH_WINDOW, LATCH_LIMIT)
     return {

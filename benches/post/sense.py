@@ -162,6 +162,8 @@ def balance_point(reads, vdd):
     # Find the single step from 0 to 1
     bits = [bit for _, bit in points]
     steps = [index for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
+    if not steps:
+        raise ValueError(f"every read gave bit {bits[0]}, so the search found no bracket")
     if len(steps) != 1:
         raise ValueError(f"bits over the input do not make exactly one step: {bits}")
     index = steps[0]
