@@ -2,7 +2,6 @@
 
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -10,7 +9,6 @@ sys.path.insert(0, str(ROOT))
 from model import block, simulate  # noqa: E402
 
 SAMPLES = 16
-WORKERS = 4
 BLOCKS = 22
 SEED = 2026
 READS_PER_TEMP = 100
@@ -49,16 +47,17 @@ def measure(corner):
     log("noise at enrollment and at -40, 27 and 110 C, and the step of codes +7 and -7")
     noise = simulate.noise_and_step(corner)
 
-    # Offsets over mismatch samples, each ngspice run on one thread
+    # Offsets over mismatch samples, one after another
+    # signoff already runs the corners side by side, one core each, so a pool here would
+    # put several ngspice runs on each core.
     samples = []
     started = time.time()
-    log(f"{SAMPLES} mismatch samples, {WORKERS} at a time")
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        for seed, sample in zip(range(1, SAMPLES + 1),
-                                pool.map(simulate.mismatch_sample, [corner] * SAMPLES, range(1, SAMPLES + 1))):
-            samples.append(sample)
-            log(f"sample {seed} of {SAMPLES}: cell {sample['cell_mv']:+.3f} mV, sense amplifier "
-                f"{sample['sa_mv']:+.3f} mV, {time.time() - started:.0f} s")
+    log(f"{SAMPLES} mismatch samples")
+    for seed in range(1, SAMPLES + 1):
+        sample, reads = simulate.mismatch_sample(corner, seed)
+        samples.append(sample)
+        log(f"sample {seed} of {SAMPLES}: cell {sample['cell_mv']:+.3f} mV, sense amplifier "
+            f"{sample['sa_mv']:+.3f} mV, {reads} triggered reads, {time.time() - started:.0f} s")
     spread = simulate.spreads(samples)
 
     # Own drift term, scaled to this corner's cell sigma

@@ -25,16 +25,18 @@ LATCHED_FRACTION = 0.1
 NOISE_LOW_HZ = 1.0
 NOISE_HIGH_HZ = 6.25e6
 
-# Bisection of the triggered read, over the whole span at enrollment and
-# around the enrollment's point at a read
-ENROLL_SPAN_MV = 128.0
-ENROLL_STEPS = 11
-CROSSED_WINDOW_MV = 8.0
-CROSSED_STEPS = 7
-READ_WINDOW_MV = 1.0
-READ_STEPS = 4
-WIDE_SCALE = 8.0
-WIDE_EXTRA_STEPS = 3
+# Triggered searches, in volts at the sense amplifier input. Enrollment starts from the
+# DC balance point of the amplify state, a read from the enrollment's own point.
+SPAN = 0.128
+RESOLUTION = 0.125e-3
+ENROLL_SHIFT = -0.25e-3
+ENROLL_STEP = 0.5e-3
+READ_STEP = 0.125e-3
+
+# Operating points of the DC search
+DC_LINEAR = 0.2
+DC_CLOSE = 1e-3
+DC_POINTS = 24
 
 
 class SimulationError(RuntimeError):
@@ -277,9 +279,10 @@ def noise_and_step(corner):
 
 
 # One cell behind a straight and a crossed column switch, as in the offsets bench.
-# The phase waveforms are scaled to the logic supply, which a sample changes.
+# The phase waveforms are scaled to the logic supply, which a sample changes. Their DC
+# values hold the amplify state for operating points.
 SAMPLE_CIRCUIT = """
-Vpre pre_unit 0 dc 0 pwl(0 0 10n 0 10.1n 1)
+Vpre pre_unit 0 dc 1 pwl(0 0 10n 0 10.1n 1)
 Vtrig trig_unit 0 dc 0 pwl(0 0 90n 0 90.1n 1)
 Vcapture capture_unit 0 dc 0 pwl(0 0 90n 0 90.1n 1 95n 1 95.1n 0)
 Bpre pre_n_in 0 v = v(vdd_logic) * v(pre_unit)
@@ -315,37 +318,151 @@ Cw_tail tail 0 15f
 Cw_dout dout 0 5f
 """
 
-# Triggered bisection in ngspice's control language. The bounds live in shell
-# variables because every tran opens a new plot.
-BISECTION = """
-set low = "$&center"
-set high = "$&center"
-let bound = $low - {window}
-set low = "$&bound"
-let bound = $high + {window}
-set high = "$&bound"
-let step = 0
-while step < {steps}
-  set step = "$&step"
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alter Vin dc = $middle
+# DC balance point of the amplify state in ngspice's control language: bisection, then
+# Newton steps once the output is within DC_LINEAR of balance. The state lives in shell
+# variables because every analysis opens a new plot.
+DC_SEARCH = """
+let probe = {start}
+set probe = "$&probe"
+let low = -{span}
+set low = "$&low"
+set high = {span}
+set have_last = 0
+set points = 0
+set found = 0
+while $found = 0
+  let vin = {polarity} * $probe
+  set vin = "$&vin"
+  alter Vin dc = $vin
+  op
+  let output = v(sens_n) - v(sens_p)
+  set output = "$&output"
+  let points = $points + 1
+  set points = "$&points"
+  let above = $output
+  if above > 0
+    set high = $probe
+  else
+    set low = $probe
+  end
+  let outside = abs($output) - {linear}
+  if $have_last = 1
+    if outside < 0
+      let slope = ($output - $last_output) / ($probe - $last)
+      set slope = "$&slope"
+    end
+  end
+  set last = $probe
+  set last_output = $output
+  set have_last = 1
+  let next = ($low + $high) / 2
+  let rising = $slope
+  if outside < 0
+    if rising > 0
+      let next = $probe - $output / $slope
+    end
+  end
+  let inside = (next - $low) * ($high - next)
+  if inside <= 0
+    let next = ($low + $high) / 2
+  end
+  set probe = "$&next"
+  let near = abs($output) - {close}
+  if near < 0
+    set found = 1
+  end
+  let width = $high - $low - 1e-4
+  if width < 0
+    set found = 1
+  end
+  if $points > {limit}
+    echo "error: no DC balance point of {name} in {limit} operating points"
+    set found = 1
+  end
+end
+let rising = $slope
+if rising <= 0
+  echo "error: the output of {name} does not rise through its DC balance point"
+  set slope = 1
+end
+let balance = $last - $last_output / $slope
+set {name} = "$&balance"
+"""
+
+# Triggered search: a read on the grid point nearest the start, then steps away from it
+# that double until the bit changes, then bisection to the resolution. Phases: 0 start,
+# 1 widen, 2 bisect, 3 done. The grid is that of a bisection over the whole span, so a
+# search ends on the same pair of reads.
+TRIGGERED_SEARCH = """
+let probe = {resolution} * (floor(({center}) / {resolution} - {grid} + 0.5) + {grid})
+set probe = "$&probe"
+set step = {step}
+set phase = 0
+while $phase < 3
+  let vin = {polarity} * $probe
+  set vin = "$&vin"
+  alter Vin dc = $vin
   tran 0.5n 100n
   let output = v(sens_n) - v(sens_p)
   meas tran bit find v(dout) at=98n
   meas tran out90 find output at=90n
-  echo "{word} $middle $&bit $&out90" >> sample_trace.txt
-  let above = {polarity} * (bit - {half})
+  echo "{word} $vin $&bit $&out90" >> sample_trace.txt
+  let above = bit - {half}
   if above > 0
-    set high = $middle
+    set high = $probe
   else
-    set low = $middle
+    set low = $probe
   end
-  let step = $step + 1
+  if $phase = 0
+    if above > 0
+      set direction = -1
+    else
+      set direction = 1
+    end
+    let probe = $probe + $direction * $step
+    set probe = "$&probe"
+    set phase = 1
+  else
+    if $phase = 1
+      let beyond = $direction * above
+      if beyond < 0
+        let step = 2 * $step
+        set step = "$&step"
+        let probe = $probe + $direction * $step
+        set probe = "$&probe"
+      else
+        set phase = 2
+      end
+    end
+    if $phase = 2
+      let width = $high - $low - 1.5 * {resolution}
+      if width < 0
+        set phase = 3
+      else
+        let probe = ($low + $high) / 2
+        set probe = "$&probe"
+      end
+    end
+  end
+  let outside = abs($probe) - {span}
+  if outside > 0
+    echo "error: no balance point of {word} within {span} V of zero"
+    set phase = 3
+  end
 end
-let middle = ($low + $high) / 2
-set {word} = "$&middle"
+let balance = ($low + $high) / 2
+set {word} = "$&balance"
 """
+
+
+def dc_search(name, polarity, start):
+    return DC_SEARCH.format(name=name, polarity=polarity, start=start, span=SPAN, linear=DC_LINEAR,
+                            close=DC_CLOSE, limit=DC_POINTS)
+
+
+def triggered_search(word, polarity, center, grid, step, vdd):
+    return TRIGGERED_SEARCH.format(word=word, polarity=polarity, center=center, grid=grid, step=step,
+                                   resolution=RESOLUTION, span=SPAN, half=vdd / 2)
 
 
 def switch_to(crossed, vdd):
@@ -357,41 +474,40 @@ def same_as_enrollment(corner, temp):
     return temp == ENROLL_TEMP and corner.vdd == NOMINAL_VDD
 
 
-def sample_deck(corner, seed, wide):
+def sample_deck(corner, seed):
     """Deck of one mismatch sample: triggered balance points at enrollment and at every read temperature.
 
-    Enrollment searches the whole span through the straight switch and a window
-    around that point through the crossed one. A read searches a narrow window
-    around the enrollment's point. A second run, after a point fell outside its
-    window, searches the whole span crossed and wider windows at the reads.
+    Every point is referred to the sense amplifier input. Enrollment starts each
+    search from the DC balance point of the amplify state, the crossed one moved
+    by the straight point's own move from DC. A read starts from the
+    enrollment's point.
     """
     rows = "\n".join(f"xr{row} col_p col_n ref_p ref_n tail low 0 r{row}_drain_p r{row}_drain_n puf_cell"
                      for row in range(1, 12))
     deck = block_header(corner, seed=seed, mismatch=True) + supplies(NOMINAL_VDD)
     deck += SAMPLE_CIRCUIT.format(vdd=NOMINAL_VDD, rows=rows)
-    deck += "\n.control\nset num_threads=1\nsave v(sens_p) v(sens_n) v(dout)\n"
-    deck += "echo > sample_trace.txt\n"
+    return deck + sample_control(corner) + ".end\n"
+
+
+def sample_control(corner):
+    """Control section of a sample deck: every search, in the order that the points depend on each other."""
+    deck = "\n.control\nset num_threads=1\nsave v(sens_p) v(sens_n) v(dout)\n"
+    deck += "echo > sample_trace.txt\nset slope = 0\n"
 
     # Enrollment at 27 C and the nominal supply
-    # The cell dominates both balance points, so the crossed search starts from
-    # the straight one and needs a few steps less.
+    # Reads lie on the grid of the bisections that these searches replaced: multiples of
+    # the resolution straight, and half a step off them crossed.
     deck += f"option temp = {ENROLL_TEMP}\n"
-    deck += switch_to(False, NOMINAL_VDD) + "let center = 0\n"
-    deck += BISECTION.format(polarity=1, window=ENROLL_SPAN_MV * 1e-3, steps=ENROLL_STEPS,
-                             word="trig_enroll_straight", half=NOMINAL_VDD / 2)
+    deck += switch_to(False, NOMINAL_VDD)
+    deck += dc_search("dc_straight", 1, "0")
+    deck += triggered_search("trig_enroll_straight", 1, f"$dc_straight + {ENROLL_SHIFT}", 0, ENROLL_STEP,
+                             NOMINAL_VDD)
     deck += switch_to(True, NOMINAL_VDD)
-    if wide:
-        deck += "let center = 0\n"
-        deck += BISECTION.format(polarity=-1, window=ENROLL_SPAN_MV * 1e-3, steps=ENROLL_STEPS,
-                                 word="trig_enroll_crossed", half=NOMINAL_VDD / 2)
-    else:
-        deck += "let center = $trig_enroll_straight\n"
-        deck += BISECTION.format(polarity=-1, window=CROSSED_WINDOW_MV * 1e-3, steps=CROSSED_STEPS,
-                                 word="trig_enroll_crossed", half=NOMINAL_VDD / 2)
+    deck += dc_search("dc_crossed", -1, "-$dc_straight")
+    deck += triggered_search("trig_enroll_crossed", -1, "$dc_crossed + $trig_enroll_straight - $dc_straight",
+                             0.5, READ_STEP, NOMINAL_VDD)
 
-    # Reads at the corner's supply and each read temperature
-    window = READ_WINDOW_MV * (WIDE_SCALE if wide else 1.0)
-    steps = READ_STEPS + (WIDE_EXTRA_STEPS if wide else 0)
+    # Reads at the corner's supply and each read temperature, from the enrollment's points
     deck += set_supplies(corner.vdd, ("Vdd", "Vlogic")) + "\n"
     for index, temp in enumerate(READ_TEMPS):
         if same_as_enrollment(corner, temp):
@@ -399,11 +515,10 @@ def sample_deck(corner, seed, wide):
         deck += f"option temp = {temp}\n"
         for crossed in (False, True):
             word = "crossed" if crossed else "straight"
-            deck += switch_to(crossed, corner.vdd) + f"let center = $trig_enroll_{word}\n"
-            deck += BISECTION.format(polarity=-1 if crossed else 1, window=window * 1e-3,
-                                     steps=steps, word=f"trig_read{index}_{word}", half=corner.vdd / 2)
-    deck += ".endc\n.end\n"
-    return deck
+            deck += switch_to(crossed, corner.vdd)
+            deck += triggered_search(f"trig_read{index}_{word}", -1 if crossed else 1, f"$trig_enroll_{word}",
+                                     0 if crossed else 0.5, READ_STEP, corner.vdd)
+    return deck + ".endc\n"
 
 
 def read_trace(path):
@@ -426,18 +541,18 @@ def read_trace(path):
 
 
 def triggered_balance(reads, word, vdd):
-    """Return one search's balance point referred to the sense amplifier, or None if one bit was never seen."""
+    """Return one search's balance point referred to the sense amplifier, in volts."""
     switch = word.rsplit("_", 1)[1]
     chosen = [dict(read, switch=switch) for read in reads if read["word"] == word]
     if not chosen:
         raise SimulationError(f"no triggered reads of {word}")
-    bits = {int(read["dout"] > 0.5 * vdd) for read in chosen}
-    if len(bits) < 2:
-        return None
     try:
-        balance, _ = sense.balance_point(chosen, vdd)
+        balance, width = sense.balance_point(chosen, vdd)
     except ValueError as error:
         raise SimulationError(f"{word}: {error}") from error
+    if width > RESOLUTION * (1 + 1e-6):
+        raise SimulationError(f"{word}: the search ended {1e3 * width:g} mV wide, coarser than "
+                              f"{1e3 * RESOLUTION:g} mV")
     return balance
 
 
@@ -445,27 +560,19 @@ def mismatch_sample(corner, seed):
     """Return the cell and sense amplifier offsets of one sample at enrollment, and their moves at each read, in mV.
 
     Every balance point comes from complete triggered reads, so the NMOS latch
-    pair counts. A balance point outside the enrollment's span fails.
+    pair counts. A search that finds no bracket fails the sample.
     """
     folder = corner.folder / f"sample_{seed}"
     folder.mkdir(exist_ok=True)
     conditions = [("enroll", NOMINAL_VDD)] + [(f"read{index}", corner.vdd) for index, temp in enumerate(READ_TEMPS)
                                               if not same_as_enrollment(corner, temp)]
-    for wide in (False, True):
-        run_ngspice(folder, "sample", sample_deck(corner, seed, wide))
-        reads = read_trace(folder / "sample_trace.txt")
-        balances = {}
-        for condition, vdd in conditions:
-            for switch in ("straight", "crossed"):
-                balances[(condition, switch)] = triggered_balance(reads, f"trig_{condition}_{switch}", vdd)
-        if all(value is not None for value in balances.values()):
-            break
-        print(f"model: sample {seed} has a balance point outside its window, searching {WIDE_SCALE:g} times wider",
-              flush=True)
-    else:
-        raise SimulationError(f"sample {seed}: a balance point lies outside the span or the widened window")
-
-    return sample_offsets(balances)
+    run_ngspice(folder, "sample", sample_deck(corner, seed))
+    reads = read_trace(folder / "sample_trace.txt")
+    balances = {}
+    for condition, vdd in conditions:
+        for switch in ("straight", "crossed"):
+            balances[(condition, switch)] = triggered_balance(reads, f"trig_{condition}_{switch}", vdd)
+    return sample_offsets(balances), len(reads)
 
 
 def sample_offsets(balances):

@@ -2,7 +2,10 @@
 
 import dataclasses
 import math
+import shutil
+import subprocess
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -396,22 +399,38 @@ def test_triggered_balance_known_answer(tmp_path):
     reads = write_trace(tmp_path / "trace.txt", [
         "trig_enroll_straight 0.020 0.0 0.001",
         "trig_enroll_straight 0.022 1.8 0.030",
-        "trig_enroll_straight 0.021 0.0 0.015",
+        "trig_enroll_straight 0.0215 0.0 0.015",
+        "trig_enroll_straight 0.021625 1.8 0.017",
         "trig_enroll_crossed 0.020 0.0 0.001",
-        "trig_enroll_crossed 0.019 1.8 0.030",
+        "trig_enroll_crossed 0.019875 1.8 0.030",
     ])
-    assert simulate.triggered_balance(reads, "trig_enroll_straight", 1.8) == pytest.approx(0.0215)
-    assert simulate.triggered_balance(reads, "trig_enroll_crossed", 1.8) == pytest.approx(-0.0195)
+    assert simulate.triggered_balance(reads, "trig_enroll_straight", 1.8) == pytest.approx(0.0215625)
+    assert simulate.triggered_balance(reads, "trig_enroll_crossed", 1.8) == pytest.approx(-0.0199375)
 
 
-def test_triggered_balance_with_one_bit_asks_for_a_wider_search(tmp_path):
+def test_triggered_balance_with_one_bit_fails(tmp_path):
     reads = write_trace(tmp_path / "trace.txt", [
         "trig_read0_straight 0.020 0.0 0.001",
         "trig_read0_straight 0.021 0.0 0.015",
     ])
-    assert simulate.triggered_balance(reads, "trig_read0_straight", 1.8) is None
-    with pytest.raises(simulate.SimulationError):
+    with pytest.raises(simulate.SimulationError, match="no bracket"):
+        simulate.triggered_balance(reads, "trig_read0_straight", 1.8)
+    with pytest.raises(simulate.SimulationError, match="no triggered reads"):
         simulate.triggered_balance(reads, "trig_read1_straight", 1.8)
+
+
+def test_triggered_balance_coarser_than_the_resolution_fails(tmp_path):
+    reads = write_trace(tmp_path / "trace.txt", [
+        "trig_read0_crossed 0.0200 0.0 0.001",
+        "trig_read0_crossed 0.0197 1.8 0.015",
+    ])
+    with pytest.raises(simulate.SimulationError, match="coarser"):
+        simulate.triggered_balance(reads, "trig_read0_crossed", 1.8)
+    reads = write_trace(tmp_path / "trace.txt", [
+        "trig_read0_crossed 0.020 0.0 0.001",
+        "trig_read0_crossed 0.019875 1.8 0.015",
+    ])
+    assert simulate.triggered_balance(reads, "trig_read0_crossed", 1.8) == pytest.approx(-0.0199375)
 
 
 @pytest.mark.parametrize("line", ["trig_enroll_straight 0.02 1.8", "trig_other_straight 0.02 1.8 0.1",
@@ -481,3 +500,56 @@ def test_disagreement_sees_a_swapped_sign():
 def test_disagreement_refuses_a_zero_output():
     with pytest.raises(ValueError):
         model_agreement.disagreement({5: 73.43}, {5: 0.0})
+
+
+# Searches of a sample deck on a stand-in for the block, whose read flips where the sense
+# amplifier input reaches a trigger term that moves with temperature
+SEARCH_STAND_IN = """* model search stand-in
+Vdd vdd 0 1.8
+Vlogic vdd_logic 0 1.8
+Vstraight straight_in 0 1.8
+Vcrossed crossed_in 0 0
+Vin ref_p 0 dc 0
+Bpolarity polarity 0 v = v(straight_in) > v(crossed_in) ? 1 : -1
+Binput input 0 v = v(polarity) * (v(ref_p) + {cell}) + {amplifier}
+Bterm term 0 v = {trigger} + {drift} * (temper - 27) * v(polarity)
+Bsens_p sens_p 0 v = 1.0 - 0.35 * tanh(40 * v(input))
+Bsens_n sens_n 0 v = 1.0 + 0.35 * tanh(40 * v(input))
+Bdout dout 0 v = time > 95e-9 ? (v(input) > v(term) ? v(vdd) : 0) : 0
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("cell, amplifier, trigger, drift", [
+    (0.0123, -0.0011, -0.0003, 2e-6), (-0.0274, 0.0019, 0.0041, -9e-6),
+])
+def test_sample_searches_find_known_points(tmp_path, cell, amplifier, trigger, drift):
+    print(f"cell {cell * 1e3} mV, sense amplifier {amplifier * 1e3} mV, trigger {trigger * 1e3} mV, "
+          f"{drift * 1e6} uV/K on the cell")
+    corner = types.SimpleNamespace(vdd=1.62)
+    deck = SEARCH_STAND_IN.format(cell=cell, amplifier=amplifier, trigger=trigger, drift=drift)
+    (tmp_path / "sample.sp").write_text(deck + simulate.sample_control(corner) + ".end\n")
+    result = subprocess.run(["ngspice", "-b", "sample.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    assert "error" not in (result.stdout + result.stderr).lower()
+    reads = simulate.read_trace(tmp_path / "sample_trace.txt")
+
+    # A drift term of the straight switch's sign moves the cell part alone
+    for index, temp in enumerate(block.READ_TEMPS):
+        straight = simulate.triggered_balance(reads, f"trig_read{index}_straight", 1.62)
+        crossed = simulate.triggered_balance(reads, f"trig_read{index}_crossed", 1.62)
+        moved = drift * (temp - 27)
+        assert straight == pytest.approx(trigger + moved - cell - amplifier, abs=0.063e-3)
+        assert crossed == pytest.approx(trigger - moved + cell - amplifier, abs=0.063e-3)
+    enroll = simulate.sample_offsets({
+        (condition, switch): simulate.triggered_balance(reads, f"trig_{condition}_{switch}", 1.8 if condition == "enroll"
+                                                        else 1.62)
+        for condition in ("enroll", "read0", "read1", "read2") for switch in ("straight", "crossed")})
+    assert enroll["cell_mv"] == pytest.approx(1e3 * cell, abs=0.063)
+    assert enroll["sa_mv"] == pytest.approx(1e3 * (amplifier - trigger), abs=0.063)
+    assert enroll["cell_shift_-40"] == pytest.approx(1e3 * drift * 67, abs=0.13)
+
+    # Started near their answers, the searches stay short
+    enrollment = sum(1 for read in reads if read["word"].startswith("trig_enroll"))
+    assert enrollment <= 12
+    assert len(reads) - enrollment <= 6 * 6

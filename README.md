@@ -182,7 +182,9 @@ The model bench (`benches/block_model.py`) simulates the block at its corner thr
 | moves of V_cell and V_sa at -40 C, 27 C and 110 C | the same samples searched again at each read temperature at the corner's supply. A read at 27 C and 1.8 V is the enrollment's own simulation, so its move is zero |
 | temperature coefficient of each cell pair | not in the PDK's models. Its sigma is 0.67 thousandths of the offset sigma per kelvin, from the 3.4% of TSID cells that change sign between -40 C and +120 C in "A Reliable Low-area Low-power PUF-based Key Generator", Section II |
 
-The bench prints the error with and without the last term, the share of masked cells, the step of each block, the blocks that kept fewer than 32 cells, the ones fraction, and the error without masking. Its 16 samples run four at a time, each ngspice run on one thread. The datasheet gives the figures of every corner.
+The enrollment searches of a sample start from the DC balance point of the amplify state, as in the offsets bench, and each read search starts from the enrollment's point with a first step of 0.125 mV. Every search ends at 0.125 mV, and one that finds no change of bit within 128 mV fails the bench. The 16 samples run one after another on one core, since signoff already runs the corners side by side.
+
+The bench prints the error with and without the last term, the share of masked cells, the step of each block, the blocks that kept fewer than 32 cells, the ones fraction, and the error without masking. The datasheet gives the figures of every corner.
 
 ## Logic flow
 
@@ -232,7 +234,7 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | headroom | pair_headroom, pair_headroom_fast_low_supply, switch_drop | operating point of the amplify state on cell r4c0, which lies outside the slice so that its devices keep their names. Also prints the net conductance and capacitance of a side (net_g_us, side_c_ff) from the impedance of the sense nodes |
 | load | load_conductance | the sense amplifier alone, with two equal DC sinks of 8, 10 and 12 uA in place of the pair, so the net conductance is the load's own. The least of the three is printed |
 | noise | input_noise | `.noise` in the amplify state, source in series with ref_p, integrated from 1 Hz to 6.25 MHz |
-| offsets | cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, found by bisection over 128 mV either side of zero through the straight switch, then over 32 mV either side of that point through the crossed one, both to 0.125 mV. A crossed point more than 32 mV away fails the sample. Half the sum is the sense amplifier's offset and half the difference is the cell's. Also counts reads that latched during amplify, in both searches. The crossed switch exists only here, so this bench places the cell, the switches and the sense amplifier as schematic blocks |
+| offsets | cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, to 0.125 mV. Each search starts from the DC balance point of the amplify state, found from operating points (dc_straight_mv, dc_crossed_mv). The straight search first reads 0.25 mV below its DC point, then steps away from that read, 0.5 mV first and doubling, until the bit changes, and bisects. The crossed search starts from its DC point moved as far as the straight point moved from its own, with a first step of 0.125 mV. The reads lie on the grid of a bisection over 128 mV either side of zero, so a search finds the same point as that bisection. A search that passes 128 mV without a change of bit, or ends wider than 0.125 mV, fails the sample. Half the sum is the sense amplifier's offset and half the difference is the cell's. Also counts reads that latched during amplify, in both searches. The crossed switch exists only here, so this bench places the cell, the switches and the sense amplifier as schematic blocks |
 | preselect | preselect rows, and the same over 40 mismatch samples | forced offset for the 15 codes, DC, with the array as load. Also prints the tail current and the least Vds of the DAC sinks |
 | preselect_cells | preselect_cells | on each mismatch sample at ss_cold, cells r0c0 and r5c2 are found at their balance point by bisection of complete triggered reads through a series source in ref_p, then left 3.4 mV and -4.6 mV from it and read at all 15 codes. A cell whose bit toggles more than once, or steps more than one code from the code its residual predicts with a 1 mV step, counts. This is the behaviour of Table II of "A Reliable Low-area Low-power PUF-based Key Generator" |
 | supply_step | supply_step_reads, supply_step_offset | whole block and read sequencer, 36 reads of codes +1, -1, +7, -7 while vdd (logic buffers included) rises from 1.62 V to 1.98 V in 80 ns during read 14 and falls back during read 31. The forced offset v(ref_p) - v(ref_n) at each trigger is compared with its settled value at the same code and supply, the mean of the reads at least 700 ns after the start or the rise and before the next edge. Also counts wrong or missing bits (`benches/post/supply_step.py`) |
