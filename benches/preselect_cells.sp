@@ -10,8 +10,8 @@ Vlogic vdd_logic 0 {vdd}
 Vref vref_src 0 0.4
 Rref vref_src vref 1k
 
-* read phases, 100 ns a read
-Vpre pre_n_in 0 pulse(0 {vdd} 10n 100p 100p 89.8n 100n)
+* read phases, 100 ns a read, held in the amplify state for operating points
+Vpre pre_n_in 0 dc {vdd} pulse(0 {vdd} 10n 100p 100p 89.8n 100n)
 Vtrig trig_in 0 pulse(0 {vdd} 90n 100p 100p 9.8n 100n)
 Vcapture capture_in 0 pulse(0 {vdd} 90n 100p 100p 4.8n 100n)
 
@@ -63,8 +63,24 @@ Xb_dout dout 0 0 vdd_logic vdd_logic dout_buf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(dout) v(vdd)
+save v(dout) v(vdd) v(xcore.sens_p) v(xcore.sens_n)
 echo > preselect_cells_trace.txt
+
+* Each cell is found at code 0 by a search of complete triggered reads, started from the
+* DC balance point of the amplify state. The reads lie on the grid of a bisection over
+* 128 mV either side of zero, so a search ends on the same pair of reads.
+set resolution = 125e-6
+set span = 0.128
+
+* On 8 samples at ss_cold the triggered point of both cells lay 0.15 mV below the DC
+* point on average and within 0.75 mV of it, so the first read is at the DC point.
+set shift = 0
+set first_step = 500e-6
+
+* Operating points end within 1 mV of output, by bisection and then by Newton steps
+* once the output is within 200 mV of balance
+set linear = 0.2
+set close = 1e-3
 
 * The residuals sit 0.4 mV from the nearest code boundary, with opposite signs so that
 * both forcing resistors are crossed. The +3.4 mV one steps over the carry from code -4
@@ -81,30 +97,133 @@ while $cell < 2
     alter Vselect dc = 1
   end
 
-  * Bisect on complete triggered reads at code 0, 128 mV either side to 0.125 mV
+  * Find the DC balance point of the amplify state at code 0
   alter Venable dc = 0
-  set low = -0.128
-  set high = 0.128
-  let step = 0
-  while step < 11
-    set step = "$&step"
-    let middle = ($low + $high) / 2
-    set middle = "$&middle"
-    alter Vin dc = $middle
+  set probe = 0
+  set slope = 0
+  let low = -$span
+  set low = "$&low"
+  set high = $span
+  set have_last = 0
+  set points = 0
+  set found = 0
+  while $found = 0
+    alter Vin dc = $probe
+    op
+    let output = v(xcore.sens_n) - v(xcore.sens_p)
+    set output = "$&output"
+    let level = v(vdd)
+    set supply = "$&level"
+    let points = $points + 1
+    set points = "$&points"
+    let above = $output
+    if above > 0
+      set high = $probe
+    else
+      set low = $probe
+    end
+    let outside = abs($output) - $linear
+    if $have_last = 1
+      if outside < 0
+        let slope = ($output - $last_output) / ($probe - $last)
+        set slope = "$&slope"
+      end
+    end
+    set last = $probe
+    set last_output = $output
+    set have_last = 1
+    let next = ($low + $high) / 2
+    let rising = $slope
+    if outside < 0
+      if rising > 0
+        let next = $probe - $output / $slope
+      end
+    end
+    let inside = (next - $low) * ($high - next)
+    if inside <= 0
+      let next = ($low + $high) / 2
+    end
+    set probe = "$&next"
+    let near = abs($output) - $close
+    if near < 0
+      set found = 1
+    end
+    let width = $high - $low - 1e-4
+    if width < 0
+      set found = 1
+    end
+    if $points > 24
+      echo "error: no DC balance point of $name in 24 operating points"
+      set found = 1
+    end
+  end
+  let rising = $slope
+  if rising <= 0
+    echo "error: the output of $name does not rise through its DC balance point"
+    set slope = 1
+  end
+  let dc_point = $last - $last_output / $slope
+  echo "cell $name DC balance point $&dc_point V after $points operating points"
+
+  * Read at the grid point nearest the predicted point, step away from it, doubling
+  * the step until the bit changes, then bisect down to the resolution.
+  * Phases: 0 start, 1 widen, 2 bisect, 3 done.
+  let probe = $resolution * floor((dc_point + $shift) / $resolution + 0.5)
+  set probe = "$&probe"
+  set step = $first_step
+  set phase = 0
+  set reads = 0
+  while $phase < 3
+    alter Vin dc = $probe
     tran 0.5n 100n
     meas tran bit find v(dout) at=98n
-    meas tran level find v(vdd) at=98n
-    echo "search $name $middle 0 $&bit" >> preselect_cells_trace.txt
-
-    * Move the bound on the side that the bit names
-    let above = bit - level / 2
+    echo "search $name $probe 0 $&bit" >> preselect_cells_trace.txt
+    let reads = $reads + 1
+    set reads = "$&reads"
+    let above = bit - $supply / 2
     if above > 0
-      set high = $middle
+      set high = $probe
     else
-      set low = $middle
+      set low = $probe
     end
-    let step = $step + 1
+    if $phase = 0
+      if above > 0
+        set direction = -1
+      else
+        set direction = 1
+      end
+      let probe = $probe + $direction * $step
+      set probe = "$&probe"
+      set phase = 1
+    else
+      if $phase = 1
+        let beyond = $direction * above
+        if beyond < 0
+          let step = 2 * $step
+          set step = "$&step"
+          let probe = $probe + $direction * $step
+          set probe = "$&probe"
+        else
+          set phase = 2
+        end
+      end
+      if $phase = 2
+        let width = $high - $low - 1.5 * $resolution
+        if width < 0
+          set phase = 3
+        else
+          let probe = ($low + $high) / 2
+          set probe = "$&probe"
+        end
+      end
+    end
+    let outside = abs($probe) - $span
+    if outside > 0
+      echo "error: no balance point of $name within $span V of zero"
+      set phase = 3
+    end
   end
+  echo "cell $name searched in $reads reads"
 
   * Read every code with the residual offset left on the cell
   let offset = ($low + $high) / 2 + $residual

@@ -192,3 +192,5 @@ The table gives the old and the new bench on the same seeds. A run's time is the
      - 320 s
 
 In the offsets bench all 32 balance points of the 16 samples are the same as before, and so are the offsets (sa_offset_sigma 1.1346 mV at tt and 1.1022 mV at ss_cold over 8 samples, cell_offset_sigma 20.133 mV and 20.155 mV) and latched_in_amplify (0 in every sample). The model bench at tt prints the same 44 figures. At ss_cold 14 of 16 samples are the same. Samples 2 and 14 had fallen outside the old read window and were searched again over wider spans, whose grids are half a step off the new ones, and their offsets differ by 0.031 mV. One point differs by more than a step. The crossed point of sample 2 at 27 C and 1.62 V reads 28.8125 mV against 28.625 mV, because the triggered bit is not monotonic there: inputs of 28.5625, 28.6875, 28.75 and 28.875 mV read 1, 0, 1 and 0, in either order of reads. Over the corner, cell_sigma_mv moved from 26.7096 to 26.7077 mV, sa_sigma_mv from 1.1479 to 1.1487 mV, the shifts by at most 0.011 mV, and error_pct (0%), masked_pct (23.86%) and kept_bits (804) are unchanged. Shown by ``signoff sim signoff/puf.toml offsets --corner tt --samples 8`` and ``--corner ss_cold --samples 8``, and ``signoff sim signoff/puf.toml model --corner tt`` and ``--corner ss_cold``, on commit d2e09b9 and on the new benches.
+
+The preselect_cells bench searched each of its two cells by 11 reads over 128 mV either side of zero. Its search now starts at the DC balance point of the whole core's amplify state (5 to 7 operating points), where both cells' triggered points lay 0.15 mV below on average and within 0.75 mV, and takes 4 to 6 reads. On 8 samples at ss_cold the 16 offsets, the step codes and the bad_cells count (0) are the same as before, and a run takes 53.1 s of CPU time against 61.0 s, since the code sweep of 1500 ns for each cell is left as it was. Shown by ``signoff sim signoff/puf.toml preselect_cells --corner ss_cold --samples 8`` on commit d2e09b9 and on the new bench.

@@ -16,7 +16,38 @@ VDD = 1.62
 CODES = range(-7, 8)
 
 
-def cell_lines(name, offset, residual, step_mv=1.0, flips=()):
+def walk_lines(name, offset, start, step=0.5e-3, resolution=0.125e-3):
+    """Search lines of a search started at a grid point near the balance, as the deck runs it."""
+    lines, low, high = [], None, None
+    probe = start
+    direction = 0
+    while low is None or high is None or high - low > 1.5 * resolution:
+        bit = probe + offset > 0
+        lines.append(f"search {name} {probe:.9g} 0 {VDD if bit else 0.0:g}")
+        if bit:
+            high = probe
+        else:
+            low = probe
+        if direction == 0:
+            direction = -1 if bit else 1
+            probe += direction * step
+        elif low is None or high is None:
+            step *= 2
+            probe += direction * step
+        else:
+            probe = 0.5 * (low + high)
+    return lines, 0.5 * (low + high)
+
+
+def code_lines(name, offset, vin, step_mv=1.0):
+    lines = []
+    for code in CODES:
+        bit = vin + offset + 1e-3 * step_mv * code > 0
+        lines.append(f"code {name} {vin:.9g} {code} {VDD if bit else 0.0:g}")
+    return lines
+
+
+def cell_lines(name, offset, residual, step_mv=1.0, flips=(), steps=11):
     """Trace lines that the deck would write for a cell of known offset.
 
     The bit is 1 when the input plus the cell's offset plus the forced offset is
@@ -24,7 +55,7 @@ def cell_lines(name, offset, residual, step_mv=1.0, flips=()):
     """
     lines = []
     low, high = -0.128, 0.128
-    for _ in range(11):
+    for _ in range(steps):
         middle = 0.5 * (low + high)
         bit = middle + offset > 0
         lines.append(f"search {name} {middle:.9g} 0 {VDD if bit else 0.0:g}")
@@ -126,8 +157,29 @@ def test_second_toggle_is_bad(tmp_path):
 def test_offset_beyond_search_fails(tmp_path):
     print("offset beyond 128 mV")
     path = write(tmp_path, trace([cell_lines("r0c0", 0.2, 0.0034), cell_lines("r5c2", -0.004, -0.0046)]))
-    with pytest.raises(ValueError, match="rising step"):
+    with pytest.raises(ValueError, match="no bracket"):
         preselect_cells.measure(path, VDD)
+
+
+def test_search_cut_short_fails(tmp_path):
+    print("search of 9 steps, 0.5 mV wide")
+    path = write(tmp_path, trace([cell_lines("r0c0", 0.013, 0.0034, steps=9), cell_lines("r5c2", -0.004, -0.0046)]))
+    with pytest.raises(ValueError, match="coarser"):
+        preselect_cells.measure(path, VDD)
+
+
+@pytest.mark.parametrize("miss", [0.0002, -0.0031])
+def test_search_started_near_its_answer(tmp_path, miss):
+    print(f"searches started {miss * 1e3} mV from balance")
+    cells = []
+    for name, offset, residual in (("r0c0", 0.0131, 0.0034), ("r5c2", -0.0207, -0.0046)):
+        search, balance = walk_lines(name, offset, round((-offset + miss) / 0.125e-3) * 0.125e-3)
+        cells.append(search + code_lines(name, offset, balance + residual))
+    bad, results = preselect_cells.measure(write(tmp_path, trace(cells)), VDD)
+    assert bad == 0
+    assert results["r0c0"]["offset_mv"] == pytest.approx(13.1, abs=0.063)
+    assert results["r5c2"]["offset_mv"] == pytest.approx(-20.7, abs=0.063)
+    assert results["r0c0"]["predicted"] == -3 and results["r5c2"]["predicted"] == 5
 
 
 def test_missing_cell_fails(tmp_path):

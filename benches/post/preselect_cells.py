@@ -5,7 +5,9 @@ import os
 import sys
 
 CODES = list(range(-7, 8))
-SEARCH_READS = 11
+
+# The search ends on adjacent reads this far apart
+RESOLUTION = 0.125e-3
 
 # Nominal step, vref / 400
 STEP_MV = 1.0
@@ -51,15 +53,18 @@ def bit_of(dout, vdd):
 
 
 def balance_point(reads, vdd):
-    """Return the input at which the bit flips, from the reads of one bisection."""
-    if len(reads) != SEARCH_READS:
-        raise ValueError(f"expected {SEARCH_READS} search reads, got {len(reads)}")
+    """Return the input at which the bit flips, from the reads of one search."""
     points = sorted((read["vin"], bit_of(read["dout"], vdd)) for read in reads)
     bits = [bit for _, bit in points]
     steps = [index for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
+    if not steps:
+        raise ValueError(f"every search read gave {bits[0] if bits else 'nothing'}, so the search found no bracket")
     if len(steps) != 1 or bits[steps[0]] != 1:
         raise ValueError(f"search bits over the input do not make one rising step: {bits}")
     index = steps[0]
+    width = points[index][0] - points[index - 1][0]
+    if width > RESOLUTION * (1 + 1e-6):
+        raise ValueError(f"the search ended {1e3 * width:g} mV wide, coarser than {1e3 * RESOLUTION:g} mV")
     return 0.5 * (points[index - 1][0] + points[index][0])
 
 

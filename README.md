@@ -236,7 +236,7 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | noise | input_noise | `.noise` in the amplify state, source in series with ref_p, integrated from 1 Hz to 6.25 MHz |
 | offsets | cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, to 0.125 mV. Each search starts from the DC balance point of the amplify state, found from operating points (dc_straight_mv, dc_crossed_mv). The straight search first reads 0.25 mV below its DC point, then steps away from that read, 0.5 mV first and doubling, until the bit changes, and bisects. The crossed search starts from its DC point moved as far as the straight point moved from its own, with a first step of 0.125 mV. The reads lie on the grid of a bisection over 128 mV either side of zero, so a search finds the same point as that bisection. A search that passes 128 mV without a change of bit, or ends wider than 0.125 mV, fails the sample. Half the sum is the sense amplifier's offset and half the difference is the cell's. Also counts reads that latched during amplify, in both searches. The crossed switch exists only here, so this bench places the cell, the switches and the sense amplifier as schematic blocks |
 | preselect | preselect rows, and the same over 40 mismatch samples | forced offset for the 15 codes, DC, with the array as load. Also prints the tail current and the least Vds of the DAC sinks |
-| preselect_cells | preselect_cells | on each mismatch sample at ss_cold, cells r0c0 and r5c2 are found at their balance point by bisection of complete triggered reads through a series source in ref_p, then left 3.4 mV and -4.6 mV from it and read at all 15 codes. A cell whose bit toggles more than once, or steps more than one code from the code its residual predicts with a 1 mV step, counts. This is the behaviour of Table II of "A Reliable Low-area Low-power PUF-based Key Generator" |
+| preselect_cells | preselect_cells | on each mismatch sample at ss_cold, cells r0c0 and r5c2 are found at their balance point to 0.125 mV by complete triggered reads through a series source in ref_p. The first read is at the DC balance point of the amplify state, and the search then steps away from it, 0.5 mV first and doubling, until the bit changes, and bisects on the grid of a bisection over 128 mV either side of zero. Each cell is then left 3.4 mV and -4.6 mV from it and read at all 15 codes. A cell whose bit toggles more than once, or steps more than one code from the code its residual predicts with a 1 mV step, counts. This is the behaviour of Table II of "A Reliable Low-area Low-power PUF-based Key Generator" |
 | supply_step | supply_step_reads, supply_step_offset | whole block and read sequencer, 36 reads of codes +1, -1, +7, -7 while vdd (logic buffers included) rises from 1.62 V to 1.98 V in 80 ns during read 14 and falls back during read 31. The forced offset v(ref_p) - v(ref_n) at each trigger is compared with its settled value at the same code and supply, the mean of the reads at least 700 ns after the start or the rise and before the next edge. Also counts wrong or missing bits (`benches/post/supply_step.py`) |
 | bias_loop | bias_loop_phase_margin | reference loop broken at the OTA output |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
