@@ -2,7 +2,6 @@
 
 import dataclasses
 import math
-import shutil
 import subprocess
 import sys
 import types
@@ -519,7 +518,6 @@ Bdout dout 0 v = time > 95e-9 ? (v(input) > v(term) ? v(vdd) : 0) : 0
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("cell, amplifier, trigger, drift", [
     (0.0123, -0.0011, -0.0003, 2e-6), (-0.0274, 0.0019, 0.0041, -9e-6),
 ])

@@ -1,7 +1,6 @@
 # Offsets bench search on a stand-in for the block
 
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -51,8 +50,6 @@ def counts(log, switch):
     assert match, f"no count for the {switch} search"
     return int(match.group(1)), int(match.group(2))
 
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 # Offsets and the trigger's move from DC: as designed, then far from the first bracket

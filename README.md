@@ -256,7 +256,7 @@ The tests of the logic benches (`tests/test_sequencer.py`) plant three more faul
 
 ## Requirements
 
-The design machines provide ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, Magic and netgen, the sky130A PDK under `PDK_ROOT`, a Python with the klayout module under `PYTHON_EXE`, the OpenROAD flow scripts under `FLOW_HOME` with their Yosys, OpenROAD and KLayout, and `signoff`. The Python scripts use Python 3 with numpy, and the tests use pytest. `make` and `.ci/run` install numpy and pytest from PyPI when they are missing, and `.ci/run` installs klayout from PyPI when `PYTHON_EXE` has no klayout module.
+The design machines provide ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng.so`), Icarus Verilog 13, Magic and netgen, the sky130A PDK under `PDK_ROOT`, a Python with the klayout module under `PYTHON_EXE`, the OpenROAD flow scripts under `FLOW_HOME` with their Yosys, OpenROAD and KLayout, and `signoff`. The Python scripts use Python 3 with numpy, and the tests use pytest and ngspice. `make` and `.ci/run` install numpy and pytest from PyPI when they are missing, and `.ci/run` installs klayout from PyPI when `PYTHON_EXE` has no klayout module.
 
 ## Documents
 
