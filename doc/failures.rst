@@ -151,11 +151,11 @@ At ss, 1.62 V, 110 C with low passives the pair's Vds was 40.5 mV below its Vdsa
 
 Triggered searches started far from their answers
 -------------------------------------------------
-The offsets bench found each balance point by bisecting complete 100 ns reads over 128 mV either side of zero (11 reads through the straight switch, then 9 over 32 mV either side of that point through the crossed one), and the model bench did the same at enrollment (11 and 7 reads) with four reads over 1 mV either side of the enrollment's point at each read temperature. Each search now starts from the DC balance point of the amplify state, which about ten operating points find at 0.1 to 0.13 s each, against 0.6 to 0.7 s for a read near its balance point. The triggered point differs from the DC point by the NMOS latch pair's offset and the dynamic offsets. On 16 samples at tt and ss_cold it lay 0.25 mV below the DC point on average, within 0.9 mV of that, and the crossed point moved from its own DC point as far as the straight one within 0.35 mV. So the straight search reads 0.25 mV below its DC point and steps away by 0.5 mV, doubling until the bit changes, and the crossed search starts from its DC point moved by the straight point's move with a first step of 0.125 mV. A read search of the model starts from the enrollment's point with a step of 0.125 mV. Every read lies on the grid of the old bisections, so a search ends on the same pair of reads wherever the bit is monotonic. The process pool of the model bench is gone, because signoff already runs its corners side by side.
+The offsets bench found each balance point by bisecting complete 100 ns reads over 128 mV either side of zero (11 reads through the straight switch, then 9 over 32 mV either side of that point through the crossed one), and the model bench did the same at enrollment (11 and 7 reads) with four reads over 1 mV either side of the enrollment's point at each read temperature. Each search now starts from the DC balance point of the amplify state, which about ten operating points find at 0.1 to 0.13 s each, against 0.6 to 0.7 s for a read near its balance point. The triggered point differs from the DC point by the NMOS latch pair's offset and the dynamic offsets. On 16 samples at tt and ss_cold it lay 0.25 mV below the DC point on average, within 0.9 mV of that, and the crossed point moved from its own DC point as far as the straight one within 0.35 mV. So the straight search reads 0.25 mV below its DC point and steps away by 0.5 mV, doubling until the bit changes, and the crossed search starts from its DC point moved by the straight point's move with a first step of 0.125 mV. A read search of the model starts from the enrollment's point moved as far as the DC point moved since enrollment, with a first step of 0.125 mV. Started from the enrollment's point alone, a read search took 3.7 reads on average at ss_cold, and the DC move took the first three samples there from 92 to 66 reads. Every read lies on the grid of the old bisections, so a search ends on the same pair of reads wherever the bit is monotonic. The process pool of the model bench is gone, because signoff already runs its corners side by side.
 
 A maximum time step of 1 ns in place of 0.5 ns made a read 22% cheaper, but moved the crossed point of sample 1 at tt by 0.125 mV (a read at 2.0625 mV gave 0 in place of 1), so the step stays 0.5 ns.
 
-The table gives the old and the new bench on the same seeds. A run's time is the CPU time of the whole ``signoff sim`` command over its runs. The old and new benches ran side by side on one core each, except the model at ss_cold, where the old bench ran its pool of four on two cores and the new one on a third core later, under a different load. A run costs half as much while its reads fell to a third, because a read near its balance point regenerates slowly and takes more time steps than one far from it.
+The table gives the old and the new bench on the same seeds. A run's time is the CPU time of the whole ``signoff sim`` command over its runs. The old and new offsets benches ran side by side on one core each, as did the old and new model benches at tt. At ss_cold the old model bench ran its pool of four on two cores, and the new one ran later on a core of its own beside the new bench at tt, under a different load. A run costs half as much while its reads fell to a third, because a read near its balance point regenerates slowly and takes more time steps than one far from it.
 
 .. list-table::
    :header-rows: 1
@@ -183,13 +183,13 @@ The table gives the old and the new bench on the same seeds. A run's time is the
      - 34 a sample
      - 14 to 24 a sample
      - 454 s
-     - 248 s
+     - 219 s
    * - model, ss_cold
      - 1 (16 samples)
      - 42 a sample, 2 samples run again wider
-     - 20 to 34 a sample
+     - 18 to 30 a sample
      - 528 s
-     - 320 s
+     - 293 s
 
 In the offsets bench all 32 balance points of the 16 samples are the same as before, and so are the offsets (sa_offset_sigma 1.1346 mV at tt and 1.1022 mV at ss_cold over 8 samples, cell_offset_sigma 20.133 mV and 20.155 mV) and latched_in_amplify (0 in every sample). With the planted fault ``minimum_latch_pair`` the 12 balance points of 6 samples at tt are the same too (sa_offset_sigma 2.560 mV), and the straight search takes 6 to 10 reads. The model bench at tt prints the same 44 figures. At ss_cold 14 of 16 samples are the same. Samples 2 and 14 had fallen outside the old read window and were searched again over wider spans, whose grids are half a step off the new ones, and their offsets differ by 0.031 mV. One point differs by more than a step. The crossed point of sample 2 at 27 C and 1.62 V reads 28.8125 mV against 28.625 mV, because the triggered bit is not monotonic there: inputs of 28.5625, 28.6875, 28.75 and 28.875 mV read 1, 0, 1 and 0, in either order of reads. Over the corner, cell_sigma_mv moved from 26.7096 to 26.7077 mV, sa_sigma_mv from 1.1479 to 1.1487 mV, the shifts by at most 0.011 mV, and error_pct (0%), masked_pct (23.86%) and kept_bits (804) are unchanged. Shown by ``signoff sim signoff/puf.toml offsets --corner tt --samples 8`` and ``--corner ss_cold --samples 8``, and ``signoff sim signoff/puf.toml model --corner tt`` and ``--corner ss_cold``, on the new benches, on commit d2e09b9 for the old offsets bench and on commit 91a8f0f, which holds the old model bench, for the old model bench.
 

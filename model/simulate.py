@@ -26,7 +26,8 @@ NOISE_LOW_HZ = 1.0
 NOISE_HIGH_HZ = 6.25e6
 
 # Triggered searches, in volts at the sense amplifier input. Enrollment starts from the
-# DC balance point of the amplify state, a read from the enrollment's own point.
+# DC balance point of the amplify state, a read from the enrollment's own point moved
+# as far as the DC point moved.
 SPAN = 0.128
 RESOLUTION = 0.125e-3
 ENROLL_SHIFT = -0.25e-3
@@ -480,7 +481,7 @@ def sample_deck(corner, seed):
     Every point is referred to the sense amplifier input. Enrollment starts each
     search from the DC balance point of the amplify state, the crossed one moved
     by the straight point's own move from DC. A read starts from the
-    enrollment's point.
+    enrollment's point, moved as far as the DC point moved since enrollment.
     """
     rows = "\n".join(f"xr{row} col_p col_n ref_p ref_n tail low 0 r{row}_drain_p r{row}_drain_n puf_cell"
                      for row in range(1, 12))
@@ -516,7 +517,9 @@ def sample_control(corner):
         for crossed in (False, True):
             word = "crossed" if crossed else "straight"
             deck += switch_to(crossed, corner.vdd)
-            deck += triggered_search(f"trig_read{index}_{word}", -1 if crossed else 1, f"$trig_enroll_{word}",
+            deck += dc_search(f"dc_read_{word}", -1 if crossed else 1, f"$dc_{word}")
+            deck += triggered_search(f"trig_read{index}_{word}", -1 if crossed else 1,
+                                     f"$trig_enroll_{word} + $dc_read_{word} - $dc_{word}",
                                      0 if crossed else 0.5, READ_STEP, corner.vdd)
     return deck + ".endc\n"
 

@@ -502,7 +502,8 @@ def test_disagreement_refuses_a_zero_output():
 
 
 # Searches of a sample deck on a stand-in for the block, whose read flips where the sense
-# amplifier input reaches a trigger term that moves with temperature
+# amplifier input reaches a trigger term. The DC balance point moves with temperature as
+# far as the trigger term.
 SEARCH_STAND_IN = """* model search stand-in
 Vdd vdd 0 1.8
 Vlogic vdd_logic 0 1.8
@@ -511,9 +512,10 @@ Vcrossed crossed_in 0 0
 Vin ref_p 0 dc 0
 Bpolarity polarity 0 v = v(straight_in) > v(crossed_in) ? 1 : -1
 Binput input 0 v = v(polarity) * (v(ref_p) + {cell}) + {amplifier}
-Bterm term 0 v = {trigger} + {drift} * (temper - 27) * v(polarity)
-Bsens_p sens_p 0 v = 1.0 - 0.35 * tanh(40 * v(input))
-Bsens_n sens_n 0 v = 1.0 + 0.35 * tanh(40 * v(input))
+Bmove move 0 v = {drift} * (temper - 27) * v(polarity)
+Bterm term 0 v = {trigger} + v(move)
+Bsens_p sens_p 0 v = 1.0 - 0.35 * tanh(40 * (v(input) - v(move)))
+Bsens_n sens_n 0 v = 1.0 + 0.35 * tanh(40 * (v(input) - v(move)))
 Bdout dout 0 v = time > 95e-9 ? (v(input) > v(term) ? v(vdd) : 0) : 0
 """
 
@@ -550,4 +552,4 @@ def test_sample_searches_find_known_points(tmp_path, cell, amplifier, trigger, d
     # Started near their answers, the searches stay short
     enrollment = sum(1 for read in reads if read["word"].startswith("trig_enroll"))
     assert enrollment <= 12
-    assert len(reads) - enrollment <= 6 * 6
+    assert len(reads) - enrollment == 6 * 2

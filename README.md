@@ -182,7 +182,7 @@ The model bench (`benches/block_model.py`) simulates the block at its corner thr
 | moves of V_cell and V_sa at -40 C, 27 C and 110 C | the same samples searched again at each read temperature at the corner's supply. A read at 27 C and 1.8 V is the enrollment's own simulation, so its move is zero |
 | temperature coefficient of each cell pair | not in the PDK's models. Its sigma is 0.67 thousandths of the offset sigma per kelvin, from the 3.4% of TSID cells that change sign between -40 C and +120 C in "A Reliable Low-area Low-power PUF-based Key Generator", Section II |
 
-The enrollment searches of a sample start from the DC balance point of the amplify state, as in the offsets bench, and each read search starts from the enrollment's point with a first step of 0.125 mV. Every search ends at 0.125 mV, and one that finds no change of bit within 128 mV fails the bench. The 16 samples run one after another on one core, since signoff already runs the corners side by side.
+The enrollment searches of a sample start from the DC balance point of the amplify state, as in the offsets bench, and each read search starts from the enrollment's point moved as far as the DC balance point moved since enrollment, with a first step of 0.125 mV. Every search ends at 0.125 mV, and one that finds no change of bit within 128 mV fails the bench. The 16 samples run one after another on one core, since signoff already runs the corners side by side.
 
 The bench prints the error with and without the last term, the share of masked cells, the step of each block, the blocks that kept fewer than 32 cells, the ones fraction, and the error without masking. The datasheet gives the figures of every corner.
 
