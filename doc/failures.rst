@@ -155,7 +155,7 @@ The offsets bench found each balance point by bisecting complete 100 ns reads ov
 
 A maximum time step of 1 ns in place of 0.5 ns made a read 22% cheaper, but moved the crossed point of sample 1 at tt by 0.125 mV (a read at 2.0625 mV gave 0 in place of 1), so the step stays 0.5 ns.
 
-The table gives the old and the new bench on the same seeds. A run's time is the CPU time of the whole ``signoff sim`` command over its runs. The old and new offsets benches ran side by side on one core each, as did the old and new model benches at tt. At ss_cold the old model bench ran its pool of four on two cores, and the new one ran later on a core of its own beside the new bench at tt, under a different load. A run costs half as much while its reads fell to a third, because a read near its balance point regenerates slowly and takes more time steps than one far from it.
+The table gives the old and the new bench on the same seeds. A run's time is the CPU time of the whole ``signoff sim`` command over its runs. The old and new offsets benches ran side by side on one core each. The old model bench at tt ran on one core beside a new one on another, and the final new benches at tt and ss_cold ran later side by side in the same way. At ss_cold the old model bench ran its pool of four on two cores, under a different load. A run costs half as much while its reads fell to a third, because a read near its balance point regenerates slowly and takes more time steps than one far from it.
 
 .. list-table::
    :header-rows: 1
