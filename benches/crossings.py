@@ -30,6 +30,7 @@ TARGETS = {
     "wrong_bits": ("max", 0),
     "load_g_us": ("min", 0.5),
     "memory_uv": ("max", 100),
+    "bias_margin_mv": ("min", 50),
 }
 
 # column, source bench, figure, run label (None for the plain run)
@@ -45,6 +46,8 @@ COLUMNS = [
     ("C (fF)", "headroom", "side_c_ff", None),
     ("tail Vds (mV)", "headroom", "tail_vds_mv", None),
     ("sense CM (mV)", "headroom", "sense_cm_mv", None),
+    ("bias margin (mV)", "headroom", "bias_margin_mv", None),
+    ("bias device", "headroom", "bias_margin_device", None),
     ("wrong bits", "resolve", "wrong_bits", None),
     ("load G (uS)", "load", "load_g_us", None),
     ("memory (uV)", "memory", "memory_uv", None),
@@ -55,6 +58,7 @@ GAIN_TARGET = 13.0
 WINDOW_NS = 80.0
 
 FIGURES = re.compile(r"^(\w+) (\S+)((?: \S+=\S+)*): (.*)$")
+DEVICE = re.compile(r"^least saturation margin in the bias generator: (\S+)$", re.M)
 
 
 def points():
@@ -108,8 +112,21 @@ def run(bench, point):
     if not runs:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         raise RuntimeError(f"{bench} at {name}: no figure: {' / '.join(tail)}")
+    if bench == "headroom":
+        runs[None]["bias_margin_device"] = bias_device(out / "spec" / bench / f"{name}_vdd_{vdd}" / "run.log")
     print(f"crossings: {bench} at {name} done", flush=True)
     return runs
+
+
+def bias_device(log):
+    """Name of the bias generator's device with the least saturation margin, from a headroom log."""
+    try:
+        found = DEVICE.findall(Path(log).read_text(errors="replace"))
+    except OSError as error:
+        raise RuntimeError(f"{log}: {error}") from error
+    if len(found) != 1 or found[0] == "none":
+        raise RuntimeError(f"{log}: no device with the least saturation margin")
+    return found[0].split(".")[-2]
 
 
 def gain(gm_us, g_us, c_ff):
@@ -170,6 +187,9 @@ def section(title, note, listed, results):
         lines.append(f"   * - {point[0]}")
         for _, bench, figure, label in COLUMNS:
             number = value(results, point, bench, figure, label)
+            if isinstance(number, str):
+                lines.append(f"     - {number}")
+                continue
             text = "not run" if number is None else f"{number:.4g}"
             if figure in TARGETS and missed(figure, number):
                 text += " (miss)"

@@ -14,7 +14,8 @@ Rref vref_src vref 1k
 * Row 4 lies outside the drawn slice, so its devices keep their names for the probes below.
 Xb_high vdd_logic 0 0 vdd_logic vdd_logic high sky130_fd_sc_hd__buf_2
 Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
-xbias vref ref_p ref_n tail low low low low vdd 0 puf_bias
+xbias vref ref_p_bias ref_n tail low low low low vdd 0 puf_bias
+Vin ref_p ref_p_bias dc 0
 xcore ref_p ref_n tail
 + low low low low high low low low low low low low
 + high low low low high low low dout vdd 0 puf_core
@@ -31,6 +32,33 @@ Xb_dout dout 0 0 vdd_logic vdd_logic dout_buf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+
+* balance the sense nodes
+* A mismatched cell drives its sense nodes apart at DC, where the amplify state's gain is high,
+* and leaves one side of the pair in triode. The margins are taken with the input that balances
+* the sense nodes, the state of a cell near its decision. The output rises with the input and
+* has one zero, so operating points bisect it to 20 uV. A DC sweep needs gmin stepping at
+* almost every point when hot on the slow corners.
+set lower = -0.15
+set upper = 0.15
+let count = 0
+while count < 14
+  let middle = ($lower + $upper) / 2
+  set middle = "$&middle"
+  alter Vin dc = $middle
+  op
+  let output = v(xcore.sens_n) - v(xcore.sens_p)
+  if output > 0
+    set upper = $middle
+  else
+    set lower = $middle
+  end
+  let count = count + 1
+end
+let balance = ($lower + $upper) / 2
+alter Vin dc = $&balance
+let balance_mv = 1000 * balance
+print balance_mv
 op
 
 * pair and switches
@@ -44,6 +72,23 @@ let sense_cm_mv = 500 * (v(xcore.sens_p) + v(xcore.sens_n))
 let tail_vds_mv = 1000 * v(tail)
 let pair_gm_us = 1e6 * @m.xcore.xrows.xr4c0.xmp.msky130_fd_pr__nfet_01v8[gm]
 print pair_margin_mv switch_drop_mv sense_cm_mv tail_vds_mv pair_gm_us
+
+* saturation margins of the bias generator
+* Every device that must run saturated is listed, the upper device of each stacked unit
+* among them. The lower one runs in triode by design, as the source half of one long device.
+let bias_margin_mv = 1e9
+set drain = "[vds]"
+set saturation = "[vdsat]"
+set bias_margin_device = none
+foreach device xota.xmbias.msky130_fd_pr__pfet_01v8_lvt xota.xmtail.msky130_fd_pr__pfet_01v8_lvt xota.xmin_ref.msky130_fd_pr__pfet_01v8_lvt xota.xmin_fb.msky130_fd_pr__pfet_01v8_lvt xota.xmload_d.msky130_fd_pr__nfet_01v8_lvt xota.xmload_o.msky130_fd_pr__nfet_01v8_lvt xmirrors.xmdrv.msky130_fd_pr__nfet_01v8_lvt xmirrors.xmmaster.msky130_fd_pr__pfet_01v8 xmirrors.xmref.msky130_fd_pr__pfet_01v8 xmirrors.xmtail_ref.msky130_fd_pr__pfet_01v8 xmirrors.xmcm_feed.msky130_fd_pr__pfet_01v8 xmirrors.xmts.msky130_fd_pr__nfet_01v8 xmirrors.xmcm_a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode0a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode1a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode2a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode3a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode4a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode5a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode6a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode7a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit0a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit1a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit2a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit3a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit4a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit5a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit6a.msky130_fd_pr__nfet_01v8
+  let margin = 1000 * (abs(@m.xbias.$device$drain) - abs(@m.xbias.$device$saturation))
+  if margin < bias_margin_mv
+    let bias_margin_mv = margin
+    set bias_margin_device = $device
+  end
+end
+echo "least saturation margin in the bias generator: $bias_margin_device"
+print bias_margin_mv
 
 * net conductance and capacitance of one side
 * Half an ampere into one side and out of the other gives 1/G volts at low frequency

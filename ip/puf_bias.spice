@@ -27,9 +27,10 @@ XMtail source bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 ad=0.29 as=0.
 
 * input pair
 * The inputs sit at 0.4 V, so only a low-threshold PMOS pair leaves headroom for the tail.
-* L 2 keeps the offset, which scales the reference current, near 1%.
-XMin_ref mirror vref source source sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMin_fb out vr source source sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W 2 L 4 keeps the area, and so the offset, of W 4 L 2, and raises the source by about 60 mV,
+* so that both inputs keep 50 mV over Vdsat at fs, 110 C, where W 4 L 2 left them in triode.
+XMin_ref mirror vref source source sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMin_fb out vr source source sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load mirror
 * low threshold keeps the reference side of the pair out of triode at ff_hot
@@ -49,10 +50,10 @@ XCcomp3 out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .subckt puf_bias_mirrors out vr ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 vdd vss
 
 * loop driver
-* Low threshold fits the OTA output range at ss_cold. W 8 keeps its Vgs, and so the OTA output,
-* low enough that the feedback input stays in saturation at fs, 1.62 V, 110 C, where W 4 left
-* 19 dB of loop gain and the reference 4.6% low.
-XMdrv gate_p out vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Low threshold fits the OTA output range at ss_cold. W 32 keeps the OTA output low enough for
+* the feedback input at fs, 1.62 V, 110 C, and its gm holds the loop gain over 40 dB there,
+* where W 8 gave 35.5 dB with the longer inputs.
+XMdrv gate_p out vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * PMOS mirror, W 4 L 2 per 1 uA
 * Every copy has the same L so that the ratios hold over the corners. The master runs at
@@ -159,12 +160,18 @@ XMdiode7d diode7_mid gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0
 XMts tail gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=37 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * common-mode replica
-* Fed with 13.5 uA, of which the DAC always takes 3.5 uA. The diode is the pair's own device
+* Fed with 13.5 uA, of which the DAC always takes 3.5 uA. The replica is built of the pair's device
 * at the pair's current, so its Vgs follows the pair's over process and temperature, and its
 * source sits on 14 units of the reference resistor, which holds the tail sink's Vds at
 * 2.5 x 14 / 50 x vref = 0.28 V at every corner, because the replica runs at 2.5 times the
 * reference current. 0.26 V left the tail sink 197 mV late in amplify at fs, 1.62 V, 110 C.
-XMcm cm cm cm_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Four pair devices, two in parallel twice in series, halve the single device's 17 mV spread
+* under mismatch. The stack's lower half runs near the pair's own Vds, so its Vgs tracks the
+* pair's within 1 to 9 mV over the corners, against 8 to 20 mV for one diode.
+XMcm_a cm cm cm_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcm_b cm cm cm_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcm_c cm_mid cm cm_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcm_d cm_mid cm cm_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRcm0 cm_source cms1 vss sky130_fd_pr__res_high_po w=1 l=5
 XRcm1 cms1 cms2 vss sky130_fd_pr__res_high_po w=1 l=5
 XRcm2 cms2 cms3 vss sky130_fd_pr__res_high_po w=1 l=5

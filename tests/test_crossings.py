@@ -95,3 +95,24 @@ def test_points_cover_the_range_once():
     names = [point[0] for point in crossings.points()]
     assert len(names) == 41 and len(set(names)) == 41
     assert "fs_1v62_110c_low" in names and math.isclose(crossings.points()[0][2], 1.8)
+
+
+def test_bias_device_is_read_from_the_headroom_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("bias_margin_mv = 5.7e+01\n"
+                   "least saturation margin in the bias generator: xota.xmin_fb.msky130_fd_pr__pfet_01v8_lvt\n")
+    assert crossings.bias_device(log) == "xmin_fb"
+
+
+def test_bias_device_fails_without_a_device(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("least saturation margin in the bias generator: none\n")
+    with pytest.raises(RuntimeError):
+        crossings.bias_device(log)
+    with pytest.raises(RuntimeError):
+        crossings.bias_device(tmp_path / "missing.log")
+
+
+def test_bias_margin_under_its_target_is_a_miss():
+    assert crossings.missed("bias_margin_mv", 49.0)
+    assert not crossings.missed("bias_margin_mv", 51.0)
