@@ -168,9 +168,14 @@ while $pass < 2
     end
     set probe = "$&next"
 
+    * Accept a point near balance only once a slope has been measured, so that a
+    * search whose first point lands there takes another before it ends
     let near = abs($output) - $close
     if near < 0
-      set found = 1
+      let rising = $slope
+      if rising > 0
+        set found = 1
+      end
     end
     let width = $high - $low - 1e-4
     if width < 0

@@ -355,3 +355,22 @@ The table gives the old and the new bench on the same seeds. A run's time is the
 In the offsets bench all 32 balance points of the 16 samples are the same as before, and so are the offsets (sa_offset_sigma 1.1346 mV at tt and 1.1022 mV at ss_cold over 8 samples, cell_offset_sigma 20.133 mV and 20.155 mV) and latched_in_amplify (0 in every sample). With the planted fault ``minimum_latch_pair`` the 12 balance points of 6 samples at tt are the same too (sa_offset_sigma 2.560 mV), and the straight search takes 6 to 10 reads. The model bench at tt prints the same 44 figures. At ss_cold 14 of 16 samples are the same. Samples 2 and 14 had fallen outside the old read window and were searched again over wider spans, whose grids are half a step off the new ones, and their offsets differ by 0.031 mV. One point differs by more than a step. The crossed point of sample 2 at 27 C and 1.62 V reads 28.8125 mV against 28.625 mV, because the triggered bit is not monotonic there: inputs of 28.5625, 28.6875, 28.75 and 28.875 mV read 1, 0, 1 and 0, in either order of reads. Over the corner, cell_sigma_mv moved from 26.7096 to 26.7077 mV, sa_sigma_mv from 1.1479 to 1.1487 mV, the shifts by at most 0.011 mV, and error_pct (0%), masked_pct (23.86%) and kept_bits (804) are unchanged. Shown by ``signoff sim signoff/puf.toml offsets --corner tt --samples 8`` and ``--corner ss_cold --samples 8``, and ``signoff sim signoff/puf.toml model --corner tt`` and ``--corner ss_cold``, on the new benches, on commit d2e09b9 for the old offsets bench and on commit 91a8f0f, which holds the old model bench, for the old model bench.
 
 The preselect_cells bench searched each of its two cells by 11 reads over 128 mV either side of zero. Its search now starts at the DC balance point of the whole core's amplify state (5 to 7 operating points), where both cells' triggered points lay 0.15 mV below on average and within 0.75 mV, and takes 4 to 6 reads. On 8 samples at ss_cold the 16 offsets, the step codes and the bad_cells count (0) are the same as before, and a run takes 53.1 s of CPU time against 61.0 s, since the code sweep of 1500 ns for each cell is left as it was. Shown by ``signoff sim signoff/puf.toml preselect_cells --corner ss_cold --samples 8`` on commit 91a8f0f, which holds the old bench, and on the new bench, each on two or three cores.
+
+Tail sink under the replica's mismatch
+--------------------------------------
+The common mode of the references came from one replica of a pair device (W 0.42 um, L 0.5 um), whose own threshold spread of about 17 mV went straight into the tail sink's Vds. With the headroom bench taken at each cell's balance point, 40 samples at fs_hot_low_supply gave a tail Vds of 194.4 mV to 263.4 mV (sigma 18.4 mV), under the 200 mV target, and a pair margin of 88.1 mV to 190.0 mV (sigma 22.1 mV), on the circuit of commit d2e09b9. The replica is now four pair devices, two in parallel twice in series, at the same current. Its area halves the spread, and its lower half runs near the pair's own Vds, so its Vgs follows the pair's within 1 mV to 9 mV over the five processes at -40 C, 27 C and 110 C, against 8 mV to 20 mV for one diode (operating points of single devices at 10 uA with the source at 0.26 V). Over the same 40 samples the tail Vds is 231.7 mV to 292.2 mV (sigma 14.6 mV) and the pair margin 65.7 mV to 154.5 mV. Shown by ``signoff sim signoff/puf.toml headroom --corner fs_hot_low_supply --samples 40``, before and after.
+
+OTA inputs at the edge of triode when hot on fs
+-----------------------------------------------
+At fs, 1.62 V, 110 C with low passives the OTA's feedback input XMin_fb had 3.2 mV less Vsd than its Vsdsat, because its drain, the OTA output, sits at the loop driver's Vgs (538.6 mV) while the input pair's source was at 751.5 mV. At 1.98 V the reference input XMin_ref, whose drain is the load mirror's diode, was 1.85 mV into triode. The loop gain there was 28.2 dB against 48.8 dB at tt. Four attempts were run, each through headroom (least saturation margin of the bias generator) and bias_loop at the five corners:
+
+- Loop driver W 32 um and load mirror W 8 um: the inputs kept 93.5 mV, but the phase margin fell to 57.1 degrees at sf_cold_passives_low, because the wider mirror's pole moved close to the crossing, and the loop gain was 38.0 dB at fs_hot_low_supply.
+- Input pair W 2 um L 4 um in place of W 4 um L 2 um, the same area and so the same offset, with the driver at W 8 um: the inputs kept 57.5 mV and 63.7 mV and the phase margin was 74.5 to 78.6 degrees, but the loop gain was 35.5 dB at fs_hot_low_supply.
+- The longer inputs with the driver at W 16 um: 39.9 dB at fs_hot_low_supply.
+- The longer inputs with the driver at W 32 um, which is kept: the loop gain is 42.6 dB to 51.9 dB, the phase margin 70.0 to 74.2 degrees, and the inputs keep 68.4 mV at 1.62 V and 63.6 mV at 1.98 V on fs at 110 C. The unequal drains of the input pair leave the reference 405.0 mV at fs_hot_low_supply, 1.2% above vref, which moves the step and the tail current by as much.
+
+Shown by ``signoff sim signoff/puf.toml headroom`` and ``bias_loop`` at each corner on each attempt.
+
+Headroom balance found on the wrong branch by a DC sweep
+--------------------------------------------------------
+The first balance search of the headroom bench was a DC sweep of the series input. Under the sign-off options nearly every point needed gmin stepping, which took about 90 s a run, and at fs_hot_low_supply on sample 1 it returned a zero at -11.2 mV where the transfer crosses at +18.1 mV. With 500 iterations a point the sweep converged at fs, but at ss, 1.62 V, 110 C it still stepped gmin at 104 points and took a minute a run. The bench now bisects the input with 14 operating points, which takes about 8 s a run at every corner. Shown by ``signoff sim signoff/puf.toml headroom --corner fs_hot_low_supply --samples 40`` and ``--corner ss_cold --at temp=110 --samples 40``.

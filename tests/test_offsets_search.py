@@ -98,3 +98,13 @@ def test_no_balance_point_is_an_error(tmp_path):
     assert "error: no straight balance point" in log
     with pytest.raises(ValueError, match="no bracket"):
         offsets.measure_offsets(tmp_path / "offsets_trace.txt", VDD)
+
+
+def test_balance_at_the_first_point(tmp_path):
+    print("DC term of 20 uV, within the closing tolerance at the first operating point")
+    log = run_search(tmp_path, 0.0, 0.0, dc_term=2e-5, straight_term=2e-5, crossed_term=2e-5)
+    assert "error" not in log.lower()
+    dc = re.search(r"^dc_straight_mv\s*=\s*(\S+)", log, re.M)
+    assert dc and float(dc.group(1)) == pytest.approx(0.02, abs=0.01)
+    figures = offsets.measure_offsets(tmp_path / "offsets_trace.txt", VDD)
+    assert figures["cell_mv"] == pytest.approx(0.0, abs=0.063)

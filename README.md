@@ -86,6 +86,9 @@ The project's own rows are:
 | preselect_cells, 8 samples | 0 cells | ss_cold |
 | supply_step_reads | 0 bits | tt, ss_cold |
 | supply_step_offset | at most 25% | tt, ss_cold |
+| tail_sink_headroom_mismatch, 40 samples, at the cell's balance point | at least 200 mV in every sample | fs_hot_low_supply |
+| pair_headroom_mismatch, 40 samples, at the cell's balance point | at least 50 mV in every sample | ss_cold and sf_cold_passives_low at 110 C |
+| bias_loop_gain, at 10 Hz | at least 40 dB | every corner |
 | bias_step_offset | at most 25% | tt, ss_cold |
 | sense_wiring_balance (slice) | at most 1% | extraction |
 | column_wiring_balance (slice) | at most 3% | extraction |
@@ -169,13 +172,13 @@ The slice is mirror-symmetric about its vertical axis, with the p side of every 
 | puf_colsw | `ip/puf_colsw.spice` | two nfet_01v8_lvt column switches (W 2 um) |
 | puf_sa | `ip/puf_sa.spice` | pfet_01v8_lvt diode and cross-coupled pairs, each device four W 8 um fingers in wells tied to its source, each with four equal res_high_po degeneration segments; diode-branch switches with always-on replicas in the cross branches; standard-threshold cross bypass; nfet_01v8_lvt latch pair with a footer switched by trig; precharge of the sense nodes and of the four degeneration source nodes to the supply |
 | puf_latch | `ip/puf_latch.spice` | static latch with gate-only inputs, transparent while capture is high |
-| puf_bias | `ip/puf_bias.spice` | reference loop (OTA with its own resistor bias, R_ref of 50 res_high_po units, compensation of four MiM units to vss), mirrors, common-mode replica (the pair's own device at the pair's current on 14 R_ref units, which holds the tail sink at 0.28 V), R_p and R_n of four R_ref units each, 7-unit pre-selection DAC of stacked units, 20 uA tail sink |
+| puf_bias | `ip/puf_bias.spice` | reference loop (OTA with its own resistor bias and a W 2 um L 4 um low-threshold input pair, a W 32 um loop driver, R_ref of 50 res_high_po units, compensation of four MiM units to vss), mirrors, common-mode replica (four pair devices, two in parallel twice in series, at the pair's current on 14 R_ref units, which holds the tail sink at 0.28 V), R_p and R_n of four R_ref units each, 7-unit pre-selection DAC of stacked units, 20 uA tail sink |
 | puf_slice | `ip/puf_slice.spice` | puf_sa, 4 puf_colsw and rows 0 to 3, drawn by `layout/puf_slice.py` |
 | puf_rows | `ip/puf_rows.spice` | rows 4 to 11 |
 | puf_core | `ip/puf_core.spice` | puf_slice, puf_rows, puf_latch and the estimated wire loads of the routes outside the slice |
 | puf_block | `ip/puf_block.spice` | puf_bias and puf_core |
 
-The common mode of ref_p and ref_n is the Vgs of a replica of one pair device at the pair's current plus a fixed 0.28 V, set by the reference current in 14 units of the reference resistor. The replica follows the pair over process and temperature, so the tail sink keeps 0.28 V at every point of the range and the rest of the headroom goes to the pair. A diode of another length, as in the first cut, left the tail 430 mV where 200 mV is enough and put the pair in triode when hot at the low supply (`make crossings` on commit 3d81ce9, see `doc/failures.rst`).
+The common mode of ref_p and ref_n is the Vgs of a replica of the pair's device at the pair's current plus a fixed 0.28 V, set by the reference current in 14 units of the reference resistor. The replica follows the pair over process and temperature, so the tail sink keeps 0.28 V at every point of the range and the rest of the headroom goes to the pair. The replica is four pair devices, two in parallel twice in series, so that its own mismatch is half that of one device and its lower half runs near the pair's Vds. A diode of another length, as in the first cut, left the tail 430 mV where 200 mV is enough and put the pair in triode when hot at the low supply (`make crossings` on commit 3d81ce9, see `doc/failures.rst`).
 
 The row and column switches are nfet_01v8_lvt rather than nfet_01v8. A standard-threshold switch passes at most the supply minus its threshold, which put the pair in triode at ff_hot with a 1.62 V supply (see `doc/failures.rst`). The level puf_core exists so that the benches can place a source in series with ref_p between puf_bias and the array.
 
@@ -278,7 +281,7 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | amplify | amplified_output | codes +5 and -5 on cell r0c0, output at 90 ns referred to exactly 5 mV by the forced offset measured in the same run |
 | resolve | resolve_2mv | +-2 mV as codes +-2 and from a series source at code 0, on the four corner cells |
 | memory | precharge_memory | four reads of one mismatch-free cell, codes +5, 0, -5, 0. Half the difference of the two code-0 outputs, referred to the input by the mean gain of the two forced reads, is the memory of the previous bit (memory_signed_uv, positive when the previous bit is reinforced) |
-| headroom | pair_headroom, pair_headroom_fast_low_supply, switch_drop | operating point of the amplify state on cell r4c0, which lies outside the slice so that its devices keep their names. Also prints the net conductance and capacitance of a side (net_g_us, side_c_ff) from the impedance of the sense nodes |
+| headroom | pair_headroom, pair_headroom_fast_low_supply, pair_headroom_hot_low_supply, pair_headroom_mismatch, tail_sink_headroom_mismatch, switch_drop | operating point of the amplify state on cell r4c0, which lies outside the slice so that its devices keep their names, with the series input in ref_p bisected by 14 operating points to the cell's balance point (balance_mv), so that a mismatched cell's sense nodes do not part at DC. Also prints the least saturation margin of the bias generator's devices that must run saturated (bias_margin_mv) and names the device in its log. Also prints the net conductance and capacitance of a side (net_g_us, side_c_ff) from the impedance of the sense nodes |
 | load | load_conductance | the sense amplifier alone, with two equal DC sinks of 8, 10 and 12 uA in place of the pair, so the net conductance is the load's own. The least of the three is printed |
 | noise | input_noise | `.noise` in the amplify state, source in series with ref_p, integrated from 1 Hz to 6.25 MHz |
 | offsets | cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, to 0.125 mV. Each search starts from the DC balance point of the amplify state, found from operating points (dc_straight_mv, dc_crossed_mv). The straight search first reads 0.25 mV below its DC point, then steps away from that read, 0.5 mV first and doubling, until the bit changes, and bisects. The crossed search starts from its DC point moved as far as the straight point moved from its own, with a first step of 0.125 mV. The reads lie on the grid of a bisection over 128 mV either side of zero, so a search finds the same point as that bisection. A search that passes 128 mV without a change of bit, or ends wider than 0.125 mV, fails the sample. Half the sum is the sense amplifier's offset and half the difference is the cell's. Also counts reads that latched during amplify, in both searches. The crossed switch exists only here, so this bench places the cell, the switches and the sense amplifier as schematic blocks |
@@ -286,7 +289,7 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | preselect_cells | preselect_cells | on each mismatch sample at ss_cold, cells r0c0 and r5c2 are found at their balance point to 0.125 mV by complete triggered reads through a series source in ref_p. The first read is at the DC balance point of the amplify state, and the search then steps away from it, 0.5 mV first and doubling, until the bit changes, and bisects on the grid of a bisection over 128 mV either side of zero. Each cell is then left 3.4 mV and -4.6 mV from it and read at all 15 codes. A cell whose bit toggles more than once, or steps more than one code from the code its residual predicts with a 1 mV step, counts. This is the behaviour of Table II of "A Reliable Low-area Low-power PUF-based Key Generator" |
 | supply_step | supply_step_reads, supply_step_offset | whole block, 36 reads of codes +1, -1, +7, -7 at addresses 7 k modulo 48, with the read sequencer's edges from pulse and PWL sources through buf_2 drivers, while vdd (logic buffers included) rises from 1.62 V to 1.98 V in 80 ns during read 14 and falls back during read 31. The forced offset v(ref_p) - v(ref_n) at each trigger is compared with its settled value at the same code and supply, the mean of the reads at least 700 ns after the start or the rise and before the next edge. The codes are read back from the psel pins. Also counts the reads whose buffered dout, as trig falls, is missing or does not follow the sign of the code (`benches/post/supply_step.py`) |
 | bias_step | bias_step_offset | whole block with the core held in amplify on cell r4c0, codes +1, -1, +7 in turn every 100 ns through buf_2 drivers on the stepping supply, while vdd rises from 1.62 V to 1.98 V in 80 ns at 1238 ns and falls back at 2538 ns. The forced offset v(ref_p) - v(ref_n) is sampled 90 ns into each code and judged as in supply_step (`benches/post/bias_step.py`) |
-| bias_loop | bias_loop_phase_margin | reference loop broken at the OTA output |
+| bias_loop | bias_loop_phase_margin, bias_loop_gain | reference loop broken at the OTA output; the loop gain at 10 Hz is dc_loop_gain_db |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
 | population | ones_fraction (stretch) | whole block reads all 48 cells in address order at code 0, 10 mismatch samples. The phase, row and column inputs are pulse sources through the same buf_2 drivers, with the read sequencer's edges, and each bit is taken from the buffered dout as trig falls (`benches/post/population.py`) |
 | sequencer | sequencer_bench | puf_ctrl in Icarus with a stand-in for the block, which answers each read from a table of bits written by the model for 22 typical blocks and for forced blocks that stop at each step from 7 to 1 and fail. Each case is enrolled twice without reset, the second time from the table of the next case (the last case from the table of the first), with the read counts cleared in between. In each case enroll_start is pulsed once while enrollment is busy, on read 6 of cell 20 in the first step below 7, or in step 7 of the second enrollment when the first stops at step 7. Counts each mask, step, fail flag or done strobe of either enrollment that differs from the model's own enrollment of the same bits, a change of step or mask or a read of another cell or code in the four reads after that pulse, a 17th read of a cell at one code, a read at a code that the returned step rules out, a SoC read accepted while enrollment is busy, a wrong SoC bit, and an enrollment without done within 150,000 cycles. Prints the number of cases and the steps that they reach (`benches/sequencer.py`) |
