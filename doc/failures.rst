@@ -374,3 +374,7 @@ Shown by ``signoff sim signoff/puf.toml headroom`` and ``bias_loop`` at each cor
 Headroom balance found on the wrong branch by a DC sweep
 --------------------------------------------------------
 The first balance search of the headroom bench was a DC sweep of the series input. Under the sign-off options nearly every point needed gmin stepping, which took about 90 s a run, and at fs_hot_low_supply on sample 1 it returned a zero at -11.2 mV where the transfer crosses at +18.1 mV. With 500 iterations a point the sweep converged at fs, but at ss, 1.62 V, 110 C it still stepped gmin at 104 points and took a minute a run. The bench now bisects the input with 14 operating points, which takes about 8 s a run at every corner. Shown by ``signoff sim signoff/puf.toml headroom --corner fs_hot_low_supply --samples 40`` and ``--corner ss_cold --at temp=110 --samples 40``.
+
+DC balance search ended at its first point
+------------------------------------------
+On the circuit with the four-device replica, sample 11 at tt has a straight DC balance point within 0.02 mV of zero, so the first operating point of the offsets bench's search, at 0 V, already had less than 1 mV of output. The search stopped there before it had measured a slope, and its check that the output rises through the point failed the run. The model bench's sample 11 failed the same way at four corners, so cell_offset_sigma, sa_offset_sigma, latched_in_amplify and error_after_masking gave no value. The searches of the offsets, preselect_cells and model benches now accept a point near balance only once a slope has been measured. Sample 11 then gives a cell offset inside the spread of the others and no latched read. Shown by ``signoff run signoff/puf.toml --only spec`` on commit 27997c5 and ``signoff sim signoff/puf.toml offsets --corner tt --samples 12`` after the change, and by the test of a balance at the first point in ``tests/test_offsets_search.py``.
