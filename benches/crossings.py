@@ -106,7 +106,7 @@ def run(bench, point):
     name, _, vdd, _, _ = point
     out = RUNS / f"{bench}.{name}"
     command = ["signoff", "sim", str(CONFIG), bench, "--corner", name, "--at", f"vdd={vdd}",
-               "-j", "1", "--out", str(out)]
+               "-j", "1", "--samples", "0", "--out", str(out)]
     result = subprocess.run(command, capture_output=True, text=True, timeout=3600)
     runs = parse(result.stdout, bench)
     if not runs:

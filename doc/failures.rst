@@ -141,6 +141,8 @@ Planted latch-pair fault no longer caught
 -----------------------------------------
 In the clean-clone run of commit 588773c the planted fault ``minimum_latch_pair`` (the NMOS latch pair at the minimum nfet_01v8 size) gave a sense amplifier sigma of 3.02 mV at tt over 40 samples, under the 3.2 mV limit, so the faults check failed. The design itself gives 1.28 mV. The stacked DAC units added devices ahead of the sense amplifier in the netlist, so every sample now draws other mismatch values, and the fault's figure moved from 6.7 mV in the first cut to 3.02 mV. The fault is kept as it is, as a listed miss in ``signoff/pending``. Shown by ``.ci/run`` on a clean clone of commit 588773c (faults 4 of 5).
 
+The four-device replica of the references' common mode moved the draws again, and the fault now gives 3.83 mV at tt over 40 samples, over the limit, so it is caught and has left the pending list. How far it lands over the limit depends on the draws, not on the fault, which is unchanged. Shown by ``signoff run signoff/puf.toml --only faults`` on commit bd5df5a.
+
 CI far over its 30 minutes
 --------------------------
 The clean-clone run of commit 588773c took 94 minutes on 8 cores, with ``make crossings`` sharing the machine for its first 20 minutes. The spec stage of the block took 71 minutes and the faults stage 16 minutes. The fifth corner, the offsets bench's 40 samples at four corners, the 80 preselect samples and the 8 preselect_cells samples (about 2 minutes each on one core) make most of the growth. No run without the sweep beside it has been timed yet, and the time has not been cut. Shown by ``.ci/run`` on a clean clone of commit 588773c.
