@@ -36,27 +36,27 @@ Every figure names its source: the extracted layout of the drawn core slice with
      - 0% (every corner)
      - model, 1056 cells
    * - Cells masked at enrollment
-     - 23.7%
-     - 24.5% (sf_cold_passives_low)
+     - 28.9%
+     - 29.2% (sf_cold_passives_low)
      - model, 1056 cells
    * - Output before the trigger for 5 mV
-     - 117.3 mV
-     - 58.7 mV (fs_hot_low_supply)
+     - 117.2 mV
+     - 58.3 mV (fs_hot_low_supply)
      - extracted
    * - Input-referred noise (estimate from .noise)
-     - 493 uV
+     - 492 uV
      - 512 uV (ff_hot)
      - extracted
    * - Cell offset sigma
-     - 23.5 mV
+     - 23.6 mV
      -
      - schematic, 40 samples
    * - Sense amplifier offset sigma
-     - 1.28 mV
-     - 1.42 mV (sf_cold_passives_low)
+     - 1.16 mV
+     - 1.28 mV (sf_cold_passives_low)
      - schematic, 40 samples
    * - Supply current while reading
-     - 58.2 uA
+     - 58.5 uA
      -
      - extracted
    * - Read time
@@ -226,7 +226,7 @@ Each enrollment read takes 12 cycles, because the sequencer starts a read once t
 Characteristics
 ---------------
 
-The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and two points of the range that the sweep in ``doc/crossings.rst`` found worst for the sensing path: sf_cold_passives_low (sf, 1.62 V, -40 C, resistors and capacitors low) and fs_hot_low_supply (fs, 1.62 V, 110 C, resistors and capacitors low). A row held at a supply or temperature other than its corner's (an ``at`` row) stands in its corner's column. All figures come from the sign-off run of 2026-12-22 on a clean clone of commit 588773c, made by ``.ci/run`` (``make test``). ``signoff run signoff/puf_slice.toml`` ended in SIGNOFF PASS. In ``signoff run signoff/puf.toml`` the spec stage passed 40 of 40 items in 71 minutes on 8 cores, while ``make crossings`` shared the machine for its first 20 minutes, and its faults stage caught four of the five faults it runs. ``minimum_latch_pair`` was not caught (3.02 mV against 3.2 mV), so that run ended in SIGNOFF FAIL. The fault now stands in ``signoff/pending`` as a listed miss, which makes the verdict SIGNOFF OPEN; no run has shown that yet. The logic rows have no process corner and stand in the tt column.
+The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and two points of the range that the sweep in ``doc/crossings.rst`` found worst for the sensing path: sf_cold_passives_low (sf, 1.62 V, -40 C, resistors and capacitors low) and fs_hot_low_supply (fs, 1.62 V, 110 C, resistors and capacitors low). A row held at a supply or temperature other than its corner's (an ``at`` row) stands in its corner's column. All figures come from the sign-off run of 2026-12-23 on a clean clone of commit 7e0d509, made by ``.ci/run`` (``make test``), in which both ``signoff run signoff/puf_slice.toml`` and ``signoff run signoff/puf.toml`` ended in SIGNOFF PASS.
 
 .. include:: rows.rst
 

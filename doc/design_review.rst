@@ -282,3 +282,13 @@ Review of the range repairs
      - Loses margin
      - The input pair is W 2 um L 4 um, which keeps its area and raises its source, and the loop driver is W 32 um. Both inputs keep at least 63.6 mV over Vdsat on fs at 110 C, and the loop gain is at least 42.6 dB at the five corners with 70.0 to 74.2 degrees of phase margin.
      - bias_loop_gain at every corner. The headroom bench prints the least saturation margin in the bias generator (bias_margin_mv) and names its device, and ``make crossings`` prints both at every point.
+   * - 40
+     - A clean clone of commit d2e09b9 took 47 minutes on 8 cores (spec stage 1997 s, faults stage 653 s). The population bench and the supply-step bench co-simulated the sequencer although neither figure depends on it, the model bench ran a pool of four in each of its five runs, and the offsets and model searches bisected from far off.
+     - Time budget
+     - Population and supply_step drive the sequencer's edges from pulse and PWL sources, the compensation fault moved to the short bias_step bench, the searches start from the DC balance point, the model bench has no pool, and four transients take a 0.5 ns step in place of 50 ps. Every row, corner, sample count and limit is kept, and each replaced bench was run old and new at two corners.
+     - The clean-clone run of commit 7e0d509: 33 min 25 s (spec stage 1349 s, faults stage 431 s), still over 30 minutes and listed in ``signoff/pending``. The comparisons are in ``doc/failures.rst``.
+   * - 41
+     - 30 minutes on 8 cores is 240 core-minutes, and the sample counts of commit d2e09b9 took more than that before the open work adds the model's 2200 blocks and 40 samples, a third Liberty corner and the drawn blocks.
+     - Time budget
+     - ``doc/budget.py`` sums each bench's runs in core-minutes from a finished sign-off run, and the README keeps its table with the run that made it.
+     - The table of the clean-clone run of commit 7e0d509 in the README: 202 core-minutes of run spans on a fully loaded machine, 194.6 core-minutes of user time for the whole of ``.ci/run``.

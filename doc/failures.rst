@@ -380,3 +380,7 @@ The first balance search of the headroom bench was a DC sweep of the series inpu
 DC balance search ended at its first point
 ------------------------------------------
 On the circuit with the four-device replica, sample 11 at tt has a straight DC balance point within 0.02 mV of zero, so the first operating point of the offsets bench's search, at 0 V, already had less than 1 mV of output. The search stopped there before it had measured a slope, and its check that the output rises through the point failed the run. The model bench's sample 11 failed the same way at four corners, so cell_offset_sigma, sa_offset_sigma, latched_in_amplify and error_after_masking gave no value. The searches of the offsets, preselect_cells and model benches now accept a point near balance only once a slope has been measured. Sample 11 then gives a cell offset inside the spread of the others and no latched read. Shown by ``signoff run signoff/puf.toml --only spec`` on commit 27997c5 and ``signoff sim signoff/puf.toml offsets --corner tt --samples 12`` after the change, and by the test of a balance at the first point in ``tests/test_offsets_search.py``.
+
+CI still over its 30 minutes after the short benches
+----------------------------------------------------
+A clean clone of commit d2e09b9 took 47 minutes on 8 cores (spec stage 1997 s, faults stage 653 s), with a process pool in each model run and the population and supply-step benches co-simulating the sequencer. With the short benches, the searches started near their answers and the pool gone, a clean clone of commit 7e0d509 took 33 min 25 s (spec stage 1349 s, faults stage 431 s), although it also runs the 128 headroom runs and the bias_step bench added with the bias margins. That misses the 30-minute aim by 3.4 minutes. The spec stage keeps all eight cores busy for 202 core-minutes of run spans, of which the model bench takes 40, the offsets bench 29, the read bench 24, the population bench 22, the headroom bench 15 and the preselect_cells and preselect benches 14 and 13. The faults stage is as long as its slowest fault, ``minimum_latch_pair``, whose copy runs its 40 offsets samples one after another in 430 s. The time is listed in ``signoff/pending``. Shown by ``.ci/run`` on a clean clone of commit 7e0d509 and ``python3 doc/budget.py`` on its folders.

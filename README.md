@@ -36,19 +36,22 @@ make test     # measurement and logic tests, then the whole sign-off run
 
 ## Results
 
-Every row of the specification and of the project's own checks is given with its figure at each of the five corners in the datasheet (`doc/datasheet.rst`, Characteristics), in a table that `doc/tables.py` writes from a sign-off run. The last such run is `.ci/run` on a clean clone of commit 588773c, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice extracted in the block. `signoff run signoff/puf_slice.toml` ended in SIGNOFF PASS. In `signoff run signoff/puf.toml` the spec stage passed 40 of 40 items in 71 minutes on 8 cores, while `make crossings` shared the machine for its first 20 minutes, and its faults stage caught four of the five faults it runs. `minimum_latch_pair` was not caught (3.02 mV against 3.2 mV), so that run ended in SIGNOFF FAIL. The fault now stands in `signoff/pending` as a listed miss, which makes the verdict SIGNOFF OPEN; no run has shown that yet.
+Every row of the specification and of the project's own checks is given with its figure at each of the five corners in the datasheet (`doc/datasheet.rst`, Characteristics), in a table that `doc/tables.py` writes from a sign-off run. The last such run is `.ci/run` on a clean clone of commit 7e0d509, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice extracted in the block. Both ended in SIGNOFF PASS: the slice's six checks, and the block's spec stage with 44 of 44 items and its faults stage with all five faults caught. The datasheet's tables and curves come from that run.
 
 Every bench that reaches the core through puf_slice simulates its extraction, with rows 4 to 11, the bias generator and the output latch as schematics. The offsets, preselect_cells and load benches place their blocks as schematics. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples, preselect_cells 8.
 
-The whole range of the specification (every process of the kit at 1.62 V and 1.98 V, -40 C and 110 C, with passives low and high) is swept by `make crossings`, outside CI, on the amplify, headroom, resolve, load and memory benches. `doc/crossings.rst` holds the sweep before and after the repairs of this version. These are the worst figures of each, from the extracted slice with the other blocks as schematics:
+The whole range of the specification (every process of the kit at 1.62 V and 1.98 V, -40 C and 110 C, with passives low and high) is swept by `make crossings`, outside CI, on the amplify, headroom, resolve, load and memory benches. `doc/crossings.rst` holds the sweep before and after the repairs, and again after the bias margins of this version. These are the worst figures of each, from the extracted slice with the other blocks as schematics:
 
-| Figure | Target | Before (3d81ce9) | After (7d95fc5) |
-|---|---|---|---|
-| output for 5 mV | at least 50 mV (limit), 65 mV (target) | 47.5 mV, sf, 1.62 V, 110 C, low | 58.7 mV, fs, 1.62 V, 110 C, low |
-| the same, both references 30 mV high | the same | 40.5 mV, sf, 1.62 V, 110 C, low | 58.0 mV, fs, 1.62 V, 110 C, low |
-| pair Vds over Vdsat | at least 50 mV | -40.5 mV, ss, 1.62 V, 110 C, low | 107.5 mV, same point |
-| resolve_2mv | 0 wrong bits | 0 | 0 |
-| precharge memory | at most 100 uV | 3.9 uV | 3.9 uV |
+| Figure | Target | Before (3d81ce9) | After the repairs (7d95fc5) | After the bias margins (883e522) |
+|---|---|---|---|---|
+| output for 5 mV | at least 50 mV (limit), 65 mV (target) | 47.5 mV, sf, 1.62 V, 110 C, low | 58.7 mV, fs, 1.62 V, 110 C, low | 58.3 mV, same point |
+| the same, both references 30 mV high | the same | 40.5 mV, sf, 1.62 V, 110 C, low | 58.0 mV, fs, 1.62 V, 110 C, low | 57.4 mV, same point |
+| pair Vds over Vdsat | at least 50 mV | -40.5 mV, ss, 1.62 V, 110 C, low | 107.5 mV, same point | 85.7 mV, same point |
+| least saturation margin in puf_bias | at least 50 mV | not swept | not swept | 63.6 mV, XMin_ref, fs, 1.98 V, 110 C, low |
+| resolve_2mv | 0 wrong bits | 0 | 0 | 0 |
+| precharge memory | at most 100 uV | 3.9 uV | 3.9 uV | 3.9 uV |
+
+The four-device replica of the bias margins raises the tail sink's Vds by about 16 mV, which the pair's margin gives up, so the pair keeps 85.7 mV at its worst point against 107.5 mV before. The sweep after the bias margins ran on commit 883e522 with the sweep's own fix (no mismatch samples) and an edit of `signoff/pending` uncommitted, which the generator reports as a change. Its circuits and benches are those of 7e0d509.
 
 The specification's limits hold at every point after the repairs. Two design targets do not: 65 mV for 5 mV at the fs points at 110 C, where the load's own net conductance sets the gain, and 100 mV across the row and column switches at the 32 points where the switches saturate as cascodes. Both are listed in `signoff/pending`, which `make test` prints, with their best figures. `doc/failures.rst` records the attempts and the reasons. Nothing of the specification is unbuilt.
 
@@ -118,43 +121,59 @@ CI must finish within 30 minutes on 8 cores, which is 240 core-minutes for the t
 python3 doc/budget.py build/signoff/puf_slice build/signoff/puf
 ```
 
-The table has a row for each bench of the spec stage with its number of runs, a row for each planted fault (its patch, its build and the runs of its copy), and a row for each other check, timed by the seconds in `report.json`. Add `--rst` for an RST list table. A bench that starts a pool of its own, such as the model bench with four samples at a time, is counted one core for each sample folder. The flow runs OpenROAD on two threads, and its span understates its core time (97 s of span against 137 s of CPU at tt). The script stops with an error when a folder is missing, holds no runs, or has a run whose files all carry one time.
+The table has a row for each bench of the spec stage with its number of runs, a row for each planted fault (its patch, its build and the runs of its copy), and a row for each other check, timed by the seconds in `report.json`. Add `--rst` for an RST list table. A bench that starts a pool of its own would be counted one core for each sample folder, though no bench does so now. The flow runs OpenROAD on two threads, and its span understates its core time (97 s of span against 137 s of CPU at tt). The script stops with an error when a folder is missing, holds no runs, or has a run whose files all carry one time.
 
-The slice's last run gave:
+The last clean-clone run of `.ci/run` (commit 7e0d509, 8 cores, nothing else on the machine, empty HOME, read-only shared/ beside it) took 33 min 25 s and ended in SIGNOFF PASS for both configurations. It used 194.6 core-minutes of user time.
+
+| Stage | Wall time |
+|---|---|
+| installs, pytest (369 tests) and mutations (71 of 71 caught) | about 4 min |
+| `signoff run signoff/puf_slice.toml` | about 0.5 min |
+| `signoff/puf.toml`, spec stage (44 of 44 items) | 1349 s |
+| `signoff/puf.toml`, faults stage (5 of 5 caught) | 431 s |
+| Total | 33 min 25 s |
+
+The run misses the 30-minute aim by 3.4 minutes, and its two stages of `signoff/puf.toml` take 29.7 minutes against the 20 minutes that the open work needs. The spec stage keeps all eight cores busy, so it shortens only with fewer core-minutes. The faults stage runs its five faults side by side, and `minimum_latch_pair` sets its length, because its copy runs the 40 offsets samples one after another (430 s). `doc/budget.py` gave this table from the run's folders. Spans on a fully loaded machine are about twice the time of a run on a free core (a read takes 134 s alone and 285 s to 308 s here), so the table overstates the core time.
+
+From `signoff run` of puf_slice in /tmp/ci/main/build/signoff/puf_slice (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 04:06 UTC).
+From `signoff run` of puf in /tmp/ci/main/build/signoff/puf (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 04:35 UTC).
 
 | Configuration | Stage | Bench or check | Runs | Core-minutes |
 |---|---|---|---:|---:|
 | puf_slice | check | lock |  | < 0.01 |
-| puf_slice | check | drc |  | 0.05 |
-| puf_slice | check | lvs |  | 0.01 |
-| puf_slice | check | pex |  | 0.01 |
-| puf_slice | spec | amplify | 3 | 0.21 |
+| puf_slice | check | drc |  | 0.10 |
+| puf_slice | check | lvs |  | 0.02 |
+| puf_slice | check | pex |  | 0.02 |
+| puf_slice | spec | amplify | 3 | 0.35 |
 | puf_slice | spec | wiring | 1 | < 0.01 |
-| puf_slice | faults | sens_p_detour (wiring) | 1 | 0.02 |
-| Total |  |  | 5 | 0.31 |
-
-No whole run of `signoff/puf.toml` has been timed on this version. The table below estimates it from one run of each bench at tt and at ss_cold, each timed by its folder's span with two runs at once on a shared machine, times the runs of a full sign-off. The offsets, model, preselect_cells, population and supply_step benches are not in it.
-
-| Bench | Runs | One run, tt | One run, ss_cold | Estimate, core-minutes |
-|---|---:|---:|---:|---:|
-| read | 5 | 134.4 s | 137.9 s | 11.3 |
-| preselect | 85 | 4.7 s | 5.0 s | 6.9 |
-| flow | 1 | 96.7 s | | 1.6 |
-| resolve | 5 | 18.4 s | 19.1 s | 1.6 |
-| sequencer | 1 | 35.5 s | | 0.6 |
-| startup | 5 | 6.0 s | 6.1 s | 0.5 |
-| amplify | 9 | 3.2 s | 3.0 s | 0.5 |
-| memory | 5 | 5.2 s | 5.3 s | 0.4 |
-| model_agreement | 5 | 5.1 s | 4.7 s | 0.4 |
-| bias_step | 2 | 12.7 s | 12.1 s | 0.4 |
-| headroom | 8 | 1.2 s | 0.9 s | 0.1 |
-| noise | 5 | 1.7 s | 1.7 s | 0.1 |
-| bias_loop | 5 | 1.8 s | 1.4 s | 0.1 |
-| load | 5 | 0.2 s | 0.2 s | < 0.1 |
-| sequencer_reset | 1 | 0.8 s | | < 0.1 |
-| Total | | | | 24.7 |
-
-The faults stage adds one read at tt for `row_decode_alias` (2.2 core-minutes), one sequencer run for `enroll_step_low` (0.6), five model_agreement runs for `short_cross_degeneration` (0.4) and two bias_step runs for `compensation_to_vdd` (0.4), besides the 40 offsets samples of `minimum_latch_pair` and the builds.
+| puf_slice | faults | sens_p_detour (wiring) | 1 | 0.04 |
+| puf | check | lock |  | < 0.01 |
+| puf | spec | amplify | 9 | 0.95 |
+| puf | spec | bias_loop | 5 | 0.32 |
+| puf | spec | bias_step | 2 | 0.63 |
+| puf | spec | flow | 1 | 9.80 |
+| puf | spec | headroom | 128 | 15.19 |
+| puf | spec | load | 5 | 0.04 |
+| puf | spec | memory | 5 | 0.65 |
+| puf | spec | model | 5 | 40.18 |
+| puf | spec | model_agreement | 5 | 0.75 |
+| puf | spec | noise | 5 | 0.25 |
+| puf | spec | offsets | 160 | 29.31 |
+| puf | spec | population | 10 | 21.51 |
+| puf | spec | preselect | 85 | 12.91 |
+| puf | spec | preselect_cells | 8 | 13.58 |
+| puf | spec | read | 5 | 24.34 |
+| puf | spec | resolve | 5 | 3.56 |
+| puf | spec | sequencer | 1 | 0.87 |
+| puf | spec | sequencer_reset | 1 | 0.02 |
+| puf | spec | startup | 5 | 1.01 |
+| puf | spec | supply_step | 2 | 2.51 |
+| puf | faults | compensation_to_vdd (bias_step) | 2 | 1.83 |
+| puf | faults | enroll_step_low (sequencer) | 1 | 0.89 |
+| puf | faults | minimum_latch_pair (offsets) | 40 | 14.29 |
+| puf | faults | row_decode_alias (read) | 1 | 4.04 |
+| puf | faults | short_cross_degeneration (model_agreement) | 5 | 2.41 |
+| Total |  |  | 506 | 202.39 |
 
 ## Layout
 
@@ -314,5 +333,5 @@ The design machines provide ngspice 45 with XSPICE and the Icarus co-simulation 
 - `doc/datasheet.rst` is the datasheet of the block: pins, timing, read and enrollment, every row at every corner, the model's population and the main curves (`make plots` redraws them from the last sign-off run).
 - `doc/design_review.rst` lists the findings of the design reviews with the bench or row that covers each.
 - `doc/failures.rst` records the design failures met so far, with cause, fix and the run that showed each.
-- `doc/crossings.rst` records the sweep of the whole range (every process of the kit at 1.62 V and 1.98 V, -40 C and 110 C, passives low and high) on the short benches, before and after the repairs, written by `make crossings`.
+- `doc/crossings.rst` records the sweep of the whole range (every process of the kit at 1.62 V and 1.98 V, -40 C and 110 C, passives low and high) on the short benches, before and after the repairs and after the bias margins, written by `make crossings`.
 - `doc/puf_slice_layout.png` is the drawn slice, written by `make layout-picture`.
