@@ -4,7 +4,7 @@ Crossings
 ``make crossings`` (``benches/crossings.py``) runs the short benches at every extreme of the
 specification's range, every process of the kit (tt, ss, ff, sf, fs) at 1.62 V and 1.98 V,
 -40 C and 110 C, with resistors and capacitors both low and both high, and at the typical corner.
-It uses one thread a run and eight workers, and takes about an hour. Benches that reach the core
+It uses one thread a run and eight workers, and takes about ten minutes. Benches that reach the core
 through puf_slice simulate its extraction. puf_bias, puf_rows and puf_latch are schematics.
 
 The targets are the specification's limits, with the gain held to 65 mV (1.3 times its limit)
