@@ -61,6 +61,12 @@ let balance_mv = 1000 * balance
 print balance_mv
 op
 
+* Fail a balance that the bisection could not reach inside its span
+let residual = abs(v(xcore.sens_n) - v(xcore.sens_p)) - 10m
+if residual > 0
+  echo "error: the sense nodes stay apart at the end of the balance search"
+end
+
 * pair and switches
 let vds_p = v(xcore.xrows.r4c0_drain_p) - v(tail)
 let vds_n = v(xcore.xrows.r4c0_drain_n) - v(tail)

@@ -275,12 +275,12 @@ Review of the range repairs
    * - 38
      - Read bench at fs_hot_low_supply, mismatch sample 2 of two: the tail sink's Vds was 181.3 mV, under its 200 mV target, in 4 of 48 reads. Over 40 samples its sigma was 16.2 mV, most of it from the replica of the references' common mode, one W 0.42 um L 0.5 um device. At ss, 1.62 V, 110 C the pair margin's sigma was 18.4 mV.
      - Loses margin
-     - The replica is four pair devices, two in parallel twice in series, at the same current. The headroom bench takes its margins at the cell's balance point. Over 40 samples at fs_hot_low_supply the tail Vds is at least 231.7 mV (sigma 14.6 mV), and over 40 samples at 110 C the pair margin is at least 95.7 mV on ss and 138.9 mV on sf.
+     - The replica is four pair devices, two in parallel twice in series, at the same current. The headroom bench takes its margins at the cell's balance point. Over 40 samples at fs_hot_low_supply the tail Vds is at least 231.7 mV (sigma 14.6 mV), and over 40 samples at 110 C the pair margin is at least 95.7 mV on ss and 138.9 mV on sf (clean-clone run of 7e0d509).
      - tail_sink_headroom_mismatch (40 samples at fs_hot_low_supply) and pair_headroom_mismatch (40 samples at ss_cold and sf_cold_passives_low, both at 110 C).
    * - 39
      - At fs_hot_low_supply the OTA's feedback input was 3.2 mV into triode (output 538.6 mV, input source 751.5 mV) and the loop gain 28.2 dB against 48.8 dB at tt. At fs, 1.98 V, 110 C the reference input was 1.85 mV into triode.
      - Loses margin
-     - The input pair is W 2 um L 4 um, which keeps its area and raises its source, and the loop driver is W 32 um. Both inputs keep at least 63.6 mV over Vdsat on fs at 110 C, and the loop gain is at least 42.6 dB at the five corners with 70.0 to 74.2 degrees of phase margin.
+     - The input pair is W 2 um L 4 um, which keeps its area and raises its source, and the loop driver is W 32 um. Both inputs keep at least 63.6 mV over Vdsat on fs at 110 C, and the loop gain is at least 42.6 dB at the five corners with 70.0 to 74.2 degrees of phase margin (clean-clone run of 7e0d509).
      - bias_loop_gain at every corner. The headroom bench prints the least saturation margin in the bias generator (bias_margin_mv) and names its device, and ``make crossings`` prints both at every point.
    * - 40
      - A clean clone of commit d2e09b9 took 47 minutes on 8 cores (spec stage 1997 s, faults stage 653 s). The population bench and the supply-step bench co-simulated the sequencer although neither figure depends on it, the model bench ran a pool of four in each of its five runs, and the offsets and model searches bisected from far off.

@@ -360,7 +360,7 @@ The preselect_cells bench searched each of its two cells by 11 reads over 128 mV
 
 Tail sink under the replica's mismatch
 --------------------------------------
-The common mode of the references came from one replica of a pair device (W 0.42 um, L 0.5 um), whose own threshold spread of about 17 mV went straight into the tail sink's Vds. With the headroom bench taken at each cell's balance point, 40 samples at fs_hot_low_supply gave a tail Vds of 194.4 mV to 263.4 mV (sigma 18.4 mV), under the 200 mV target, and a pair margin of 88.1 mV to 190.0 mV (sigma 22.1 mV), on the circuit of commit d2e09b9. The replica is now four pair devices, two in parallel twice in series, at the same current. Its area halves the spread, and its lower half runs near the pair's own Vds, so its Vgs follows the pair's within 1 mV to 9 mV over the five processes at -40 C, 27 C and 110 C, against 8 mV to 20 mV for one diode (operating points of single devices at 10 uA with the source at 0.26 V). Over the same 40 samples the tail Vds is 231.7 mV to 292.2 mV (sigma 14.6 mV) and the pair margin 65.7 mV to 154.5 mV. Shown by ``signoff sim signoff/puf.toml headroom --corner fs_hot_low_supply --samples 40``, before and after.
+The common mode of the references came from one replica of a pair device (W 0.42 um, L 0.5 um), whose own threshold spread of about 17 mV went straight into the tail sink's Vds. With the headroom bench taken at each cell's balance point, 40 samples at fs_hot_low_supply gave a tail Vds of 194.4 mV to 263.4 mV (sigma 18.4 mV), under the 200 mV target, and a pair margin of 88.1 mV to 190.0 mV (sigma 22.1 mV), on the circuit of commit d2e09b9. The replica is now four pair devices, two in parallel twice in series, at the same current. Its area halves the spread, and its lower half runs near the pair's own Vds, so its Vgs follows the pair's within 1 mV to 9 mV over the five processes at -40 C, 27 C and 110 C, against 8 mV to 20 mV for one diode (operating points of single devices at 10 uA with the source at 0.26 V). Over the same 40 samples the tail Vds is 231.7 mV to 292.2 mV (sigma 14.6 mV) and the pair margin 65.7 mV to 154.5 mV. Shown by ``signoff sim signoff/puf.toml headroom --corner fs_hot_low_supply --samples 40``, before and after. The bench now finds the balance by bisection (see "Headroom balance found on the wrong branch by a DC sweep" below), and the clean-clone run of commit 7e0d509 gives the same least tail Vds, 231.7 mV, and a least pair margin at 110 C of 95.7 mV on ss and 138.9 mV on sf.
 
 OTA inputs at the edge of triode when hot on fs
 -----------------------------------------------
@@ -375,7 +375,7 @@ Shown by ``signoff sim signoff/puf.toml headroom`` and ``bias_loop`` at each cor
 
 Headroom balance found on the wrong branch by a DC sweep
 --------------------------------------------------------
-The first balance search of the headroom bench was a DC sweep of the series input. Under the sign-off options nearly every point needed gmin stepping, which took about 90 s a run, and at fs_hot_low_supply on sample 1 it returned a zero at -11.2 mV where the transfer crosses at +18.1 mV. With 500 iterations a point the sweep converged at fs, but at ss, 1.62 V, 110 C it still stepped gmin at 104 points and took a minute a run. The bench now bisects the input with 14 operating points, which takes about 8 s a run at every corner. Shown by ``signoff sim signoff/puf.toml headroom --corner fs_hot_low_supply --samples 40`` and ``--corner ss_cold --at temp=110 --samples 40``.
+The first balance search of the headroom bench was a DC sweep of the series input. Under the sign-off options nearly every point needed gmin stepping, which took about 90 s a run, and at fs_hot_low_supply on sample 1 it returned a zero at -11.2 mV where the transfer crosses at +18.1 mV. With 500 iterations a point the sweep converged at fs, but at ss, 1.62 V, 110 C it still stepped gmin at 104 points and took a minute a run. The bench now bisects the input with 14 operating points, which takes about 8 s a run at every corner. A run whose sense nodes still differ by more than 10 mV after the bisection fails, so a balance outside the 150 mV span is never judged as one; a copy of the bench with its span moved to 100 to 300 mV fails at tt that way. Shown by ``signoff sim signoff/puf.toml headroom --corner fs_hot_low_supply --samples 40`` and ``--corner ss_cold --at temp=110 --samples 40``.
 
 DC balance search ended at its first point
 ------------------------------------------
