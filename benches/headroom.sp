@@ -33,35 +33,76 @@ Xb_dout dout 0 0 vdd_logic vdd_logic dout_buf sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 
+* Go straight to gmin stepping, which every operating point of this deck needs
+option noopiter
+
 * balance the sense nodes
 * A mismatched cell drives its sense nodes apart at DC, where the amplify state's gain is high,
 * and leaves one side of the pair in triode. The margins are taken with the input that balances
 * the sense nodes, the state of a cell near its decision. The output rises with the input and
-* has one zero, so operating points bisect it to 20 uV. A DC sweep needs gmin stepping at
-* almost every point when hot on the slow corners.
+* has one zero. Bisection brings it within 200 mV, and secant steps inside the bracket then end
+* within 0.1 mV. A DC sweep needs gmin stepping at almost every point when hot on the slow corners.
 set lower = -0.15
 set upper = 0.15
-let count = 0
-while count < 14
-  let middle = ($lower + $upper) / 2
-  set middle = "$&middle"
-  alter Vin dc = $middle
+set probe = 0
+set have_last = 0
+set points = 0
+set found = 0
+while $found = 0
+  alter Vin dc = $probe
   op
   let output = v(xcore.sens_n) - v(xcore.sens_p)
-  if output > 0
-    set upper = $middle
-  else
-    set lower = $middle
-  end
-  let count = count + 1
-end
-let balance = ($lower + $upper) / 2
-alter Vin dc = $&balance
-let balance_mv = 1000 * balance
-print balance_mv
-op
+  set output = "$&output"
+  let points = $points + 1
+  set points = "$&points"
 
-* Fail a balance that the bisection could not reach inside its span
+  * Stop within 0.1 mV of balance
+  let near = abs($output) - 1e-4
+  if near < 0
+    set found = 1
+  else
+    * Move the bound on the side of the output
+    let above = $output
+    if above > 0
+      set upper = $probe
+    else
+      set lower = $probe
+    end
+
+    * Take a secant step once both points are within 200 mV and it stays inside the bracket
+    let next = ($lower + $upper) / 2
+    if $have_last = 1
+      let outside = abs($output) + abs($last_output) - 0.4
+      if outside < 0
+        let next = $probe - $output * ($probe - $last) / ($output - $last_output)
+      end
+    end
+    let inside = (next - $lower) * ($upper - next)
+    if inside <= 0
+      let next = ($lower + $upper) / 2
+    end
+    set last = $probe
+    set last_output = $output
+    set have_last = 1
+
+    * End at a bracket narrower than 10 uV, which the check below judges
+    let width = $upper - $lower - 1e-5
+    if width < 0
+      set found = 1
+    else
+      set probe = "$&next"
+    end
+  end
+  if $points > 24
+    echo "error: no balance of the sense nodes in 24 operating points"
+    set found = 1
+  end
+end
+let balance_mv = 1000 * $probe
+print balance_mv
+echo "balance search: $points operating points"
+
+* Fail a balance that the search could not reach inside its span
 let residual = abs(v(xcore.sens_n) - v(xcore.sens_p)) - 10m
 if residual > 0
   echo "error: the sense nodes stay apart at the end of the balance search"

@@ -69,6 +69,9 @@ Cw_dout dout 0 5f
 
 .control
 set num_threads=1
+
+* Go straight to gmin stepping, which every operating point of this deck needs
+option noopiter
 save v(sens_p) v(sens_n) v(dout) v(vdd)
 echo > offsets_trace.txt
 
@@ -220,7 +223,7 @@ while $pass < 2
     let vin = $polarity * $probe
     set vin = "$&vin"
     alter Vin dc = $vin
-    tran 0.5n 100n
+    tran 2n 100n
     let output = v(sens_n) - v(sens_p)
     meas tran bit find v(dout) at=98n
     meas tran out90 find output at=90n

@@ -81,7 +81,7 @@ set num_threads=1
 save v(vdd_logic) v(trig) v(dout_sampled)
 
 * stop just after the last read's trig falls at 4830 ns
-tran 1n 4835n
+tran 2n 4835n
 rusage time
 
 * write the waves for the post script

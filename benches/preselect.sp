@@ -35,6 +35,9 @@ xcore ref_p ref_n tail
 
 .control
 set num_threads=1
+
+* Go straight to gmin stepping, which every operating point of this deck needs
+option noopiter
 echo "# code offset_mv ref_common_v diode_v tail_v tail_ua vr_v" > preselect.dat
 
 * one operating point per code

@@ -63,6 +63,9 @@ Xb_dout dout 0 0 vdd_logic vdd_logic dout_buf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+
+* Go straight to gmin stepping, which most operating points of this deck need
+option noopiter
 save v(dout) v(vdd) v(xcore.sens_p) v(xcore.sens_n)
 echo > preselect_cells_trace.txt
 
@@ -180,7 +183,7 @@ while $cell < 2
   set reads = 0
   while $phase < 3
     alter Vin dc = $probe
-    tran 0.5n 100n
+    tran 2n 100n
     meas tran bit find v(dout) at=98n
     echo "search $name $probe 0 $&bit" >> preselect_cells_trace.txt
     let reads = $reads + 1
@@ -235,7 +238,7 @@ while $cell < 2
   set offset = "$&offset"
   alter Vin dc = $offset
   alter Venable dc = 1
-  tran 0.5n 1500n
+  tran 2n 1500n
   let read = 0
   while read < 15
     set read = "$&read"

@@ -384,3 +384,79 @@ On the circuit with the four-device replica, sample 11 at tt has a straight DC b
 CI still over its 30 minutes after the short benches
 ----------------------------------------------------
 A clean clone of commit d2e09b9 took 47 minutes on 8 cores (spec stage 1997 s, faults stage 653 s), with a process pool in each model run and the population and supply-step benches co-simulating the sequencer. With the short benches, the searches started near their answers and the pool gone, a clean clone of commit 7e0d509 took 33 min 25 s (spec stage 1349 s, faults stage 431 s), although it also runs the 128 headroom runs and the bias_step bench added with the bias margins. That misses the 30-minute aim by 3.4 minutes. The spec stage keeps all eight cores busy for 202 core-minutes of run spans, of which the model bench takes 40, the offsets bench 29, the read bench 24, the population bench 22, the headroom bench 15 and the preselect_cells and preselect benches 14 and 13. The faults stage is as long as its slowest fault, ``minimum_latch_pair``, whose copy runs its 40 offsets samples one after another in 430 s. The time is listed in ``signoff/pending``. Shown by ``.ci/run`` on a clean clone of commit 7e0d509 and ``python3 doc/budget.py`` on its folders.
+
+Operating points that stepped gmin after a failed direct solution
+-----------------------------------------------------------------
+Every operating point of the offsets, model, preselect and headroom decks, and most of those of the preselect_cells deck, first ran ngspice's 100 Newton iterations from its initial guess, failed, and was then found by dynamic gmin stepping, which starts again from zero. The reads' own operating points did the same. A direct solution converges on the offsets deck only with about 2000 iterations, and a DC sweep of the preselect deck at ss_cold steps gmin at each of its 15 codes even from the code before, also with 200 iterations a point. These decks now set ``option noopiter``, which goes to gmin stepping at once. In a copy of the offsets deck of sample 7 at tt an operating point takes 0.068 s in place of 0.115 s and gives the same output to ten digits (``rusage time`` around each analysis). The population deck keeps its direct solution, which converges.
+
+Triggered reads and the population with a small time step
+---------------------------------------------------------
+The triggered reads of the offsets, model and preselect_cells benches had a maximum step of 0.5 ns, and the population bench 1 ns. The truncation error of the amplify state allows 2 ns, and the decks now use it. A read of the offsets deck takes 153 time points in place of 285 and 0.44 s in place of 0.69 s, and its output before the trigger moves by less than 1 uV. The population run of sample 1 at tt takes 8,990 points in place of 11,110, since most of its points follow the edges of its reads.
+
+A read whose input lies within about a microvolt of its trigger point can still change its bit with the step, so a balance point can move by one step of its 0.125 mV grid. An earlier attempt at 1 ns was turned down for one such move. It is kept now, because one step is the search's own resolution and no row's figure moves by more than a small part of its margin. In the offsets bench, sample 8 at tt read 0 at -9.8125 mV through the crossed switch with an output of -11.637 mV before the trigger, against 1 with -11.620 mV before.
+
+Each bench was run old and new on the same seeds at two corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs at tt and ss_cold
+     - Balance points or bits that moved
+     - Row figures, old and new
+   * - offsets
+     - 40 and 40 samples
+     - 1 of 80 and 2 of 80 points, by one step
+     - sa_offset_sigma 1.1571 and 1.1543 mV at tt, 1.0896 and 1.0877 mV at ss_cold. cell_offset_sigma 23.577 and 23.578 mV, 23.557 and 23.553 mV. latched_in_amplify 0 in every sample
+   * - model
+     - 16 and 16 samples
+     - 6 of 96 and 15 of 128 points, by one step
+     - error_pct 0% at both. cell_sigma_mv 18.183 and 18.184 at tt, 18.279 and 18.277 at ss_cold. sa_sigma_mv 1.061 and 1.053, 1.048 and 1.046. The shifts moved by at most 0.016 mV, masked_pct from 28.88% to 28.79% and kept_bits from 751 to 752 at ss_cold
+   * - preselect_cells
+     - 2 and 8 samples
+     - none and 1 of 16 points, by one step
+     - Every step code the same, bad_cells 0
+   * - preselect
+     - 1 and 41 runs
+     - none
+     - Every printed figure the same
+   * - population
+     - 2 and 2 samples
+     - none of the 96 and 96 bits
+     - ones_fraction the same
+
+CPU times of the whole ``signoff sim`` command at tt, the old and the new bench side by side on one core each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Old
+     - New
+   * - offsets
+     - 8 samples
+     - 66.9 s
+     - 45.6 s
+   * - model
+     - 1 (16 samples)
+     - 281.0 s
+     - 204.4 s
+   * - preselect_cells
+     - 2 samples
+     - 154.8 s
+     - 125.9 s
+   * - preselect
+     - 1
+     - 6.8 s
+     - 5.7 s
+   * - population
+     - 2 samples
+     - 181.1 s
+     - 159.3 s
+
+Shown by ``signoff sim signoff/puf.toml BENCH --corner tt`` and ``--corner ss_cold`` with the sample counts above, on commit 7e80005 for the old benches and on the new ones. The old offsets, model, preselect and preselect_cells figures at ss_cold are those of the clean-clone run of commit 7e0d509, whose benches are the same; the old benches at tt gave that run's figures again.
+
+Headroom balance found by 14 bisections
+---------------------------------------
+The headroom bench bisected its series input 14 times over 150 mV either side of zero and then ran one more operating point at the midpoint. It now bisects only while the output is beyond 200 mV, takes secant steps inside the bracket after that, and ends once the sense nodes differ by less than 0.1 mV, with the last operating point as the balance. A run takes 6.3 operating points on average at fs_hot_low_supply over 41 runs, in place of 15. Against the old bench, the balance moved by at most 10 uV, the pair margin by at most 0.011 mV, the tail Vds by at most 0.004 mV and the switch drop by at most 0.16 mV (at tt, where the first point, at 0 V, is already within 0.1 mV of balance). The three runs at tt take 5.2 s of CPU time in place of 20.0 s, side by side. Shown by ``signoff sim signoff/puf.toml headroom --corner tt --samples 0`` and ``--corner fs_hot_low_supply --samples 40``, against the clean-clone run of commit 7e0d509, and by ``tests/test_headroom_search.py``.

@@ -408,7 +408,7 @@ while $phase < 3
   let vin = {polarity} * $probe
   set vin = "$&vin"
   alter Vin dc = $vin
-  tran 0.5n 100n
+  tran 2n 100n
   let output = v(sens_n) - v(sens_p)
   meas tran bit find v(dout) at=98n
   meas tran out90 find output at=90n
@@ -497,7 +497,8 @@ def sample_deck(corner, seed):
 
 def sample_control(corner):
     """Control section of a sample deck: every search, in the order that the points depend on each other."""
-    deck = "\n.control\nset num_threads=1\nsave v(sens_p) v(sens_n) v(dout)\n"
+    # Every operating point of the sample deck needs gmin stepping, so it starts there
+    deck = "\n.control\nset num_threads=1\noption noopiter\nsave v(sens_p) v(sens_n) v(dout)\n"
     deck += "echo > sample_trace.txt\nset slope = 0\n"
 
     # Enrollment at 27 C and the nominal supply

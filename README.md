@@ -300,7 +300,7 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | amplify | amplified_output | codes +5 and -5 on cell r0c0, output at 90 ns referred to exactly 5 mV by the forced offset measured in the same run |
 | resolve | resolve_2mv | +-2 mV as codes +-2 and from a series source at code 0, on the four corner cells |
 | memory | precharge_memory | four reads of one mismatch-free cell, codes +5, 0, -5, 0. Half the difference of the two code-0 outputs, referred to the input by the mean gain of the two forced reads, is the memory of the previous bit (memory_signed_uv, positive when the previous bit is reinforced) |
-| headroom | pair_headroom, pair_headroom_fast_low_supply, pair_headroom_hot_low_supply, pair_headroom_mismatch, tail_sink_headroom_mismatch, switch_drop | operating point of the amplify state on cell r4c0, which lies outside the slice so that its devices keep their names, with the series input in ref_p bisected by 14 operating points to the cell's balance point (balance_mv), so that a mismatched cell's sense nodes do not part at DC. Also prints the least saturation margin of the bias generator's devices that must run saturated (bias_margin_mv) and names the device in its log. Also prints the net conductance and capacitance of a side (net_g_us, side_c_ff) from the impedance of the sense nodes |
+| headroom | pair_headroom, pair_headroom_fast_low_supply, pair_headroom_hot_low_supply, pair_headroom_mismatch, tail_sink_headroom_mismatch, switch_drop | operating point of the amplify state on cell r4c0, which lies outside the slice so that its devices keep their names, with the series input in ref_p moved to the cell's balance point (balance_mv) by bisection and then secant steps, until the sense nodes differ by less than 0.1 mV, so that a mismatched cell's sense nodes do not part at DC. Also prints the least saturation margin of the bias generator's devices that must run saturated (bias_margin_mv) and names the device in its log. Also prints the net conductance and capacitance of a side (net_g_us, side_c_ff) from the impedance of the sense nodes |
 | load | load_conductance | the sense amplifier alone, with two equal DC sinks of 8, 10 and 12 uA in place of the pair, so the net conductance is the load's own. The least of the three is printed |
 | noise | input_noise | `.noise` in the amplify state, source in series with ref_p, integrated from 1 Hz to 6.25 MHz |
 | offsets | cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, to 0.125 mV. Each search starts from the DC balance point of the amplify state, found from operating points (dc_straight_mv, dc_crossed_mv). The straight search first reads 0.25 mV below its DC point, then steps away from that read, 0.5 mV first and doubling, until the bit changes, and bisects. The crossed search starts from its DC point moved as far as the straight point moved from its own, with a first step of 0.125 mV. The reads lie on the grid of a bisection over 128 mV either side of zero, so a search finds the same point as that bisection. A search that passes 128 mV without a change of bit, or ends wider than 0.125 mV, fails the sample. Half the sum is the sense amplifier's offset and half the difference is the cell's. Also counts reads that latched during amplify, in both searches. The crossed switch exists only here, so this bench places the cell, the switches and the sense amplifier as schematic blocks |
