@@ -6,8 +6,13 @@
 .include $ROOT/ip/puf_block.spice
 
 * read sequencer and its driver in Icarus
+* The driver makes its own clock and reset, 1.09 ns ahead of the analog side,
+* and its outputs are delayed by as much. The delay must stay above the 1 ns
+* step limit. A shorter one puts outputs inside steps that ngspice has already
+* taken, each such step is cut back to first order and often rejected, and the
+* Icarus shim then stops the run with a time reversal.
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/read_bench.vvp"]
-+ delay=10p queue_size=256
++ delay=1.09n queue_size=256
 
 .include $ROOT/benches/read_harness.inc
 

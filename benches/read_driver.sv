@@ -1,11 +1,11 @@
 // Read bench driver for d_cosim
 
-`timescale 1ns / 100ps
+`timescale 1ns / 1ps
 
 module read_bench #(
     parameter int READS = 48
 ) (
-    input  logic [2:0]  pins_in,
+    input  logic        pins_in,
     output logic [22:0] pins_out
 );
 
@@ -28,10 +28,37 @@ module read_bench #(
   logic        data;
   logic        address_error;
 
-  assign {dout, rst_n, clk} = pins_in;
+  assign dout = pins_in;
   assign pins_out = {psel_mag, psel_sign, capture, trig, pre_n, col, row};
 
   puf_read_ctrl sequencer (.*);
+
+  // Clock and reset
+  // Both run 1.09 ns ahead of the analog side, because the deck delays every
+  // output by 1.09 ns. Edges at 9 ns plus whole half periods thus reach the
+  // bridges at 10.09 ns plus whole half periods, where the bench's earlier
+  // pulse clock put them. The precision is 1 ps, since at 100 ps an edge on
+  // the tick where the shim had paused the Verilog went out up to 100 ps late.
+  localparam real FIRST_EDGE_NS = 9.0;
+  localparam real HALF_PERIOD_NS = 5.0;
+  localparam real RELEASE_NS = 24.0;
+
+  // Assert reset with a nonblocking assignment so that every flop sees it
+  initial begin
+    clk <= 1'b0;
+    rst_n <= 1'b0;
+    #RELEASE_NS rst_n = 1'b1;
+  end
+
+  // Toggle the clock
+  initial begin
+    #FIRST_EDGE_NS;
+    forever begin
+      clk = 1'b1;
+      #HALF_PERIOD_NS clk = 1'b0;
+      #HALF_PERIOD_NS;
+    end
+  end
 
   // Address and code walk
   // Forced codes run +7, -7, +6, -6 down to +1, -1 and repeat, so every read

@@ -7,19 +7,15 @@ Vlogic vdd_logic 0 {vdd}
 Vref vref_source 0 0.4
 Rref vref_source vref 1k
 
-* clock and reset
-Vclk clk 0 pulse(0 {vdd} 10n 100p 100p 4.9n 10n)
-Vrst rst_n 0 pwl(0 0 25n 0 25.1n {vdd})
-
 * bridges
 * Every bridge delay is set explicitly because XSPICE defaults to 1 ns.
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0
 + input_load=1f t_rise=100p t_fall=100p
 
-alogic_in [dout_sampled rst_n clk] [dout_d rst_n_d clk_d] to_logic
+alogic_in [dout_sampled] [dout_d] to_logic
 
-asequencer [dout_d rst_n_d clk_d]
+asequencer [dout_d]
 + [psel_mag2_d psel_mag1_d psel_mag0_d psel_sign_d capture_d trig_d pre_n_d
 + col3_d col2_d col1_d col0_d
 + row11_d row10_d row9_d row8_d row7_d row6_d row5_d row4_d row3_d row2_d row1_d row0_d]
