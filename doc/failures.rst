@@ -384,3 +384,61 @@ On the circuit with the four-device replica, sample 11 at tt has a straight DC b
 CI still over its 30 minutes after the short benches
 ----------------------------------------------------
 A clean clone of commit d2e09b9 took 47 minutes on 8 cores (spec stage 1997 s, faults stage 653 s), with a process pool in each model run and the population and supply-step benches co-simulating the sequencer. With the short benches, the searches started near their answers and the pool gone, a clean clone of commit 7e0d509 took 33 min 25 s (spec stage 1349 s, faults stage 431 s), although it also runs the 128 headroom runs and the bias_step bench added with the bias margins. That misses the 30-minute aim by 3.4 minutes. The spec stage keeps all eight cores busy for 202 core-minutes of run spans, of which the model bench takes 40, the offsets bench 29, the read bench 24, the population bench 22, the headroom bench 15 and the preselect_cells and preselect benches 14 and 13. The faults stage is as long as its slowest fault, ``minimum_latch_pair``, whose copy runs its 40 offsets samples one after another in 430 s. The time is listed in ``signoff/pending``. Shown by ``.ci/run`` on a clean clone of commit 7e0d509 and ``python3 doc/budget.py`` on its folders.
+
+Read bench slowed by its clock source
+-------------------------------------
+The read bench clocked the sequencer from a pulse source of 10 ns period with 100 ps edges and reset it from a PWL source, both through an input bridge, although neither reaches the analog side. Every corner of the pulse is a breakpoint after which ngspice starts again with a short step, and at tt 16,010 of the run's 26,045 time points lay in the first 0.5 ns after a clock edge. The driver now makes the clock and the reset itself with Verilog delays, and only dout still enters the logic through a bridge.
+
+With the outputs delayed by 10 ps as before, each output fell inside an analog step that ngspice had already taken. d_cosim then cuts that step back to the output, ngspice often rejects the shorter first-order step as well, and the Icarus shim reported 202 time reversals at tt and 341 at ss_cold, which void the runs. The outputs are now delayed by 1.09 ns, more than the 1 ns step limit, so that no step has to be cut back, and the driver's clock and reset run 1.09 ns early. At the precision of 100 ps chosen in "Read bench voided by a co-simulation time reversal", 46 of the 496 output edges at tt still went out 4 to 97 ps late, whenever a clock edge fell on the tick where the shim had paused the Verilog. The driver is therefore back at 1 ps. None of the runs below reported a time reversal, and neither did the new bench at sf_cold_passives_low, ff_hot and fs_hot_low_supply, where read_errors was 0 as well.
+
+With the pulse source the logic saw 868 of the 978 clock edges at tt 80 ps after the 10 ns grid, where the input bridge switched at the first time point past mid-edge and added its 10 ps. On 109 rising edges that time point was the end of the edge, so the logic saw them 110 ps after the grid, and one falling edge came at 70 ps. Reset was released with the second falling edge, and still is. The outputs followed 10 or 30 ps later, so the 496 output edges reached the bridges 89 to 120 ps after the grid. All of them now reach the bridges 90 ps after it, 0 to 30 ps earlier than before (16 ps on average), with the same 100 ps ramps. The logic samples dout 8.9 ns after the trigger edge leaves the bridges in place of 10 ns, and at tt dout settled within 2.7 ns of it.
+
+Of the 17,541 time points now taken at tt, 11,665 lie in the 15 ns after each trigger, where the sense nodes regenerate, the latch captures and the core precharges, 1,878 lie in the 5 ns after precharge ends, and 3,998 lie in the rest of the run, about one for each nanosecond of the step limit. The output bridges still break the step at both ends of each 100 ps ramp, at four instants in a read. Without those corners the buffer inputs would no longer see the same edges, so they stay.
+
+The two versions were run side by side on a shared machine, one corner at a time, with a load average of 2 to 3 on 8 cores, so the times are only comparable within a corner. Each time is the CPU time of an ngspice process running the run.sp that ``signoff sim`` had written, with its .spiceinit. The new bench took 23% less CPU time at tt and 21% less at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, old
+     - tt, new
+     - ss_cold, old
+     - ss_cold, new
+   * - read_errors, bits in read_log.txt
+     - 0, 48 bits
+     - 0, the same 48 bits
+     - 0, 48 bits
+     - 0, the same 48 bits
+   * - idd_ua
+     - 58.510
+     - 58.511
+     - 50.368
+     - 50.368
+   * - regen_ns
+     - 2.638
+     - 2.638
+     - 3.138
+     - 3.140
+   * - tail_vds_mv
+     - 247.4
+     - 247.4
+     - 240.7
+     - 240.6
+   * - sense_cm_mv
+     - 1138.8
+     - 1138.8
+     - 766.0
+     - 765.9
+   * - time points
+     - 26,045
+     - 17,541
+     - 26,565
+     - 17,982
+   * - CPU time of ngspice
+     - 199.7 s
+     - 153.7 s
+     - 212.6 s
+     - 167.7 s
+
+Each figure moved by less than its sampling resolves. The worst regeneration at ss_cold is interpolated between time points 245 to 274 ps apart and moved by 2.6 ps. The tail Vds and the common mode are sampled at times taken from the trigger edges, which moved by up to 30 ps, and they moved by at most 0.05 mV and 0.15 mV before rounding. Every read kept its address, code and bit, and the addressed pair's drain Vds moved by at most 0.1 mV. The planted fault ``row_decode_alias`` still fails read_typical at tt with read_errors = 4, as it did on the old bench, because reads 36 to 39 select other cells while every bit is right. Shown by ``signoff sim signoff/puf.toml read --corner tt`` and ``--corner ss_cold`` on commit 7e80005 and on commit b7a5d93, by the same command at sf_cold_passives_low, ff_hot and fs_hot_low_supply on b7a5d93 and at tt on copies of both commits with ``tests/faults/row_decode_alias.patch`` applied, and by copies of the tt decks that also save the bridge outputs and dump the digital nodes. The time reversals and the late edges were seen in the same way on working copies of the new bench, with the 10 ps delay and with the 100 ps precision.
