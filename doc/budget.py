@@ -48,7 +48,9 @@ def core_seconds(run):
 
     A run is one process on one core, except that a command bench may start a
     pool of its own. Each subfolder is then taken as a process of its own, and
-    time that several subfolders share is counted once for each of them.
+    time that several subfolders share is counted once for each of them. Deeper
+    folders belong to their subfolder's process, as the folders of a tool's
+    output tree do.
     """
     start, stop = interval(run)
     if stop <= start:
@@ -59,8 +61,7 @@ def core_seconds(run):
     if not children:
         return stop - start
     spans = [interval(child) for child in children]
-    inside = sum(core_seconds(child) if stop_ > start_ else 0.0
-                 for child, (start_, stop_) in zip(children, spans))
+    inside = sum(stop_ - start_ for start_, stop_ in spans if stop_ > start_)
     return stop - start - union_length(spans) + inside
 
 

@@ -98,6 +98,17 @@ def test_sequential_subfolders_count_once(tmp_path):
     assert budget.core_seconds(run) == pytest.approx(100, abs=0.1)
 
 
+def test_output_tree_counts_once(tmp_path):
+    print("a flow whose tool writes two folders of its tree at once inside a 100 s run")
+    run = tmp_path / "flow" / "tt"
+    touch(run / "command.log.cmd", 0)
+    for part in ("logs", "results"):
+        touch(run / "orfs" / part / "first", 10)
+        touch(run / "orfs" / part / "last", 90)
+    touch(run / "command.log", 100)
+    assert budget.core_seconds(run) == pytest.approx(100, abs=0.1)
+
+
 def test_fault(tmp_path):
     print("fault with two runs at once and 20 s of its own work")
     folder = tmp_path / "puf"
