@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import sys
 import time
 from pathlib import Path
@@ -119,6 +120,19 @@ def read_report(folder):
     return report
 
 
+def copy_cores(folder):
+    """Return the cores that a fault's copy was given, from the -j of its command line."""
+    path = Path(folder) / "run.log.cmd"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BudgetError(f"cannot read {path}: {error}") from error
+    match = re.search(r"\s-j\s+(\d+)(\s|$)", text)
+    if not match or int(match.group(1)) < 1:
+        raise BudgetError(f"{path} gives no -j with a number of cores")
+    return int(match.group(1))
+
+
 def fault_row(folder):
     """Return the bench runs and the core seconds of one planted fault."""
     folder = Path(folder)
@@ -126,11 +140,14 @@ def fault_row(folder):
     runs = [run for folder_runs in benches.values() for run in folder_runs]
 
     # Count the bench runs once each, and the copy's own work once
-    simulated = sum(core_seconds(run) for run in runs)
+    # A run that waits for one of the copy's cores already has its folder, so the
+    # runs together take no more than the copy's cores over their union.
+    spans = [interval(run) for run in runs]
+    simulated = min(sum(core_seconds(run) for run in runs), copy_cores(folder) * union_length(spans))
     copy = command_seconds(folder, "run")
     if copy is None:
         raise BudgetError(f"{folder} holds no run.log.cmd")
-    serial = copy - union_length([interval(run) for run in runs])
+    serial = copy - union_length(spans)
     for step in ("patch", "build"):
         serial += command_seconds(folder, step) or 0.0
     return sorted(benches), len(runs), simulated + max(serial, 0.0)

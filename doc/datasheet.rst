@@ -226,7 +226,7 @@ Each enrollment read takes 12 cycles, because the sequencer starts a read once t
 Characteristics
 ---------------
 
-The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and two points of the range that the sweep in ``doc/crossings.rst`` found worst for the sensing path: sf_cold_passives_low (sf, 1.62 V, -40 C, resistors and capacitors low) and fs_hot_low_supply (fs, 1.62 V, 110 C, resistors and capacitors low). A row held at a supply or temperature other than its corner's (an ``at`` row) stands in its corner's column. All figures come from the sign-off run of 2026-12-23 on a clean clone of commit 7e0d509, made by ``.ci/run`` (``make test``), in which both ``signoff run signoff/puf_slice.toml`` and ``signoff run signoff/puf.toml`` ended in SIGNOFF PASS.
+The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and two points of the range that the sweep in ``doc/crossings.rst`` found worst for the sensing path: sf_cold_passives_low (sf, 1.62 V, -40 C, resistors and capacitors low) and fs_hot_low_supply (fs, 1.62 V, 110 C, resistors and capacitors low). A row held at a supply or temperature other than its corner's (an ``at`` row) stands in its corner's column. All figures come from the sign-off run of 2026-12-23 on a clean clone of commit 3f6eb1a, made by ``.ci/run`` (``make test``), in which both ``signoff run signoff/puf_slice.toml`` and ``signoff run signoff/puf.toml`` ended in SIGNOFF PASS.
 
 .. include:: rows.rst
 

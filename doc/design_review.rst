@@ -285,10 +285,10 @@ Review of the range repairs
    * - 40
      - A clean clone of commit d2e09b9 took 47 minutes on 8 cores (spec stage 1997 s, faults stage 653 s). The population bench and the supply-step bench co-simulated the sequencer although neither figure depends on it, the model bench ran a pool of four in each of its five runs, and the offsets and model searches bisected from far off.
      - Time budget
-     - Population and supply_step drive the sequencer's edges from pulse and PWL sources, the compensation fault moved to the short bias_step bench, the searches start from the DC balance point, the model bench has no pool, and four transients take a 0.5 ns step in place of 50 ps. Every row, corner, sample count and limit is kept, and each replaced bench was run old and new at two corners.
-     - The clean-clone run of commit 7e0d509: 33 min 25 s (spec stage 1349 s, faults stage 431 s), still over 30 minutes and listed in ``signoff/pending``. The comparisons are in ``doc/failures.rst``.
+     - Population and supply_step drive the sequencer's edges from pulse and PWL sources, the compensation fault moved to the short bias_step bench, the searches start from the DC balance point, the model bench has no pool, and four transients take a 0.5 ns step in place of 50 ps. After that, the search decks go straight to gmin stepping, the triggered reads and the population take a 2 ns step, the headroom balance takes secant steps, and the read bench's driver makes its own clock. Every row, corner, sample count and limit is kept, and each changed bench was run old and new at two corners.
+     - The clean-clone run of commit 3f6eb1a: 18 min 47 s (spec stage 688 s, faults stage 271 s), against 33 min 25 s for commit 7e0d509. The comparisons are in ``doc/failures.rst``, which also says how much of the fall came with the machine.
    * - 41
      - 30 minutes on 8 cores is 240 core-minutes, and the sample counts of commit d2e09b9 took more than that before the open work adds the model's 2200 blocks and 40 samples, a third Liberty corner and the drawn blocks.
      - Time budget
      - ``doc/budget.py`` sums each bench's runs in core-minutes from a finished sign-off run, and the README keeps its table with the run that made it.
-     - The table of the clean-clone run of commit 7e0d509 in the README: 202 core-minutes of run spans on a fully loaded machine, 194.6 core-minutes of user time for the whole of ``.ci/run``.
+     - The table of the clean-clone run of commit 3f6eb1a in the README: 101.3 core-minutes of run spans, 107.5 core-minutes of user time for the whole of ``.ci/run``, with tests of the script in ``tests/test_budget.py``.

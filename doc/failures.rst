@@ -518,3 +518,11 @@ The two versions were run side by side on a shared machine, one corner at a time
      - 167.7 s
 
 Each figure moved by less than its sampling resolves. The worst regeneration at ss_cold is interpolated between time points 245 to 274 ps apart and moved by 2.6 ps. The tail Vds and the common mode are sampled at times taken from the trigger edges, which moved by up to 30 ps, and they moved by at most 0.05 mV and 0.15 mV before rounding. Every read kept its address, code and bit, and the addressed pair's drain Vds moved by at most 0.1 mV. The planted fault ``row_decode_alias`` still fails read_typical at tt with read_errors = 4, as it did on the old bench, because reads 36 to 39 select other cells while every bit is right. Shown by ``signoff sim signoff/puf.toml read --corner tt`` and ``--corner ss_cold`` on commit 7e80005 and on commit b7a5d93, by the same command at sf_cold_passives_low, ff_hot and fs_hot_low_supply on b7a5d93 and at tt on copies of both commits with ``tests/faults/row_decode_alias.patch`` applied, and by copies of the tt decks that also save the bridge outputs and dump the digital nodes. The time reversals and the late edges were seen in the same way on working copies of the new bench, with the 10 ps delay and with the 100 ps precision.
+
+CI within its time after the cheaper operating points and reads
+---------------------------------------------------------------
+With the changes above, a clean clone of commit 3f6eb1a took 18 min 47 s on 8 cores and 107.5 core-minutes of user time. The spec stage of ``signoff/puf.toml`` took 688 s and its faults stage 271 s, 16.0 minutes together against the 20 minutes that leave room for the open work. The same run of commit 7e0d509 had taken 33 min 25 s (1349 s and 431 s) and 194.6 core-minutes. Of the run spans, the model bench now takes 20.6 core-minutes, the offsets bench 15.0, the population bench 12.6 and the read bench 12.5. The faults stage is still as long as ``minimum_latch_pair``, whose 40 offsets samples take 270 s on the copy's one core.
+
+Only part of the fall comes from the benches. Measured side by side, they take 12% to 74% less CPU time, which accounts for about 45 of the 87 core-minutes. The rest came with the machine, on which the same runs were slower at 7e0d509 (a read run took 285 s to 308 s of span there and about 150 s here, against 22% less from its new clock). On a machine as slow as that one the same run would take about 29 minutes.
+
+The budget script had counted the folders of the flow's output tree as processes of their own, and the runs of a fault's copy that were waiting for its one core as running. At 7e0d509 it gave the flow 9.8 core-minutes for a run of 2.5 minutes and ``minimum_latch_pair`` 14.3 core-minutes for a copy of 430 s on one core. Both are fixed, with tests. Shown by ``.ci/run`` on a clean clone of commit 3f6eb1a and ``python3 doc/budget.py`` on its folders.

@@ -15,10 +15,10 @@ import budget  # noqa: E402
 START = 1.8e9
 
 
-def touch(path, seconds):
+def touch(path, seconds, text="x\n"):
     """Write a file and set its time to START plus seconds."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("x\n")
+    path.write_text(text)
     os.utime(path, (START + seconds, START + seconds))
 
 
@@ -109,22 +109,43 @@ def test_output_tree_counts_once(tmp_path):
     assert budget.core_seconds(run) == pytest.approx(100, abs=0.1)
 
 
-def test_fault(tmp_path):
-    print("fault with two runs at once and 20 s of its own work")
+def fault_folder(tmp_path, cores):
+    """A fault whose copy ran two offsets runs that overlap, with 20 s of its own work."""
     folder = tmp_path / "puf"
     report(folder)
     bench_run(folder / "spec" / "amplify" / "tt", 0, 30)
     fault = folder / "faults" / "latch"
     touch(fault / "patch.log.cmd", 100)
     touch(fault / "patch.log", 101)
-    touch(fault / "run.log.cmd", 101)
+    touch(fault / "run.log.cmd", 101, f"signoff run signoff/puf.toml --only =spec -j {cores} --seed 0\n")
     bench_run(fault / "run" / "spec" / "offsets" / "tt", 110, 170)
     bench_run(fault / "run" / "spec" / "offsets" / "ss_cold", 110, 200)
     touch(fault / "run.log", 210)
-    _, rows = budget.budget(folder)
+    return folder
+
+
+def test_fault(tmp_path):
+    print("fault with two runs at once on two cores and 20 s of its own work")
+    _, rows = budget.budget(fault_folder(tmp_path, 2))
     count, seconds = rows_by_name(rows)["latch (offsets)"]
     assert count == 2
     assert seconds == pytest.approx(1 + 19 + 60 + 90, abs=0.1)
+
+
+def test_fault_on_one_core(tmp_path):
+    print("fault whose second run waited for the copy's one core")
+    _, rows = budget.budget(fault_folder(tmp_path, 1))
+    count, seconds = rows_by_name(rows)["latch (offsets)"]
+    assert count == 2
+    assert seconds == pytest.approx(1 + 19 + 90, abs=0.1)
+
+
+def test_fault_without_cores_fails(tmp_path):
+    print("fault whose command line gives no -j")
+    folder = fault_folder(tmp_path, 2)
+    touch(folder / "faults" / "latch" / "run.log.cmd", 101, "signoff run signoff/puf.toml --only =spec\n")
+    with pytest.raises(budget.BudgetError, match="no -j"):
+        budget.budget(folder)
 
 
 def test_link_to_old_file(tmp_path):
