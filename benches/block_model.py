@@ -1,7 +1,9 @@
-# Block model at one corner, with its 1056-cell population
+# Block model at one corner, with its population of 2200 blocks
 
+import argparse
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -9,19 +11,37 @@ sys.path.insert(0, str(ROOT))
 from model import block, simulate  # noqa: E402
 
 SAMPLES = 16
-BLOCKS = 22
+BLOCKS = 2200
 SEED = 2026
 READS_PER_TEMP = 100
+LIMIT_PCT = 1.0
 
-# Own drift term of the cell pair. "A Reliable Low-area Low-power PUF-based Key
-# Generator", Section II: Monte Carlo of the TSID cell at -40 and +120 C leaves
-# 3.4% of the cells with opposite signs, from the mismatch of the threshold
-# voltage's temperature coefficient. Both mismatches scale as 1/sqrt(W L), so
-# the ratio of their sigmas carries over to this pair.
+# The corner whose error after masking is worst takes more mismatch samples. Under the
+# calibrated drift, fs_hot_low_supply gave the highest error of the five corners
+# (0.089% against 0.070% to 0.079%) from 16 samples a corner.
+WORST_CORNER = "fs_hot_low_supply"
+WORST_CORNER_SAMPLES = 40
+
+# Own drift term of the cell pair, calibrated to silicon. "A Reliable Low-area Low-power
+# PUF-based Key Generator", Sections I and IV: the measured error without pre-selection
+# stays below 5% in the worst case. The ratio of the tempco sigma to the cell's offset
+# sigma is set so that the model's error without masking at tt, at the worse read
+# temperature, is 5%. The tt run finds the ratio again and prints how far it lies
+# from this one.
+CALIBRATION_CORNER = "tt"
+UNMASKED_ERROR_PCT = 5.0
+CALIBRATED_RATIO = 1.8530e-3
+
+# Monte Carlo end of the drift term, the optimistic one. The same paper, Section II: 3.4%
+# of TSID cells change sign between -40 and +120 C in Monte Carlo. Both mismatches
+# scale as 1/sqrt(W L), so the ratio of their sigmas carries over to this pair.
 FLIP_SHARE = 0.034
 FLIP_LOW_C = -40.0
 FLIP_HIGH_C = 120.0
 FLIP_REFERENCE_C = 25.0
+
+# Tempco sigmas of the drift sweep, uV/K
+DRIFTS = tuple(range(0, 85, 5))
 
 
 def log(message):
@@ -32,7 +52,7 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def measure(corner):
+def measure(corner, samples):
     """Simulate the block at the corner and return the model's parameters and the amplify gain figures."""
     log(f"corner {corner.name}, {corner.vdd:g} V, process as named; enrollment at "
         f"{simulate.ENROLL_TEMP:g} C and {simulate.NOMINAL_VDD:g} V, reads at {corner.vdd:g} V")
@@ -50,19 +70,15 @@ def measure(corner):
     # Offsets over mismatch samples, one after another
     # signoff already runs the corners side by side, one core each, so a pool here would
     # put several ngspice runs on each core.
-    samples = []
+    results = []
     started = time.time()
-    log(f"{SAMPLES} mismatch samples")
-    for seed in range(1, SAMPLES + 1):
+    log(f"{samples} mismatch samples")
+    for seed in range(1, samples + 1):
         sample, reads = simulate.mismatch_sample(corner, seed)
-        samples.append(sample)
-        log(f"sample {seed} of {SAMPLES}: cell {sample['cell_mv']:+.3f} mV, sense amplifier "
+        results.append(sample)
+        log(f"sample {seed} of {samples}: cell {sample['cell_mv']:+.3f} mV, sense amplifier "
             f"{sample['sa_mv']:+.3f} mV, {reads} triggered reads, {time.time() - started:.0f} s")
-    spread = simulate.spreads(samples)
-
-    # Own drift term, scaled to this corner's cell sigma
-    ratio = block.tempco_ratio(FLIP_SHARE, FLIP_LOW_C, FLIP_HIGH_C, FLIP_REFERENCE_C)
-    tempco = 1e3 * ratio * spread["cell_sigma_mv"]
+    spread = simulate.spreads(results)
 
     parameters = block.Parameters(
         cell_sigma_mv=spread["cell_sigma_mv"],
@@ -73,12 +89,20 @@ def measure(corner):
         read_noise_mv=noise["read_noise_mv"],
         cell_shift_mv=spread["cell_shift_mv"],
         sa_shift_mv=spread["sa_shift_mv"],
-        cell_tempco_uv_per_k=tempco,
+        cell_tempco_uv_per_k=1e3 * CALIBRATED_RATIO * spread["cell_sigma_mv"],
     )
-    return parameters, small, gain, ratio
+    return parameters, small, gain
 
 
-def report_parameters(parameters, small, gain, ratio):
+def calibrated_tempco(parameters, blocks, seed):
+    """Tempco sigma in uV/K at which the worst error without masking is the silicon's 5%."""
+    population = block.draw_population(parameters, blocks, seed)
+    return block.crossing(
+        lambda tempco: block.worst_unmasked_error(population, parameters, tempco, seed, READS_PER_TEMP),
+        UNMASKED_ERROR_PCT, 0.0, 100.0, steps=14)
+
+
+def report_parameters(parameters, small, gain, samples):
     """Print every parameter that the model uses, with where it came from."""
     log("parameters, all referred to the cell inputs")
     figure("pair_gm_us", small["pair_gm_us"])
@@ -88,11 +112,17 @@ def report_parameters(parameters, small, gain, ratio):
     figure("vout5_model_mv", 5.0 * gain)
     log("  gm from the operating point of pair r4c0, G and C from an AC current into the sense nodes, "
         f"A = (gm/G)(1 - exp(-G T / C)) with T = {simulate.AMPLIFY_NS:g} ns")
-    figure("cell_sigma_mv", parameters.cell_sigma_mv)
+    figure("samples", samples)
+    for name in ("cell_sigma_mv", "sa_sigma_mv"):
+        value = getattr(parameters, name)
+        low, high = block.sigma_interval(value, samples)
+        figure(name, value)
+        figure(name.replace("_mv", "_low_mv"), low)
+        figure(name.replace("_mv", "_high_mv"), high)
     figure("sa_mean_mv", parameters.sa_mean_mv)
-    figure("sa_sigma_mv", parameters.sa_sigma_mv)
-    log(f"  from triggered balance points of {SAMPLES} mismatch samples (seeds 1 to {SAMPLES}) through a "
-        "straight and a crossed column switch at enrollment, so the NMOS latch pair counts")
+    log(f"  from triggered balance points of {samples} mismatch samples (seeds 1 to {samples}) through a "
+        "straight and a crossed column switch at enrollment, so the NMOS latch pair counts; each sigma "
+        "with its 95% interval from the chi-square distribution")
     figure("step_mv", parameters.step_mv)
     log("  from the forced offsets of codes +7 and -7 at enrollment")
     figure("enroll_noise_mv", parameters.enroll_noise_mv)
@@ -106,10 +136,12 @@ def report_parameters(parameters, small, gain, ratio):
     log(f"  noise from .noise, 1 Hz to 6.25 MHz, an estimate for a clocked circuit; shifts are the rms move "
         "of the triggered balance points from enrollment to each read, over the same samples")
     figure("cell_tempco_uv_per_k", parameters.cell_tempco_uv_per_k)
-    log(f"  own term, not simulated because the kit's mismatch varies the threshold voltage alone: "
-        f"{FLIP_SHARE * 100:g}% of TSID cells change sign between {FLIP_LOW_C:g} and {FLIP_HIGH_C:g} C "
-        "(A Reliable Low-area Low-power PUF-based Key Generator, Section II), "
-        f"which gives a tempco sigma of {ratio * 1e3:.4f} thousandths of the offset sigma per kelvin")
+    log(f"  own term, {CALIBRATED_RATIO * 1e3:.4f} thousandths of the offset sigma per kelvin, set so that the error "
+        f"without masking at {CALIBRATION_CORNER} is {UNMASKED_ERROR_PCT:g}% at the worse read temperature, as the "
+        "silicon of A Reliable Low-area Low-power PUF-based Key Generator (Sections I and IV) gives it. The "
+        "sign-off models vary only the threshold (delvto) under mismatch, and the kit's per-device models also "
+        "toxe, voff and nfactor, but neither varies a temperature coefficient, so the simulated shifts leave "
+        "this term out")
 
 
 def report_population(result):
@@ -135,20 +167,70 @@ def report_population(result):
     figure("erring_cells", erring)
     figure("erring_cells_upper_pct", 100.0 * block.upper_bound(erring, result.kept_bits))
     log(f"  {erring} of {result.kept_bits} kept cells erred at {worst:g} C; the share of cells that err is "
-        "below the upper figure with 95% confidence, and 100 reads of a bit add no resolution to it")
-    log("steps by block: " + " ".join(str(step) for step in result.steps))
+        "below the upper figure with 95% confidence (exact binomial), and 100 reads of a bit add no resolution to it")
+    steps = {step: int((result.steps == step).sum()) for step in sorted(set(result.steps.tolist()), reverse=True)}
+    log("blocks by step: " + ", ".join(f"{count} at {step}" for step, count in steps.items()))
     if result.failed_blocks:
-        log("blocks that kept fewer than 32 cells: " + " ".join(str(index) for index in result.failed_blocks))
+        log(f"{len(result.failed_blocks)} blocks kept fewer than 32 cells")
 
 
-def main():
+def report_drift(parameters, enrollment, seed):
+    """Print the error after masking over the drift sweep, the margin and the Monte Carlo end."""
+    log(f"error after masking against the own tempco sigma, {DRIFTS[0]} to {DRIFTS[-1]} uV/K, on the same population")
+    errors = {}
+    for drift in DRIFTS:
+        errors[drift] = block.worst_error(enrollment, parameters, drift, seed, READS_PER_TEMP)
+        figure(f"error_drift_{drift}_pct", errors[drift])
+    margin = block.drift_margin(
+        errors, LIMIT_PCT, lambda drift: block.worst_error(enrollment, parameters, drift, seed, READS_PER_TEMP))
+    if margin is None:
+        log(f"  every swept tempco holds {LIMIT_PCT:g}%, so the margin is at least {DRIFTS[-1]} uV/K")
+        margin = float(DRIFTS[-1])
+    figure("drift_margin_uv_per_k", margin)
+    figure("drift_margin_ratio", margin / parameters.cell_tempco_uv_per_k)
+    ratio = block.tempco_ratio(FLIP_SHARE, FLIP_LOW_C, FLIP_HIGH_C, FLIP_REFERENCE_C)
+    optimistic = 1e3 * ratio * parameters.cell_sigma_mv
+    figure("mc_tempco_uv_per_k", optimistic)
+    figure("error_mc_drift_pct", block.worst_error(enrollment, parameters, optimistic, seed, READS_PER_TEMP))
+    log(f"  Monte Carlo end: {FLIP_SHARE * 100:g}% of TSID cells change sign between {FLIP_LOW_C:g} and "
+        f"{FLIP_HIGH_C:g} C (A Reliable Low-area Low-power PUF-based Key Generator, Section II), "
+        f"{ratio * 1e3:.4f} thousandths of the offset sigma per kelvin")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Block model at the corner that signoff names")
+    parser.add_argument("--seed", type=int, default=SEED, help="seed of the population")
+    parser.add_argument("--blocks", type=int, default=BLOCKS, help="blocks of the population")
+    arguments = parser.parse_args(argv)
+    if arguments.blocks < 1:
+        raise ValueError("the population needs at least one block")
+
     corner = simulate.Corner()
-    parameters, small, gain, ratio = measure(corner)
-    report_parameters(parameters, small, gain, ratio)
-    log(f"population of {BLOCKS} blocks of {block.CELLS} cells, seed {SEED}, "
+    samples = WORST_CORNER_SAMPLES if corner.name == WORST_CORNER else SAMPLES
+    parameters, small, gain = measure(corner, samples)
+    report_parameters(parameters, small, gain, samples)
+
+    # Check the committed drift ratio against this run's calibration
+    if corner.name == CALIBRATION_CORNER:
+        tempco = calibrated_tempco(parameters, arguments.blocks, arguments.seed)
+        figure("drift_calibrated_uv_per_k", tempco)
+        figure("drift_calibration_error_pct", 100.0 * abs(parameters.cell_tempco_uv_per_k - tempco) / tempco)
+        log(f"  the calibration of this run gives {1e-3 * tempco / parameters.cell_sigma_mv * 1e3:.4f} thousandths "
+            "of the offset sigma per kelvin")
+
+    log(f"population of {arguments.blocks} blocks of {block.CELLS} cells, seed {arguments.seed}, "
         f"{READS_PER_TEMP} single reads of every kept bit at each temperature")
-    result = block.run(parameters, blocks=BLOCKS, seed=SEED, reads_per_temp=READS_PER_TEMP)
+    enrollment = block.enrolled(parameters, arguments.blocks, arguments.seed)
+    result = block.run(parameters, seed=arguments.seed, reads_per_temp=READS_PER_TEMP, enrollment=enrollment)
     report_population(result)
+    report_drift(parameters, enrollment, arguments.seed)
+
+    # Error again with every spread at the unfavourable end of its interval
+    worse = block.pessimistic(parameters, samples, parameters.cell_tempco_uv_per_k)
+    pessimistic = block.run(worse, blocks=arguments.blocks, seed=arguments.seed, reads_per_temp=READS_PER_TEMP)
+    figure("error_pessimistic_pct", pessimistic.error_pct[pessimistic.worst_temp])
+    log(f"  pessimistic end: cell sigma {worse.cell_sigma_mv:.3f} mV, sense amplifier sigma {worse.sa_sigma_mv:.3f} mV, "
+        "every shift's rms at the high end of its 95% interval, the own tempco as above")
 
 
 if __name__ == "__main__":

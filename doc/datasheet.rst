@@ -32,13 +32,13 @@ Every figure names its source: the extracted layout of the drawn core slice with
      - Worst corner
      - Source
    * - Key-bit error after masking, -40 C to 110 C
-     - 0% (100 reads of each kept bit at each temperature)
-     - 0% (every corner)
-     - model, 1056 cells
+     - 0.070% (100 reads of each kept bit at each temperature)
+     - 0.125% (fs_hot_low_supply)
+     - model, 105,600 cells
    * - Cells masked at enrollment
      - 28.9%
      - 29.2% (sf_cold_passives_low)
-     - model, 1056 cells
+     - model, 105,600 cells
    * - Output before the trigger for 5 mV
      - 117.2 mV
      - 58.3 mV (fs_hot_low_supply)
@@ -233,13 +233,15 @@ The table holds every row of the specification and of the project's own checks, 
 Population
 ----------
 
-The block model (``model/``) runs 22 blocks of 48 cells at each corner with fixed seeds. A read decides the sign of V_cell + V_sa + V_forced + n. V_cell is drawn for each cell, V_sa once for each block, and n for each read. Enrollment runs at 27 C and 1.8 V with the corner's process. Each kept bit is then read 100 times at code 0 at -40 C, 27 C and 110 C, at the corner's supply, and every read that differs from enrollment counts as an error.
+The block model (``model/``) runs 2200 blocks of 48 cells at each corner with fixed seeds (105,600 cells). A read decides the sign of V_cell + V_sa + V_forced + n. V_cell is drawn for each cell, V_sa once for each block, and n for each read. Enrollment runs at 27 C and 1.8 V with the corner's process. Each kept bit is then read 100 times at code 0 at -40 C, 27 C and 110 C, at the corner's supply, and every read that differs from enrollment counts as an error.
 
-The model bench takes every parameter from simulations of its own at the corner. gm, G and C come from the operating point and an AC run of the amplify state, the noise from ``.noise`` integrated from 1 Hz to 6.25 MHz, the step from the forced offsets of codes +7 and -7, and the offset spreads and their moves with temperature from 16 mismatch samples of complete triggered reads through a straight and a crossed column switch, so the NMOS latch pair counts. The kit's mismatch varies the threshold voltage alone, so simulation shows little drift of a cell's offset with temperature. The model therefore adds a random temperature coefficient to each cell pair. Its sigma follows from the 3.4% of TSID cells that change sign between -40 C and +120 C in "A Reliable Low-area Low-power PUF-based Key Generator", Section II, which gives 0.67 thousandths of the offset sigma per kelvin (12.7 uV/K at tt). The error is given with and without this term.
+The model bench takes every parameter from simulations of its own at the corner. gm, G and C come from the operating point and an AC run of the amplify state, the noise from ``.noise`` integrated from 1 Hz to 6.25 MHz, the step from the forced offsets of codes +7 and -7, and the offset spreads and their moves with temperature from mismatch samples of complete triggered reads through a straight and a crossed column switch, so the NMOS latch pair counts. fs_hot_low_supply, the corner with the highest error, takes 40 samples and the others 16. Each sigma is given with its 95% interval, and the error is given again with the cell sigma at the low end and the other spreads at the high end of their intervals.
+
+Neither the sign-off models (threshold mismatch only) nor the kit's per-device models (threshold, toxe, voff and nfactor) vary a temperature coefficient under mismatch, so the simulated moves leave out most of a cell's drift. The model adds a random temperature coefficient to each cell pair, calibrated to silicon. "A Reliable Low-area Low-power PUF-based Key Generator", Sections I and IV, measures an error without pre-selection below 5% in the worst case. The sigma of the term is set to 1.853 thousandths of the offset sigma per kelvin, which gives the model 5.0% without masking at tt at 110 C (33.7 uV/K). The Monte Carlo result of the same paper, Section II (3.4% of TSID cells change sign between -40 C and +120 C), gives 0.67 thousandths (12.2 uV/K at tt), and the error at that optimistic end is also given.
 
 .. include:: population.rst
 
-No kept bit differs from enrollment at any of the five corners in the run named under Characteristics, with or without the own drift term. Because a cell's drift is fixed, the 100 reads of a bit add no resolution to the share of cells that drift across, so the model resolves the 1% row but not the 0.3% stretch row (erring_cells_upper_pct in the table). The model's parameters are from this version's circuits, and its cell sigma from 16 samples lies below the 23.5 mV of the offsets bench's 40 samples.
+Under the calibrated term the error after masking is 0.070% at tt and 0.125% at fs_hot_low_supply, the worst corner, in the run named under Characteristics, and every corner holds the 1% limit and the 0.3% stretch. A cell's drift is fixed, so the 100 reads of a bit add no resolution to the share of cells that drift across. That share has the exact binomial 95% upper bound in the table (0.32% at fs_hot_low_supply). At the pessimistic ends of the 95% intervals of the spreads the error is 0.27% at fs_hot_low_supply, from 40 samples, and up to 0.41% at the corners with 16 samples. The sweep of the drift term shows how much it may be off before a corner misses 1%, 56.9 uV/K at tt and more than 80 uV/K at fs_hot_low_supply, whose larger cell sigma from 40 samples scales its calibrated term to 44.3 uV/K.
 
 Curves
 ------
@@ -254,13 +256,17 @@ Curves
 
 .. figure:: error_after_masking.png
 
-   Model error of 1056 cells against the read temperature, after masking and without masking, with the own drift term (model bench).
+   Model error of 105,600 cells against the read temperature, after masking and without masking, with the calibrated drift term (model bench).
+
+.. figure:: error_over_drift.png
+
+   Model error after masking at the worse read temperature against the sigma of the own temperature coefficient, at each corner on the same population. The thin lines mark each corner's calibrated value (model bench).
 
 .. figure:: puf_slice_layout.png
 
    The drawn core slice, 40.6 um x 122.8 um (``layout/puf_slice.py``).
 
-``make plots`` redraws the first three from the last sign-off run (``doc/plots.py``), and ``make layout-picture`` redraws the layout.
+``make plots`` redraws the first four from the last sign-off run (``doc/plots.py``), and ``make layout-picture`` redraws the layout.
 
 Logic implementation
 --------------------
@@ -271,7 +277,7 @@ Limitations
 -----------
 
 - The noise figures are estimates from ``.noise`` in the amplify state, because ngspice has no periodic noise analysis.
-- The cell pair's temperature coefficient mismatch is not in the PDK's models. The model's own term is derived from a published Monte Carlo result and is an assumption, not a simulation.
+- The cell pair's temperature coefficient mismatch is not in the PDK's models. The model's own term is calibrated to the error without pre-selection of published silicon in a finer node, and is an assumption, not a simulation. The drift margin in the population table says how far it may be off.
 - The offsets and model benches place one cell, its column switches and the sense amplifier as schematic blocks, because the crossed column switch that separates the cell's offset from the sense amplifier's exists only in these benches. Rows 4 to 11, the bias generator and the output latch are schematics in every bench.
 - The drawn slice has dummy columns but no dummy rows, because rows 4 to 11 continue the array.
 - Over the whole range the output for 5 mV stays above the 50 mV limit but falls to 58.7 mV at fs, 1.62 V, 110 C with low-value passives, below the design's own target of 65 mV, because the load's net conductance doubles there.

@@ -292,3 +292,26 @@ Review of the range repairs
      - Time budget
      - ``doc/budget.py`` sums each bench's runs in core-minutes from a finished sign-off run, and the README keeps its table with the run that made it.
      - The table of the clean-clone run of commit 3f6eb1a in the README: 101.3 core-minutes of run spans, 107.5 core-minutes of user time for the whole of ``.ci/run``, with tests of the script in ``tests/test_budget.py``.
+
+Review of the key path
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The model's own drift term, 12.7 uV/K from the Monte Carlo result of "A Reliable Low-area Low-power PUF-based Key Generator", Section II, is about three times below what the same paper's silicon implies (Sections I and IV, up to 5% without pre-selection), so 0% after masking rested on an optimistic drift.
+     - Loses margin
+     - The term is calibrated so that the model's error without masking at tt is 5% at the worse read temperature (1.853 thousandths of the offset sigma per kelvin, 33.7 uV/K at tt). The Monte Carlo value is kept as the optimistic end, and a sweep of the term from 0 to 80 uV/K gives the largest one that holds 1% (drift_margin_uv_per_k).
+     - error_after_masking at every corner under the calibrated term, and drift_calibration at tt, which recalibrates on the run's own population and holds the committed ratio within 2%. The drift curve is in the datasheet.
+   * - 43
+     - At ss_cold_passives_low the 0.004% of the sign-off run was one erring cell of 757, the printed bound of 0.40% held only for no erring cell, and 16 mismatch samples put a sigma only within 0.74 to 1.55 times its estimate.
+     - Loses margin
+     - 2200 blocks a corner with the seed as an argument, the erring cells with their exact binomial bound, 40 samples at fs_hot_low_supply, the corner with the highest error, each sigma with its 95% interval, and the error again at the pessimistic ends of the intervals.
+     - error_after_masking from 105,600 cells at every corner, and error_after_masking_pessimistic at fs_hot_low_supply (0.27% in ``signoff sim``), with the statistics in ``tests/test_model_statistics.py``.

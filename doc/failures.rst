@@ -526,3 +526,11 @@ With the changes above, a clean clone of commit 3f6eb1a took 18 min 47 s on 8 co
 Only part of the fall comes from the benches. Measured side by side, they take 12% to 74% less CPU time, which accounts for about 45 of the 87 core-minutes. The rest came with the machine, on which the same runs were slower at 7e0d509 (a read run took 285 s to 308 s of span there and about 150 s here, against 22% less from its new clock). On a machine as slow as that one the same run would take about 29 minutes.
 
 The budget script had counted the folders of the flow's output tree as processes of their own, and the runs of a fault's copy that were waiting for its one core as running. At 7e0d509 it gave the flow 9.8 core-minutes for a run of 2.5 minutes and ``minimum_latch_pair`` 14.3 core-minutes for a copy of 430 s on one core. Both are fixed, with tests. Shown by ``.ci/run`` on a clean clone of commit 3f6eb1a and ``python3 doc/budget.py`` on its folders.
+
+Drift term three times below the silicon
+----------------------------------------
+The model's own drift term came from the Monte Carlo result of "A Reliable Low-area Low-power PUF-based Key Generator", Section II (3.4% of TSID cells change sign between -40 C and +120 C), which gave 0.67 thousandths of the offset sigma per kelvin (12.2 uV/K at tt). With it the model's error without masking at tt was 1.8% at 110 C, while the same paper's silicon (Sections I and IV) shows up to 5% without pre-selection. The term is now calibrated to that 5%: its ratio to the offset sigma is 1.853 thousandths per kelvin, which gives 5.0% without masking at tt at 110 C (33.7 uV/K). The tt run calibrates it again by bisection on its own population and prints how far the committed ratio lies from that (drift_calibration, at most 2%). Under the calibrated term the error after masking at tt is 0.070% and at fs_hot_low_supply 0.125%, against 0% before at every corner. The sweep of the term on the same population at tt holds 1% up to 56.9 uV/K, 1.69 times the calibrated value, and the Monte Carlo end gives 0.00001%. The comment that the kit's mismatch varies the threshold alone holds for the combined models that the sign-off runs include, where delvto carries the only mismatch, but the kit's per-device models also vary toxe, voff and nfactor. Neither varies a temperature coefficient, and the model now says so. Shown by ``signoff sim signoff/puf.toml model --corner tt`` and ``--corner fs_hot_low_supply`` on the new bench, with the calibration first found on the parameters that the clean-clone run of commit 3f6eb1a printed at tt.
+
+Populations too small to resolve the rows
+-----------------------------------------
+The model ran 22 blocks (1056 cells) a corner, so at ss_cold_passives_low one erring cell of 757 kept bits made its figure, and an error of zero bounded the share of erring cells only at 0.40%. Its parameters came from 16 mismatch samples a corner, which put a sigma only within 0.74 to 1.55 times its estimate. The model now runs 2200 blocks a corner (105,600 cells, about 2.5 s a population), prints the erring cells with their exact binomial 95% upper bound, computed in logarithms so that it stays finite for any number of kept bits, and takes 40 samples at fs_hot_low_supply, the corner with the highest error after masking (0.089% against 0.070% to 0.079% at the other corners from 16 samples under the calibrated term). Each sigma is printed with its 95% chi-square interval, and the error again with the cell sigma at the low end and the other spreads at the high end of their intervals. At fs_hot_low_supply the 40 samples give a cell sigma of 23.91 mV (19.59 to 30.71 mV), where 16 samples had given 18.40 mV, 224 erring cells of 79,087 kept bits (share below 0.32%), and 0.27% at the pessimistic end. At tt, with 16 samples, the pessimistic end gives 0.41%. The 40 samples take 11 minutes on one core, the longest run of CI. Shown by ``signoff sim signoff/puf.toml model --corner tt`` and ``--corner fs_hot_low_supply``, and by ``tests/test_model_statistics.py``.

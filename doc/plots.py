@@ -100,10 +100,35 @@ def error_over_temperature(run, output):
     axes.axhline(1.0, color="black", linewidth=0.8, linestyle=":", label="limit after masking")
     axes.set_xlabel("read temperature (C), enrolled at 27 C")
     axes.set_ylabel("bit error (%)")
-    axes.set_title("Model error of 1056 cells, own drift term included", fontsize=9)
+    axes.set_title("Model error of 105,600 cells, calibrated drift term included", fontsize=9)
     axes.set_xticks(temps)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+def error_over_drift(run, output):
+    """Model error after masking at the worse read temperature against the own tempco sigma."""
+    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=100)
+    for corner in CORNERS:
+        path = run / "model" / corner / "command.log"
+        values = figures(path)
+        drifts = sorted(int(name.split("_")[2]) for name in values if re.fullmatch(r"error_drift_\d+_pct", name))
+        if len(drifts) < 2:
+            raise SystemExit(f"plots: {path} holds no drift sweep")
+        errors = need(values, [f"error_drift_{drift}_pct" for drift in drifts], path)
+        calibrated, = need(values, ["cell_tempco_uv_per_k"], path)
+        line, = axes.semilogy(drifts, [max(error, 1e-5) for error in errors], "o-", markersize=3, label=corner)
+        axes.axvline(calibrated, color=line.get_color(), linewidth=0.6, alpha=0.6)
+    axes.axhline(1.0, color="black", linewidth=0.8, linestyle=":", label="limit")
+    axes.set_xlabel("own tempco sigma of a cell pair (uV/K); thin lines: calibrated value")
+    axes.set_ylabel("bit error after masking (%)")
+    axes.set_ylim(1e-5, 10)
+    axes.set_title("Model error of 105,600 cells against the drift term", fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plots: wrote {output}")
@@ -119,6 +144,7 @@ def main(argv=None):
     amplified_output(run, out / "amplified_output.png")
     preselect(run, out / "preselect_transfer.png")
     error_over_temperature(run, out / "error_after_masking.png")
+    error_over_drift(run, out / "error_over_drift.png")
 
 
 if __name__ == "__main__":

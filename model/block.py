@@ -1,7 +1,7 @@
 # PUF block model
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -67,6 +67,7 @@ class Population:
     cell_shift: dict
     sa_shift: dict
     cell_tempco: np.ndarray
+    tempco_unit: np.ndarray = None
 
     @property
     def blocks(self):
@@ -85,8 +86,16 @@ def draw_population(parameters, blocks, seed):
         cell_shift[temp] = generator.normal(mean, rms, (blocks, CELLS))
         mean, rms = parameters.sa_shift_mv[temp]
         sa_shift[temp] = generator.normal(mean, rms, blocks)
-    cell_tempco = generator.normal(0.0, parameters.cell_tempco_uv_per_k * 1e-3, (blocks, CELLS))
-    return Population(cell, sa, cell_shift, sa_shift, cell_tempco)
+    tempco_unit = generator.standard_normal((blocks, CELLS))
+    cell_tempco = tempco_unit * parameters.cell_tempco_uv_per_k * 1e-3
+    return Population(cell, sa, cell_shift, sa_shift, cell_tempco, tempco_unit)
+
+
+def with_tempco(population, tempco_uv_per_k):
+    """The same population with every cell's own temperature coefficient scaled to a new sigma."""
+    if not math.isfinite(tempco_uv_per_k) or tempco_uv_per_k < 0:
+        raise ValueError(f"a tempco sigma of {tempco_uv_per_k!r} uV/K is not a finite number of at least 0")
+    return replace(population, cell_tempco=population.tempco_unit * tempco_uv_per_k * 1e-3)
 
 
 def offset_at(population, temp, own_drift=True):
@@ -196,8 +205,12 @@ def upper_bound(events, trials, confidence=0.95):
     if events == trials:
         return 1.0
 
+    # Sum the binomial terms in logarithms, which stay finite for any number of trials
     def below(share):
-        return sum(math.comb(trials, k) * share ** k * (1.0 - share) ** (trials - k) for k in range(events + 1))
+        logs = [math.lgamma(trials + 1) - math.lgamma(k + 1) - math.lgamma(trials - k + 1)
+                + k * math.log(share) + (trials - k) * math.log1p(-share) for k in range(events + 1)]
+        top = max(logs)
+        return math.exp(top) * sum(math.exp(value - top) for value in logs)
 
     lower, upper = events / trials, 1.0
     for _ in range(100):
@@ -207,6 +220,68 @@ def upper_bound(events, trials, confidence=0.95):
         else:
             upper = middle
     return upper
+
+
+def chi2_cdf(value, freedom):
+    """Chi-square distribution function, the regularized lower incomplete gamma P(k/2, x/2)."""
+    if freedom <= 0 or not math.isfinite(value):
+        raise ValueError(f"chi-square of {value!r} with {freedom} degrees of freedom")
+    if value <= 0:
+        return 0.0
+    a, x = 0.5 * freedom, 0.5 * value
+    prefix = math.exp(a * math.log(x) - x - math.lgamma(a))
+
+    # Series below a + 1, continued fraction above (Lentz)
+    if x < a + 1.0:
+        term = total = 1.0 / a
+        for n in range(1, 1000):
+            term *= x / (a + n)
+            total += term
+            if abs(term) < abs(total) * 1e-15:
+                break
+        return prefix * total
+    tiny = 1e-300
+    b = x + 1.0 - a
+    c, d = 1.0 / tiny, 1.0 / b
+    fraction = d
+    for n in range(1, 1000):
+        an = -n * (n - a)
+        b += 2.0
+        d = an * d + b
+        d = tiny if abs(d) < tiny else d
+        c = b + an / c
+        c = tiny if abs(c) < tiny else c
+        d = 1.0 / d
+        fraction *= d * c
+        if abs(d * c - 1.0) < 1e-15:
+            break
+    return 1.0 - prefix * fraction
+
+
+def chi2_quantile(share, freedom):
+    """Value below which a chi-square variable falls with the given probability."""
+    if not 0.0 < share < 1.0:
+        raise ValueError(f"a probability of {share} is outside 0 to 1")
+    lower, upper = 0.0, max(1.0, freedom)
+    while chi2_cdf(upper, freedom) < share:
+        upper *= 2.0
+    for _ in range(200):
+        middle = 0.5 * (lower + upper)
+        if chi2_cdf(middle, freedom) < share:
+            lower = middle
+        else:
+            upper = middle
+    return 0.5 * (lower + upper)
+
+
+def sigma_interval(sigma, samples, confidence=0.95):
+    """Two-sided interval of a Gaussian sigma estimated from samples, (low, high)."""
+    if samples < 2 or not math.isfinite(sigma) or sigma < 0:
+        raise ValueError(f"a sigma of {sigma!r} from {samples} samples has no interval")
+    freedom = samples - 1
+    tail = 0.5 * (1.0 - confidence)
+    return (sigma * math.sqrt(freedom / chi2_quantile(1.0 - tail, freedom)),
+            sigma * math.sqrt(freedom / chi2_quantile(tail, freedom)))
 
 
 def error_without_masking(population, parameters, seed, reads_per_temp):
@@ -221,11 +296,27 @@ def error_without_masking(population, parameters, seed, reads_per_temp):
     return errors
 
 
-def run(parameters, blocks=22, seed=2026, reads_per_temp=100):
-    """Draw a population, enroll it at 27 C and return its error after masking."""
+@dataclass
+class Enrolled:
+    """A drawn population with the step, mask and key that enrollment gave each block."""
+
+    population: Population
+    steps: np.ndarray
+    masks: np.ndarray
+    keys: np.ndarray
+
+
+def enrolled(parameters, blocks=22, seed=2026):
+    """Draw a population and enroll it at 27 C."""
     population = draw_population(parameters, blocks, seed)
     reads = enrollment_reads(population, parameters, seed + 1)
-    steps, masks, keys = enroll(reads, blocks)
+    return Enrolled(population, *enroll(reads, blocks))
+
+
+def run(parameters, blocks=22, seed=2026, reads_per_temp=100, enrollment=None):
+    """Draw a population, enroll it at 27 C and return its error after masking."""
+    enrollment = enrollment or enrolled(parameters, blocks, seed)
+    population, steps, masks, keys = enrollment.population, enrollment.steps, enrollment.masks, enrollment.keys
     with_own, without_own, erring = error_after_masking(population, parameters, steps, masks, keys, seed + 2,
                                                         reads_per_temp)
     kept = ~masks & (steps > 0)[:, None]
@@ -239,6 +330,78 @@ def run(parameters, blocks=22, seed=2026, reads_per_temp=100):
         ones_fraction=float(keys[kept].mean()),
         kept_bits=int(kept.sum()),
         erring_cells=erring,
+    )
+
+
+def worst_error(enrollment, parameters, tempco_uv_per_k, seed=2026, reads_per_temp=100):
+    """Worst error after masking over the read temperatures, in %, with the own tempco at a given sigma."""
+    population = with_tempco(enrollment.population, tempco_uv_per_k)
+    kept = ~enrollment.masks & (enrollment.steps > 0)[:, None]
+    if not kept.any():
+        raise ValueError("no block kept a bit, so the error after masking is undefined")
+    worst = 0.0
+    for index, temp in enumerate(READ_TEMPS):
+        generator = np.random.default_rng((seed + 2, index))
+        bits = read(offset_at(population, temp), 0.0, parameters.read_noise_mv[temp], generator, reads_per_temp)
+        wrong = (bits != enrollment.keys[None]) & kept[None]
+        worst = max(worst, 100.0 * wrong.sum() / (kept.sum() * reads_per_temp))
+    return worst
+
+
+def worst_unmasked_error(population, parameters, tempco_uv_per_k, seed=2026, reads_per_temp=100):
+    """Worst error without masking over the read temperatures, in %, with the own tempco at a given sigma."""
+    errors = error_without_masking(with_tempco(population, tempco_uv_per_k), parameters, seed + 3, reads_per_temp)
+    return max(errors.values())
+
+
+def crossing(function, target, low, high, steps=40):
+    """Bisect a rising function of one variable for the point where it reaches the target."""
+    if not low < high:
+        raise ValueError(f"the interval {low} to {high} is empty")
+    if function(low) > target or function(high) < target:
+        raise ValueError(f"the target {target} lies outside the function's values from {low} to {high}")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def drift_margin(errors, limit, refine):
+    """Largest tempco sigma at which the worst error after masking holds the limit.
+
+    errors maps each swept tempco to its worst error. The margin lies between the
+    last swept tempco that holds the limit and the next one, where refine (a
+    function of the tempco) bisects it. None means that every swept tempco holds it.
+    """
+    drifts = sorted(errors)
+    if not drifts or errors[drifts[0]] > limit:
+        raise ValueError("the smallest swept tempco already misses the limit")
+    for below, above in zip(drifts, drifts[1:]):
+        if errors[above] > limit:
+            return crossing(refine, limit, below, above, steps=8)
+    return None
+
+
+def pessimistic(parameters, samples, tempco_uv_per_k, confidence=0.95):
+    """Parameters at the ends of their sigma intervals that raise the error after masking.
+
+    The cell sigma is taken at its low end, where more cells lie near the step, and
+    the sense amplifier sigma and every shift's rms at their high ends. The own
+    tempco is held at the given sigma, since it does not come from the samples.
+    """
+    def high(value):
+        return sigma_interval(value, samples, confidence)[1]
+
+    return replace(
+        parameters,
+        cell_sigma_mv=sigma_interval(parameters.cell_sigma_mv, samples, confidence)[0],
+        sa_sigma_mv=high(parameters.sa_sigma_mv),
+        cell_shift_mv={temp: (mean, high(rms)) for temp, (mean, rms) in parameters.cell_shift_mv.items()},
+        sa_shift_mv={temp: (mean, high(rms)) for temp, (mean, rms) in parameters.sa_shift_mv.items()},
+        cell_tempco_uv_per_k=tempco_uv_per_k,
     )
 
 

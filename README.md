@@ -238,7 +238,7 @@ While enrollment runs, mask and step change. They hold their values from enroll_
 
 ## Block model
 
-`model/` holds a model of the block in Python. `model/block.py` holds its equations. A read decides the sign of V_cell + V_sa + V_forced + n, where V_cell is drawn for each cell, V_sa once for each block and n for each read. Enrollment runs the sequencer's procedure at 27 C and 1.8 V, and the error after masking is the share of single reads of kept bits at -40 C, 27 C and 110 C that differ from enrollment, over 22 blocks of 48 cells with fixed seeds. `model/simulate.py` writes and runs the decks that set the parameters, and `model/sequencer_cases.py` writes the tables that the enrollment bench answers reads from.
+`model/` holds a model of the block in Python. `model/block.py` holds its equations. A read decides the sign of V_cell + V_sa + V_forced + n, where V_cell is drawn for each cell, V_sa once for each block and n for each read. Enrollment runs the sequencer's procedure at 27 C and 1.8 V, and the error after masking is the share of single reads of kept bits at -40 C, 27 C and 110 C that differ from enrollment, over 2200 blocks of 48 cells with a fixed seed (`--seed` and `--blocks` change them). `model/simulate.py` writes and runs the decks that set the parameters, and `model/sequencer_cases.py` writes the tables that the enrollment bench answers reads from.
 
 The model bench (`benches/block_model.py`) simulates the block at its corner through the sign-off header and netlist and prints every parameter with its source:
 
@@ -247,13 +247,13 @@ The model bench (`benches/block_model.py`) simulates the block at its corner thr
 | gm of the pair, G and C of a side | operating point and AC run of the amplify state, cell r4c0, with the extracted slice |
 | noise n at enrollment and at each read temperature | `.noise` integrated from 1 Hz to 6.25 MHz, an estimate |
 | pre-selection step | forced offsets of codes +7 and -7 at enrollment |
-| V_cell and V_sa sigma, V_sa mean | triggered balance points of 16 mismatch samples through a straight and a crossed column switch, at 27 C and 1.8 V |
+| V_cell and V_sa sigma, V_sa mean | triggered balance points of mismatch samples through a straight and a crossed column switch, at 27 C and 1.8 V. fs_hot_low_supply, the corner with the highest error, takes 40 samples and the others 16. Each sigma is printed with its 95% interval from the chi-square distribution |
 | moves of V_cell and V_sa at -40 C, 27 C and 110 C | the same samples searched again at each read temperature at the corner's supply. A read at 27 C and 1.8 V is the enrollment's own simulation, so its move is zero |
-| temperature coefficient of each cell pair | not in the PDK's models. Its sigma is 0.67 thousandths of the offset sigma per kelvin, from the 3.4% of TSID cells that change sign between -40 C and +120 C in "A Reliable Low-area Low-power PUF-based Key Generator", Section II |
+| temperature coefficient of each cell pair | not in the PDK's models. Its sigma is 1.853 thousandths of the offset sigma per kelvin (33.7 uV/K at tt), set so that the model's error without masking at tt is 5% at the worse read temperature, the worst case that "A Reliable Low-area Low-power PUF-based Key Generator", Sections I and IV, measures without pre-selection. The tt run calibrates it again and the drift_calibration row holds the committed value within 2% of that. The Monte Carlo result of the same paper, Section II (3.4% of TSID cells change sign between -40 C and +120 C), gives 0.67 thousandths, the optimistic end |
 
-The enrollment searches of a sample start from the DC balance point of the amplify state, as in the offsets bench, and each read search starts from the enrollment's point moved as far as the DC balance point moved since enrollment, with a first step of 0.125 mV. Every search ends at 0.125 mV, and one that finds no change of bit within 128 mV fails the bench. The 16 samples run one after another on one core, since signoff already runs the corners side by side.
+The enrollment searches of a sample start from the DC balance point of the amplify state, as in the offsets bench, and each read search starts from the enrollment's point moved as far as the DC balance point moved since enrollment, with a first step of 0.125 mV. Every search ends at 0.125 mV, and one that finds no change of bit within 128 mV fails the bench. The samples run one after another on one core, since signoff already runs the corners side by side.
 
-The bench prints the error with and without the last term, the share of masked cells, the step of each block, the blocks that kept fewer than 32 cells, the ones fraction, and the error without masking. The datasheet gives the figures of every corner.
+The bench prints the error with and without the last term, the share of masked cells, the blocks at each step, the blocks that kept fewer than 32 cells, the ones fraction, and the error without masking. It also prints the kept cells that erred at the worse temperature with the exact binomial 95% upper bound of their share, the error after masking over a sweep of the drift term from 0 to 80 uV/K on the same population with the largest term that still holds 1% (drift_margin_uv_per_k), the error at the Monte Carlo end, and the error with the cell sigma at the low end and the other spreads at the high end of their 95% intervals (error_pessimistic_pct). The datasheet gives the figures of every corner and the drift curve.
 
 ## Logic flow
 
@@ -313,7 +313,7 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | population | ones_fraction (stretch) | whole block reads all 48 cells in address order at code 0, 10 mismatch samples. The phase, row and column inputs are pulse sources through the same buf_2 drivers, with the read sequencer's edges, and each bit is taken from the buffered dout as trig falls (`benches/post/population.py`) |
 | sequencer | sequencer_bench | puf_ctrl in Icarus with a stand-in for the block, which answers each read from a table of bits written by the model for 22 typical blocks and for forced blocks that stop at each step from 7 to 1 and fail. Each case is enrolled twice without reset, the second time from the table of the next case (the last case from the table of the first), with the read counts cleared in between. In each case enroll_start is pulsed once while enrollment is busy, on read 6 of cell 20 in the first step below 7, or in step 7 of the second enrollment when the first stops at step 7. Counts each mask, step, fail flag or done strobe of either enrollment that differs from the model's own enrollment of the same bits, a change of step or mask or a read of another cell or code in the four reads after that pulse, a 17th read of a cell at one code, a read at a code that the returned step rules out, a SoC read accepted while enrollment is busy, a wrong SoC bit, and an enrollment without done within 150,000 cycles. Prints the number of cases and the steps that they reach (`benches/sequencer.py`) |
 | sequencer_reset | sequencer_reset | puf_ctrl in Icarus, reset at time 0, in the middle of an enrollment and in the middle of a SoC read, with unknown inputs while reset is held. Counts the outputs that are unknown after either clock edge, port by port (`benches/sequencer_reset.py`) |
-| model | error_after_masking, error_after_masking_stretch | the block model of a 1056-cell population, with parameters from simulations of its own at the corner (`benches/block_model.py`, see Block model) |
+| model | error_after_masking, error_after_masking_stretch, drift_calibration, error_after_masking_pessimistic | the block model of a 105,600-cell population, with parameters from simulations of its own at the corner (`benches/block_model.py`, see Block model) |
 | model_agreement | model_agreement | the model's output before the trigger, A (V_forced + V_offset) with gm, G and C from an operating point and an AC run, against the transistor transient of the block at codes +5 and -5. The figure is the larger difference over the transient (`benches/model_agreement.py`) |
 | flow | flow_setup_slack, flow_hold_slack, flow_violations | the kit's stock OpenROAD flow over puf_ctrl, slow and fast corners in one run (`flow/run_flow.py`, see Logic flow) |
 | wiring (slice) | sense_wiring_balance, column_wiring_balance | sums the extracted capacitors on sens_p, sens_n and each column's col_p and col_n, and prints the worst difference over the mean of each pair (`benches/wiring_balance.py`) |
