@@ -69,6 +69,8 @@ def read_expect(path):
     mask, step, fail = int(match.group(1), 16), int(match.group(2)), int(match.group(3))
     if (fail == 1) != (step == 0):
         raise ValueError(f"{path}: step {step} with fail {fail}")
+    if fail and mask != (1 << CELLS) - 1:
+        raise ValueError(f"{path}: a failed enrollment with cells kept")
     return mask, step, fail
 
 

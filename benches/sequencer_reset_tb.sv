@@ -14,8 +14,11 @@ module sequencer_reset_tb;
   logic        enroll_busy;
   logic        enroll_done;
   logic        enroll_fail;
+  logic        enrolled;
   logic [47:0] mask;
   logic [2:0]  step;
+  logic        lock;
+  logic        request_refused;
   logic        read_start;
   logic [5:0]  read_address;
   logic        read_code_sign;
@@ -76,6 +79,8 @@ module sequencer_reset_tb;
     judge(^enroll_busy, "enroll_busy");
     judge(^enroll_done, "enroll_done");
     judge(^enroll_fail, "enroll_fail");
+    judge(^enrolled, "enrolled");
+    judge(^request_refused, "request_refused");
     judge(^mask, "mask");
     judge(^step, "step");
     judge(^read_ready, "read_ready");
@@ -114,6 +119,7 @@ module sequencer_reset_tb;
     #3;
     rst_n = 1'b0;
     enroll_start = 1'bx;
+    lock = 1'bx;
     read_start = 1'bx;
     read_address = 6'bx;
     read_code_sign = 1'bx;
@@ -122,6 +128,7 @@ module sequencer_reset_tb;
     sample_outputs();
     repeat (cycles) @(negedge clk);
     enroll_start = 1'b0;
+    lock = 1'b0;
     read_start = 1'b0;
     read_address = '0;
     read_code_sign = 1'b0;
@@ -172,6 +179,8 @@ module sequencer_reset_tb;
     repeat (20) @(negedge clk);
     if (enroll_busy !== 1'b0)
       error("enrollment still busy after reset");
+    if (mask !== '1 || step !== 3'd0 || enrolled !== 1'b0)
+      error("mask, step or enrolled published after a reset in enrollment");
 
     $display("sequencer_reset_tb: reset in the middle of a SoC read");
     soc_read(13);
@@ -188,7 +197,7 @@ module sequencer_reset_tb;
       error("SoC read after reset returned a wrong bit");
     pulse_enroll();
     wait_done();
-    if (mask !== '0 || step !== 3'd7 || enroll_fail !== 1'b0)
+    if (mask !== '0 || step !== 3'd7 || enroll_fail !== 1'b0 || enrolled !== 1'b1)
       error("enrollment after reset did not keep every cell at step 7");
     repeat (20) @(negedge clk);
 

@@ -21,8 +21,11 @@ module sequencer_tb;
   logic        enroll_busy;
   logic        enroll_done;
   logic        enroll_fail;
+  logic        enrolled;
   logic [47:0] mask;
   logic [2:0]  step;
+  logic        lock = 1'b0;
+  logic        request_refused;
   logic        read_start = 1'b0;
   logic [5:0]  read_address = '0;
   logic        read_code_sign = 1'b0;
@@ -163,19 +166,23 @@ module sequencer_tb;
       done_pulses++;
       failure("enroll_done longer than one cycle or repeated");
     end
+    if (finished && enroll_busy !== 1'b0)
+      failure("enrollment started again with no rising edge of enroll_start");
+    if (enroll_busy === 1'b1 && (enrolled !== 1'b0 || mask !== '1 || step !== 3'd0))
+      failure("mask, step or enrolled published while enrollment is busy");
   end
 
-  // Cycles into the running step
+  // Cycles into the running step, which the enrollment keeps to itself until done
   int         step_cycles = 0;
   logic [2:0] step_seen = '0;
 
   always @(posedge clk) begin
     #1;
-    if (enroll_busy !== 1'b1 || step !== step_seen)
+    if (enroll_busy !== 1'b1 || dut.enrollment.trial_step !== step_seen)
       step_cycles = 0;
     else
       step_cycles++;
-    step_seen = step;
+    step_seen = dut.enrollment.trial_step;
   end
 
   // Start pulse while busy
@@ -194,6 +201,7 @@ module sequencer_tb;
     int          expected;
     logic [47:0] mask_before;
     logic [2:0]  step_before;
+    logic        level;
 
     // Take the state before the pulse
     pulsed = 1'b1;
@@ -201,19 +209,22 @@ module sequencer_tb;
       counts[index] = reads[index];
     entry_before = last_entry;
     triggers_before = triggers;
-    mask_before = mask;
-    step_before = step;
+    mask_before = dut.enrollment.trial;
+    step_before = dut.enrollment.trial_step;
 
-    // Pulse and let four reads pass
+    // Give a new rising edge, from a held start as well, and let four reads pass
+    level = enroll_start;
+    enroll_start = 1'b0;
+    @(negedge clk);
     enroll_start = 1'b1;
     @(negedge clk);
-    enroll_start = 1'b0;
-    repeat (PULSE_READS * READ_CYCLES - 1) @(negedge clk);
+    enroll_start = level;
+    repeat (PULSE_READS * READ_CYCLES - 2) @(negedge clk);
 
     // Compare with the state before
-    if (step !== step_before || mask !== mask_before)
+    if (dut.enrollment.trial_step !== step_before || dut.enrollment.trial !== mask_before)
       failure($sformatf("enroll_start while busy changed step %0d to %0d or the mask",
-                        step_before, step));
+                        step_before, dut.enrollment.trial_step));
     if (triggers - triggers_before != PULSE_READS)
       failure($sformatf("%0d reads in the %0d cycles after enroll_start while busy, expected %0d",
                         triggers - triggers_before, PULSE_READS * READ_CYCLES, PULSE_READS));
@@ -227,7 +238,7 @@ module sequencer_tb;
 
   always @(negedge clk)
     if (!pulsed && enroll_busy === 1'b1 && step_cycles == PULSE_CYCLES
-        && (step !== FIRST_STEP || enrollment == 2))
+        && (dut.enrollment.trial_step !== FIRST_STEP || enrollment == 2))
       pulse_while_busy();
 
   // Read counts after enrollment
@@ -274,7 +285,8 @@ module sequencer_tb;
       end
   endtask
 
-  task automatic start_enrollment();
+  // A held start stays high until finish_enrollment has checked the result
+  task automatic start_enrollment(input bit hold);
     enrollment++;
     finished = 1'b0;
     done_pulses = 0;
@@ -282,7 +294,7 @@ module sequencer_tb;
     enroll_start = 1'b1;
     started = 1'b1;
     @(negedge clk);
-    enroll_start = 1'b0;
+    enroll_start = hold;
   endtask
 
   task automatic finish_enrollment(input int soc_address);
@@ -300,20 +312,25 @@ module sequencer_tb;
     if (!finished)
       failure($sformatf("no enroll_done within %0d cycles", CYCLE_LIMIT));
 
-    // Hold the result
+    // Hold the result, which a failure publishes with every cell masked
     mask_done = mask;
     step_done = step;
     fail_done = enroll_fail;
     if ((^{mask_done, step_done, fail_done}) === 1'bx)
       failure("unknown result");
+    if (enrolled !== !fail_done)
+      failure($sformatf("enrolled %b after an enrollment with fail %b", enrolled, fail_done));
+    if (fail_done && (mask_done !== '1 || step_done !== 3'd0))
+      failure("a failed enrollment published cells or a step");
 
     // SoC read after enrollment
     repeat (3) @(negedge clk);
     soc_read(soc_address);
     soc_reads[soc_address]++;
     repeat (14) @(negedge clk);
-    if (mask !== mask_done || step !== step_done || enroll_fail !== fail_done)
+    if (mask !== mask_done || step !== step_done || enroll_fail !== fail_done || enrolled !== !fail_done)
       failure("result changed after enroll_done");
+    enroll_start = 1'b0;
     if (soc_accepted != soc_issued || soc_returned != soc_issued)
       failure($sformatf("%0d SoC reads accepted and %0d returned, expected %0d", soc_accepted,
                         soc_returned, soc_issued));
@@ -349,10 +366,12 @@ module sequencer_tb;
     soc_reads = new[CELLS];
     clear_counts();
 
-    // Reset
+    // Reset, which leaves every cell masked
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     repeat (2) @(negedge clk);
+    if (mask !== '1 || step !== 3'd0 || enrolled !== 1'b0)
+      failure("mask, step or enrolled published after reset");
 
     // SoC read, with enrollment started lead cycles after it
     // Leads of 0 to 12 cycles put the enrollment start on every phase of the
@@ -363,13 +382,13 @@ module sequencer_tb;
     soc_reads[first_address]++;
     soc_issued++;
     if (lead == 0) begin
-      start_enrollment();
+      start_enrollment(1'b1);
       read_start = 1'b0;
     end else begin
       @(negedge clk);
       read_start = 1'b0;
       repeat (lead - 1) @(negedge clk);
-      start_enrollment();
+      start_enrollment(1'b1);
     end
     finish_enrollment(last_address);
 
@@ -379,13 +398,74 @@ module sequencer_tb;
     clear_counts();
     load_answers(second_path);
     repeat (3) @(negedge clk);
-    start_enrollment();
+    start_enrollment(1'b0);
     finish_enrollment((last_address + 1) % CELLS);
 
     if (!pulsed)
       failure("enroll_start was never pulsed while enrollment was busy");
+
+    // Reset in the middle of an enrollment
+    clear_counts();
+    start_enrollment(1'b0);
+    repeat (3000) @(negedge clk);
+    started = 1'b0;
+    if (enroll_busy !== 1'b1)
+      failure("enrollment not busy when reset was applied");
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (20) @(negedge clk);
+    if (mask !== '1 || step !== 3'd0 || enrolled !== 1'b0 || enroll_fail !== 1'b0 || enroll_busy !== 1'b0)
+      failure($sformatf("after a reset in enrollment: mask %012h step %0d enrolled %b fail %b busy %b",
+                        mask, step, enrolled, enroll_fail, enroll_busy));
+
+    // Lock, then a read, an enrollment and a read again, each refused with a strobe
+    lock = 1'b1;
+    @(negedge clk);
+    lock = 1'b0;
+    locked_checks();
     $display("sequencer_tb: failures %0d", failures);
     $finish;
   end
+
+  task automatic refused_request(input string what);
+    int strobes = 0;
+    int triggers_before = triggers;
+    repeat (3) begin
+      @(posedge clk);
+      #1;
+      strobes += request_refused === 1'b1;
+      if (read_ready !== 1'b0)
+        failure($sformatf("read_ready high under the lock, %s", what));
+    end
+    @(negedge clk);
+    read_start = 1'b0;
+    enroll_start = 1'b0;
+    repeat (20) begin
+      @(posedge clk);
+      #1;
+      strobes += request_refused === 1'b1;
+      if (enroll_busy !== 1'b0)
+        failure($sformatf("enrollment started under the lock, %s", what));
+    end
+    if (strobes == 0)
+      failure($sformatf("no request_refused strobe for %s", what));
+    if (triggers != triggers_before)
+      failure($sformatf("%0d reads of the block under the lock, %s", triggers - triggers_before, what));
+  endtask
+
+  task automatic locked_checks();
+    @(negedge clk);
+    read_start = 1'b1;
+    read_address = 6'd11;
+    refused_request("the first read");
+    @(negedge clk);
+    enroll_start = 1'b1;
+    refused_request("an enrollment");
+    @(negedge clk);
+    read_start = 1'b1;
+    read_address = 6'd12;
+    refused_request("the read after the enrollment");
+  endtask
 
 endmodule

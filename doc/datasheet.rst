@@ -122,7 +122,7 @@ The logic top level ``puf_ctrl`` (``rtl/puf_ctrl.sv``) drives the analog pins an
    * - enroll_start
      - input
      - 1
-     - starts an enrollment unless one is running
+     - a rising edge starts an enrollment unless one is running or the lock is set
    * - enroll_busy
      - output
      - 1
@@ -130,19 +130,31 @@ The logic top level ``puf_ctrl`` (``rtl/puf_ctrl.sv``) drives the analog pins an
    * - enroll_done
      - output
      - 1
-     - one-cycle strobe, after which mask, step and enroll_fail are valid
+     - one-cycle strobe at the end of an enrollment
    * - enroll_fail
      - output
      - 1
      - no step kept 32 cells
+   * - enrolled
+     - output
+     - 1
+     - mask and step are valid. Low after reset, during an enrollment and after a failed one
    * - mask
      - output
      - 48
-     - bit i is 1 when cell i is masked
+     - bit i is 1 when cell i is masked. All ones unless enrolled is high
    * - step
      - output
      - 3
-     - pre-selection step of the mask, 0 when enrollment failed
+     - pre-selection step of the mask. 0 unless enrolled is high
+   * - lock
+     - input
+     - 1
+     - refuses every later read and enrollment request until reset
+   * - request_refused
+     - output
+     - 1
+     - one-cycle strobe after each request refused under the lock
    * - read_start, read_address
      - input
      - 1, 6
@@ -154,7 +166,7 @@ The logic top level ``puf_ctrl`` (``rtl/puf_ctrl.sv``) drives the analog pins an
    * - read_ready
      - output
      - 1
-     - a read can start. Low while enrollment runs
+     - a read can start. Low while enrollment runs and under the lock
    * - read_valid, read_data
      - output
      - 1, 1
@@ -212,14 +224,16 @@ A read takes 10 cycles of the 100 MHz clock. Every phase signal changes on the r
      - 0
      - bit held
 
-To read a cell, assert read_start for one cycle with read_address and the code while read_ready is high. The bit arrives on read_data with a one-cycle read_valid strobe at the end of cycle 9. A new read can start in cycle 9 of the previous one, so reads run back to back at 100 ns each. To build the key, read the 48 cells at code 0 and drop the cells whose mask bit is 1.
+To read a cell, assert read_start for one cycle with read_address and the code while read_ready is high. The bit arrives on read_data with a one-cycle read_valid strobe at the end of cycle 9. A new read can start in cycle 9 of the previous one, so reads run back to back at 100 ns each. To build the key, read the 48 cells at code 0 and drop the cells whose mask bit is 1. A reset during a read drops that read, with no read_valid strobe and no flag, so issue it again after the reset.
+
+At boot, the key logic reads the kept cells and then sets lock. From then until the next reset, read_ready stays low, every read request and every rising edge of enroll_start is refused without a read of the block, and request_refused strobes for one cycle after each.
 
 Enrollment
 ----------
 
-Enrollment chooses the cells that are stable enough for the key. For each step from 7 down to 1, the sequencer reads every cell 16 times at a forced offset of +step and 16 times at -step, and masks every cell whose 32 reads are not all equal. It stops at the first step that keeps at least 32 of the 48 cells. If no step keeps 32 cells, enroll_fail is set, step reads 0, and the mask is the one of step 1.
+Enrollment chooses the cells that are stable enough for the key. For each step from 7 down to 1, the sequencer reads every cell 16 times at a forced offset of +step and 16 times at -step, and masks every cell whose 32 reads are not all equal. It stops at the first step that keeps at least 32 of the 48 cells. If no step keeps 32 cells, enroll_fail is set, step reads 0, and every cell stays masked.
 
-Run enrollment once, at production test, at 27 C and the nominal supply of 1.8 V. Assert enroll_start for one cycle. enroll_busy stays high until the enroll_done strobe, after which mask, step and enroll_fail hold their values until the next enrollment. The mask and the step are public helper data. Because the SoC has no non-volatile memory, store them with the signed boot image and hand the mask to the key reconstruction at each boot.
+Run enrollment once, at production test, at 27 C and the nominal supply of 1.8 V. Raise enroll_start. Only its rising edge counts, so holding it high enrolls once. enroll_busy stays high until the enroll_done strobe. The enrollment fails closed: reset, the start of an enrollment and a failed enrollment leave every cell masked, step at 0 and enrolled low, and mask and step are published, with enrolled high, only at the end of an enrollment that keeps 32 cells. They then hold until the next enrollment or reset. The mask and the step are public helper data. Because the SoC has no non-volatile memory, store them with the signed boot image and hand the mask to the key reconstruction at each boot.
 
 Each enrollment read takes 12 cycles, because the sequencer starts a read once the previous bit has returned. A step takes 48 x 32 x 12 = 18,432 cycles (184 us), so an enrollment that stops at step 7 takes 184 us and one that reaches step 1 takes seven steps, 129,024 cycles (1.29 ms). SoC reads are refused while enrollment runs. A SoC read that was accepted before enroll_start completes first.
 
@@ -271,7 +285,7 @@ Curves
 Logic implementation
 --------------------
 
-``flow/run_flow.py`` runs the PDK's stock OpenROAD flow over puf_ctrl on sky130hd at 100 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a derate of 5% on every path. The capture strobe is timed as a half-cycle path from its falling-edge register. In the same run the routed design had a worst setup slack of 0.745 ns at the slow corner, on the rise of capture, a worst hold slack of 0.235 ns at the fast corner, and no routing or antenna violations.
+``flow/run_flow.py`` runs the PDK's stock OpenROAD flow over puf_ctrl on sky130hd at 100 MHz, with the slow (ss, 100 C, 1.60 V), fast (ff, -40 C, 1.95 V) and cold (ss, -40 C, 1.60 V) Liberty corners and a derate of 5% on every path. The capture strobe is timed as a half-cycle path from its falling-edge register. In the run named under Characteristics the routed design had a worst setup slack of 0.346 ns at the cold corner (0.650 ns at the slow one), a worst hold slack of 0.171 ns, also at the cold corner, and no routing or antenna violations.
 
 Limitations
 -----------

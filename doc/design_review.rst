@@ -315,3 +315,18 @@ Review of the key path
      - Loses margin
      - 2200 blocks a corner with the seed as an argument, the erring cells with their exact binomial bound, 40 samples at fs_hot_low_supply, the corner with the highest error, each sigma with its 95% interval, and the error again at the pessimistic ends of the intervals.
      - error_after_masking from 105,600 cells at every corner, and error_after_masking_pessimistic at fs_hot_low_supply (0.27% in ``signoff sim``), with the statistics in ``tests/test_model_statistics.py``.
+   * - 44
+     - After a reset in the middle of an enrollment the consumer saw mask 0 (every cell kept), step 0 and fail 0. A held enroll_start enrolled again two cycles after done and rewrote the mask. Nothing said as a level that mask and step were valid, and reads at any code stayed open after boot.
+     - Security
+     - Mask all ones and step 0 until an enrollment completes, an enrolled output, enroll_start on its rising edge, and a lock input that refuses and flags every later request until reset.
+     - sequencer_bench (the held start, a rising edge while busy, the outputs after reset and while busy, a reset in the middle of an enrollment, and requests under the lock) and sequencer_reset. The planted fault ``lock_cleared_by_read`` fails sequencer_bench.
+   * - 45
+     - The flow timed ss_100C_1v60 and ff_n40C_1v95 only. With ss_n40C_1v60 added the setup slack fell from 0.742 ns to 0.476 ns.
+     - Minor
+     - The flow times the slow-cold corner beside the other two, and flow_setup_slack and flow_hold_slack take the worst of the three.
+     - flow_setup_slack, flow_hold_slack and flow_violations, with the report parser's tests in ``tests/test_flow_reports.py``.
+   * - 46
+     - A reset in the middle of a read drops that read with no strobe and no flag, and the datasheet did not say so.
+     - Minor
+     - The datasheet says that a read cut by a reset returns no strobe, and that the host issues it again.
+     - The datasheet, Reading a cell.

@@ -12,9 +12,12 @@ export SYNTH_HDL_FRONTEND = slang
 export NUM_CORES = 2
 
 # Corners
-export CORNERS = slow fast
+# The slow cells are slower at -40 C than at 100 C on the critical path at 1.60 V, so
+# that corner is timed beside the two others
+export CORNERS = slow fast cold
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export COLD_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan and placement

@@ -6,8 +6,8 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # Group the ports
-set soc_inputs [get_ports {rst_n enroll_start read_start read_address[*] read_code_sign read_code_magnitude[*]}]
-set soc_outputs [get_ports {enroll_busy enroll_done enroll_fail mask[*] step[*] read_ready read_valid read_data read_address_error}]
+set soc_inputs [get_ports {rst_n enroll_start lock read_start read_address[*] read_code_sign read_code_magnitude[*]}]
+set soc_outputs [get_ports {enroll_busy enroll_done enroll_fail enrolled mask[*] step[*] request_refused read_ready read_valid read_data read_address_error}]
 set block_outputs [get_ports {row[*] col[*] pre_n trig psel_sign psel_mag[*]}]
 
 # Model the drivers and loads

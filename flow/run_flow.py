@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "fast", "cold")
 CHECKS = {"max": "setup", "min": "hold"}
 TARGET = "finish"
 

@@ -140,7 +140,8 @@ def enroll(reads, blocks):
 
     A cell is masked at a step when its 32 reads there are not all equal. The
     largest step that keeps at least 32 of 48 cells is chosen. A block that no
-    step serves fails, with step 0 and the mask of step 1.
+    step serves fails, with step 0 and every cell masked, as the sequencer
+    publishes it.
     """
     steps = np.zeros(blocks, dtype=int)
     masks = np.ones((blocks, CELLS), dtype=bool)
@@ -154,6 +155,8 @@ def enroll(reads, blocks):
             if stable.sum() >= KEEP:
                 steps[block] = step
                 break
+        else:
+            masks[block] = True
     return steps, masks, keys
 
 

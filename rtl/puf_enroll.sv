@@ -10,6 +10,7 @@ module puf_enroll (
     output logic        busy,
     output logic        done,
     output logic        fail,
+    output logic        enrolled,
     output logic [47:0] mask,
     output logic [2:0]  step,
 
@@ -30,8 +31,12 @@ module puf_enroll (
   localparam logic [4:0] LAST_READ = 5'd31;
   localparam logic [5:0] MASKED_LIMIT = 6'(CELLS - KEPT_MIN);
 
-  logic [5:0] address;
-  logic [4:0] read_count;
+  logic [5:0]  address;
+  logic [4:0]  read_count;
+  logic [47:0] trial;
+  logic [2:0]  trial_step;
+  logic        start_before;
+  logic        start_rise;
   logic       first_bit;
   logic       unstable;
   logic [5:0] masked;
@@ -47,7 +52,18 @@ module puf_enroll (
   assign read_start = busy && !reading && ready_before;
   assign read_address = address;
   assign read_code_sign = !read_count[4];
-  assign read_code_magnitude = step;
+  assign read_code_magnitude = trial_step;
+
+  // Start on the rising edge
+  // A start held high enrolls once, so a stuck request cannot rewrite the mask.
+  assign start_rise = start && !start_before;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      start_before <= 1'b0;
+    else
+      start_before <= start;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -83,16 +99,16 @@ module puf_enroll (
     end
   end
 
-  // Cell walk and mask
-  // The mask shifts in from the top, so after cell 47 bit i holds cell i.
+  // Cell walk and trial mask
+  // The trial mask shifts in from the top, so after cell 47 bit i holds cell i.
   // The counters wrap to zero after the last read of a step.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       address <= '0;
       masked <= '0;
-      mask <= '0;
+      trial <= '1;
     end else if (returned && read_count == LAST_READ) begin
-      mask <= {cell_unstable, mask[47:1]};
+      trial <= {cell_unstable, trial[47:1]};
       if (address == LAST_CELL) begin
         address <= '0;
         masked <= '0;
@@ -104,29 +120,40 @@ module puf_enroll (
   end
 
   // Step decision after the last cell
+  // Mask and step are published only when a step keeps enough cells. Until
+  // then, and after a failure, every cell is masked and enrolled stays low.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy <= 1'b0;
       done <= 1'b0;
       fail <= 1'b0;
+      enrolled <= 1'b0;
+      trial_step <= '0;
       step <= '0;
+      mask <= '1;
     end else begin
       done <= 1'b0;
-      if (start && !busy) begin
+      if (start_rise && !busy) begin
         busy <= 1'b1;
         fail <= 1'b0;
-        step <= FIRST_STEP;
+        enrolled <= 1'b0;
+        trial_step <= FIRST_STEP;
+        step <= '0;
+        mask <= '1;
       end else if (returned && read_count == LAST_READ && address == LAST_CELL) begin
         if (masked_total <= MASKED_LIMIT) begin
           busy <= 1'b0;
           done <= 1'b1;
-        end else if (step == 3'd1) begin
+          enrolled <= 1'b1;
+          step <= trial_step;
+          mask <= {cell_unstable, trial[47:1]};
+        end else if (trial_step == 3'd1) begin
           busy <= 1'b0;
           done <= 1'b1;
           fail <= 1'b1;
-          step <= '0;
+          trial_step <= '0;
         end else begin
-          step <= step - 3'd1;
+          trial_step <= trial_step - 3'd1;
         end
       end
     end

@@ -50,18 +50,20 @@ def figures(text):
 
 
 def test_known_slacks():
-    print("known report, slow corner first")
+    print("known report, slow corner first and cold last")
     slacks = run_flow.parse_corner_slack(SLACK.read_text())
     assert slacks == {
         ("slow", "setup"): pytest.approx(0.8538),
         ("slow", "hold"): pytest.approx(0.3120),
         ("fast", "setup"): pytest.approx(1.7467),
         ("fast", "hold"): pytest.approx(0.2343),
+        ("cold", "setup"): pytest.approx(0.4760),
+        ("cold", "hold"): pytest.approx(0.3396),
     }
 
 
 def test_corner_order_does_not_matter():
-    print("known report, fast corner first")
+    print("known report, fast corner first and cold between")
     assert (run_flow.parse_corner_slack(SLACK_FAST_FIRST.read_text())
             == run_flow.parse_corner_slack(SLACK.read_text()))
 
@@ -72,7 +74,7 @@ def test_worst_corner_printed(tmp_path, report):
     result = run_script(tmp_path, slack=report, route=ROUTE_LOG)
     assert result.returncode == 0
     values = figures(result.stdout)
-    assert values["setup_slack_ns"] == pytest.approx(0.8538)
+    assert values["setup_slack_ns"] == pytest.approx(0.4760)
     assert values["hold_slack_ns"] == pytest.approx(0.2343)
     assert values["route_violations"] == 3
 
@@ -106,8 +108,8 @@ def test_garbled_slack_report_fails():
         run_flow.parse_corner_slack(SLACK_GARBLED.read_text())
 
 
-@pytest.mark.parametrize("cut", ["Corner: fast", "min_delay/hold group"],
-                         ids=["fast_corner", "hold_checks"])
+@pytest.mark.parametrize("cut", ["Corner: fast", "Corner: cold", "min_delay/hold group"],
+                         ids=["fast_corner", "cold_corner", "hold_checks"])
 def test_missing_section_fails(cut):
     print(f"report cut at {cut!r}")
     text = SLACK.read_text()

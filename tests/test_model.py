@@ -78,7 +78,7 @@ def test_block_without_32_stable_cells_fails():
     offsets[0, :17] = 0.4
     _, (steps, masks, _) = enroll_offsets(offsets, quiet)
     assert steps[0] == 0
-    assert masks[0, :17].all() and masks[0].sum() == 17
+    assert masks[0].all()
 
 
 # Closed-form errors of single terms

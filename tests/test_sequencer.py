@@ -16,7 +16,7 @@ import sequencer  # noqa: E402
 import sequencer_reset  # noqa: E402
 
 FIRST_LINE = "sequencer_tb: enrollment 1 mask 810000420009 step 7 fail 0 done 1 cycles 18443\n"
-SECOND_LINE = "sequencer_tb: enrollment 2 mask 9c1911f6c723 step 0 fail 1 done 1 cycles 129031\n"
+SECOND_LINE = "sequencer_tb: enrollment 2 mask ffffffffffff step 0 fail 1 done 1 cycles 129031\n"
 FAILURES_LINE = "sequencer_tb: failures 0\n"
 GOOD_SUMMARY = FIRST_LINE + SECOND_LINE + FAILURES_LINE
 
@@ -64,7 +64,7 @@ def enroll(words):
                 mask |= 1 << address
         if 48 - bin(mask).count("1") >= 32:
             return mask, step, 0
-    return mask, 0, 1
+    return (1 << 48) - 1, 0, 1
 
 
 def test_own_cases_agree_with_python_enrollment():
@@ -88,7 +88,7 @@ def test_known_cases_pass():
     ("810000420008 7 0", 2),
     ("810000420009 6 0", 2),
     ("010000420009 5 0", 4),
-    ("810000420009 0 1", 4),
+    ("ffffffffffff 0 1", 6),
 ])
 def test_wrong_expectation_counted(tmp_path, expect, failures):
     print(f"steady case, enrolled twice, against {expect}")
@@ -129,6 +129,7 @@ GARBLED = {
     "step out of range": lambda folder: (folder / "steady.expect").write_text("810000420009 8 0\n"),
     "step with fail": lambda folder: (folder / "steady.expect").write_text("810000420009 3 1\n"),
     "no step with no fail": lambda folder: (folder / "steady.expect").write_text("810000420009 0 0\n"),
+    "fail with cells kept": lambda folder: (folder / "steady.expect").write_text("810000420009 0 1\n"),
     "short mask": lambda folder: (folder / "steady.expect").write_text("10000420009 7 0\n"),
     "long mask": lambda folder: (folder / "steady.expect").write_text("0810000420009 7 0\n"),
     "two expect lines": lambda folder: (folder / "steady.expect").write_text("810000420009 7 0\n"
@@ -153,7 +154,7 @@ def test_summary_parsed():
     assert outcome == {
         "enrollments": [
             {"mask": "810000420009", "step": "7", "fail": "0", "done": 1, "cycles": 18443},
-            {"mask": "9c1911f6c723", "step": "0", "fail": "1", "done": 1, "cycles": 129031},
+            {"mask": "ffffffffffff", "step": "0", "fail": "1", "done": 1, "cycles": 129031},
         ],
         "failures": 0,
     }
@@ -233,7 +234,8 @@ def planted(folder, fault):
 # The failed case runs first, so its first enrollment takes the start pulse
 # below step 7 and its second enrollment, from the steady case, must clear
 # enroll_fail.
-@pytest.mark.parametrize("fault", ["enroll_step_low", "enroll_fail_kept", "enroll_restart_busy"])
+@pytest.mark.parametrize("fault", ["enroll_step_low", "enroll_fail_kept", "enroll_restart_busy",
+                                   "lock_cleared_by_read"])
 def test_planted_fault_caught(tmp_path, fault):
     root = planted(tmp_path / "project", fault)
     folder = tmp_path / "cases"

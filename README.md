@@ -228,13 +228,15 @@ In the read bench every sequencer output reaches the block through a sky130_fd_s
 
 ## Enrollment sequencer
 
-`rtl/puf_enroll.sv` chooses the cells that are stable enough for the key. For each step from 7 down to 1, it reads every cell 16 times at a forced code of +step and 16 times at -step, and masks a cell whose 32 reads are not all equal. It stops at the first step that keeps at least 32 of the 48 cells. When no step keeps 32 cells, enroll_fail is set, step reads 0 and the mask is that of step 1.
+`rtl/puf_enroll.sv` chooses the cells that are stable enough for the key. For each step from 7 down to 1, it reads every cell 16 times at a forced code of +step and 16 times at -step, and masks a cell whose 32 reads are not all equal. It stops at the first step that keeps at least 32 of the 48 cells. When no step keeps 32 cells, enroll_fail is set, step reads 0 and every cell stays masked.
 
 Enrollment starts each read once the bit of the previous one has returned, so a read takes 12 cycles and a step takes 48 x 32 x 12 = 18,432 cycles (184 us at 100 MHz).
 
 `rtl/puf_ctrl.sv` joins the enrollment sequencer and the read sequencer, and is the top level of the logic in the OpenROAD flow. The SoC reads through the same read sequencer while enrollment is idle. While enrollment is busy, read_ready is low and read_start is ignored. A SoC read that was accepted before enrollment started is completed first, and its bit is returned on read_valid. The ports to the block (row, col, pre_n, trig, capture, psel_sign, psel_mag and dout) are those of the read sequencer. The ports of puf_ctrl are listed in the datasheet.
 
-While enrollment runs, mask and step change. They hold their values from enroll_done until the next enrollment starts.
+The enrollment fails closed. Reset leaves every cell masked, step at 0 and enrolled low. An enrollment works on a trial mask and step of its own, and publishes them, with enrolled high, only at an enroll_done that keeps 32 cells. A new enrollment masks every cell and lowers enrolled again when it starts, and a failed one leaves them so. enroll_start acts on its rising edge, so a start held high enrolls once, and an edge while enrollment is busy is ignored.
+
+The lock input is sticky until reset. Once it is set, read_ready stays low, every read request and every rising edge of enroll_start is refused, and request_refused strobes for one cycle after each, without a read of the block. The SoC's key logic reads the kept cells at code 0 at boot and then sets the lock, so that no software can read the cells afterwards. A reset during a read drops that read with no valid strobe, and the host issues it again.
 
 ## Block model
 
@@ -257,14 +259,14 @@ The bench prints the error with and without the last term, the share of masked c
 
 ## Logic flow
 
-`flow/run_flow.py` runs the kit's stock OpenROAD flow scripts (under `FLOW_HOME`) on puf_ctrl, from synthesis to the final report, on sky130hd at 100 MHz. The RTL is read by read_slang. The core is placed at 40% utilisation with a placement density of 0.65 and a margin of 4 um to the die edge. Timing is repaired at two corners, slow (ss_100C_1v60) and fast (ff_n40C_1v95), with a hold margin of 0.1 ns. After the final extraction, `flow/corner_slack.tcl` reports the worst path of each check at each corner.
+`flow/run_flow.py` runs the kit's stock OpenROAD flow scripts (under `FLOW_HOME`) on puf_ctrl, from synthesis to the final report, on sky130hd at 100 MHz. The RTL is read by read_slang. The core is placed at 40% utilisation with a placement density of 0.65 and a margin of 4 um to the die edge. Timing is repaired at three corners, slow (ss_100C_1v60), fast (ff_n40C_1v95) and cold (ss_n40C_1v60), with a hold margin of 0.1 ns. At 1.60 V the slow cells are slower at -40 C than at 100 C on the critical path, so the cold corner sets the setup slack. After the final extraction, `flow/corner_slack.tcl` reports the worst path of each check at each corner.
 
 To run the flow outside sign-off, use `make flow`. It takes about 2.5 minutes on two cores. The flow works in `build/flow/orfs` (in its own run folder under sign-off), its output goes to `build/flow/flow.log`, and a line is printed as each stage starts. At the end the script prints three figures:
 
 | Figure | Meaning |
 |---|---|
-| setup_slack_ns | worst setup or recovery slack of the routed design over both corners |
-| hold_slack_ns | worst hold or removal slack over both corners |
+| setup_slack_ns | worst setup or recovery slack of the routed design over the three corners |
+| hold_slack_ns | worst hold or removal slack over the three corners |
 | route_violations | violations left after the last iteration of detailed routing, plus the nets that the flow's last antenna check reports |
 
 The script exits with an error when the flow fails or when a report is missing or cannot be read. The design name and the source list are set in `flow/config.mk`. Arguments of the form NAME=VALUE are passed on to the flow, for example `python3 flow/run_flow.py CORE_UTILIZATION=30`.
@@ -274,8 +276,8 @@ The constraints are in `flow/puf_ctrl.sdc`. Every delay is derated by 5%, by 0.9
 | Ports | Constraint |
 |---|---|
 | clk | 10 ns period, uncertainty 0.2 ns for setup and 0.05 ns for hold |
-| rst_n, enroll_start, read_start, read_address, read_code_sign, read_code_magnitude | input delay 0.5 to 3.0 ns, driven by sky130_fd_sc_hd__buf_2 |
-| enroll_busy, enroll_done, enroll_fail, mask, step, read_ready, read_valid, read_data, read_address_error | output delay 0 to 3.0 ns, 10 fF load |
+| rst_n, enroll_start, lock, read_start, read_address, read_code_sign, read_code_magnitude | input delay 0.5 to 3.0 ns, driven by sky130_fd_sc_hd__buf_2 |
+| enroll_busy, enroll_done, enroll_fail, enrolled, mask, step, request_refused, read_ready, read_valid, read_data, read_address_error | output delay 0 to 3.0 ns, 10 fF load |
 | row, col, pre_n, trig, psel_sign, psel_mag | at the pin within 3 ns of the rising edge (output delay 7.0 ns), 5 fF load |
 | capture, rise | at the pin within 3 ns of the rising edge that raises trig (output delay 7.0 ns), 5 fF load |
 | capture, fall | at the pin within 3 ns of the falling edge that closes it (output delay 2.0 ns, checked against the next rising edge) |
@@ -283,12 +285,13 @@ The constraints are in `flow/puf_ctrl.sdc`. Every delay is derated by 5%, by 0.9
 
 Capture is trig and not trig_late, where trig_late is trig taken on the falling edge. Because trig_late falls half a cycle after trig has fallen, its fall never raises capture, and the path from trig_late to the rise of capture is declared false.
 
-The flow bench of the clean-clone sign-off run of commit 818dc7e gave the figures below. The routed design takes 6035 um^2 at 53% utilisation. The worst setup path is the rise of capture at the slow corner, which reaches the pin 2.06 ns after the clock edge.
+The flow bench gave the figures below in `signoff sim signoff/puf.toml flow` on the controller with its enrolled, lock and request_refused ports (the clean-clone run named in the Results gives the same rows).
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow | 0.745 ns | 0.459 ns |
-| fast | 1.746 ns | 0.235 ns |
+| slow | 0.650 ns | 0.272 ns |
+| fast | 1.793 ns | 0.231 ns |
+| cold | 0.346 ns | 0.171 ns |
 
 Detailed routing ended with no violations, and the antenna check found no nets.
 
@@ -315,7 +318,7 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | sequencer_reset | sequencer_reset | puf_ctrl in Icarus, reset at time 0, in the middle of an enrollment and in the middle of a SoC read, with unknown inputs while reset is held. Counts the outputs that are unknown after either clock edge, port by port (`benches/sequencer_reset.py`) |
 | model | error_after_masking, error_after_masking_stretch, drift_calibration, error_after_masking_pessimistic | the block model of a 105,600-cell population, with parameters from simulations of its own at the corner (`benches/block_model.py`, see Block model) |
 | model_agreement | model_agreement | the model's output before the trigger, A (V_forced + V_offset) with gm, G and C from an operating point and an AC run, against the transistor transient of the block at codes +5 and -5. The figure is the larger difference over the transient (`benches/model_agreement.py`) |
-| flow | flow_setup_slack, flow_hold_slack, flow_violations | the kit's stock OpenROAD flow over puf_ctrl, slow and fast corners in one run (`flow/run_flow.py`, see Logic flow) |
+| flow | flow_setup_slack, flow_hold_slack, flow_violations | the kit's stock OpenROAD flow over puf_ctrl, slow, fast and cold corners in one run (`flow/run_flow.py`, see Logic flow) |
 | wiring (slice) | sense_wiring_balance, column_wiring_balance | sums the extracted capacitors on sens_p, sens_n and each column's col_p and col_n, and prints the worst difference over the mean of each pair (`benches/wiring_balance.py`) |
 
 Figures beyond a single measure are computed by the scripts in `benches/post/`, which have their own tests in `tests/`. `make mutations` applies single-line mutations to those scripts, each in a copy of the tree, and reports for each one whether the tests caught it. A mutation that is missed is reported and does not fail the target. The run uses six cores and takes about a minute.
