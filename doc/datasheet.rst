@@ -36,8 +36,8 @@ Every figure names its source: the extracted layout of the drawn core slice with
      - 0.125% (fs_hot_low_supply)
      - model, 105,600 cells
    * - Cells masked at enrollment
-     - 28.9%
-     - 29.2% (sf_cold_passives_low)
+     - 29.5%
+     - 29.5% (sf_cold_passives_low)
      - model, 105,600 cells
    * - Output before the trigger for 5 mV
      - 117.2 mV
@@ -240,7 +240,7 @@ Each enrollment read takes 12 cycles, because the sequencer starts a read once t
 Characteristics
 ---------------
 
-The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and two points of the range that the sweep in ``doc/crossings.rst`` found worst for the sensing path: sf_cold_passives_low (sf, 1.62 V, -40 C, resistors and capacitors low) and fs_hot_low_supply (fs, 1.62 V, 110 C, resistors and capacitors low). A row held at a supply or temperature other than its corner's (an ``at`` row) stands in its corner's column. All figures come from the sign-off run of 2026-12-23 on a clean clone of commit 3f6eb1a, made by ``.ci/run`` (``make test``), in which both ``signoff run signoff/puf_slice.toml`` and ``signoff run signoff/puf.toml`` ended in SIGNOFF PASS.
+The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and two points of the range that the sweep in ``doc/crossings.rst`` found worst for the sensing path: sf_cold_passives_low (sf, 1.62 V, -40 C, resistors and capacitors low) and fs_hot_low_supply (fs, 1.62 V, 110 C, resistors and capacitors low). A row held at a supply or temperature other than its corner's (an ``at`` row) stands in its corner's column. All figures come from the sign-off run of 2026-12-23 on a clean clone of commit ff7d28c, made by ``.ci/run`` (``make test``), in which both ``signoff run signoff/puf_slice.toml`` and ``signoff run signoff/puf.toml`` ended in SIGNOFF PASS.
 
 .. include:: rows.rst
 
@@ -255,7 +255,7 @@ Neither the sign-off models (threshold mismatch only) nor the kit's per-device m
 
 .. include:: population.rst
 
-Under the calibrated term the error after masking is 0.070% at tt and 0.125% at fs_hot_low_supply, the worst corner, in the run named under Characteristics, and every corner holds the 1% limit and the 0.3% stretch. A cell's drift is fixed, so the 100 reads of a bit add no resolution to the share of cells that drift across. That share has the exact binomial 95% upper bound in the table (0.32% at fs_hot_low_supply). At the pessimistic ends of the 95% intervals of the spreads the error is 0.27% at fs_hot_low_supply, from 40 samples, and up to 0.41% at the corners with 16 samples. The sweep of the drift term shows how much it may be off before a corner misses 1%, 56.9 uV/K at tt and more than 80 uV/K at fs_hot_low_supply, whose larger cell sigma from 40 samples scales its calibrated term to 44.3 uV/K.
+Under the calibrated term the error after masking is 0.070% at tt and 0.125% at fs_hot_low_supply, the worst corner, in the run named under Characteristics, and every corner holds the 1% limit and the 0.3% stretch. A cell's drift is fixed, so the 100 reads of a bit add no resolution to the share of cells that drift across. That share has the exact binomial 95% upper bound in the table (0.32% at fs_hot_low_supply). At the pessimistic ends of the 95% intervals of the spreads the error is 0.27% at fs_hot_low_supply, from 40 samples, and 0.41% to 0.44% at the corners with 16 samples. The sweep of the drift term shows how far it may rise before a corner misses 1%, 56.6 to 56.9 uV/K at the corners with 16 samples and 68.6 uV/K at fs_hot_low_supply, whose larger cell sigma from 40 samples scales its calibrated term to 44.3 uV/K.
 
 Curves
 ------

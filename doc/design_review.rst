@@ -291,7 +291,7 @@ Review of the range repairs
      - 30 minutes on 8 cores is 240 core-minutes, and the sample counts of commit d2e09b9 took more than that before the open work adds the model's 2200 blocks and 40 samples, a third Liberty corner and the drawn blocks.
      - Time budget
      - ``doc/budget.py`` sums each bench's runs in core-minutes from a finished sign-off run, and the README keeps its table with the run that made it.
-     - The table of the clean-clone run of commit 3f6eb1a in the README: 101.3 core-minutes of run spans, 107.5 core-minutes of user time for the whole of ``.ci/run``, with tests of the script in ``tests/test_budget.py``.
+     - The table of the clean-clone run of commit ff7d28c in the README, with the model's 2200 blocks and 40 samples and the third Liberty corner: 108.2 core-minutes of run spans, 115.6 core-minutes of user time for the whole of ``.ci/run`` in 21 min 27 s, with tests of the script in ``tests/test_budget.py``.
 
 Review of the key path
 ----------------------
@@ -314,7 +314,7 @@ Review of the key path
      - At ss_cold_passives_low the 0.004% of the sign-off run was one erring cell of 757, the printed bound of 0.40% held only for no erring cell, and 16 mismatch samples put a sigma only within 0.74 to 1.55 times its estimate.
      - Loses margin
      - 2200 blocks a corner with the seed as an argument, the erring cells with their exact binomial bound, 40 samples at fs_hot_low_supply, the corner with the highest error, each sigma with its 95% interval, and the error again at the pessimistic ends of the intervals.
-     - error_after_masking from 105,600 cells at every corner, and error_after_masking_pessimistic at fs_hot_low_supply (0.27% in ``signoff sim``), with the statistics in ``tests/test_model_statistics.py``.
+     - error_after_masking from 105,600 cells at every corner, and error_after_masking_pessimistic at fs_hot_low_supply (0.27% in the clean-clone run of ff7d28c), with the statistics in ``tests/test_model_statistics.py``.
    * - 44
      - After a reset in the middle of an enrollment the consumer saw mask 0 (every cell kept), step 0 and fail 0. A held enroll_start enrolled again two cycles after done and rewrote the mask. Nothing said as a level that mask and step were valid, and reads at any code stayed open after boot.
      - Security

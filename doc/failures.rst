@@ -533,7 +533,7 @@ The model's own drift term came from the Monte Carlo result of "A Reliable Low-a
 
 Populations too small to resolve the rows
 -----------------------------------------
-The model ran 22 blocks (1056 cells) a corner, so at ss_cold_passives_low one erring cell of 757 kept bits made its figure, and an error of zero bounded the share of erring cells only at 0.40%. Its parameters came from 16 mismatch samples a corner, which put a sigma only within 0.74 to 1.55 times its estimate. The model now runs 2200 blocks a corner (105,600 cells, about 2.5 s a population), prints the erring cells with their exact binomial 95% upper bound, computed in logarithms so that it stays finite for any number of kept bits, and takes 40 samples at fs_hot_low_supply, the corner with the highest error after masking (0.089% against 0.070% to 0.079% at the other corners from 16 samples under the calibrated term). Each sigma is printed with its 95% chi-square interval, and the error again with the cell sigma at the low end and the other spreads at the high end of their intervals. At fs_hot_low_supply the 40 samples give a cell sigma of 23.91 mV (19.59 to 30.71 mV), where 16 samples had given 18.40 mV, 224 erring cells of 79,087 kept bits (share below 0.32%), and 0.27% at the pessimistic end. At tt, with 16 samples, the pessimistic end gives 0.41%. The 40 samples take 11 minutes on one core, the longest run of CI. Shown by ``signoff sim signoff/puf.toml model --corner tt`` and ``--corner fs_hot_low_supply``, and by ``tests/test_model_statistics.py``.
+The model ran 22 blocks (1056 cells) a corner, so at ss_cold_passives_low one erring cell of 757 kept bits made its figure, and an error of zero bounded the share of erring cells only at 0.40%. Its parameters came from 16 mismatch samples a corner, which put a sigma only within 0.74 to 1.55 times its estimate. The model now runs 2200 blocks a corner (105,600 cells, about 2.5 s a population), prints the erring cells with their exact binomial 95% upper bound, computed in logarithms so that it stays finite for any number of kept bits, and takes 40 samples at fs_hot_low_supply, the corner with the highest error after masking (0.089% against 0.070% to 0.079% at the other corners from 16 samples under the calibrated term). Each sigma is printed with its 95% chi-square interval, and the error again with the cell sigma at the low end and the other spreads at the high end of their intervals. At fs_hot_low_supply the 40 samples give a cell sigma of 23.91 mV (19.59 to 30.71 mV), where 16 samples had given 18.40 mV, 224 erring cells of 79,087 kept bits (share below 0.32%), and 0.27% at the pessimistic end. At tt, with 16 samples, the pessimistic end gives 0.41%. The 40 samples take 11 minutes on one core, the longest run of CI, and the clean-clone run of commit ff7d28c gave the figures above at both corners. Shown by ``signoff sim signoff/puf.toml model --corner tt`` and ``--corner fs_hot_low_supply``, and by ``tests/test_model_statistics.py``.
 
 Enrollment that failed open
 ---------------------------
@@ -541,4 +541,4 @@ After a reset in the middle of an enrollment, the controller showed mask 0 (ever
 
 Flow timed at two Liberty corners only
 --------------------------------------
-The flow timed puf_ctrl at ss, 100 C, 1.60 V and ff, -40 C, 1.95 V. At 1.60 V the slow cells are slower at -40 C on the critical path, and with ss, -40 C, 1.60 V added the setup slack fell from 0.742 ns to 0.476 ns. The flow now times the three corners and its rows take the worst of them. With the new ports of puf_ctrl the routed design has a setup slack of 0.650 ns at the slow corner and 0.346 ns at the cold one, and a hold slack of 0.171 ns at the cold one, the worst of the three. Shown by ``signoff sim signoff/puf.toml flow`` with the cold corner.
+The flow timed puf_ctrl at ss, 100 C, 1.60 V and ff, -40 C, 1.95 V. At 1.60 V the slow cells are slower at -40 C on the critical path, and with ss, -40 C, 1.60 V added the setup slack fell from 0.742 ns to 0.476 ns. The flow now times the three corners and its rows take the worst of them. With the new ports of puf_ctrl the routed design has a setup slack of 0.650 ns at the slow corner and 0.346 ns at the cold one, and a hold slack of 0.171 ns at the cold one, the worst of the three. Shown by ``signoff sim signoff/puf.toml flow`` with the cold corner and by the clean-clone run of commit ff7d28c, which gave the same slacks.

@@ -123,7 +123,7 @@ def error_over_drift(run, output):
         line, = axes.semilogy(drifts, [max(error, 1e-5) for error in errors], "o-", markersize=3, label=corner)
         axes.axvline(calibrated, color=line.get_color(), linewidth=0.6, alpha=0.6)
     axes.axhline(1.0, color="black", linewidth=0.8, linestyle=":", label="limit")
-    axes.set_xlabel("own tempco sigma of a cell pair (uV/K); thin lines: calibrated value")
+    axes.set_xlabel("own tempco sigma of a cell pair (uV/K), thin lines calibrated")
     axes.set_ylabel("bit error after masking (%)")
     axes.set_ylim(1e-5, 10)
     axes.set_title("Model error of 105,600 cells against the drift term", fontsize=9)

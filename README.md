@@ -36,7 +36,7 @@ make test     # measurement and logic tests, then the whole sign-off run
 
 ## Results
 
-Every row of the specification and of the project's own checks is given with its figure at each of the five corners in the datasheet (`doc/datasheet.rst`, Characteristics), in a table that `doc/tables.py` writes from a sign-off run. The last such run is `.ci/run` on a clean clone of commit 3f6eb1a, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice extracted in the block. Both ended in SIGNOFF PASS: the slice's six checks, and the block's spec stage with 44 of 44 items and its faults stage with all five faults caught. The datasheet's tables and curves come from that run.
+Every row of the specification and of the project's own checks is given with its figure at each of the five corners in the datasheet (`doc/datasheet.rst`, Characteristics), in a table that `doc/tables.py` writes from a sign-off run. The last such run is `.ci/run` on a clean clone of commit ff7d28c, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice extracted in the block. Both ended in SIGNOFF PASS: the slice's six checks, and the block's spec stage with 46 of 46 items and its faults stage with all six faults caught. The datasheet's tables and curves come from that run.
 
 Every bench that reaches the core through puf_slice simulates its extraction, with rows 4 to 11, the bias generator and the output latch as schematics. The offsets, preselect_cells and load benches place their blocks as schematics. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples, preselect_cells 8.
 
@@ -123,57 +123,58 @@ python3 doc/budget.py build/signoff/puf_slice build/signoff/puf
 
 The table has a row for each bench of the spec stage with its number of runs, a row for each planted fault (its patch, its build and the runs of its copy), and a row for each other check, timed by the seconds in `report.json`. Add `--rst` for an RST list table. A bench that starts a pool of its own would be counted one core for each sample folder, though no bench does so now. The flow runs OpenROAD on two threads, and its span understates its core time (97 s of span against 137 s of CPU at tt). The script stops with an error when a folder is missing, holds no runs, or has a run whose files all carry one time.
 
-The last clean-clone run of `.ci/run` (commit 3f6eb1a, 8 cores, nothing else on the machine, empty HOME, read-only shared/ beside it) took 18 min 47 s and ended in SIGNOFF PASS for both configurations. It used 107.5 core-minutes of user time.
+The last clean-clone run of `.ci/run` (commit ff7d28c, 8 cores, nothing else on the machine, empty HOME, read-only shared/ beside it) took 21 min 27 s and ended in SIGNOFF PASS for both configurations. It used 115.6 core-minutes of user time.
 
 | Stage | Wall time |
 |---|---|
-| installs, pytest (377 tests), mutations (75 of 75 caught) and the RTL and layout builds | about 2.7 min |
+| installs, pytest (405 tests), mutations (81 of 81 caught) and the RTL and layout builds | about 3 min |
 | `signoff run signoff/puf_slice.toml` | about 0.2 min |
-| `signoff/puf.toml`, spec stage (44 of 44 items) | 688 s |
-| `signoff/puf.toml`, faults stage (5 of 5 caught) | 271 s |
-| Total | 18 min 47 s |
+| `signoff/puf.toml`, spec stage (46 of 46 items) | 801 s |
+| `signoff/puf.toml`, faults stage (6 of 6 caught) | 287 s |
+| Total | 21 min 27 s |
 
-The two stages of `signoff/puf.toml` take 16.0 minutes, within the 20 minutes that leave room for the open work. The spec stage keeps all eight cores busy, so it shortens only with fewer core-minutes. The faults stage runs its five faults side by side on one core each, and `minimum_latch_pair` sets its length, because its copy runs the 40 offsets samples one after another on its one core (270 s from its patch to its last run). `doc/budget.py` gave this table from the run's folders. A fault's copy gets the run's cores divided by the number of faults, one each here, and its runs count at most that many cores over their span, because a run that waits for a core has its folder already.
+The two stages of `signoff/puf.toml` take 18.1 minutes, within the 20 minutes that leave room for the open work. The spec stage is as long as its longest run, the model bench at fs_hot_low_supply, whose 40 mismatch samples take about 11 minutes on one core from a start about 2 minutes into the stage. The faults stage runs its six faults side by side on one core each, and `minimum_latch_pair` sets its length, because its copy runs the 40 offsets samples one after another. A fault's copy gets the run's cores divided by the number of faults, one each here, and its runs count at most that many cores over their span, because a run that waits for a core has its folder already. `doc/budget.py` gave this table from the run's folders.
 
-From `signoff run` of puf_slice in build/signoff/puf_slice (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 06:51 UTC).
-From `signoff run` of puf in build/signoff/puf (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 07:07 UTC).
+From `signoff run` of puf_slice in build/signoff/puf_slice (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 07:54 UTC).
+From `signoff run` of puf in build/signoff/puf (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 08:12 UTC).
 
 | Configuration | Stage | Bench or check | Runs | Core-minutes |
 |---|---|---|---:|---:|
 | puf_slice | check | lock |  | < 0.01 |
 | puf_slice | check | drc |  | 0.06 |
-| puf_slice | check | lvs |  | 0.01 |
-| puf_slice | check | pex |  | 0.01 |
+| puf_slice | check | lvs |  | 0.02 |
+| puf_slice | check | pex |  | 0.02 |
 | puf_slice | spec | amplify | 3 | 0.20 |
 | puf_slice | spec | wiring | 1 | < 0.01 |
 | puf_slice | faults | sens_p_detour (wiring) | 1 | 0.03 |
 | puf | check | lock |  | < 0.01 |
-| puf | spec | amplify | 9 | 0.70 |
-| puf | spec | bias_loop | 5 | 0.24 |
-| puf | spec | bias_step | 2 | 0.66 |
-| puf | spec | flow | 1 | 1.99 |
-| puf | spec | headroom | 128 | 5.77 |
-| puf | spec | load | 5 | 0.02 |
-| puf | spec | memory | 5 | 0.57 |
-| puf | spec | model | 5 | 20.55 |
-| puf | spec | model_agreement | 5 | 0.52 |
-| puf | spec | noise | 5 | 0.18 |
-| puf | spec | offsets | 160 | 14.97 |
-| puf | spec | population | 10 | 12.63 |
-| puf | spec | preselect | 85 | 6.71 |
-| puf | spec | preselect_cells | 8 | 7.08 |
-| puf | spec | read | 5 | 12.49 |
-| puf | spec | resolve | 5 | 2.25 |
-| puf | spec | sequencer | 1 | 0.68 |
+| puf | spec | amplify | 9 | 0.69 |
+| puf | spec | bias_loop | 5 | 0.18 |
+| puf | spec | bias_step | 2 | 0.62 |
+| puf | spec | flow | 1 | 2.68 |
+| puf | spec | headroom | 128 | 6.03 |
+| puf | spec | load | 5 | 0.03 |
+| puf | spec | memory | 5 | 0.66 |
+| puf | spec | model | 5 | 26.78 |
+| puf | spec | model_agreement | 5 | 0.47 |
+| puf | spec | noise | 5 | 0.15 |
+| puf | spec | offsets | 160 | 16.03 |
+| puf | spec | population | 10 | 9.64 |
+| puf | spec | preselect | 85 | 8.67 |
+| puf | spec | preselect_cells | 8 | 9.50 |
+| puf | spec | read | 5 | 9.80 |
+| puf | spec | resolve | 5 | 1.88 |
+| puf | spec | sequencer | 1 | 0.77 |
 | puf | spec | sequencer_reset | 1 | 0.02 |
-| puf | spec | startup | 5 | 0.75 |
-| puf | spec | supply_step | 2 | 2.20 |
-| puf | faults | compensation_to_vdd (bias_step) | 2 | 0.72 |
-| puf | faults | enroll_step_low (sequencer) | 1 | 0.72 |
-| puf | faults | minimum_latch_pair (offsets) | 40 | 4.50 |
-| puf | faults | row_decode_alias (read) | 1 | 2.89 |
-| puf | faults | short_cross_degeneration (model_agreement) | 5 | 1.14 |
-| Total |  |  | 506 | 101.28 |
+| puf | spec | startup | 5 | 0.53 |
+| puf | spec | supply_step | 2 | 2.22 |
+| puf | faults | compensation_to_vdd (bias_step) | 2 | 0.71 |
+| puf | faults | enroll_step_low (sequencer) | 1 | 0.81 |
+| puf | faults | lock_cleared_by_read (sequencer) | 1 | 0.80 |
+| puf | faults | minimum_latch_pair (offsets) | 40 | 4.77 |
+| puf | faults | row_decode_alias (read) | 1 | 2.37 |
+| puf | faults | short_cross_degeneration (model_agreement) | 5 | 1.05 |
+| Total |  |  | 507 | 108.19 |
 
 ## Layout
 
