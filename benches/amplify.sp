@@ -32,7 +32,7 @@ Xb_high vdd_logic 0 0 vdd_logic vdd_logic high sky130_fd_sc_hd__buf_2
 Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
 
 * block
-xbias vref ref_p_bias ref_n_bias tail psel_sign psel_mag0 psel_mag1 psel_mag2 vdd 0 puf_bias
+xbias vref ref_p_bias ref_n_bias tail psel_sign psel_mag0 psel_mag1 psel_mag2 low vdd 0 puf_bias
 
 * common shift of both references, a pair whose threshold is low by that much
 .param ref_shift=0

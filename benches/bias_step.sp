@@ -44,7 +44,7 @@ xb_low 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
 * PUF block
 xblock vdd 0 vref low low low low row4 low low low low low low low
-+ col0 low low low pre_n low low psel_sign psel_mag0 psel_mag1 psel_mag2 dout
++ col0 low low low pre_n low low psel_sign psel_mag0 psel_mag1 psel_mag2 low dout
 + puf_block
 
 .control

@@ -14,7 +14,7 @@ Rref vref_src vref 1k
 * Row 4 lies outside the drawn slice, so its devices keep their names for the probes below.
 Xb_high vdd_logic 0 0 vdd_logic vdd_logic high sky130_fd_sc_hd__buf_2
 Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
-xbias vref ref_p_bias ref_n tail low low low low vdd 0 puf_bias
+xbias vref ref_p_bias ref_n tail low low low low low vdd 0 puf_bias
 Vin ref_p ref_p_bias dc 0
 xcore ref_p ref_n tail
 + low low low low high low low low low low low low

@@ -29,7 +29,7 @@ Xb_high vdd_logic 0 0 vdd_logic vdd_logic high sky130_fd_sc_hd__buf_2
 Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
 
 * block
-xbias vref ref_p ref_n tail psel_sign psel_mag0 low psel_mag2 vdd 0 puf_bias
+xbias vref ref_p ref_n tail psel_sign psel_mag0 low psel_mag2 low vdd 0 puf_bias
 xcore ref_p ref_n tail
 + high low low low low low low low low low low low
 + high low low low pre_n trig capture dout vdd 0 puf_core

@@ -25,7 +25,7 @@ Xb_high vdd_logic 0 0 vdd_logic vdd_logic high sky130_fd_sc_hd__buf_2
 Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
 
 * bias at code 0 and the searched input in series with ref_p
-xbias vref ref_p_bias ref_n tail low low low low vdd 0 puf_bias
+xbias vref ref_p_bias ref_n tail low low low low low vdd 0 puf_bias
 Vin ref_p ref_p_bias dc 0
 
 * cell under test and the rest of its column

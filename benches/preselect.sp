@@ -26,7 +26,7 @@ Xbm2 mag2_in 0 0 vdd vdd psel_mag2 sky130_fd_sc_hd__buf_2
 Xbh vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 Xbl 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
-xbias vref ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 vdd 0 puf_bias
+xbias vref ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 low vdd 0 puf_bias
 
 * array in the amplify state, row 0 and column 0 selected
 xcore ref_p ref_n tail

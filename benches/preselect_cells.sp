@@ -52,7 +52,7 @@ Xb_mag2 mag2_in 0 0 vdd_logic vdd_logic psel_mag2 sky130_fd_sc_hd__buf_2
 Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
 
 * block with the series source between bias and array
-xbias vref ref_p_bias ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 vdd 0 puf_bias
+xbias vref ref_p_bias ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 low vdd 0 puf_bias
 Vin ref_p ref_p_bias dc 0
 xcore ref_p ref_n tail
 + row0 low low low low row5 low low low low low low

@@ -54,11 +54,14 @@ xb_mag0 psel_mag0_a 0 0 vdd_logic vdd_logic psel_mag0 sky130_fd_sc_hd__buf_2
 xb_mag1 psel_mag1_a 0 0 vdd_logic vdd_logic psel_mag1 sky130_fd_sc_hd__buf_2
 xb_mag2 psel_mag2_a 0 0 vdd_logic vdd_logic psel_mag2 sky130_fd_sc_hd__buf_2
 
+* power-down held low
+xb_pd 0 0 0 vdd_logic vdd_logic pd sky130_fd_sc_hd__buf_2
+
 * output receiver
 xb_dout dout 0 0 vdd_logic vdd_logic dout_sampled sky130_fd_sc_hd__buf_2
 cdout_sampled dout_sampled 0 2f
 
 * PUF block
 xblock vdd 0 vref row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
-+ col0 col1 col2 col3 pre_n trig capture psel_sign psel_mag0 psel_mag1 psel_mag2 dout
++ col0 col1 col2 col3 pre_n trig capture psel_sign psel_mag0 psel_mag1 psel_mag2 pd dout
 + puf_block

@@ -42,7 +42,7 @@ Xb_mag1 mag1_in 0 0 vdd_logic vdd_logic psel_mag1 sky130_fd_sc_hd__buf_2
 Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
 
 * block with the series source between bias and array
-xbias vref ref_p_bias ref_n tail psel_sign low psel_mag1 low vdd 0 puf_bias
+xbias vref ref_p_bias ref_n tail psel_sign low psel_mag1 low low vdd 0 puf_bias
 xcore ref_p ref_n tail
 + row0 low low low low low low low low low low row11
 + col0 low low col3 pre_n trig capture dout vdd 0 puf_core

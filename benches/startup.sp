@@ -17,7 +17,7 @@ Xbh vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 Xbl 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
 * bias at code 0
-xbias vref ref_p ref_n tail low low low low vdd 0 puf_bias
+xbias vref ref_p ref_n tail low low low low low vdd 0 puf_bias
 
 * array in the amplify state, row 0 and column 0 selected
 xcore ref_p ref_n tail

@@ -59,6 +59,10 @@ Every figure names its source: the extracted layout of the drawn core slice with
      - 58.5 uA
      -
      - extracted
+   * - Supply current in power-down, 2 us after pd rises
+     - 1.6 nA
+     - 230 nA (ff_hot)
+     - extracted
    * - Read time
      - 100 ns (10 cycles of 100 MHz)
      -
@@ -101,6 +105,9 @@ The analog block has these pins. The block is characterised with every logic inp
    * - psel_sign, psel_mag[2:0]
      - input
      - forced offset, sign (1 for a positive offset) and magnitude in steps
+   * - pd
+     - input
+     - power-down while high. The reference loop, the mirrors, the tail sink and the DAC draw no current, and the references and the tail are held at vss. Hold pre_n low as well, so that the sense nodes sit at the supply
    * - dout
      - output
      - 1 when the total input offset, forced plus the cell's own, is positive

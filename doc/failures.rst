@@ -542,3 +542,7 @@ After a reset in the middle of an enrollment, the controller showed mask 0 (ever
 Flow timed at two Liberty corners only
 --------------------------------------
 The flow timed puf_ctrl at ss, 100 C, 1.60 V and ff, -40 C, 1.95 V. At 1.60 V the slow cells are slower at -40 C on the critical path, and with ss, -40 C, 1.60 V added the setup slack fell from 0.742 ns to 0.476 ns. The flow now times the three corners and its rows take the worst of them. With the new ports of puf_ctrl the routed design has a setup slack of 0.650 ns at the slow corner and 0.346 ns at the cold one, and a hold slack of 0.171 ns at the cold one, the worst of the three. Shown by ``signoff sim signoff/puf.toml flow`` with the cold corner and by the clean-clone run of commit ff7d28c, which gave the same slacks.
+
+Block that drew its full current whenever the SoC was powered
+-------------------------------------------------------------
+The block had no power-down, so it drew its 51 uA at tt (59 uA at ff_hot) whenever the SoC was powered, although it is read only at boot. puf_bias now has a pd pin. While it is high, a foot switch opens the OTA's 1 MOhm bias chain, and shunts hold the OTA tail's gate and the PMOS mirror gates at the supply and the loop driver's gate, the NMOS mirror gates, the common mode and the tail at ground, so ref_p and ref_n fall to ground through the forcing resistors and no node of the array floats. Every switch is off while pd is low, and the foot switch takes 2 mV of the chain's 1.8 V. On the block, idle with pre_n low, the supply current 2 us to 3 us after pd rises is 1.6 nA at tt and 230 nA at ff_hot, against 0.1 uA and 1 uA (pd_current and pd_current_fast_hot). Before the common-mode shunt was added, ref_p still sat at 415 mV after 3 us at tt, held only by the replica in subthreshold, and the current at ff_hot was 275 nA. With the pin low, the preselect, bias_loop and headroom figures at tt are those of the clean-clone run of commit ff7d28c within 0.01 mV and 0.01 dB, and the start-up settles in 1.596 us against 1.589 us. The planted fault ``bias_chain_without_switch``, the chain without its foot switch, draws 1.78 uA at tt and fails pd_current. puf_ctrl does not drive pd yet, so the wake-up row is still pending. Shown by ``signoff sim signoff/puf.toml pd_current --corner tt`` and ``--corner ff_hot``, on a patched copy, and by ``signoff sim`` of preselect, bias_loop, headroom and startup at tt.

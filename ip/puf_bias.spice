@@ -1,12 +1,17 @@
 * PUF bias generator
 
-.subckt puf_bias vref ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 vdd vss
-xota vref vr out vdd vss puf_bias_ota
-xmirrors out vr ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 vdd vss puf_bias_mirrors
+.subckt puf_bias vref ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 pd vdd vss
+
+* power-down inverter, minimum size
+XIp_pd pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIn_pd pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xota vref vr out pd pd_b vdd vss puf_bias_ota
+xmirrors out vr ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 pd pd_b vdd vss puf_bias_mirrors
 .ends
 
 * The loop is split at the OTA output so that its gain can be measured with a break there.
-.subckt puf_bias_ota vref vr out vdd vss
+.subckt puf_bias_ota vref vr out pd pd_b vdd vss
 
 * resistor bias
 * low-threshold diode keeps the bias near 0.7 uA at ss_cold, about 1 MOhm in 10 pieces
@@ -20,7 +25,14 @@ XRbias5 bias5 bias6 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRbias6 bias6 bias7 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRbias7 bias7 bias8 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRbias8 bias8 bias9 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRbias9 bias9 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRbias9 bias9 bias_foot vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* power-down of the OTA
+* The foot switch opens the bias chain, whose 1 MOhm leaves it 2 mV of the 1.8 V. The
+* shunts then hold the tail's gate at the supply and the driver's gate at ground.
+XSfoot bias_foot pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbias_off bias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSout_off out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OTA tail
 XMtail source bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,7 +59,7 @@ XCcomp2 out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCcomp3 out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends
 
-.subckt puf_bias_mirrors out vr ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 vdd vss
+.subckt puf_bias_mirrors out vr ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 pd pd_b vdd vss
 
 * loop driver
 * Low threshold fits the OTA output range at ss_cold. W 32 keeps the OTA output low enough for
@@ -158,6 +170,15 @@ XMdiode7d diode7_mid gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0
 * within the first read after a row is selected. A stacked unit carries about 8% less than
 * one device at every corner, so 37 devices stand for 40 units.
 XMts tail gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=37 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down of the mirrors
+* Shunts hold the PMOS gates at the supply and the NMOS gates at ground, and hold the
+* common mode, and through the forcing resistors ref_p and ref_n, at ground, and the
+* tail, whose pairs are then off, too, so that no node of the array floats.
+XSgate_p_off gate_p pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSgate_t_off gate_t pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XScm_off cm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XStail_off tail pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * common-mode replica
 * Fed with 13.5 uA, of which the DAC always takes 3.5 uA. The replica is built of the pair's device

@@ -137,7 +137,7 @@ Xb_mag1 mag1_in 0 0 vdd_logic vdd_logic psel_mag1 sky130_fd_sc_hd__buf_2
 Xb_mag2 mag2_in 0 0 vdd_logic vdd_logic psel_mag2 sky130_fd_sc_hd__buf_2
 Xb_high vdd_logic 0 0 vdd_logic vdd_logic high sky130_fd_sc_hd__buf_2
 Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
-xbias vref ref_p_bias ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 vdd 0 puf_bias
+xbias vref ref_p_bias ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 low vdd 0 puf_bias
 Vin ref_p ref_p_bias dc 0 ac {vin_ac}
 xcore ref_p ref_n tail
 + low low low low high low low low low low low low
@@ -298,7 +298,7 @@ Xb_straight straight_in 0 0 vdd_logic vdd_logic select_straight sky130_fd_sc_hd_
 Xb_crossed crossed_in 0 0 vdd_logic vdd_logic select_crossed sky130_fd_sc_hd__buf_2
 Xb_high vdd_logic 0 0 vdd_logic vdd_logic high sky130_fd_sc_hd__buf_2
 Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
-xbias vref ref_p_bias ref_n tail low low low low vdd 0 puf_bias
+xbias vref ref_p_bias ref_n tail low low low low low vdd 0 puf_bias
 Vin ref_p ref_p_bias dc 0
 xcell col_p col_n ref_p ref_n tail high 0 cell_drain_p cell_drain_n puf_cell
 {rows}
@@ -640,7 +640,7 @@ Xb_mag1 0 0 0 vdd_logic vdd_logic psel_mag1 sky130_fd_sc_hd__buf_2
 Xb_mag2 mag_in 0 0 vdd_logic vdd_logic psel_mag2 sky130_fd_sc_hd__buf_2
 Xb_high vdd_logic 0 0 vdd_logic vdd_logic high sky130_fd_sc_hd__buf_2
 Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
-xbias vref ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 vdd 0 puf_bias
+xbias vref ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 low vdd 0 puf_bias
 xcore ref_p ref_n tail
 + high low low low low low low low low low low low
 + high low low low pre_n trig capture dout vdd 0 puf_core

@@ -314,6 +314,7 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | bias_step | bias_step_offset | whole block with the core held in amplify on cell r4c0, codes +1, -1, +7 in turn every 100 ns through buf_2 drivers on the stepping supply, while vdd rises from 1.62 V to 1.98 V in 80 ns at 1238 ns and falls back at 2538 ns. The forced offset v(ref_p) - v(ref_n) is sampled 90 ns into each code and judged as in supply_step (`benches/post/bias_step.py`) |
 | bias_loop | bias_loop_phase_margin, bias_loop_gain | reference loop broken at the OTA output; the loop gain at 10 Hz is dc_loop_gain_db |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
+| pd_current | pd_current, pd_current_fast_hot | whole block idle with pre_n low, powered for 1 us and then powered down. The supply current is averaged 2 us to 3 us after pd rises, and the tail, ref_p, gate_p and the loop driver's gate are printed at the end |
 | population | ones_fraction (stretch) | whole block reads all 48 cells in address order at code 0, 10 mismatch samples. The phase, row and column inputs are pulse sources through the same buf_2 drivers, with the read sequencer's edges, and each bit is taken from the buffered dout as trig falls (`benches/post/population.py`) |
 | sequencer | sequencer_bench | puf_ctrl in Icarus with a stand-in for the block, which answers each read from a table of bits written by the model for 22 typical blocks and for forced blocks that stop at each step from 7 to 1 and fail. Each case is enrolled twice without reset, the second time from the table of the next case (the last case from the table of the first), with the read counts cleared in between. In each case enroll_start is pulsed once while enrollment is busy, on read 6 of cell 20 in the first step below 7, or in step 7 of the second enrollment when the first stops at step 7. Counts each mask, step, fail flag or done strobe of either enrollment that differs from the model's own enrollment of the same bits, a change of step or mask or a read of another cell or code in the four reads after that pulse, a 17th read of a cell at one code, a read at a code that the returned step rules out, a SoC read accepted while enrollment is busy, a wrong SoC bit, and an enrollment without done within 150,000 cycles. Prints the number of cases and the steps that they reach (`benches/sequencer.py`) |
 | sequencer_reset | sequencer_reset | puf_ctrl in Icarus, reset at time 0, in the middle of an enrollment and in the middle of a SoC read, with unknown inputs while reset is held. Counts the outputs that are unknown after either clock edge, port by port (`benches/sequencer_reset.py`) |
