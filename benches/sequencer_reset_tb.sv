@@ -19,6 +19,7 @@ module sequencer_reset_tb;
   logic [2:0]  step;
   logic        lock;
   logic        request_refused;
+  logic        pd;
   logic        read_start;
   logic [5:0]  read_address;
   logic        read_code_sign;
@@ -81,6 +82,7 @@ module sequencer_reset_tb;
     judge(^enroll_fail, "enroll_fail");
     judge(^enrolled, "enrolled");
     judge(^request_refused, "request_refused");
+    judge(^pd, "pd");
     judge(^mask, "mask");
     judge(^step, "step");
     judge(^read_ready, "read_ready");
@@ -155,12 +157,20 @@ module sequencer_reset_tb;
     enroll_start = 1'b0;
   endtask
 
+  // The request is held until read_ready takes it, after the wake-up from power-down
   task automatic soc_read(input int address);
+    int waited = 0;
     @(negedge clk);
     read_start = 1'b1;
     read_address = 6'(address);
     read_code_sign = 1'b1;
     read_code_magnitude = 3'd2;
+    while (read_ready !== 1'b1) begin
+      @(negedge clk);
+      waited++;
+      if (waited > 1000)
+        error("SoC read not taken within 1000 cycles");
+    end
     @(negedge clk);
     read_start = 1'b0;
   endtask

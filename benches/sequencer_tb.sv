@@ -14,6 +14,8 @@ module sequencer_tb;
   localparam int READ_CYCLES = 12;
   localparam int CELL_CYCLES = 2 * READS_PER_CODE * READ_CYCLES;
   localparam logic [2:0] FIRST_STEP = 3'd7;
+  localparam int WAKE_CYCLES = 300;
+  localparam int IDLE_CYCLES = 16;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -26,6 +28,7 @@ module sequencer_tb;
   logic [2:0]  step;
   logic        lock = 1'b0;
   logic        request_refused;
+  logic        pd;
   logic        read_start = 1'b0;
   logic [5:0]  read_address = '0;
   logic        read_code_sign = 1'b0;
@@ -75,9 +78,18 @@ module sequencer_tb;
     foreach (reads[index])
       reads[index] = 0;
 
+  realtime pd_fell = 0;
+
+  always @(negedge pd)
+    pd_fell = $realtime;
+
   always @(posedge trig) begin
     int address;
     int code;
+    if (pd !== 1'b0)
+      failure("trigger while the block is powered down");
+    else if ($realtime - pd_fell < (WAKE_CYCLES - 1) * PERIOD)
+      failure($sformatf("trigger %0.0f ns after pd fell, within the wake-up", $realtime - pd_fell));
     address = -1;
     for (int r = 0; r < 12; r++)
       for (int c = 0; c < 4; c++)
@@ -132,13 +144,21 @@ module sequencer_tb;
       failure("read_ready high while enrollment is busy");
   end
 
+  // The request is held until read_ready takes it, which waits for the wake-up
   task automatic soc_read(input int address);
+    int waited = 0;
     @(negedge clk);
     read_start = 1'b1;
     read_address = 6'(address);
     read_code_sign = 1'b0;
     read_code_magnitude = 3'd0;
     soc_issued++;
+    while (read_ready !== 1'b1 && waited < 2 * WAKE_CYCLES) begin
+      @(negedge clk);
+      waited++;
+    end
+    if (read_ready !== 1'b1)
+      failure($sformatf("SoC read not taken within %0d cycles", waited));
     @(negedge clk);
     read_start = 1'b0;
   endtask
@@ -172,13 +192,14 @@ module sequencer_tb;
       failure("mask, step or enrolled published while enrollment is busy");
   end
 
-  // Cycles into the running step, which the enrollment keeps to itself until done
+  // Cycles into the running step, which the enrollment keeps to itself until done,
+  // counted from the first read after a wake-up
   int         step_cycles = 0;
   logic [2:0] step_seen = '0;
 
   always @(posedge clk) begin
     #1;
-    if (enroll_busy !== 1'b1 || dut.enrollment.trial_step !== step_seen)
+    if (enroll_busy !== 1'b1 || dut.enrollment.trial_step !== step_seen || dut.awake !== 1'b1)
       step_cycles = 0;
     else
       step_cycles++;
@@ -331,6 +352,9 @@ module sequencer_tb;
     if (mask !== mask_done || step !== step_done || enroll_fail !== fail_done || enrolled !== !fail_done)
       failure("result changed after enroll_done");
     enroll_start = 1'b0;
+    repeat (IDLE_CYCLES + 4) @(negedge clk);
+    if (pd !== 1'b1)
+      failure("pd still low after the block went idle");
     if (soc_accepted != soc_issued || soc_returned != soc_issued)
       failure($sformatf("%0d SoC reads accepted and %0d returned, expected %0d", soc_accepted,
                         soc_returned, soc_issued));
@@ -372,6 +396,13 @@ module sequencer_tb;
     repeat (2) @(negedge clk);
     if (mask !== '1 || step !== 3'd0 || enrolled !== 1'b0)
       failure("mask, step or enrolled published after reset");
+    if (pd !== 1'b1)
+      failure("pd low after reset");
+
+    // Wake the block with a SoC read, so that the read below is taken at once
+    soc_read(first_address);
+    soc_reads[first_address]++;
+    repeat (12) @(negedge clk);
 
     // SoC read, with enrollment started lead cycles after it
     // Leads of 0 to 12 cycles put the enrollment start on every phase of the
@@ -415,9 +446,10 @@ module sequencer_tb;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     repeat (20) @(negedge clk);
-    if (mask !== '1 || step !== 3'd0 || enrolled !== 1'b0 || enroll_fail !== 1'b0 || enroll_busy !== 1'b0)
-      failure($sformatf("after a reset in enrollment: mask %012h step %0d enrolled %b fail %b busy %b",
-                        mask, step, enrolled, enroll_fail, enroll_busy));
+    if (mask !== '1 || step !== 3'd0 || enrolled !== 1'b0 || enroll_fail !== 1'b0 || enroll_busy !== 1'b0
+        || pd !== 1'b1)
+      failure($sformatf("after a reset in enrollment: mask %012h step %0d enrolled %b fail %b busy %b pd %b",
+                        mask, step, enrolled, enroll_fail, enroll_busy, pd));
 
     // Lock, then a read, an enrollment and a read again, each refused with a strobe
     lock = 1'b1;
@@ -450,6 +482,8 @@ module sequencer_tb;
     end
     if (strobes == 0)
       failure($sformatf("no request_refused strobe for %s", what));
+    if (pd !== 1'b1)
+      failure($sformatf("the block woke up under the lock, %s", what));
     if (triggers != triggers_before)
       failure($sformatf("%0d reads of the block under the lock, %s", triggers - triggers_before, what));
   endtask

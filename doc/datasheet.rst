@@ -63,6 +63,10 @@ Every figure names its source: the extracted layout of the drawn core slice with
      - 1.6 nA
      - 230 nA (ff_hot)
      - extracted
+   * - Wake-up, pd falling to the end of the first two reads
+     - 3.2 us (reference within 1% after 0.99 us)
+     - 3.2 us (reference within 1% after 1.66 us at ss_cold)
+     - extracted
    * - Read time
      - 100 ns (10 cycles of 100 MHz)
      -
@@ -162,6 +166,10 @@ The logic top level ``puf_ctrl`` (``rtl/puf_ctrl.sv``) drives the analog pins an
      - output
      - 1
      - one-cycle strobe after each request refused under the lock
+   * - pd
+     - output
+     - 1
+     - power-down of the analog block, high from reset and while nothing is pending
    * - read_start, read_address
      - input
      - 1, 6
@@ -232,6 +240,8 @@ A read takes 10 cycles of the 100 MHz clock. Every phase signal changes on the r
      - bit held
 
 To read a cell, assert read_start for one cycle with read_address and the code while read_ready is high. The bit arrives on read_data with a one-cycle read_valid strobe at the end of cycle 9. A new read can start in cycle 9 of the previous one, so reads run back to back at 100 ns each. To build the key, read the 48 cells at code 0 and drop the cells whose mask bit is 1. A reset during a read drops that read, with no read_valid strobe and no flag, so issue it again after the reset.
+
+The controller keeps the block powered down while nothing is pending. A read request or the start of an enrollment lowers pd, and the first read waits 300 cycles (3 us) for the bias generator to wake up, so hold read_start until read_ready takes it. pd rises again after 16 idle cycles.
 
 At boot, the key logic reads the kept cells and then sets lock. From then until the next reset, read_ready stays low, every read request and every rising edge of enroll_start is refused without a read of the block, and request_refused strobes for one cycle after each.
 

@@ -545,4 +545,8 @@ The flow timed puf_ctrl at ss, 100 C, 1.60 V and ff, -40 C, 1.95 V. At 1.60 V th
 
 Block that drew its full current whenever the SoC was powered
 -------------------------------------------------------------
-The block had no power-down, so it drew its 51 uA at tt (59 uA at ff_hot) whenever the SoC was powered, although it is read only at boot. puf_bias now has a pd pin. While it is high, a foot switch opens the OTA's 1 MOhm bias chain, and shunts hold the OTA tail's gate and the PMOS mirror gates at the supply and the loop driver's gate, the NMOS mirror gates, the common mode and the tail at ground, so ref_p and ref_n fall to ground through the forcing resistors and no node of the array floats. Every switch is off while pd is low, and the foot switch takes 2 mV of the chain's 1.8 V. On the block, idle with pre_n low, the supply current 2 us to 3 us after pd rises is 1.6 nA at tt and 230 nA at ff_hot, against 0.1 uA and 1 uA (pd_current and pd_current_fast_hot). Before the common-mode shunt was added, ref_p still sat at 415 mV after 3 us at tt, held only by the replica in subthreshold, and the current at ff_hot was 275 nA. With the pin low, the preselect, bias_loop and headroom figures at tt are those of the clean-clone run of commit ff7d28c within 0.01 mV and 0.01 dB, and the start-up settles in 1.596 us against 1.589 us. The planted fault ``bias_chain_without_switch``, the chain without its foot switch, draws 1.78 uA at tt and fails pd_current. puf_ctrl does not drive pd yet, so the wake-up row is still pending. Shown by ``signoff sim signoff/puf.toml pd_current --corner tt`` and ``--corner ff_hot``, on a patched copy, and by ``signoff sim`` of preselect, bias_loop, headroom and startup at tt.
+The block had no power-down, so it drew its 51 uA at tt (59 uA at ff_hot) whenever the SoC was powered, although it is read only at boot. puf_bias now has a pd pin. While it is high, a foot switch opens the OTA's 1 MOhm bias chain, and shunts hold the OTA tail's gate and the PMOS mirror gates at the supply and the loop driver's gate, the NMOS mirror gates, the common mode and the tail at ground, so ref_p and ref_n fall to ground through the forcing resistors and no node of the array floats. Every switch is off while pd is low, and the foot switch takes 2 mV of the chain's 1.8 V. On the block, idle with pre_n low, the supply current 2 us to 3 us after pd rises is 1.6 nA at tt and 230 nA at ff_hot, against 0.1 uA and 1 uA (pd_current and pd_current_fast_hot). Before the common-mode shunt was added, ref_p still sat at 415 mV after 3 us at tt, held only by the replica in subthreshold, and the current at ff_hot was 275 nA. With the pin low, the preselect, bias_loop and headroom figures at tt are those of the clean-clone run of commit ff7d28c within 0.01 mV and 0.01 dB, and the start-up settles in 1.596 us against 1.589 us. The planted fault ``bias_chain_without_switch``, the chain without its foot switch, draws 1.78 uA at tt and fails pd_current. At this point puf_ctrl did not drive pd yet (see the next entry). Shown by ``signoff sim signoff/puf.toml pd_current --corner tt`` and ``--corner ff_hot``, on a patched copy, and by ``signoff sim`` of preselect, bias_loop, headroom and startup at tt.
+
+Power-down that nothing drove
+-----------------------------
+With the pd pin added to the block, puf_ctrl still left it low, so the block drew its full current whenever the SoC was powered. The controller now holds pd high from reset and whenever nothing is pending. A read request or a rising edge of enroll_start lowers it, reads wait 300 cycles, and pd rises again after 16 idle cycles. From pd falling, the reference node settles within 1% in 0.67 us (ff_hot) to 1.66 us (ss_cold), and the first two reads, at codes +1 and -1, are right at every corner, so the wake-up takes 3.2 us against 5 us (wake_up and wake_up_reads). The enrollment bench fails any trigger while pd is high or within the wake-up, and checks that pd rises once the block is idle and stays high under the lock. A copy with a wake-up of 30 cycles fails it, and so does every planted enrollment fault. Shown by ``signoff sim signoff/puf.toml wake_up`` at the five corners, ``python3 benches/sequencer.py`` and ``tests/test_sequencer.py``.

@@ -16,7 +16,7 @@ TEMPS = (("m40", "-40 C"), ("27", "27 C"), ("110", "110 C"))
 SOURCES = {
     "read": "extracted", "amplify": "extracted", "memory": "extracted", "headroom": "extracted",
     "resolve": "extracted", "noise": "extracted", "preselect": "extracted", "bias_loop": "extracted",
-    "startup": "extracted", "population": "extracted", "supply_step": "extracted", "pd_current": "extracted",
+    "startup": "extracted", "population": "extracted", "supply_step": "extracted", "pd_current": "extracted", "wake_up": "extracted",
     "offsets": "schematic", "load": "schematic",
     "model": "model", "model_agreement": "model and extracted", "sequencer": "logic (Icarus)",
     "sequencer_reset": "logic (Icarus)", "flow": "logic (OpenROAD)", "wiring": "extracted",

@@ -8,7 +8,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # Group the ports
 set soc_inputs [get_ports {rst_n enroll_start lock read_start read_address[*] read_code_sign read_code_magnitude[*]}]
 set soc_outputs [get_ports {enroll_busy enroll_done enroll_fail enrolled mask[*] step[*] request_refused read_ready read_valid read_data read_address_error}]
-set block_outputs [get_ports {row[*] col[*] pre_n trig psel_sign psel_mag[*]}]
+set block_outputs [get_ports {row[*] col[*] pre_n trig psel_sign psel_mag[*] pd}]
 
 # Model the drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $soc_inputs

@@ -16,6 +16,7 @@ module puf_ctrl (
 
     input  logic        lock,
     output logic        request_refused,
+    output logic        pd,
 
     input  logic        read_start,
     input  logic [5:0]  read_address,
@@ -52,6 +53,16 @@ module puf_ctrl (
   logic       enroll_reading;
   logic       locked;
   logic       enroll_before;
+  logic       request;
+  logic       awake;
+  logic [8:0] wake_count;
+  logic [4:0] idle_count;
+
+  // Wake-up of 300 cycles, 3 us, against 1.7 us for the reference current to settle
+  // within 1% at ss_cold, and idle cycles before power-down again, so that reads a few
+  // cycles apart do not each wait for a wake-up
+  localparam logic [8:0] WAKE_CYCLES = 9'd300;
+  localparam logic [4:0] IDLE_CYCLES = 5'd16;
 
   // Lock
   // Once set, the lock holds until reset and refuses every read and enrollment
@@ -69,6 +80,35 @@ module puf_ctrl (
     end
   end
 
+  // Power-down
+  // pd is high from reset and whenever nothing is pending. A read request or a rising
+  // edge of enroll_start lowers it, and every read waits until the wake-up count has
+  // run out. pd rises again after IDLE_CYCLES without a read, a request or an enrollment.
+  assign request = !locked && (read_start || (enroll_start && !enroll_before));
+  assign awake = !pd && wake_count == '0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pd <= 1'b1;
+      wake_count <= '0;
+      idle_count <= '0;
+    end else if (pd) begin
+      if (request) begin
+        pd <= 1'b0;
+        wake_count <= WAKE_CYCLES;
+      end
+      idle_count <= '0;
+    end else if (wake_count != '0) begin
+      wake_count <= wake_count - 9'd1;
+    end else if (request || enroll_busy || !ready) begin
+      idle_count <= '0;
+    end else if (idle_count == IDLE_CYCLES - 5'd1) begin
+      pd <= 1'b1;
+    end else begin
+      idle_count <= idle_count + 5'd1;
+    end
+  end
+
   puf_enroll enrollment (
       .clk,
       .rst_n,
@@ -83,22 +123,22 @@ module puf_ctrl (
       .read_address(enroll_address),
       .read_code_sign(enroll_code_sign),
       .read_code_magnitude(enroll_code_magnitude),
-      .read_ready(ready),
+      .read_ready(ready && awake),
       .read_valid(valid),
       .read_data(data),
       .reading(enroll_reading)
   );
 
   // Read port selection
-  // The SoC port is refused while enrollment is busy or the lock is set. A bit
-  // that returns while enrollment has no read of its own in flight belongs to
-  // the SoC.
-  assign start = enroll_busy ? enroll_read_start : read_start && !locked;
+  // The SoC port is refused while enrollment is busy, the block wakes up or the
+  // lock is set. A bit that returns while enrollment has no read of its own in
+  // flight belongs to the SoC.
+  assign start = awake && (enroll_busy ? enroll_read_start : read_start && !locked);
   assign address = enroll_busy ? enroll_address : read_address;
   assign code_sign = enroll_busy ? enroll_code_sign : read_code_sign;
   assign code_magnitude = enroll_busy ? enroll_code_magnitude : read_code_magnitude;
 
-  assign read_ready = ready && !enroll_busy && !locked;
+  assign read_ready = ready && awake && !enroll_busy && !locked;
   assign read_valid = valid && !enroll_reading;
   assign read_data = data;
   assign read_address_error = address_error;

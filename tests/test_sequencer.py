@@ -234,7 +234,7 @@ def planted(folder, fault):
 # The failed case runs first, so its first enrollment takes the start pulse
 # below step 7 and its second enrollment, from the steady case, must clear
 # enroll_fail.
-@pytest.mark.parametrize("fault", ["enroll_step_low", "enroll_fail_kept", "enroll_restart_busy",
+@pytest.mark.parametrize("fault", ["enroll_step_low", "enroll_fail_kept", "enroll_restart_busy", "wake_too_short",
                                    "lock_cleared_by_read"])
 def test_planted_fault_caught(tmp_path, fault):
     root = planted(tmp_path / "project", fault)

@@ -239,6 +239,8 @@ The enrollment fails closed. Reset leaves every cell masked, step at 0 and enrol
 
 The lock input is sticky until reset. Once it is set, read_ready stays low, every read request and every rising edge of enroll_start is refused, and request_refused strobes for one cycle after each, without a read of the block. The SoC's key logic reads the kept cells at code 0 at boot and then sets the lock, so that no software can read the cells afterwards. A reset during a read drops that read with no valid strobe, and the host issues it again.
 
+The controller powers the analog block down with its pd output. pd is high from reset and whenever nothing is pending. A read request or a rising edge of enroll_start lowers it, and read_ready stays low and the enrollment waits for 300 cycles (3 us), against at most 1.7 us for the reference current to settle within 1% after pd falls. pd rises again after 16 idle cycles, so reads a few cycles apart share one wake-up. A SoC read must therefore hold read_start until read_ready takes it. Requests refused under the lock do not wake the block.
+
 ## Block model
 
 `model/` holds a model of the block in Python. `model/block.py` holds its equations. A read decides the sign of V_cell + V_sa + V_forced + n, where V_cell is drawn for each cell, V_sa once for each block and n for each read. Enrollment runs the sequencer's procedure at 27 C and 1.8 V, and the error after masking is the share of single reads of kept bits at -40 C, 27 C and 110 C that differ from enrollment, over 2200 blocks of 48 cells with a fixed seed (`--seed` and `--blocks` change them). `model/simulate.py` writes and runs the decks that set the parameters, and `model/sequencer_cases.py` writes the tables that the enrollment bench answers reads from.
@@ -279,7 +281,7 @@ The constraints are in `flow/puf_ctrl.sdc`. Every delay is derated by 5%, by 0.9
 | clk | 10 ns period, uncertainty 0.2 ns for setup and 0.05 ns for hold |
 | rst_n, enroll_start, lock, read_start, read_address, read_code_sign, read_code_magnitude | input delay 0.5 to 3.0 ns, driven by sky130_fd_sc_hd__buf_2 |
 | enroll_busy, enroll_done, enroll_fail, enrolled, mask, step, request_refused, read_ready, read_valid, read_data, read_address_error | output delay 0 to 3.0 ns, 10 fF load |
-| row, col, pre_n, trig, psel_sign, psel_mag | at the pin within 3 ns of the rising edge (output delay 7.0 ns), 5 fF load |
+| row, col, pre_n, trig, psel_sign, psel_mag, pd | at the pin within 3 ns of the rising edge (output delay 7.0 ns), 5 fF load |
 | capture, rise | at the pin within 3 ns of the rising edge that raises trig (output delay 7.0 ns), 5 fF load |
 | capture, fall | at the pin within 3 ns of the falling edge that closes it (output delay 2.0 ns, checked against the next rising edge) |
 | dout | input delay 0.5 to 8.0 ns from the edge that raises trig, which allows 3 ns to the block and the 5 ns regeneration limit |
@@ -314,6 +316,7 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | bias_step | bias_step_offset | whole block with the core held in amplify on cell r4c0, codes +1, -1, +7 in turn every 100 ns through buf_2 drivers on the stepping supply, while vdd rises from 1.62 V to 1.98 V in 80 ns at 1238 ns and falls back at 2538 ns. The forced offset v(ref_p) - v(ref_n) is sampled 90 ns into each code and judged as in supply_step (`benches/post/bias_step.py`) |
 | bias_loop | bias_loop_phase_margin, bias_loop_gain | reference loop broken at the OTA output; the loop gain at 10 Hz is dc_loop_gain_db |
 | startup | bias_startup | supply ramp, settling of the reference current to 1% |
+| wake_up | wake_up, wake_up_reads | whole block in power-down for 1 us, then pd falls and the first two reads follow 300 cycles later as the controller times them, codes +1 and -1 on cell r4c0. The post script times the reference node to within 1% of its final value (`benches/post/wake_up.py`), and the figure is the later of that and the end of the two reads |
 | pd_current | pd_current, pd_current_fast_hot | whole block idle with pre_n low, powered for 1 us and then powered down. The supply current is averaged 2 us to 3 us after pd rises, and the tail, ref_p, gate_p and the loop driver's gate are printed at the end |
 | population | ones_fraction (stretch) | whole block reads all 48 cells in address order at code 0, 10 mismatch samples. The phase, row and column inputs are pulse sources through the same buf_2 drivers, with the read sequencer's edges, and each bit is taken from the buffered dout as trig falls (`benches/post/population.py`) |
 | sequencer | sequencer_bench | puf_ctrl in Icarus with a stand-in for the block, which answers each read from a table of bits written by the model for 22 typical blocks and for forced blocks that stop at each step from 7 to 1 and fail. Each case is enrolled twice without reset, the second time from the table of the next case (the last case from the table of the first), with the read counts cleared in between. In each case enroll_start is pulsed once while enrollment is busy, on read 6 of cell 20 in the first step below 7, or in step 7 of the second enrollment when the first stops at step 7. Counts each mask, step, fail flag or done strobe of either enrollment that differs from the model's own enrollment of the same bits, a change of step or mask or a read of another cell or code in the four reads after that pulse, a 17th read of a cell at one code, a read at a code that the returned step rules out, a SoC read accepted while enrollment is busy, a wrong SoC bit, and an enrollment without done within 150,000 cycles. Prints the number of cases and the steps that they reach (`benches/sequencer.py`) |
