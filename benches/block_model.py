@@ -10,17 +10,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import block, simulate  # noqa: E402
 
-SAMPLES = 16
+SAMPLES = 40
 BLOCKS = 2200
 SEED = 2026
 READS_PER_TEMP = 100
 LIMIT_PCT = 1.0
-
-# The corner whose error after masking is worst takes more mismatch samples. Under the
-# calibrated drift, fs_hot_low_supply gave the highest error of the five corners
-# (0.089% against 0.070% to 0.079%) from 16 samples a corner.
-WORST_CORNER = "fs_hot_low_supply"
-WORST_CORNER_SAMPLES = 40
 
 # Own drift term of the cell pair, calibrated to silicon. "A Reliable Low-area Low-power
 # PUF-based Key Generator", Sections I and IV: the measured error without pre-selection
@@ -206,7 +200,7 @@ def main(argv=None):
         raise ValueError("the population needs at least one block")
 
     corner = simulate.Corner()
-    samples = WORST_CORNER_SAMPLES if corner.name == WORST_CORNER else SAMPLES
+    samples = SAMPLES
     parameters, small, gain = measure(corner, samples)
     report_parameters(parameters, small, gain, samples)
 
