@@ -32,8 +32,8 @@ Every figure names its source: the extracted layout of the drawn core slice with
      - Worst corner
      - Source
    * - Key-bit error after masking, -40 C to 110 C
-     - 0.070% (100 reads of each kept bit at each temperature)
-     - 0.125% (fs_hot_low_supply)
+     - 0.105% (100 reads of each kept bit at each temperature)
+     - 0.121% (fs_hot_low_supply)
      - model, 105,600 cells
    * - Cells masked at enrollment
      - 29.5%
@@ -57,6 +57,10 @@ Every figure names its source: the extracted layout of the drawn core slice with
      - schematic, 40 samples
    * - Supply current while reading
      - 58.5 uA
+     -
+     - extracted
+   * - Energy per bit read, 100 ns at the reading current and 1.8 V
+     - 10.5 pJ, and 0.28 nJ for each wake-up (3 us at the idle current of 51.5 uA)
      -
      - extracted
    * - Supply current in power-down, 2 us after pd rises
@@ -257,7 +261,7 @@ Each enrollment read takes 12 cycles, because the sequencer starts a read once t
 Characteristics
 ---------------
 
-The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and two points of the range that the sweep in ``doc/crossings.rst`` found worst for the sensing path: sf_cold_passives_low (sf, 1.62 V, -40 C, resistors and capacitors low) and fs_hot_low_supply (fs, 1.62 V, 110 C, resistors and capacitors low). A row held at a supply or temperature other than its corner's (an ``at`` row) stands in its corner's column. All figures come from the sign-off run of 2026-12-23 on a clean clone of commit ff7d28c, made by ``.ci/run`` (``make test``), in which both ``signoff run signoff/puf_slice.toml`` and ``signoff run signoff/puf.toml`` ended in SIGNOFF PASS.
+The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and two points of the range that the sweep in ``doc/crossings.rst`` found worst for the sensing path: sf_cold_passives_low (sf, 1.62 V, -40 C, resistors and capacitors low) and fs_hot_low_supply (fs, 1.62 V, 110 C, resistors and capacitors low). A row held at a supply or temperature other than its corner's (an ``at`` row) stands in its corner's column. All figures come from the sign-off run of 2026-12-23 on a clean clone of commit 20fe6af, made by ``.ci/run`` (``make test``), in which both ``signoff run signoff/puf_slice.toml`` and ``signoff run signoff/puf.toml`` ended in SIGNOFF PASS.
 
 .. include:: rows.rst
 
@@ -266,13 +270,13 @@ Population
 
 The block model (``model/``) runs 2200 blocks of 48 cells at each corner with fixed seeds (105,600 cells). A read decides the sign of V_cell + V_sa + V_forced + n. V_cell is drawn for each cell, V_sa once for each block, and n for each read. Enrollment runs at 27 C and 1.8 V with the corner's process. Each kept bit is then read 100 times at code 0 at -40 C, 27 C and 110 C, at the corner's supply, and every read that differs from enrollment counts as an error.
 
-The model bench takes every parameter from simulations of its own at the corner. gm, G and C come from the operating point and an AC run of the amplify state, the noise from ``.noise`` integrated from 1 Hz to 6.25 MHz, the step from the forced offsets of codes +7 and -7, and the offset spreads and their moves with temperature from mismatch samples of complete triggered reads through a straight and a crossed column switch, so the NMOS latch pair counts. fs_hot_low_supply, the corner with the highest error, takes 40 samples and the others 16. Each sigma is given with its 95% interval, and the error is given again with the cell sigma at the low end and the other spreads at the high end of their intervals.
+The model bench takes every parameter from simulations of its own at the corner. gm, G and C come from the operating point and an AC run of the amplify state, the noise from ``.noise`` integrated from 1 Hz to 6.25 MHz, the step from the forced offsets of codes +7 and -7, and the offset spreads and their moves with temperature from mismatch samples of complete triggered reads through a straight and a crossed column switch, so the NMOS latch pair counts. Every corner takes 40 samples. Each sigma is given with its 95% interval, and the error is given again with the cell sigma at the low end and the other spreads at the high end of their intervals.
 
 Neither the sign-off models (threshold mismatch only) nor the kit's per-device models (threshold, toxe, voff and nfactor) vary a temperature coefficient under mismatch, so the simulated moves leave out most of a cell's drift. The model adds a random temperature coefficient to each cell pair, calibrated to silicon. "A Reliable Low-area Low-power PUF-based Key Generator", Sections I and IV, measures an error without pre-selection below 5% in the worst case. The sigma of the term is set to 1.853 thousandths of the offset sigma per kelvin, which gives the model 5.0% without masking at tt at 110 C (33.7 uV/K). The Monte Carlo result of the same paper, Section II (3.4% of TSID cells change sign between -40 C and +120 C), gives 0.67 thousandths (12.2 uV/K at tt), and the error at that optimistic end is also given.
 
 .. include:: population.rst
 
-Under the calibrated term the error after masking is 0.070% at tt and 0.125% at fs_hot_low_supply, the worst corner, in the run named under Characteristics, and every corner holds the 1% limit and the 0.3% stretch. A cell's drift is fixed, so the 100 reads of a bit add no resolution to the share of cells that drift across. That share has the exact binomial 95% upper bound in the table (0.32% at fs_hot_low_supply). At the pessimistic ends of the 95% intervals of the spreads the error is 0.27% at fs_hot_low_supply, from 40 samples, and 0.41% to 0.44% at the corners with 16 samples. The sweep of the drift term shows how far it may rise before a corner misses 1%, 56.6 to 56.9 uV/K at the corners with 16 samples and 68.6 uV/K at fs_hot_low_supply, whose larger cell sigma from 40 samples scales its calibrated term to 44.3 uV/K.
+Under the calibrated term the error after masking is 0.105% at tt and 0.121% at fs_hot_low_supply, the worst corner, in the run named under Characteristics, from 40 samples at every corner, and every corner holds the 1% limit and the 0.3% stretch. A cell's drift is fixed, so the 100 reads of a bit add no resolution to the share of cells that drift across, whose exact binomial 95% upper bound is in the table (at most 0.30%). At the pessimistic ends of the 95% intervals of the spreads the error is 0.22% to 0.26%, and the drift term may rise to 67.6 to 68.1 uV/K before a corner misses 1%.
 
 Curves
 ------
@@ -302,7 +306,7 @@ Curves
 Logic implementation
 --------------------
 
-``flow/run_flow.py`` runs the PDK's stock OpenROAD flow over puf_ctrl on sky130hd at 100 MHz, with the slow (ss, 100 C, 1.60 V), fast (ff, -40 C, 1.95 V) and cold (ss, -40 C, 1.60 V) Liberty corners and a derate of 5% on every path. The capture strobe is timed as a half-cycle path from its falling-edge register. In the run named under Characteristics the routed design had a worst setup slack of 0.346 ns at the cold corner (0.650 ns at the slow one), a worst hold slack of 0.171 ns, also at the cold corner, and no routing or antenna violations.
+``flow/run_flow.py`` runs the PDK's stock OpenROAD flow over puf_ctrl on sky130hd at 100 MHz, with the slow (ss, 100 C, 1.60 V), fast (ff, -40 C, 1.95 V) and cold (ss, -40 C, 1.60 V) Liberty corners and a derate of 5% on every path. The capture strobe is timed as a half-cycle path from its falling-edge register. In the run named under Characteristics the routed design had a worst setup slack of 0.200 ns at the cold corner (0.589 ns at the slow one), a worst hold slack of 0.132 ns, also at the cold corner, and no routing or antenna violations.
 
 Limitations
 -----------

@@ -549,4 +549,8 @@ The block had no power-down, so it drew its 51 uA at tt (59 uA at ff_hot) whenev
 
 Power-down that nothing drove
 -----------------------------
-With the pd pin added to the block, puf_ctrl still left it low, so the block drew its full current whenever the SoC was powered. The controller now holds pd high from reset and whenever nothing is pending. A read request or a rising edge of enroll_start lowers it, reads wait 300 cycles, and pd rises again after 16 idle cycles. From pd falling, the reference node settles within 1% in 0.67 us (ff_hot) to 1.66 us (ss_cold), and the first two reads, at codes +1 and -1, are right at every corner, so the wake-up takes 3.2 us against 5 us (wake_up and wake_up_reads). The enrollment bench fails any trigger while pd is high or within the wake-up, and checks that pd rises once the block is idle and stays high under the lock. A copy with a wake-up of 30 cycles fails it, and so does every planted enrollment fault. Shown by ``signoff sim signoff/puf.toml wake_up`` at the five corners, ``python3 benches/sequencer.py`` and ``tests/test_sequencer.py``.
+With the pd pin added to the block, puf_ctrl still left it low, so the block drew its full current whenever the SoC was powered. The controller now holds pd high from reset and whenever nothing is pending. A read request or a rising edge of enroll_start lowers it, reads wait 300 cycles, and pd rises again after 16 idle cycles. From pd falling, the reference node settles within 1% in 0.67 us (ff_hot) to 1.66 us (ss_cold), and the first two reads, at codes +1 and -1, are right at every corner, so the wake-up takes 3.2 us against 5 us (wake_up and wake_up_reads). The enrollment bench fails any trigger while pd is high or within the wake-up, and checks that pd rises once the block is idle and stays high under the lock. A copy with a wake-up of 30 cycles fails it, and so does every planted enrollment fault. With the wake-up logic the routed controller has a setup slack of 0.200 ns and a hold slack of 0.132 ns, both at the cold corner, and the planted fault ``minimum_latch_pair`` is caught with 3.42 mV against 3.2 mV, since the new devices of the bias generator moved the mismatch draws (3.83 mV before). Shown by ``signoff sim signoff/puf.toml wake_up`` at the five corners, ``python3 benches/sequencer.py``, ``tests/test_sequencer.py`` and the clean-clone run of commit a1f1caa, which gave the same wake-up and power-down figures.
+
+Worst corner that moved with the draws
+--------------------------------------
+With the power-down devices in the bias generator the mismatch draws of every sample changed, and with 16 samples at tt the cell sigma came out 24.7 mV and ss_cold gave the highest error after masking (0.135%), not fs_hot_low_supply, which ran 40. The model now runs 40 samples at every corner, and error_after_masking_pessimistic holds at every corner. The clean-clone run of commit 20fe6af gives 0.100% to 0.121% after masking (fs_hot_low_supply worst), 0.22% to 0.26% at the pessimistic ends, drift margins of 67.6 to 68.1 uV/K and drift_calibration 1.10%, in 23 min 12 s of CI with the spec stage at 943 s and the faults stage at 228 s.

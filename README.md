@@ -36,7 +36,7 @@ make test     # measurement and logic tests, then the whole sign-off run
 
 ## Results
 
-Every row of the specification and of the project's own checks is given with its figure at each of the five corners in the datasheet (`doc/datasheet.rst`, Characteristics), in a table that `doc/tables.py` writes from a sign-off run. The last such run is `.ci/run` on a clean clone of commit ff7d28c, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice extracted in the block. Both ended in SIGNOFF PASS: the slice's six checks, and the block's spec stage with 46 of 46 items and its faults stage with all six faults caught. The datasheet's tables and curves come from that run.
+Every row of the specification and of the project's own checks is given with its figure at each of the five corners in the datasheet (`doc/datasheet.rst`, Characteristics), in a table that `doc/tables.py` writes from a sign-off run. The last such run is `.ci/run` on a clean clone of commit 20fe6af, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice extracted in the block. Both ended in SIGNOFF PASS: the slice's six checks, and the block's spec stage with 50 of 50 items and its faults stage with all seven faults caught. The datasheet's tables and curves come from that run.
 
 Every bench that reaches the core through puf_slice simulates its extraction, with rows 4 to 11, the bias generator and the output latch as schematics. The offsets, preselect_cells and load benches place their blocks as schematics. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples, preselect_cells 8.
 
@@ -123,20 +123,20 @@ python3 doc/budget.py build/signoff/puf_slice build/signoff/puf
 
 The table has a row for each bench of the spec stage with its number of runs, a row for each planted fault (its patch, its build and the runs of its copy), and a row for each other check, timed by the seconds in `report.json`. Add `--rst` for an RST list table. A bench that starts a pool of its own would be counted one core for each sample folder, though no bench does so now. The flow runs OpenROAD on two threads, and its span understates its core time (97 s of span against 137 s of CPU at tt). The script stops with an error when a folder is missing, holds no runs, or has a run whose files all carry one time.
 
-The last clean-clone run of `.ci/run` (commit ff7d28c, 8 cores, nothing else on the machine, empty HOME, read-only shared/ beside it) took 21 min 27 s and ended in SIGNOFF PASS for both configurations. It used 115.6 core-minutes of user time.
+The last clean-clone run of `.ci/run` (commit 20fe6af, 8 cores, nothing else on the machine, empty HOME, read-only shared/ beside it) took 20 min 35 s and ended in SIGNOFF PASS for both configurations. It used 117.0 core-minutes of user time.
 
 | Stage | Wall time |
 |---|---|
-| installs, pytest (405 tests), mutations (81 of 81 caught) and the RTL and layout builds | about 3 min |
+| installs, pytest (413 tests), mutations (83 of 83 caught) and the RTL and layout builds | about 3.5 min |
 | `signoff run signoff/puf_slice.toml` | about 0.2 min |
-| `signoff/puf.toml`, spec stage (46 of 46 items) | 801 s |
-| `signoff/puf.toml`, faults stage (6 of 6 caught) | 287 s |
-| Total | 21 min 27 s |
+| `signoff/puf.toml`, spec stage (50 of 50 items) | 782 s |
+| `signoff/puf.toml`, faults stage (7 of 7 caught) | 230 s |
+| Total | 20 min 35 s |
 
-The two stages of `signoff/puf.toml` take 18.1 minutes, within the 20 minutes that leave room for the open work. The spec stage is as long as its longest run, the model bench at fs_hot_low_supply, whose 40 mismatch samples take about 11 minutes on one core from a start about 2 minutes into the stage. The faults stage runs its six faults side by side on one core each, and `minimum_latch_pair` sets its length, because its copy runs the 40 offsets samples one after another. A fault's copy gets the run's cores divided by the number of faults, one each here, and its runs count at most that many cores over their span, because a run that waits for a core has its folder already. `doc/budget.py` gave this table from the run's folders.
+The two stages of `signoff/puf.toml` take 16.9 minutes, within the 20 minutes that leave room for the open work. The spec stage is as long as its longest run, the model bench at fs_hot_low_supply, whose 40 mismatch samples take about 11 minutes on one core from a start about 2 minutes into the stage. The faults stage runs its seven faults side by side on one core each, and `minimum_latch_pair` sets its length, because its copy runs the 40 offsets samples one after another. A fault's copy gets the run's cores divided by the number of faults, one each here, and its runs count at most that many cores over their span, because a run that waits for a core has its folder already. `doc/budget.py` gave this table from the run's folders.
 
-From `signoff run` of puf_slice in build/signoff/puf_slice (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 07:54 UTC).
-From `signoff run` of puf in build/signoff/puf (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 08:12 UTC).
+From `signoff run` of puf_slice in build/signoff/puf_slice (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 08:50 UTC).
+From `signoff run` of puf in build/signoff/puf (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 09:07 UTC).
 
 | Configuration | Stage | Bench or check | Runs | Core-minutes |
 |---|---|---|---:|---:|
@@ -144,37 +144,40 @@ From `signoff run` of puf in build/signoff/puf (signoff 1.6c, SIGNOFF PASS, repo
 | puf_slice | check | drc |  | 0.06 |
 | puf_slice | check | lvs |  | 0.02 |
 | puf_slice | check | pex |  | 0.02 |
-| puf_slice | spec | amplify | 3 | 0.20 |
+| puf_slice | spec | amplify | 3 | 0.22 |
 | puf_slice | spec | wiring | 1 | < 0.01 |
 | puf_slice | faults | sens_p_detour (wiring) | 1 | 0.03 |
 | puf | check | lock |  | < 0.01 |
-| puf | spec | amplify | 9 | 0.69 |
-| puf | spec | bias_loop | 5 | 0.18 |
-| puf | spec | bias_step | 2 | 0.62 |
-| puf | spec | flow | 1 | 2.68 |
-| puf | spec | headroom | 128 | 6.03 |
+| puf | spec | amplify | 9 | 0.73 |
+| puf | spec | bias_loop | 5 | 0.19 |
+| puf | spec | bias_step | 2 | 0.59 |
+| puf | spec | flow | 1 | 2.80 |
+| puf | spec | headroom | 128 | 5.58 |
 | puf | spec | load | 5 | 0.03 |
-| puf | spec | memory | 5 | 0.66 |
-| puf | spec | model | 5 | 26.78 |
-| puf | spec | model_agreement | 5 | 0.47 |
-| puf | spec | noise | 5 | 0.15 |
-| puf | spec | offsets | 160 | 16.03 |
-| puf | spec | population | 10 | 9.64 |
-| puf | spec | preselect | 85 | 8.67 |
-| puf | spec | preselect_cells | 8 | 9.50 |
-| puf | spec | read | 5 | 9.80 |
-| puf | spec | resolve | 5 | 1.88 |
-| puf | spec | sequencer | 1 | 0.77 |
+| puf | spec | memory | 5 | 0.79 |
+| puf | spec | model | 5 | 26.57 |
+| puf | spec | model_agreement | 5 | 0.52 |
+| puf | spec | noise | 5 | 0.18 |
+| puf | spec | offsets | 160 | 14.17 |
+| puf | spec | pd_current | 2 | 0.13 |
+| puf | spec | population | 10 | 11.31 |
+| puf | spec | preselect | 85 | 7.49 |
+| puf | spec | preselect_cells | 8 | 8.92 |
+| puf | spec | read | 5 | 11.95 |
+| puf | spec | resolve | 5 | 2.21 |
+| puf | spec | sequencer | 1 | 0.83 |
 | puf | spec | sequencer_reset | 1 | 0.02 |
-| puf | spec | startup | 5 | 0.53 |
-| puf | spec | supply_step | 2 | 2.22 |
-| puf | faults | compensation_to_vdd (bias_step) | 2 | 0.71 |
-| puf | faults | enroll_step_low (sequencer) | 1 | 0.81 |
-| puf | faults | lock_cleared_by_read (sequencer) | 1 | 0.80 |
-| puf | faults | minimum_latch_pair (offsets) | 40 | 4.77 |
-| puf | faults | row_decode_alias (read) | 1 | 2.37 |
-| puf | faults | short_cross_degeneration (model_agreement) | 5 | 1.05 |
-| Total |  |  | 507 | 108.19 |
+| puf | spec | startup | 5 | 0.67 |
+| puf | spec | supply_step | 2 | 2.11 |
+| puf | spec | wake_up | 5 | 0.82 |
+| puf | faults | bias_chain_without_switch (pd_current) | 1 | 0.07 |
+| puf | faults | compensation_to_vdd (bias_step) | 2 | 0.49 |
+| puf | faults | enroll_step_low (sequencer) | 1 | 0.77 |
+| puf | faults | lock_cleared_by_read (sequencer) | 1 | 0.76 |
+| puf | faults | minimum_latch_pair (offsets) | 40 | 3.81 |
+| puf | faults | row_decode_alias (read) | 1 | 2.14 |
+| puf | faults | short_cross_degeneration (model_agreement) | 5 | 0.86 |
+| Total |  |  | 515 | 107.86 |
 
 ## Layout
 
@@ -252,7 +255,7 @@ The model bench (`benches/block_model.py`) simulates the block at its corner thr
 | gm of the pair, G and C of a side | operating point and AC run of the amplify state, cell r4c0, with the extracted slice |
 | noise n at enrollment and at each read temperature | `.noise` integrated from 1 Hz to 6.25 MHz, an estimate |
 | pre-selection step | forced offsets of codes +7 and -7 at enrollment |
-| V_cell and V_sa sigma, V_sa mean | triggered balance points of mismatch samples through a straight and a crossed column switch, at 27 C and 1.8 V. fs_hot_low_supply, the corner with the highest error, takes 40 samples and the others 16. Each sigma is printed with its 95% interval from the chi-square distribution |
+| V_cell and V_sa sigma, V_sa mean | triggered balance points of mismatch samples through a straight and a crossed column switch, at 27 C and 1.8 V. Every corner takes 40 samples. Each sigma is printed with its 95% interval from the chi-square distribution |
 | moves of V_cell and V_sa at -40 C, 27 C and 110 C | the same samples searched again at each read temperature at the corner's supply. A read at 27 C and 1.8 V is the enrollment's own simulation, so its move is zero |
 | temperature coefficient of each cell pair | not in the PDK's models. Its sigma is 1.853 thousandths of the offset sigma per kelvin (33.7 uV/K at tt), set so that the model's error without masking at tt is 5% at the worse read temperature, the worst case that "A Reliable Low-area Low-power PUF-based Key Generator", Sections I and IV, measures without pre-selection. The tt run calibrates it again and the drift_calibration row holds the committed value within 2% of that. The Monte Carlo result of the same paper, Section II (3.4% of TSID cells change sign between -40 C and +120 C), gives 0.67 thousandths, the optimistic end |
 
@@ -288,13 +291,13 @@ The constraints are in `flow/puf_ctrl.sdc`. Every delay is derated by 5%, by 0.9
 
 Capture is trig and not trig_late, where trig_late is trig taken on the falling edge. Because trig_late falls half a cycle after trig has fallen, its fall never raises capture, and the path from trig_late to the rise of capture is declared false.
 
-The flow bench gave the figures below in `signoff sim signoff/puf.toml flow` on the controller with its enrolled, lock and request_refused ports (the clean-clone run named in the Results gives the same rows).
+The flow bench of the clean-clone run named in the Results gave the figures below, on the controller with its enrolled, lock, request_refused and pd ports.
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow | 0.650 ns | 0.272 ns |
-| fast | 1.793 ns | 0.231 ns |
-| cold | 0.346 ns | 0.171 ns |
+| slow | 0.589 ns | 0.242 ns |
+| fast | 1.770 ns | 0.234 ns |
+| cold | 0.200 ns | 0.132 ns |
 
 Detailed routing ended with no violations, and the antenna check found no nets.
 
