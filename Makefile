@@ -89,4 +89,5 @@ flow:
 
 # Each block's bench at the crossings of the ranges, outside CI
 crossings: deps rtl layout
-	$(PYTHON) benches/crossings.py
+	@test -n "$(TITLE)" || { echo "make crossings TITLE=\"...\" names the new section of doc/crossings.rst"; exit 1; }
+	$(PYTHON) benches/crossings.py --title "$(TITLE)"

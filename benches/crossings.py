@@ -264,7 +264,8 @@ def write_report(title, lines):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--title", default="After the repairs")
+    # A section of the same title is replaced, so every sweep names its own
+    parser.add_argument("--title", required=True, help="section title, a new one for each sweep")
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--points", help="point names, with commas, in place of all")
     parser.add_argument("--benches", default=",".join(BENCHES), help="benches, with commas")

@@ -49,7 +49,7 @@ xblock vdd 0 vref low low low low high low low low low low low low
 
 .control
 set num_threads=1
-save v(xblock.xbias.vr) v(dout_sampled) v(vdd_logic)
+save v(xblock.xbias.vr) v(dout_sampled) v(vdd_logic) v(pd) v(trig)
 
 * one microsecond of power-down, the wake-up and the reads, then a hold to judge settling
 tran 2n 5.3u
@@ -62,7 +62,7 @@ let first_read_errors = (first_bit lt logic_v / 2) + (second_bit gt logic_v / 2)
 print first_read_errors
 
 option numdgt=7
-wrdata wake_up.dat v(xblock.xbias.vr)
+wrdata wake_up.dat v(xblock.xbias.vr) v(pd) v(trig)
 .endc
 
 .end

@@ -1888,3 +1888,740 @@ Worst point of each figure against its target:
 - memory (uV): 3.946 at fs_1v62_110c_high, at most 100, met
 
 Figures that miss their target or did not run: 44.
+
+After the power-down
+--------------------
+
+Run of ``python3 benches/crossings.py --title "After the power-down"`` on commit ef5664b with uncommitted changes to ip, benches or signoff, 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 5 mV out (mV)
+     - +30 mV refs (mV)
+     - pair margin (mV)
+     - switch drop (mV)
+     - G (uS)
+     - G budget (uS)
+     - G / budget
+     - gm (uS)
+     - C (fF)
+     - tail Vds (mV)
+     - sense CM (mV)
+     - bias margin (mV)
+     - bias device
+     - wrong bits
+     - load G (uS)
+     - memory (uV)
+   * - tt
+     - 117.2
+     - 116.7
+     - 408.8
+     - 186.8 (miss)
+     - 1.376
+     - 3.725
+     - 0.3694
+     - 54.42
+     - 135.1
+     - 267.5
+     - 1136
+     - 130.1
+     - xmts
+     - 0
+     - 1.215
+     - 2.276
+   * - tt_1v62_m40c_low
+     - 115.7
+     - 112.5
+     - 237.3
+     - 102.2 (miss)
+     - 2.254
+     - 5.02
+     - 0.449
+     - 68.24
+     - 128.2
+     - 258.1
+     - 829.7
+     - 136.8
+     - xmts
+     - 0
+     - 1.388
+     - 1.452
+   * - tt_1v62_m40c_high
+     - 125.5
+     - 123.7
+     - 282.4
+     - 98.6
+     - 1.615
+     - 4.346
+     - 0.3716
+     - 60.72
+     - 130.5
+     - 260.7
+     - 847
+     - 153.3
+     - xmts
+     - 0
+     - 1.163
+     - 2.121
+   * - tt_1v62_110c_low
+     - 87.77
+     - 86.67
+     - 174.4
+     - 279.6 (miss)
+     - 1.612
+     - 2.822
+     - 0.5714
+     - 46.51
+     - 145.2
+     - 262
+     - 1085
+     - 88.01
+     - xmts
+     - 0
+     - 1.391
+     - 2.586
+   * - tt_1v62_110c_high
+     - 90.67
+     - 90.07
+     - 237.4
+     - 278.7 (miss)
+     - 1.252
+     - 2.346
+     - 0.5337
+     - 42.34
+     - 147.3
+     - 268.9
+     - 1109
+     - 114.7
+     - xmts
+     - 0
+     - 1.183
+     - 3.603
+   * - tt_1v98_m40c_low
+     - 138.6
+     - 138
+     - 575.8
+     - 118.1 (miss)
+     - 1.781
+     - 5.259
+     - 0.3386
+     - 70.86
+     - 125.7
+     - 267.4
+     - 1190
+     - 145.9
+     - xmts
+     - 0
+     - 1.394
+     - 1.29
+   * - tt_1v98_m40c_high
+     - 141.6
+     - 141.3
+     - 621.7
+     - 115.1 (miss)
+     - 1.357
+     - 4.531
+     - 0.2995
+     - 62.59
+     - 127.9
+     - 267.7
+     - 1207
+     - 160.3
+     - xmts
+     - 0
+     - 1.167
+     - 1.137
+   * - tt_1v98_110c_low
+     - 94.61
+     - 94.44
+     - 506.8
+     - 299.9 (miss)
+     - 1.555
+     - 3.068
+     - 0.5067
+     - 48.82
+     - 144.5
+     - 275
+     - 1445
+     - 100.8
+     - xmts
+     - 0
+     - 1.399
+     - 0.3774
+   * - tt_1v98_110c_high
+     - 95.43
+     - 95.33
+     - 572.3
+     - 298.9 (miss)
+     - 1.228
+     - 2.524
+     - 0.4867
+     - 43.89
+     - 146.7
+     - 278.2
+     - 1469
+     - 123.9
+     - xmts
+     - 0
+     - 1.188
+     - 0.6072
+   * - ss_1v62_m40c_low
+     - 82.2
+     - 76.37
+     - 155.5
+     - 83.99
+     - 3.228
+     - 4.439
+     - 0.7273
+     - 61.78
+     - 130.7
+     - 253.8
+     - 743.4
+     - 125.9
+     - xmtail
+     - 0
+     - 1.386
+     - 1.413
+   * - ss_1v62_m40c_high
+     - 98.04
+     - 94.29
+     - 202.7
+     - 78.47
+     - 2.171
+     - 3.858
+     - 0.5627
+     - 55.71
+     - 133.8
+     - 258.7
+     - 760.6
+     - 147.9
+     - xmts
+     - 0
+     - 1.163
+     - 2.165
+   * - ss_1v62_110c_low
+     - 77.98
+     - 75.5
+     - 85.75
+     - 259.3 (miss)
+     - 1.578
+     - 2.235
+     - 0.7061
+     - 40.87
+     - 144.1
+     - 253.8
+     - 999.5
+     - 74.98
+     - xmts
+     - 0
+     - 1.255
+     - 2.673
+   * - ss_1v62_110c_high
+     - 84.16
+     - 82.92
+     - 149.8
+     - 257.2 (miss)
+     - 1.177
+     - 1.889
+     - 0.6229
+     - 38.14
+     - 146.4
+     - 265.1
+     - 1023
+     - 106.7
+     - xmts
+     - 0
+     - 1.07
+     - 3.812
+   * - ss_1v98_m40c_low
+     - 118.9
+     - 117.9
+     - 492.5
+     - 99.02
+     - 2.045
+     - 4.79
+     - 0.4269
+     - 65.57
+     - 128.2
+     - 267.4
+     - 1103
+     - 142
+     - xmts
+     - 0
+     - 1.393
+     - 1.548
+   * - ss_1v98_m40c_high
+     - 124.2
+     - 123.6
+     - 541.5
+     - 94.2
+     - 1.538
+     - 4.12
+     - 0.3733
+     - 58.27
+     - 131
+     - 268.5
+     - 1120
+     - 157.6
+     - xmts
+     - 0
+     - 1.168
+     - 2.244
+   * - ss_1v98_110c_low
+     - 89.75
+     - 89.43
+     - 411.8
+     - 282.1 (miss)
+     - 1.442
+     - 2.617
+     - 0.5509
+     - 44.25
+     - 143
+     - 273.3
+     - 1359
+     - 94.22
+     - xmts
+     - 0
+     - 1.263
+     - 2.172
+   * - ss_1v98_110c_high
+     - 91.61
+     - 91.33
+     - 480.4
+     - 280.2 (miss)
+     - 1.127
+     - 2.145
+     - 0.5253
+     - 40.25
+     - 145.4
+     - 278
+     - 1383
+     - 119.5
+     - xmts
+     - 0
+     - 1.076
+     - 1.512
+   * - ff_1v62_m40c_low
+     - 139.8
+     - 138.2
+     - 315.8
+     - 120.6 (miss)
+     - 1.854
+     - 5.524
+     - 0.3356
+     - 74.06
+     - 126.3
+     - 260.2
+     - 915.3
+     - 142.6
+     - xmts
+     - 0
+     - 1.393
+     - 1.367
+   * - ff_1v62_m40c_high
+     - 144.9
+     - 144.1
+     - 358.9
+     - 118.6 (miss)
+     - 1.386
+     - 4.769
+     - 0.2906
+     - 65.33
+     - 128.1
+     - 261.5
+     - 932.9
+     - 157.4
+     - xmts
+     - 0
+     - 1.167
+     - 1.95
+   * - ff_1v62_110c_low
+     - 84.96
+     - 84.52
+     - 265.7
+     - 292.3 (miss)
+     - 1.994
+     - 3.281
+     - 0.6077
+     - 51.38
+     - 148.1
+     - 266.7
+     - 1170
+     - 97.15
+     - xmts
+     - 0
+     - 1.833
+     - 2.207
+   * - ff_1v62_110c_high
+     - 85.93
+     - 85.68
+     - 327.1
+     - 292.2 (miss)
+     - 1.604
+     - 2.712
+     - 0.5913
+     - 46.07
+     - 149.7
+     - 271.1
+     - 1194
+     - 120.9
+     - xmts
+     - 0
+     - 1.548
+     - 2.679
+   * - ff_1v98_m40c_low
+     - 153.4
+     - 153.2
+     - 656.7
+     - 135.3 (miss)
+     - 1.659
+     - 5.697
+     - 0.2912
+     - 76.02
+     - 124.6
+     - 267.1
+     - 1275
+     - 149.3
+     - xmts
+     - 0
+     - 1.398
+     - 0.4713
+   * - ff_1v98_m40c_high
+     - 154.7
+     - 154.7
+     - 700.4
+     - 133.7 (miss)
+     - 1.283
+     - 4.904
+     - 0.2615
+     - 66.76
+     - 126.5
+     - 266.9
+     - 1293
+     - 162.7
+     - xmts
+     - 0
+     - 1.171
+     - 1.033
+   * - ff_1v98_110c_low
+     - 88.71
+     - 88.67
+     - 602.8
+     - 309.5 (miss)
+     - 1.962
+     - 3.454
+     - 0.568
+     - 53.06
+     - 147.6
+     - 276.1
+     - 1530
+     - 106.4
+     - xmts
+     - 0
+     - 1.842
+     - 0.681
+   * - ff_1v98_110c_high
+     - 88.69
+     - 88.67
+     - 665.8
+     - 309.2 (miss)
+     - 1.588
+     - 2.841
+     - 0.5589
+     - 47.24
+     - 149.2
+     - 278.4
+     - 1554
+     - 127.9
+     - xmts
+     - 0
+     - 1.554
+     - 0.8113
+   * - sf_1v62_m40c_low
+     - 67.52
+     - 61.2 (miss)
+     - 165.1
+     - 31.41
+     - 4.668
+     - 4.925
+     - 0.9478
+     - 67.37
+     - 131.1
+     - 258.9
+     - 689.2
+     - 109.9
+     - xmtail
+     - 0
+     - 1.391
+     - 0.9507
+   * - sf_1v62_m40c_high
+     - 83.62
+     - 78.97
+     - 212
+     - 25.66
+     - 3.169
+     - 4.261
+     - 0.7436
+     - 60.25
+     - 135.3
+     - 262.1
+     - 706.5
+     - 154.7
+     - xmts
+     - 0
+     - 1.166
+     - 1.502
+   * - sf_1v62_110c_low
+     - 74.63
+     - 72.28
+     - 196.9
+     - 115 (miss)
+     - 2.311
+     - 2.826
+     - 0.8179
+     - 47.2
+     - 150.1
+     - 266.6
+     - 946
+     - 92.95
+     - xmts
+     - 0
+     - 1.224
+     - 1.713
+   * - sf_1v62_110c_high
+     - 82.12
+     - 80.83
+     - 265.9
+     - 108.1 (miss)
+     - 1.622
+     - 2.315
+     - 0.7009
+     - 42.84
+     - 152.8
+     - 272.8
+     - 969.7
+     - 118.9
+     - xmts
+     - 0
+     - 1.042
+     - 1.527
+   * - sf_1v98_m40c_low
+     - 107.7
+     - 106.4
+     - 516.7
+     - 34.24
+     - 2.739
+     - 5.24
+     - 0.5226
+     - 70.99
+     - 130.6
+     - 269.4
+     - 1049
+     - 147.9
+     - xmts
+     - 0
+     - 1.398
+     - 0.5133
+   * - sf_1v98_m40c_high
+     - 113.1
+     - 112.2
+     - 565.3
+     - 28.22
+     - 2.112
+     - 4.486
+     - 0.4709
+     - 62.67
+     - 134.6
+     - 270
+     - 1066
+     - 162.5
+     - xmts
+     - 0
+     - 1.171
+     - 0.881
+   * - sf_1v98_110c_low
+     - 90.16
+     - 89.67
+     - 538.1
+     - 127.7 (miss)
+     - 1.766
+     - 3.069
+     - 0.5753
+     - 49.35
+     - 148.5
+     - 278.3
+     - 1306
+     - 104.4
+     - xmts
+     - 0
+     - 1.231
+     - 0.6555
+   * - sf_1v98_110c_high
+     - 92.56
+     - 92.24
+     - 608.3
+     - 121.3 (miss)
+     - 1.339
+     - 2.498
+     - 0.536
+     - 44.28
+     - 151.1
+     - 281.5
+     - 1330
+     - 127.5
+     - xmts
+     - 0
+     - 1.047
+     - 0.7713
+   * - fs_1v62_m40c_low
+     - 138.4
+     - 136.9
+     - 192.4
+     - 295 (miss)
+     - 1.577
+     - 4.937
+     - 0.3194
+     - 67.02
+     - 125
+     - 252.5
+     - 973.5
+     - 131.3
+     - xmts
+     - 0
+     - 1.394
+     - 1.837
+   * - fs_1v62_m40c_high
+     - 141.3
+     - 140.4
+     - 233.8
+     - 295.2 (miss)
+     - 1.231
+     - 4.296
+     - 0.2866
+     - 59.85
+     - 127.1
+     - 255.9
+     - 991.2
+     - 148.6
+     - xmts
+     - 0
+     - 1.171
+     - 2.583
+   * - fs_1v62_110c_low
+     - 58.34 (miss)
+     - 57.41 (miss)
+     - 116.6
+     - 479.4 (miss)
+     - 2.891
+     - 2.552
+     - 1.133 (miss)
+     - 45.17
+     - 154
+     - 255.7
+     - 1225
+     - 68.43
+     - xmin_ref
+     - 0
+     - 2.808
+     - 2.816
+   * - fs_1v62_110c_high
+     - 60.11 (miss)
+     - 59.62 (miss)
+     - 177.6
+     - 479.8 (miss)
+     - 2.438
+     - 2.128
+     - 1.146 (miss)
+     - 41.53
+     - 155.2
+     - 264.6
+     - 1249
+     - 72.38
+     - xmin_ref
+     - 0
+     - 2.316
+     - 3.946
+   * - fs_1v98_m40c_low
+     - 148
+     - 147.8
+     - 523.9
+     - 316.4 (miss)
+     - 1.54
+     - 5.205
+     - 0.2959
+     - 70.14
+     - 124.5
+     - 263.6
+     - 1333
+     - 142.2
+     - xmts
+     - 0
+     - 1.401
+     - 1.734
+   * - fs_1v98_m40c_high
+     - 148.5
+     - 148.4
+     - 567.4
+     - 316.4 (miss)
+     - 1.213
+     - 4.493
+     - 0.2699
+     - 62.03
+     - 126.6
+     - 264.1
+     - 1351
+     - 156.7
+     - xmts
+     - 0
+     - 1.175
+     - 2.442
+   * - fs_1v98_110c_low
+     - 63.03 (miss)
+     - 62.93 (miss)
+     - 444.4
+     - 500.6 (miss)
+     - 2.862
+     - 2.88
+     - 0.9937
+     - 48.18
+     - 153.5
+     - 272.6
+     - 1584
+     - 63.64
+     - xmin_ref
+     - 0
+     - 2.825
+     - 2.377
+   * - fs_1v98_110c_high
+     - 63.25 (miss)
+     - 63.18 (miss)
+     - 509.4
+     - 501 (miss)
+     - 2.427
+     - 2.352
+     - 1.032 (miss)
+     - 43.44
+     - 154.7
+     - 276.2
+     - 1608
+     - 68.19
+     - xmin_ref
+     - 0
+     - 2.327
+     - 2.182
+
+Worst point of each figure against its target:
+
+- 5 mV out (mV): 58.34 at fs_1v62_110c_low, at least 65, missed
+- +30 mV refs (mV): 57.41 at fs_1v62_110c_low, at least 65, missed
+- pair margin (mV): 85.75 at ss_1v62_110c_low, at least 50, met
+- switch drop (mV): 501 at fs_1v98_110c_high, at most 100, missed
+- G / budget: 1.146 at fs_1v62_110c_high, at most 1.0, missed
+- bias margin (mV): 63.64 at fs_1v98_110c_low, at least 50, met
+- wrong bits: 0 at tt, at most 0, met
+- load G (uS): 1.042 at sf_1v62_110c_high, at least 0.5, met
+- memory (uV): 3.946 at fs_1v62_110c_high, at most 100, met
+
+Figures that miss their target or did not run: 44.

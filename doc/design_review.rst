@@ -291,7 +291,7 @@ Review of the range repairs
      - 30 minutes on 8 cores is 240 core-minutes, and the sample counts of commit d2e09b9 took more than that before the open work adds the model's 2200 blocks and 40 samples, a third Liberty corner and the drawn blocks.
      - Time budget
      - ``doc/budget.py`` sums each bench's runs in core-minutes from a finished sign-off run, and the README keeps its table with the run that made it.
-     - The table of the clean-clone run of commit a1f1caa in the README, with the model's 2200 blocks and 40 samples, the third Liberty corner and the power-down rows: 117.0 core-minutes of user time for the whole of ``.ci/run`` in 20 min 35 s, with tests of the script in ``tests/test_budget.py``.
+     - The table of the clean-clone run of commit 20fe6af in the README, with the model's 2200 blocks and 40 samples at every corner, the third Liberty corner and the power-down rows: 142.3 core-minutes of user time for the whole of ``.ci/run`` in 23 min 12 s, with tests of the script in ``tests/test_budget.py``.
 
 Review of the key path
 ----------------------

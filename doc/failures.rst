@@ -554,3 +554,15 @@ With the pd pin added to the block, puf_ctrl still left it low, so the block dre
 Worst corner that moved with the draws
 --------------------------------------
 With the power-down devices in the bias generator the mismatch draws of every sample changed, and with 16 samples at tt the cell sigma came out 24.7 mV and ss_cold gave the highest error after masking (0.135%), not fs_hot_low_supply, which ran 40. The model now runs 40 samples at every corner, and error_after_masking_pessimistic holds at every corner. The clean-clone run of commit 20fe6af gives 0.100% to 0.121% after masking (fs_hot_low_supply worst), 0.22% to 0.26% at the pessimistic ends, drift margins of 67.6 to 68.1 uV/K and drift_calibration 1.10%, in 23 min 12 s of CI with the spec stage at 943 s and the faults stage at 228 s.
+
+Wake-up figure tied to the deck's times by constants
+----------------------------------------------------
+The wake-up post script took the fall of pd and the end of the reads from constants that repeated the deck's PWL times, so a change of the deck's timing would have been judged against the old times without a sign. It now finds the fall of pd and the last fall of trig in the waves that the deck writes, and fails when pd does not fall exactly once or no read ends after it. At ss_cold it gives 1.6645 us of settling and 3.2001 us of wake-up, against 1.6647 us and 3.2 us with the constants. Shown by ``signoff sim signoff/puf.toml wake_up --corner ss_cold`` and ``tests/test_post_wake_up.py``.
+
+Sweep generator that could overwrite a recorded sweep
+-----------------------------------------------------
+``make crossings`` ran the sweep with the default section title "After the repairs", so a plain run on a new circuit would have replaced the recorded sweep of commit 7d95fc5. A run started that way on the power-down circuit was stopped before it wrote anything, and doc/crossings.rst was compared with its committed text. The title is now required, and the Makefile asks for it. The sweep then ran as "After the power-down" on commit ef5664b, with the same worst figures within 0.1 mV as after the bias margins.
+
+Mutation list left behind by a model change
+-------------------------------------------
+The clean-clone run of commit 5b3321d stopped in its mutation stage, because one listed mutation still named the line that drew the cells' tempco, which the model's drift sweep had rewritten. The entry now names the new line, and every listed line was checked to occur once before the following runs.

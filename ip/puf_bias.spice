@@ -2,7 +2,7 @@
 
 .subckt puf_bias vref ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 pd vdd vss
 
-* power-down inverter, minimum size
+* power-down inverter, minimum size, since it drives only the gates of the switches
 XIp_pd pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIn_pd pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -28,8 +28,11 @@ XRbias8 bias8 bias9 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRbias9 bias9 bias_foot vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * power-down of the OTA
-* The foot switch opens the bias chain, whose 1 MOhm leaves it 2 mV of the 1.8 V. The
-* shunts then hold the tail's gate at the supply and the driver's gate at ground.
+* The foot switch opens the bias chain, whose 1 MOhm leaves it 2 mV of the 1.8 V at W 1.
+* The shunts then hold the tail's gate at the supply and the driver's gate at ground. They
+* carry no current in either state, so they are minimum size, which keeps their leakage and
+* their load on these nodes least. The driver's gate shunt empties the 3.25 pF
+* compensation capacitor in a few nanoseconds.
 XSfoot bias_foot pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSbias_off bias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSout_off out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -174,7 +177,9 @@ XMts tail gate_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=37 ad=0.29 as=0.29 pd
 * power-down of the mirrors
 * Shunts hold the PMOS gates at the supply and the NMOS gates at ground, and hold the
 * common mode, and through the forcing resistors ref_p and ref_n, at ground, and the
-* tail, whose pairs are then off, too, so that no node of the array floats.
+* tail, whose pairs are then off, too, so that no node of the array floats. They are
+* minimum size for the same reason as the OTA's. With pd low they moved the preselect,
+* bias_loop and headroom figures at tt by under 0.01 mV and 0.01 dB.
 XSgate_p_off gate_p pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSgate_t_off gate_t pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XScm_off cm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -40,7 +40,7 @@ Every row of the specification and of the project's own checks is given with its
 
 Every bench that reaches the core through puf_slice simulates its extraction, with rows 4 to 11, the bias generator and the output latch as schematics. The offsets, preselect_cells and load benches place their blocks as schematics. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples, preselect_cells 8.
 
-The whole range of the specification (every process of the kit at 1.62 V and 1.98 V, -40 C and 110 C, with passives low and high) is swept by `make crossings`, outside CI, on the amplify, headroom, resolve, load and memory benches. `doc/crossings.rst` holds the sweep before and after the repairs, and again after the bias margins of this version. These are the worst figures of each, from the extracted slice with the other blocks as schematics:
+The whole range of the specification (every process of the kit at 1.62 V and 1.98 V, -40 C and 110 C, with passives low and high) is swept by `make crossings`, outside CI, on the amplify, headroom, resolve, load and memory benches. `doc/crossings.rst` holds the sweep before and after the repairs, after the bias margins and after the power-down. `make crossings TITLE="..."` adds a section of that title, and replaces one of the same title. These are the worst figures of each, from the extracted slice with the other blocks as schematics:
 
 | Figure | Target | Before (3d81ce9) | After the repairs (7d95fc5) | After the bias margins (883e522) |
 |---|---|---|---|---|
@@ -50,6 +50,8 @@ The whole range of the specification (every process of the kit at 1.62 V and 1.9
 | least saturation margin in puf_bias | at least 50 mV | not swept | not swept | 63.6 mV, XMin_ref, fs, 1.98 V, 110 C, low |
 | resolve_2mv | 0 wrong bits | 0 | 0 | 0 |
 | precharge memory | at most 100 uV | 3.9 uV | 3.9 uV | 3.9 uV |
+
+The sweep ran again after the power-down devices were added (section "After the power-down", on commit ef5664b with uncommitted changes to the comments of puf_bias and to the wake-up bench's post-processing, neither of which changes a simulated circuit), and every worst figure above is the same within 0.1 mV.
 
 The four-device replica of the bias margins raises the tail sink's Vds by about 16 mV, which the pair's margin gives up, so the pair keeps 85.7 mV at its worst point against 107.5 mV before. The sweep after the bias margins ran on commit 883e522 with the sweep's own fix (no mismatch samples) and an edit of `signoff/pending` uncommitted, which the generator reports as a change. Its circuits and benches are those of 7e0d509.
 
@@ -123,61 +125,61 @@ python3 doc/budget.py build/signoff/puf_slice build/signoff/puf
 
 The table has a row for each bench of the spec stage with its number of runs, a row for each planted fault (its patch, its build and the runs of its copy), and a row for each other check, timed by the seconds in `report.json`. Add `--rst` for an RST list table. A bench that starts a pool of its own would be counted one core for each sample folder, though no bench does so now. The flow runs OpenROAD on two threads, and its span understates its core time (97 s of span against 137 s of CPU at tt). The script stops with an error when a folder is missing, holds no runs, or has a run whose files all carry one time.
 
-The last clean-clone run of `.ci/run` (commit 20fe6af, 8 cores, nothing else on the machine, empty HOME, read-only shared/ beside it) took 20 min 35 s and ended in SIGNOFF PASS for both configurations. It used 117.0 core-minutes of user time.
+The last clean-clone run of `.ci/run` (commit 20fe6af, 8 cores, nothing else on the machine, empty HOME, read-only shared/ beside it) took 23 min 12 s and ended in SIGNOFF PASS for both configurations. It used 142.3 core-minutes of user time.
 
 | Stage | Wall time |
 |---|---|
 | installs, pytest (413 tests), mutations (83 of 83 caught) and the RTL and layout builds | about 3.5 min |
 | `signoff run signoff/puf_slice.toml` | about 0.2 min |
-| `signoff/puf.toml`, spec stage (50 of 50 items) | 782 s |
-| `signoff/puf.toml`, faults stage (7 of 7 caught) | 230 s |
-| Total | 20 min 35 s |
+| `signoff/puf.toml`, spec stage (50 of 50 items) | 943 s |
+| `signoff/puf.toml`, faults stage (7 of 7 caught) | 228 s |
+| Total | 23 min 12 s |
 
-The two stages of `signoff/puf.toml` take 16.9 minutes, within the 20 minutes that leave room for the open work. The spec stage is as long as its longest run, the model bench at fs_hot_low_supply, whose 40 mismatch samples take about 11 minutes on one core from a start about 2 minutes into the stage. The faults stage runs its seven faults side by side on one core each, and `minimum_latch_pair` sets its length, because its copy runs the 40 offsets samples one after another. A fault's copy gets the run's cores divided by the number of faults, one each here, and its runs count at most that many cores over their span, because a run that waits for a core has its folder already. `doc/budget.py` gave this table from the run's folders.
+The two stages of `signoff/puf.toml` take 19.5 minutes, within the 20 minutes that leave room for the open work, but with little to spare. The model bench takes 40 mismatch samples at each of its five corners, and its runs of about 11 minutes each, with the rest of the stage's core-minutes, set the length of the spec stage. The faults stage runs its seven faults side by side on one core each, and `minimum_latch_pair` sets its length, because its copy runs the 40 offsets samples one after another. A fault's copy gets the run's cores divided by the number of faults, one each here, and its runs count at most that many cores over their span, because a run that waits for a core has its folder already. `doc/budget.py` gave this table from the run's folders.
 
-From `signoff run` of puf_slice in build/signoff/puf_slice (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 08:50 UTC).
-From `signoff run` of puf in build/signoff/puf (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 09:07 UTC).
+From `signoff run` of puf_slice in build/signoff/puf_slice (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 09:19 UTC).
+From `signoff run` of puf in build/signoff/puf (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 09:39 UTC).
 
 | Configuration | Stage | Bench or check | Runs | Core-minutes |
 |---|---|---|---:|---:|
 | puf_slice | check | lock |  | < 0.01 |
-| puf_slice | check | drc |  | 0.06 |
+| puf_slice | check | drc |  | 0.07 |
 | puf_slice | check | lvs |  | 0.02 |
 | puf_slice | check | pex |  | 0.02 |
-| puf_slice | spec | amplify | 3 | 0.22 |
+| puf_slice | spec | amplify | 3 | 0.26 |
 | puf_slice | spec | wiring | 1 | < 0.01 |
 | puf_slice | faults | sens_p_detour (wiring) | 1 | 0.03 |
 | puf | check | lock |  | < 0.01 |
-| puf | spec | amplify | 9 | 0.73 |
+| puf | spec | amplify | 9 | 0.74 |
 | puf | spec | bias_loop | 5 | 0.19 |
-| puf | spec | bias_step | 2 | 0.59 |
-| puf | spec | flow | 1 | 2.80 |
-| puf | spec | headroom | 128 | 5.58 |
+| puf | spec | bias_step | 2 | 0.57 |
+| puf | spec | flow | 1 | 2.87 |
+| puf | spec | headroom | 128 | 5.49 |
 | puf | spec | load | 5 | 0.03 |
-| puf | spec | memory | 5 | 0.79 |
-| puf | spec | model | 5 | 26.57 |
-| puf | spec | model_agreement | 5 | 0.52 |
-| puf | spec | noise | 5 | 0.18 |
-| puf | spec | offsets | 160 | 14.17 |
-| puf | spec | pd_current | 2 | 0.13 |
-| puf | spec | population | 10 | 11.31 |
-| puf | spec | preselect | 85 | 7.49 |
-| puf | spec | preselect_cells | 8 | 8.92 |
-| puf | spec | read | 5 | 11.95 |
-| puf | spec | resolve | 5 | 2.21 |
-| puf | spec | sequencer | 1 | 0.83 |
+| puf | spec | memory | 5 | 0.65 |
+| puf | spec | model | 5 | 50.26 |
+| puf | spec | model_agreement | 5 | 0.60 |
+| puf | spec | noise | 5 | 0.17 |
+| puf | spec | offsets | 160 | 14.55 |
+| puf | spec | pd_current | 2 | 0.14 |
+| puf | spec | population | 10 | 12.18 |
+| puf | spec | preselect | 85 | 8.30 |
+| puf | spec | preselect_cells | 8 | 8.16 |
+| puf | spec | read | 5 | 12.81 |
+| puf | spec | resolve | 5 | 2.38 |
+| puf | spec | sequencer | 1 | 0.77 |
 | puf | spec | sequencer_reset | 1 | 0.02 |
-| puf | spec | startup | 5 | 0.67 |
-| puf | spec | supply_step | 2 | 2.11 |
-| puf | spec | wake_up | 5 | 0.82 |
-| puf | faults | bias_chain_without_switch (pd_current) | 1 | 0.07 |
-| puf | faults | compensation_to_vdd (bias_step) | 2 | 0.49 |
-| puf | faults | enroll_step_low (sequencer) | 1 | 0.77 |
-| puf | faults | lock_cleared_by_read (sequencer) | 1 | 0.76 |
-| puf | faults | minimum_latch_pair (offsets) | 40 | 3.81 |
-| puf | faults | row_decode_alias (read) | 1 | 2.14 |
-| puf | faults | short_cross_degeneration (model_agreement) | 5 | 0.86 |
-| Total |  |  | 515 | 107.86 |
+| puf | spec | startup | 5 | 0.62 |
+| puf | spec | supply_step | 2 | 2.18 |
+| puf | spec | wake_up | 5 | 0.91 |
+| puf | faults | bias_chain_without_switch (pd_current) | 1 | 0.08 |
+| puf | faults | compensation_to_vdd (bias_step) | 2 | 0.54 |
+| puf | faults | enroll_step_low (sequencer) | 1 | 0.75 |
+| puf | faults | lock_cleared_by_read (sequencer) | 1 | 0.75 |
+| puf | faults | minimum_latch_pair (offsets) | 40 | 3.78 |
+| puf | faults | row_decode_alias (read) | 1 | 2.04 |
+| puf | faults | short_cross_degeneration (model_agreement) | 5 | 0.89 |
+| Total |  |  | 515 | 133.80 |
 
 ## Layout
 
