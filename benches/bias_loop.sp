@@ -3,6 +3,7 @@
 .include $ROOT/ip/puf_slice.spice
 .include $ROOT/ip/puf_rows.spice
 .include $ROOT/ip/puf_core.spice
+.include $ROOT/ip/puf_bias.spice
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -15,15 +16,14 @@ Xbh high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 Xbl 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
 * closed-loop copy for the DC check
-* It also makes the sign-off tool include puf_bias, which holds the two halves used below.
 xclosed vref cref_p cref_n ctail low low low low low vdd 0 puf_bias
 
 * loop broken at the OTA output
-xota vref vr out low high vdd 0 puf_bias_ota
+xota vref vr out low pd_b vdd 0 puf_bias_ota
 Lbreak out drive 1G
 Cinject inject drive 1
 Vinject inject 0 dc 0 ac 1
-xmirrors drive vr ref_p ref_n tail low low low low low high vdd 0 puf_bias_mirrors
+xmirrors drive vr ref_p ref_n tail low low low low low pd_b vdd 0 puf_bias_mirrors
 
 * array in the amplify state, row 0 and column 0 selected
 xcore ref_p ref_n tail

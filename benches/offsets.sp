@@ -1,5 +1,7 @@
 * PUF cell and sense amplifier offsets
 
+.include $ROOT/ip/puf_bias.spice
+
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd}

@@ -3,6 +3,7 @@
 .include $ROOT/ip/puf_slice.spice
 .include $ROOT/ip/puf_rows.spice
 .include $ROOT/ip/puf_core.spice
+.include $ROOT/ip/puf_bias.spice
 .include $ROOT/ip/puf_block.spice
 
 * read sequencer and its driver in Icarus

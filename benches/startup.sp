@@ -3,6 +3,7 @@
 .include $ROOT/ip/puf_slice.spice
 .include $ROOT/ip/puf_rows.spice
 .include $ROOT/ip/puf_core.spice
+.include $ROOT/ip/puf_bias.spice
 
 * supply ramp through the source resistance
 Vsupply supply 0 pwl(0 0 1u {vdd})
