@@ -19,10 +19,11 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
 
-# Drawn core slice
+# Drawn blocks
 PYTHON_EXE ?= $(PYTHON)
 layout:
 	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds
+	$(PYTHON_EXE) layout/puf_rows.py --gds build/layout/puf_rows.gds
 
 # Picture of the slice for the documents
 layout-picture:

@@ -4,6 +4,8 @@
 .include $ROOT/ip/puf_rows.spice
 .include $ROOT/ip/puf_core.spice
 .include $ROOT/ip/puf_bias.spice
+.include $ROOT/ip/puf_bias_ota.spice
+.include $ROOT/ip/puf_bias_mirrors.spice
 .include $ROOT/ip/puf_latch.spice
 
 * supplies and reference

@@ -1,7 +1,5 @@
 * PUF sensing path headroom in the amplify state
 
-.include $ROOT/ip/puf_slice.spice
-.include $ROOT/ip/puf_rows.spice
 .include $ROOT/ip/puf_core.spice
 .include $ROOT/ip/puf_bias.spice
 
@@ -12,7 +10,6 @@ Vref vref_src 0 0.4
 Rref vref_src vref 1k
 
 * amplify state, cell r4c0, code 0
-* Row 4 lies outside the drawn slice, so its devices keep their names for the probes below.
 Xb_high vdd_logic 0 0 vdd_logic vdd_logic high sky130_fd_sc_hd__buf_2
 Xb_low 0 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
 xbias vref ref_p_bias ref_n tail low low low low low vdd 0 puf_bias
@@ -112,13 +109,13 @@ end
 * pair and switches
 let vds_p = v(xcore.xrows.r4c0_drain_p) - v(tail)
 let vds_n = v(xcore.xrows.r4c0_drain_n) - v(tail)
-let margin_p = vds_p - @m.xcore.xrows.xr4c0.xmp.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_n = vds_n - @m.xcore.xrows.xr4c0.xmn.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_p = vds_p - @{pair_p}[vdsat]
+let margin_n = vds_n - @{pair_n}[vdsat]
 let pair_margin_mv = 1000 * min(margin_p, margin_n)
 let switch_drop_mv = 1000 * max(v(xcore.sens_p) - v(xcore.xrows.r4c0_drain_p), v(xcore.sens_n) - v(xcore.xrows.r4c0_drain_n))
 let sense_cm_mv = 500 * (v(xcore.sens_p) + v(xcore.sens_n))
 let tail_vds_mv = 1000 * v(tail)
-let pair_gm_us = 1e6 * @m.xcore.xrows.xr4c0.xmp.msky130_fd_pr__nfet_01v8[gm]
+let pair_gm_us = 1e6 * @{pair_p}[gm]
 print pair_margin_mv switch_drop_mv sense_cm_mv tail_vds_mv pair_gm_us
 
 * saturation margins of the bias generator
@@ -128,8 +125,8 @@ let bias_margin_mv = 1e9
 set drain = "[vds]"
 set saturation = "[vdsat]"
 set bias_margin_device = none
-foreach device xota.xmbias.msky130_fd_pr__pfet_01v8_lvt xota.xmtail.msky130_fd_pr__pfet_01v8_lvt xota.xmin_ref.msky130_fd_pr__pfet_01v8_lvt xota.xmin_fb.msky130_fd_pr__pfet_01v8_lvt xota.xmload_d.msky130_fd_pr__nfet_01v8_lvt xota.xmload_o.msky130_fd_pr__nfet_01v8_lvt xmirrors.xmdrv.msky130_fd_pr__nfet_01v8_lvt xmirrors.xmmaster.msky130_fd_pr__pfet_01v8 xmirrors.xmref.msky130_fd_pr__pfet_01v8 xmirrors.xmtail_ref.msky130_fd_pr__pfet_01v8 xmirrors.xmcm_feed.msky130_fd_pr__pfet_01v8 xmirrors.xmts.msky130_fd_pr__nfet_01v8 xmirrors.xmcm_a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode0a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode1a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode2a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode3a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode4a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode5a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode6a.msky130_fd_pr__nfet_01v8 xmirrors.xmdiode7a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit0a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit1a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit2a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit3a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit4a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit5a.msky130_fd_pr__nfet_01v8 xmirrors.xmunit6a.msky130_fd_pr__nfet_01v8
-  let margin = 1000 * (abs(@m.xbias.$device$drain) - abs(@m.xbias.$device$saturation))
+foreach device {bias_devices}
+  let margin = 1000 * (abs(@$device$drain) - abs(@$device$saturation))
   if margin < bias_margin_mv
     let bias_margin_mv = margin
     set bias_margin_device = $device

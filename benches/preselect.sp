@@ -27,7 +27,10 @@ Xbm2 mag2_in 0 0 vdd vdd psel_mag2 sky130_fd_sc_hd__buf_2
 Xbh vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 Xbl 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
-xbias vref ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 low vdd 0 puf_bias
+xbias vref ref_p ref_n tail_sink psel_sign psel_mag0 psel_mag1 psel_mag2 low vdd 0 puf_bias
+
+* tail current meter
+Vtail tail tail_sink dc 0
 
 * array in the amplify state, row 0 and column 0 selected
 xcore ref_p ref_n tail
@@ -51,8 +54,7 @@ while code < 8
   let ref_common = (v(ref_p) + v(ref_n)) / 2
   let diode = v(xbias.xmirrors.cm)
   let tail_v = v(tail)
-  * The sink is read by its device name, which holds while puf_bias is a schematic.
-  let tail_ua = 1e6 * @m.xbias.xmirrors.xmts.msky130_fd_pr__nfet_01v8[id]
+  let tail_ua = 1e6 * i(Vtail)
   let vr = v(xbias.vr)
   echo "$&code $&offset_mv $&ref_common $&diode $&tail_v $&tail_ua $&vr" >> preselect.dat
   echo "code $&code forced $&offset_mv mV"

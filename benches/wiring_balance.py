@@ -1,14 +1,17 @@
-# Wiring balance of the drawn slice
+# Wiring balance of a drawn block
 
+import argparse
 import math
 import os
 import re
 import sys
 
-SLICE = "puf_slice"
 SENSE = ("sens_p", "sens_n")
 COLUMNS = tuple((f"col_p{column}", f"col_n{column}") for column in range(4))
-NETS = SENSE + tuple(net for pair in COLUMNS for net in pair)
+COLUMN_NETS = tuple(net for pair in COLUMNS for net in pair)
+
+# The matched nets that each drawn block carries
+CELLS = {"puf_slice": SENSE + COLUMN_NETS, "puf_rows": COLUMN_NETS}
 
 # Read scale letters the SPICE way, where a bare F is femto and not farad
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)$", re.IGNORECASE)
@@ -58,34 +61,34 @@ def logical_lines(path):
     return [(number, text) for number, text in lines]
 
 
-def slice_lines(path):
-    """Return the lines between .subckt puf_slice and its .ends."""
+def cell_lines(path, cell):
+    """Return the lines between .subckt CELL and its .ends."""
     body, inside, found = [], False, 0
     for number, text in logical_lines(path):
         fields = text.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
             if inside:
-                raise ValueError(f"{path}:{number}: .subckt inside {SLICE}, which must be flat")
-            if len(fields) > 1 and fields[1].lower() == SLICE:
+                raise ValueError(f"{path}:{number}: .subckt inside {cell}, which must be flat")
+            if len(fields) > 1 and fields[1].lower() == cell:
                 inside, found = True, found + 1
         elif keyword == ".ends" and inside:
             inside = False
         elif inside:
             body.append((number, text))
     if found == 0:
-        raise ValueError(f"{path}: no .subckt {SLICE}")
+        raise ValueError(f"{path}: no .subckt {cell}")
     if found > 1:
-        raise ValueError(f"{path}: {found} definitions of .subckt {SLICE}")
+        raise ValueError(f"{path}: {found} definitions of .subckt {cell}")
     if inside:
-        raise ValueError(f"{path}: .subckt {SLICE} has no .ends")
+        raise ValueError(f"{path}: .subckt {cell} has no .ends")
     return body
 
 
-def capacitors(path):
-    """Return (first net, second net, farads) for every capacitor of the slice."""
+def capacitors(path, cell="puf_slice"):
+    """Return (first net, second net, farads) for every capacitor of the cell."""
     found = []
-    for number, text in slice_lines(path):
+    for number, text in cell_lines(path, cell):
         if text[0] not in "Cc":
             continue
         fields = text.split()
@@ -111,10 +114,10 @@ def capacitors(path):
     return found
 
 
-def net_totals(caps):
+def net_totals(caps, nets=CELLS["puf_slice"]):
     """Sum the capacitance on each net of interest, in fF, and the sense coupling."""
-    totals = {net: 0.0 for net in NETS}
-    counts = {net: 0 for net in NETS}
+    totals = {net: 0.0 for net in nets}
+    counts = {net: 0 for net in nets}
     coupling = 0.0
     for first, second, farads in caps:
         # Skip a capacitor from a net to itself, since it holds no charge
@@ -127,7 +130,7 @@ def net_totals(caps):
         if {first, second} == set(SENSE):
             coupling += 1e15 * farads
 
-    empty = [net for net in NETS if counts[net] == 0]
+    empty = [net for net in nets if counts[net] == 0]
     if empty:
         raise ValueError(f"no capacitor on {', '.join(empty)}, so the extraction is incomplete")
     return totals, counts, coupling
@@ -138,36 +141,44 @@ def imbalance_pct(first, second):
     return 100.0 * abs(first - second) / (0.5 * (first + second))
 
 
-def figures(path):
+def figures(path, cell="puf_slice"):
     """Return the printed figures of one extracted netlist, in order."""
     log(f"reading {path}")
-    caps = capacitors(path)
-    log(f"{len(caps)} capacitors in {SLICE}")
-    totals, counts, coupling = net_totals(caps)
-    for net in NETS:
+    caps = capacitors(path, cell)
+    log(f"{len(caps)} capacitors in {cell}")
+    nets = CELLS[cell]
+    totals, counts, coupling = net_totals(caps, nets)
+    for net in nets:
         plural = "" if counts[net] == 1 else "s"
         log(f"{net}: {totals[net]:.4f} fF in {counts[net]} capacitor{plural}")
 
     # Compare the sense pair
-    result = {"sense_p_ff": totals["sens_p"], "sense_n_ff": totals["sens_n"]}
-    result["sense_imbalance_pct"] = imbalance_pct(totals["sens_p"], totals["sens_n"])
+    result = {}
+    if "sens_p" in nets:
+        result = {"sense_p_ff": totals["sens_p"], "sense_n_ff": totals["sens_n"]}
+        result["sense_imbalance_pct"] = imbalance_pct(totals["sens_p"], totals["sens_n"])
+
     # Compare each column pair
     for p_net, n_net in COLUMNS:
         result[f"{p_net}_ff"] = totals[p_net]
         result[f"{n_net}_ff"] = totals[n_net]
     result["col_imbalance_pct"] = max(imbalance_pct(totals[p_net], totals[n_net]) for p_net, n_net in COLUMNS)
-    result["sense_coupling_ff"] = coupling
+    if "sens_p" in nets:
+        result["sense_coupling_ff"] = coupling
     return result
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cell", default="puf_slice", choices=sorted(CELLS))
+    args = parser.parse_args()
     try:
         path = os.environ.get("SIGNOFF_NETLIST")
         if not path:
             raise ValueError("SIGNOFF_NETLIST is not set")
         if not os.path.isfile(path):
             raise ValueError(f"netlist {path} does not exist")
-        result = figures(path)
+        result = figures(path, args.cell)
     except ValueError as error:
         print(f"wiring_balance: error: {error}", file=sys.stderr)
         sys.exit(1)

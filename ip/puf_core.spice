@@ -13,37 +13,27 @@ xrows col_p0 col_n0 col_p1 col_n1 col_p2 col_n2 col_p3 col_n3 ref_p ref_n tail
 xlatch sens_p sens_n capture dout vdd vss puf_latch
 
 * estimated wire loads
-* About 0.1 fF per um of metal 1 or 2 with fringe, on the drawn slice's pitch of 4.45 um a row
-* and 36.6 um across the array. The slice's own wiring comes from its extraction, so only the
-* routes outside it are here.
-* column lines over rows 4 to 11, 36 um each
-cw_cp0 col_p0 vss 3.6f
-cw_cn0 col_n0 vss 3.6f
-cw_cp1 col_p1 vss 3.6f
-cw_cn1 col_n1 vss 3.6f
-cw_cp2 col_p2 vss 3.6f
-cw_cn2 col_n2 vss 3.6f
-cw_cp3 col_p3 vss 3.6f
-cw_cn3 col_n3 vss 3.6f
-
+* About 0.1 fF per um of metal 1 or 2 with fringe. Rows 4 to 11 abut the slice, so their column,
+* reference, tail and row lines come from the two extractions, and only the routes from the bias
+* generator, the row drivers and the latch are here.
 * sense nodes from the slice to the output latch, 10 um
 cw_sp sens_p vss 1f
 cw_sn sens_n vss 1f
 
-* reference and tail lines, 37 um across each of rows 4 to 11 and a 36 um trunk
-cw_refp ref_p vss 33f
-cw_refn ref_n vss 33f
-cw_tail tail vss 33f
+* reference and tail trunks from the bias generator, 36 um
+cw_refp ref_p vss 3.6f
+cw_refn ref_n vss 3.6f
+cw_tail tail vss 3.6f
 
-* row selects 4 to 11, 37 um across the array and its feed
-cw_r4 row4 vss 5f
-cw_r5 row5 vss 5f
-cw_r6 row6 vss 5f
-cw_r7 row7 vss 5f
-cw_r8 row8 vss 5f
-cw_r9 row9 vss 5f
-cw_r10 row10 vss 5f
-cw_r11 row11 vss 5f
+* row select feeds 4 to 11 from the row drivers to the array's edge, 20 um
+cw_r4 row4 vss 2f
+cw_r5 row5 vss 2f
+cw_r6 row6 vss 2f
+cw_r7 row7 vss 2f
+cw_r8 row8 vss 2f
+cw_r9 row9 vss 2f
+cw_r10 row10 vss 2f
+cw_r11 row11 vss 2f
 
 * output latch and its lines, 30 to 40 um
 cw_cap capture vss 4f

@@ -1,5 +1,7 @@
 * PUF array rows 4 to 11
 
+.include puf_cell.spice
+
 .subckt puf_rows col_p0 col_n0 col_p1 col_n1 col_p2 col_n2 col_p3 col_n3 ref_p ref_n tail row4 row5 row6 row7 row8 row9 row10 row11 vss
 
 xr4c0 col_p0 col_n0 ref_p ref_n tail row4 vss r4c0_drain_p r4c0_drain_n puf_cell

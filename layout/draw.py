@@ -32,6 +32,8 @@ CELL_PITCH = 6.0
 CELL_WIDTH = 4.92
 ROW_PITCH = 4.45
 EDGE_X = 18.3
+# The slice and the rows block meet on the line one micron under row 4's diffusion.
+ABUTMENT_ROW = 4
 
 layout = None
 top = None
@@ -286,6 +288,15 @@ def shield(band, names, extent):
     for name in names:
         for x in (-extent, extent):
             reach(band[name], name.split("~")[0], x)
+
+
+def row_base(r):
+    """The diffusion bottom of array row r, counted from row 3 at the slice's top."""
+    return 60.0 + (r - 3) * ROW_PITCH
+
+
+def abutment():
+    return row_base(ABUTMENT_ROW) - 1.0
 
 
 def array_row(r, y):

@@ -6,9 +6,9 @@
 import argparse
 
 import draw
-from draw import (CELL_PITCH, CELL_WIDTH, EDGE_X, PITCH, RESISTOR_HEAD, ROW_PITCH, SD, STUB, array_row, band_above,
-                  base_below, cell_left, label, levels, mos, reach, rect, resistor, shield, tap_strip,
-                  trunk, via1)
+from draw import (CELL_PITCH, CELL_WIDTH, EDGE_X, PITCH, RESISTOR_HEAD, SD, STUB, abutment, array_row,
+                  band_above, base_below, cell_left, label, levels, mos, reach, rect, resistor, row_base, shield,
+                  tap_strip, trunk, via1)
 
 # Resistor segment lengths of the schematic (um)
 DIODE_SEGMENT_L = 24.0
@@ -22,9 +22,9 @@ def build():
 
     # Draw the cell array
     print("drawing the cell array")
-    row_y = {3 - k: 60.0 - k * ROW_PITCH for k in range(4)}
+    row_y = {r: row_base(r) for r in range(4)}
     edge_levels = []
-    for r, y in row_y.items():
+    for r, y in sorted(row_y.items(), reverse=True):
         gate_levels, tail_level = array_row(r, y)
         ports += [("met2_label", f"row{r}", 0.0, gate_levels[0])]
         edge_levels.append((gate_levels, tail_level))
@@ -43,7 +43,7 @@ def build():
         right = mos(col_n - 0.69, y_switch, 2.0, 0.15, ["sens_n", None], gate, "n", lvt=True, pads=[col_n],
                        side="bottom", gate_band=band, sd_band=band)
         for cx, column_metal in ((col_p, left[0]), (col_n, right[1])):
-            rect("met1", cx - STUB / 2, column_metal[1], cx + STUB / 2, row_y[3] + 1.0)
+            rect("met1", cx - STUB / 2, column_metal[1], cx + STUB / 2, abutment())
         ports += [("met1_label", f"col_p{column}", col_p, y_switch + 2.6),
                   ("met1_label", f"col_n{column}", col_n, y_switch + 2.6),
                   ("met2_label", gate, (col_p + col_n) / 2, switch_band["col"])]
@@ -188,6 +188,10 @@ def build():
     trunk(-6.0, "ref_p", [row[1] for row in gate_rows])
     trunk(6.0, "ref_n", [row[2] for row in gate_rows])
     trunk(0.0, "tail", tail_rows)
+
+    # Carry the array lines up to the rows block
+    for x, level in ((-6.0, gate_rows[0][1]), (6.0, gate_rows[0][2]), (0.0, tail_rows[0])):
+        rect("met3", x - 0.17, level, x + 0.17, abutment())
     ports += [("met3_label", "ref_p", -6.0, gate_rows[-1][1]), ("met3_label", "ref_n", 6.0, gate_rows[-1][2]),
               ("met3_label", "tail", 0.0, tail_rows[-1])]
     for layer, text, x, y in ports + inner:

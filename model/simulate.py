@@ -11,6 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
+sys.path.insert(0, str(ROOT / "benches"))
+import devices  # noqa: E402
 import sense  # noqa: E402
 
 NOMINAL_VDD = 1.8
@@ -120,8 +122,8 @@ def block_header(corner, seed=None, mismatch=False):
     if mismatch:
         lines.append(".param MC_MM_SWITCH=1")
     lines.append(f".include {corner.netlist}")
-    lines.append(f".include {ROOT}/ip/puf_rows.spice")
-    lines.append(f".include {ROOT}/ip/puf_core.spice")
+    for level in LEVELS:
+        lines.append(f".include {level}")
     return "\n".join(lines) + "\n"
 
 
@@ -146,7 +148,21 @@ Xb_dout dout 0 0 vdd_logic vdd_logic dout_buf sky130_fd_sc_hd__buf_2
 .nodeset v(xcore.xlatch.q)=0 v(xcore.xlatch.qb)={vdd}
 """
 
-PAIR_GM = "@m.xcore.xrows.xr4c0.xmp.msky130_fd_pr__nfet_01v8[gm]"
+# The levels above the drawn cells, which a deck includes itself
+LEVELS = [ROOT / "ip" / "puf_core.spice", ROOT / "ip" / "puf_bias.spice"]
+
+
+def pair_gm(corner, deck):
+    """Return the probe of the gm of pair r4c0's p side, found by its terminals in the deck's netlists."""
+    model = "sky130_fd_pr__nfet_01v8"
+    try:
+        found = devices.bench_devices([corner.netlist] + LEVELS, deck)
+    except devices.DeviceError as error:
+        raise SimulationError(str(error)) from error
+    paths = devices.find(found, model, "ref_p", ["xcore.xrows.r4c0_drain_p", "tail"])
+    if len(paths) != 1:
+        raise SimulationError(f"{len(paths)} devices match the p side of pair r4c0")
+    return f"@{devices.probe(paths[0], model)}[gm]"
 
 
 def code_levels(code, vdd):
@@ -218,7 +234,7 @@ meas ac high find vm(output) at={high_hz}
 let impedance_low = low
 let impedance_high = high
 print impedance_low impedance_high
-""".format(gm=PAIR_GM, low_hz=f"{AC_LOW_HZ:g}", high_hz=f"{AC_HIGH_HZ:g}")
+""".format(gm=pair_gm(corner, deck), low_hz=f"{AC_LOW_HZ:g}", high_hz=f"{AC_HIGH_HZ:g}")
     for code in codes:
         label = f"{'plus' if code > 0 else 'minus'}{abs(code)}"
         deck += set_code(code, corner.vdd) + "\nop\n"
