@@ -10,7 +10,7 @@ READ_LOG := build/read.log
 READ_SOURCES := rtl/puf_read_ctrl.sv benches/read_driver.sv
 CTRL_SOURCES := rtl/puf_read_ctrl.sv rtl/puf_enroll.sv rtl/puf_ctrl.sv
 
-.PHONY: all deps rtl layout layout-picture read test pytest mutations signoff pending crossings plots flow clean
+.PHONY: all deps rtl layout layout-latch layout-picture read test pytest mutations signoff pending crossings plots flow clean
 
 all: rtl
 
@@ -23,6 +23,10 @@ deps:
 PYTHON_EXE ?= $(PYTHON)
 layout:
 	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds
+
+# Drawn output latch
+layout-latch:
+	$(PYTHON_EXE) layout/puf_latch.py --gds build/layout/puf_latch.gds
 
 # Picture of the slice for the documents
 layout-picture:
