@@ -10,7 +10,7 @@ READ_LOG := build/read.log
 READ_SOURCES := rtl/puf_read_ctrl.sv benches/read_driver.sv
 CTRL_SOURCES := rtl/puf_read_ctrl.sv rtl/puf_enroll.sv rtl/puf_ctrl.sv
 
-.PHONY: all deps rtl layout layout-latch layout-picture read test pytest mutations signoff pending crossings plots flow clean
+.PHONY: all deps rtl layout layout-picture read test pytest mutations signoff pending crossings plots flow clean
 
 all: rtl
 
@@ -24,11 +24,9 @@ PYTHON_EXE ?= $(PYTHON)
 layout:
 	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds
 	$(PYTHON_EXE) layout/puf_rows.py --gds build/layout/puf_rows.gds
-
-# Drawn output latch
-layout-latch:
 	$(PYTHON_EXE) layout/puf_latch.py --gds build/layout/puf_latch.gds
 
+# Drawn output latch
 # Picture of the slice for the documents
 layout-picture:
 	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds --png doc/puf_slice_layout.png
@@ -73,6 +71,8 @@ mutations: deps
 
 signoff: rtl layout
 	signoff run signoff/puf_slice.toml
+	signoff run signoff/puf_rows.toml
+	signoff run signoff/puf_latch.toml
 	signoff run $(CONFIG)
 
 pending:
