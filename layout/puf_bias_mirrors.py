@@ -232,10 +232,14 @@ def nmos_array(y_top):
     pitch = SD + NMOS_L
     x_left = -(23 * SD + 22 * NMOS_L) / 2
 
+    unit_nets = ["sink0", "sink1", "sink2", "gate_t", "vss"]
     top_band = levels(y_top, ["vss", "gate_t"])
     y_sink_top = top_band["gate_t"] - BAND_GAP - 1.0
     bands = [top_band, levels(y_sink_top - 1.0, ["tail", "vss", "gate_t"])]
-    y = bands[-1]["gate_t"] - BAND_GAP - 1.0
+
+    # Keep both sink rows as far from the centre row
+    # The lower one's band holds the last unit row's tracks and its own gates.
+    y = y_sink_top - (1.0 + (len(unit_nets) + 2) * PITCH + BAND_GAP + 1.0)
 
     # Draw the upper sink row, 18 devices
     nets = ["vss", "vss"] + ["tail", "vss"] * 9 + ["vss"]
@@ -250,8 +254,7 @@ def nmos_array(y_top):
     rows_y = []
     for r, row in enumerate(grid):
         mids = "|".join(f"{kind}{k}_mid" for kind, k in row)
-        band = levels(y - 1.0, [mids, "sink0", "sink1", "sink2", "gate_t", "vss"]
-                      + (["gate_t~2", "vss~2"] if r == 2 else []))
+        band = levels(y - 1.0, [mids] + unit_nets + (["gate_t~2", "vss~2"] if r == 2 else []))
         nets = ["vss", "vss"]
         gates = ["vss"]
         for kind, k in row:
