@@ -13,6 +13,7 @@ PMOS_W = 2.0
 PMOS_L = 2.0
 NMOS_L = 4.0
 FIELD_DUMMY_GAP = 0.1
+SWITCH_STEP = 1.87
 
 # Trunk places on met3
 TRUNK_X = {"vdd": -9.6, "gate_p": -8.8, "vr": -8.0, "cm": -7.2, "gate_t": -6.4, "cm_source": -5.6,
@@ -34,7 +35,10 @@ def gate_centres(x, l, count):
 # Resistor array
 
 def strip(xc, y0, top, bottom):
-    """One w=1 res_high_po strip; top and bottom are (net, track height, contact shift)."""
+    """Draw one w=1 res_high_po strip, whose ends are each (net, track height, contact shift).
+
+    Unlike draw.resistor, the met1 contacts of a head may sit off the strip's centre line.
+    """
     rect("poly", xc - 0.5, y0 - RESISTOR_HEAD, xc + 0.5, y0 + RESISTOR_BODY + RESISTOR_HEAD)
     rect("polyres", xc - 0.5, y0, xc + 0.5, y0 + RESISTOR_BODY)
     for sign, base, (net, level, shift) in ((1, y0 + RESISTOR_BODY, top), (-1, y0, bottom)):
@@ -180,26 +184,27 @@ def small_devices(y_top):
                  (0.84, ["mag2_b", "vdd"], "psel_mag2"), (0.84, ["sign_b", "vdd"], "psel_sign"),
                  (0.42, ["gate_p", "vdd"], "pd_b")]
     x = -21.0
+    spots = {}
     for w, nets, gate in p_devices:
         columns = mos(x, y_p, w, 0.15, nets, gate, "p", side="bottom", gate_band=between, sd_band=p_sd)
+        spots[gate] = x + SD + 0.075
         # Tie the source up to the well tap
         cx = columns[nets.index("vdd")][0]
         rect("li", cx - 0.085, y_p + 0.1, cx + 0.085, y_p + 0.84 + 0.55)
-        x += 1.87
+        x += SWITCH_STEP
     tap_strip(-21.0, y_p + 0.84 + 0.27, x - 1.0, y_p + 0.84 + 0.68, "n")
     rect("nwell", -21.4, y_p - 0.3, x - 0.6, y_p + 0.84 + 0.9)
-    pads = {"pd_b": x - 1.87 + 0.435, "psel_mag0": -21.0 + 0.435}
 
     # Place the NMOS row
     x = -10.0
     for nets, gate in ((["gate_t", "vss"], "pd"), (["cm", "vss"], "pd"), (["tail", "vss"], "pd")):
         mos(x, y_n, 0.42, 0.15, nets, gate, "n", gate_band=between, sd_band=n_sd, tap=("vss",))
-        x += 1.87
-    pads["pd"] = x - 1.87 + 0.435
+        spots[gate] = x + SD + 0.075
+        x += SWITCH_STEP
     x_driver = x + 0.2
     mos(x_driver, y_n, 4.0, 1.0, ["vss", "gate_p"] * 4 + ["vss"], "out", "n", lvt=True, gate_band=between,
         sd_band=n_sd, tap=("vss",))
-    pads["out"] = x_driver + SD + 0.5
+    spots["out"] = x_driver + SD + 0.5
     x = x_driver + 9 * SD + 8 * 1.0 + 1.3
     mos(x, y_n, 0.42, 0.5, ["cm_source", "cm_mid", "cm", "cm_mid", "cm_source"], "cm", "n", gate_band=between,
         sd_band=n_sd)
@@ -207,17 +212,17 @@ def small_devices(y_top):
     for nets, gate in ((["mag0_b", "vss"], "psel_mag0"), (["mag1_b", "vss"], "psel_mag1"),
                        (["mag2_b", "vss"], "psel_mag2"), (["sign_b", "vss"], "psel_sign")):
         mos(x, y_n, 0.42, 0.15, nets, gate, "n", gate_band=between, sd_band=n_sd, tap=("vss",))
-        x += 1.87
+        x += SWITCH_STEP
     switches = [(["cm", "sink0"], "mag0_b"), (["sink0", "steer"], "psel_mag0"),
                 (["cm", "sink1"], "mag1_b"), (["sink1", "steer"], "psel_mag1"),
                 (["cm", "sink2"], "mag2_b"), (["sink2", "steer"], "psel_mag2"),
                 (["ref_n", "steer"], "psel_sign"), (["steer", "ref_p"], "sign_b")]
     for nets, gate in switches:
         mos(x, y_n, 0.42, 0.15, nets, gate, "n", gate_band=between, sd_band=n_sd)
-        x += 1.87
-    pads["steer"] = x - 1.87 + 0.18
+        spots[nets[0]] = x + SD / 2
+        x += SWITCH_STEP
     tap_strip(-10.3, y_n - 0.68, x - 0.7, y_n - 0.27, "p")
-    return p_sd, between, n_sd, pads
+    return p_sd, between, n_sd, spots
 
 
 # Tail mirror, DAC and tail sink
@@ -251,7 +256,6 @@ def nmos_array(y_top):
         record("nmos", "sink" if 0 < i < 19 else "dummy", "XMts" if 0 < i < 19 else "dummy", cx, y_sink_top + 0.5)
 
     # Draw the unit rows, each unit four devices about its output
-    rows_y = []
     for r, row in enumerate(grid):
         mids = "|".join(f"{kind}{k}_mid" for kind, k in row)
         band = levels(y - 1.0, [mids] + unit_nets + (["gate_t~2", "vss~2"] if r == 2 else []))
@@ -274,7 +278,6 @@ def nmos_array(y_top):
             for finger, suffix in enumerate("cabd"):
                 record("nmos", group, name + suffix, centres[1 + 4 * u + finger], y + 0.5)
         bands.append(band)
-        rows_y.append(y)
         y = band["vss"] - BAND_GAP - 1.0 if r < 2 else band["vss~2"] - BAND_GAP - 1.0
 
     # Draw the lower sink row, 19 devices, half a pitch over
@@ -296,10 +299,9 @@ def nmos_array(y_top):
 
 
 def build():
-    ports = []
     gate_band, shared, lower = pmos_mirror(0.0)
     res_top, res_mid, res_bottom = resistor_array(lower["cm"] - 2 * PITCH)
-    p_sd, between, n_sd, pads = small_devices(res_bottom["vss"] - 2 * PITCH)
+    p_sd, between, n_sd, spots = small_devices(res_bottom["vss"] - 2 * PITCH)
     array_bands = nmos_array(n_sd["ref_p"] - 2 * PITCH)
     pmos_bands = [gate_band, shared, lower]
 
@@ -330,23 +332,17 @@ def build():
     for x in (-VSS_X, VSS_X):
         trunk(x, "vss", vss_levels)
 
-    # Label the ports and the probed nets
-    ports += [("met2_label", "vdd", TRUNK_X["vdd"], lower["vdd"]), ("met2_label", "vss", VSS_X, n_sd["vss"]),
-              ("met2_label", "vr", TRUNK_X["vr"], res_top["vr"]), ("met2_label", "out", pads["out"], between["out"]),
-              ("met2_label", "ref_p", TRUNK_X["ref_p"], res_bottom["ref_p"]),
-              ("met2_label", "ref_n", TRUNK_X["ref_n"], res_bottom["ref_n"]),
-              ("met2_label", "tail", TRUNK_X["tail"], array_bands[5]["tail"]),
-              ("met2_label", "pd", pads["pd"], between["pd"]), ("met2_label", "pd_b", pads["pd_b"], between["pd_b"])]
-    for net in ("psel_mag0", "psel_mag1", "psel_mag2", "psel_sign"):
-        ports.append(("met2_label", net, pads["psel_mag0"] + 1.87 * int(net[-1] if net[-1].isdigit() else 3),
-                      between[net]))
-    inner = [("met2_label", "gate_p", TRUNK_X["gate_p"], gate_band["gate_p"]),
-             ("met2_label", "gate_t", TRUNK_X["gate_t"], array_bands[0]["gate_t"]),
-             ("met2_label", "cm", TRUNK_X["cm"], res_top["cm"]),
-             ("met2_label", "steer", pads["steer"], n_sd["steer"])]
-    inner += [("met2_label", f"sink{k}", TRUNK_X[f"sink{k}"], unit_bands[1][f"sink{k}"]) for k in range(3)]
-    for layer, text, x, y in ports + inner:
-        label(layer, text, x, y)
+    # Label the ports and the probed nets on met2
+    ports = [("vdd", TRUNK_X["vdd"], lower["vdd"]), ("vss", VSS_X, n_sd["vss"]), ("vr", TRUNK_X["vr"], res_top["vr"]),
+             ("ref_p", TRUNK_X["ref_p"], res_bottom["ref_p"]), ("ref_n", TRUNK_X["ref_n"], res_bottom["ref_n"]),
+             ("tail", TRUNK_X["tail"], array_bands[5]["tail"])]
+    ports += [(net, spots[net], between[net])
+              for net in ("out", "pd", "pd_b", "psel_mag0", "psel_mag1", "psel_mag2", "psel_sign")]
+    inner = [("gate_p", TRUNK_X["gate_p"], gate_band["gate_p"]), ("cm", TRUNK_X["cm"], res_top["cm"]),
+             ("gate_t", TRUNK_X["gate_t"], array_bands[0]["gate_t"]), ("steer", spots["steer"], n_sd["steer"])]
+    inner += [(f"sink{k}", TRUNK_X[f"sink{k}"], unit_bands[1][f"sink{k}"]) for k in range(3)]
+    for text, x, y in ports + inner:
+        label("met2_label", text, x, y)
 
 
 def write_units(path):
