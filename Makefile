@@ -21,19 +21,18 @@ deps:
 
 # Drawn blocks
 PYTHON_EXE ?= $(PYTHON)
+DRAWN := puf_slice puf_rows puf_latch puf_bias_mirrors
 layout:
-	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds
-	$(PYTHON_EXE) layout/puf_rows.py --gds build/layout/puf_rows.gds
-	$(PYTHON_EXE) layout/puf_latch.py --gds build/layout/puf_latch.gds
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py --gds build/layout/$$cell.gds || exit 1; done
 
-# Drawn output latch
-# Picture of the slice for the documents
-layout-picture:
-	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds --png doc/puf_slice_layout.png
-
-# Drawn mirror half of the bias generator
+# Mirror half of the bias generator alone, for its planted fault
 layout-bias-mirrors:
 	$(PYTHON_EXE) layout/puf_bias_mirrors.py --gds build/layout/puf_bias_mirrors.gds
+
+# Pictures of the drawn blocks for the documents
+layout-picture:
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/$$cell.py --gds build/layout/$$cell.gds --png doc/$${cell}_layout.png || exit 1; done
 
 rtl: $(RTL_BUILD)/read_bench.vvp \
      $(RTL_BUILD)/sequencer_tb.vvp $(RTL_BUILD)/sequencer_reset_tb.vvp
@@ -74,9 +73,7 @@ mutations: deps
 	$(PYTHON) tests/mutations.py
 
 signoff: rtl layout
-	signoff run signoff/puf_slice.toml
-	signoff run signoff/puf_rows.toml
-	signoff run signoff/puf_latch.toml
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
 
 pending:
