@@ -10,7 +10,7 @@ READ_LOG := build/read.log
 READ_SOURCES := rtl/puf_read_ctrl.sv benches/read_driver.sv
 CTRL_SOURCES := rtl/puf_read_ctrl.sv rtl/puf_enroll.sv rtl/puf_ctrl.sv
 
-.PHONY: all deps rtl layout layout-picture read test pytest mutations signoff pending crossings plots flow clean
+.PHONY: all deps rtl layout layout-picture layout-bias-ota read test pytest mutations signoff pending crossings plots flow clean
 
 all: rtl
 
@@ -27,6 +27,10 @@ layout:
 # Picture of the slice for the documents
 layout-picture:
 	$(PYTHON_EXE) layout/puf_slice.py --gds build/layout/puf_slice.gds --png doc/puf_slice_layout.png
+
+# Drawn bias OTA
+layout-bias-ota:
+	$(PYTHON_EXE) layout/puf_bias_ota.py --gds build/layout/puf_bias_ota.gds
 
 rtl: $(RTL_BUILD)/read_bench.vvp \
      $(RTL_BUILD)/sequencer_tb.vvp $(RTL_BUILD)/sequencer_reset_tb.vvp
