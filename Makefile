@@ -21,7 +21,7 @@ deps:
 
 # Drawn blocks
 PYTHON_EXE ?= $(PYTHON)
-DRAWN := puf_slice puf_rows puf_latch puf_bias_mirrors
+DRAWN := puf_slice puf_rows puf_latch puf_bias_ota puf_bias_mirrors
 layout:
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py --gds build/layout/$$cell.gds || exit 1; done
 

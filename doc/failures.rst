@@ -566,3 +566,15 @@ Sweep generator that could overwrite a recorded sweep
 Mutation list left behind by a model change
 -------------------------------------------
 The clean-clone run of commit 5b3321d stopped in its mutation stage, because one listed mutation still named the line that drew the cells' tempco, which the model's drift sweep had rewritten. The entry now names the new line, and every listed line was checked to occur once before the following runs.
+
+Fault patch left behind by a comment
+------------------------------------
+The clean-clone run of commit 8f29373 failed in its faults stage, because the patch of ``bias_chain_without_switch`` no longer applied to ``ip/puf_bias.spice`` once the reasons for the power-down sizes had been added above the foot switch. The patch was written again from the current file. Every patch under ``tests/faults`` is now tried with ``patch -p1 --dry-run`` on a clean tree before a commit that touches the files that they patch.
+
+Outer column lines light in the drawn rows
+------------------------------------------
+The first drawing of rows 4 to 11 gave 6.58 fF on col_p0 and col_n3 against 6.73 to 6.75 fF on the other column lines, 2.29% apart in the worst column. Every inner column line runs 0.72 um from one of the metal 3 trunks of ref_p, tail and ref_n, and the outer two had no such neighbour. A metal 3 line tied to vss now runs at the same distance outside each of them, and the worst column is 0.14% apart. Shown by ``signoff run signoff/puf_rows.toml`` before and after.
+
+Dummy devices that LVS kept
+---------------------------
+In the mirror half of the bias generator, a dummy finger whose two ends sat on one net that was not a supply (a gate or drain net at the end of a row) was not dropped by netgen, and LVS found an extra device. Where a row ends on such a net, its dummy is now poly over field, with no diffusion under it. Shown by ``signoff extract signoff/puf_bias_mirrors.toml`` while the mirror half was drawn.
