@@ -1,5 +1,7 @@
 * PUF bias OTA gain at the loop's operating point
 
+.include $ROOT/ip/puf_bias_mirrors.spice
+
 * supply, reference and power-down
 Vdd vdd 0 {vdd}
 Vref vref 0 0.4
@@ -8,6 +10,9 @@ Vpd pd 0 0
 * OTA with a feedback path that holds out at the level set below, at DC alone
 * Through 1 GH and 1 F the path rolls off at 5 uHz, so at 10 Hz vr carries only the test signal.
 xota vref vr out pd pd_b vdd 0 puf_bias_ota
+
+* the loop driver's gate as the OTA's load, through the mirror half's schematic
+xload out vr_load ref_p ref_n tail 0 0 0 0 pd pd_b vdd 0 puf_bias_mirrors
 Lhold out held 1G
 Chold held 0 1
 Vlevel level 0 {out_level}

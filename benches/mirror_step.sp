@@ -1,27 +1,34 @@
 * PUF bias mirrors, pre-selection steps
 
-* supply
+.include $ROOT/ip/puf_bias_ota.spice
+.include $ROOT/ip/puf_cell.spice
+
+* supply and reference
 Vdd vdd 0 {vdd}
-
-* ideal error amplifier in place of the OTA
-* A gain of 10^4 holds vr within 0.1 mV of 0.4 V, and the tanh keeps out within the rails.
-Bamp out 0 v = {vdd} / 2 * (1 + tanh(2e4 * (0.4 - v(vr)) / {vdd}))
-
-* tail held where the array's pairs hold it
-Vtail tail 0 0.28
+Vref vref_src 0 0.4
+Rref vref_src vref 1k
 
 * code as a swept voltage, decoded to sign and magnitude bits
 Vcode code 0 0
-Bsign psel_sign 0 v = v(code) > -0.5 ? {vdd} : 0
-Bmag0 psel_mag0 0 v = {vdd} * (floor(abs(v(code)) + 0.25) - 2 * floor((abs(v(code)) + 0.25) / 2))
-Bmag1 psel_mag1 0 v = {vdd} * (floor((abs(v(code)) + 0.25) / 2) - 2 * floor((abs(v(code)) + 0.25) / 4))
-Bmag2 psel_mag2 0 v = {vdd} * floor((abs(v(code)) + 0.25) / 4)
+Bsign sign_in 0 v = v(code) > -0.5 ? {vdd} : 0
+Bmag0 mag0_in 0 v = {vdd} * (floor(abs(v(code)) + 0.25) - 2 * floor((abs(v(code)) + 0.25) / 2))
+Bmag1 mag1_in 0 v = {vdd} * (floor((abs(v(code)) + 0.25) / 2) - 2 * floor((abs(v(code)) + 0.25) / 4))
+Bmag2 mag2_in 0 v = {vdd} * floor((abs(v(code)) + 0.25) / 4)
 
-* awake
-Vpd pd 0 0
-Vpd_b pd_b 0 {vdd}
+* logic levels through kit buffers
+Xbs sign_in 0 0 vdd vdd psel_sign sky130_fd_sc_hd__buf_2
+Xbm0 mag0_in 0 0 vdd vdd psel_mag0 sky130_fd_sc_hd__buf_2
+Xbm1 mag1_in 0 0 vdd vdd psel_mag1 sky130_fd_sc_hd__buf_2
+Xbm2 mag2_in 0 0 vdd vdd psel_mag2 sky130_fd_sc_hd__buf_2
+Xbh vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
+Xbl 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
-xdut out vr ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 pd pd_b vdd 0 puf_bias_mirrors
+* the drawn mirror half in its loop with the OTA's schematic
+xota vref vr out low pd_b vdd 0 puf_bias_ota
+xdut out vr ref_p ref_n tail psel_sign psel_mag0 psel_mag1 psel_mag2 low pd_b vdd 0 puf_bias_mirrors
+
+* one selected cell as the tail's load, its columns at the supply
+xcell vdd vdd ref_p ref_n tail high 0 cell_drain_p cell_drain_n puf_cell
 
 .control
 set num_threads=1
