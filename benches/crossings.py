@@ -58,7 +58,7 @@ GAIN_TARGET = 13.0
 WINDOW_NS = 80.0
 
 FIGURES = re.compile(r"^(\w+) (\S+)((?: \S+=\S+)*): (.*)$")
-DEVICE = re.compile(r"^least saturation margin in the bias generator: (\S+)$", re.M)
+DEVICE = re.compile(r"^headroom: least saturation margin in the bias generator: (.+)$", re.M)
 
 
 def points():
@@ -113,20 +113,20 @@ def run(bench, point):
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         raise RuntimeError(f"{bench} at {name}: no figure: {' / '.join(tail)}")
     if bench == "headroom":
-        runs[None]["bias_margin_device"] = bias_device(out / "spec" / bench / f"{name}_vdd_{vdd}" / "run.log")
+        runs[None]["bias_margin_device"] = bias_device(out / "spec" / bench / f"{name}_vdd_{vdd}" / "command.log")
     print(f"crossings: {bench} at {name} done", flush=True)
     return runs
 
 
 def bias_device(log):
-    """Name of the bias generator's device with the least saturation margin, from a headroom log."""
+    """Role of the bias generator's device with the least saturation margin, from a headroom log."""
     try:
         found = DEVICE.findall(Path(log).read_text(errors="replace"))
     except OSError as error:
         raise RuntimeError(f"{log}: {error}") from error
-    if len(found) != 1 or found[0] == "none":
+    if len(found) != 1 or found[0].strip() == "none":
         raise RuntimeError(f"{log}: no device with the least saturation margin")
-    return found[0].split(".")[-2]
+    return found[0].strip()
 
 
 def gain(gm_us, g_us, c_ff):

@@ -14,6 +14,18 @@ WORKERS = 6
 
 # File, original line, mutated line, description
 MUTATIONS = [
+    ("benches/devices.py",
+     "if kind != model or len(nets) != 4 or nets[1] != gate.lower():",
+     "if kind != model or len(nets) != 4 or nets[0] != gate.lower():",
+     "device found by its drain in place of its gate"),
+    ("benches/devices.py",
+     "if all(net in channel for net in wanted):",
+     "if any(net in channel for net in wanted):",
+     "device found by one end of its channel"),
+    ("benches/headroom.py",
+     "if len(paths) != 1:",
+     "if len(paths) < 1:",
+     "headroom took one of two devices that match a side of the pair"),
     ("benches/crossings.py",
      "return gm_us / g_us * (1 - math.exp(-g_us * WINDOW_NS / c_ff))",
      "return gm_us / g_us * (1 - math.exp(-g_us * WINDOW_NS / c_ff / 2))",

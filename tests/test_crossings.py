@@ -98,15 +98,15 @@ def test_points_cover_the_range_once():
 
 
 def test_bias_device_is_read_from_the_headroom_log(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("bias_margin_mv = 5.7e+01\n"
-                   "least saturation margin in the bias generator: xota.xmin_fb.msky130_fd_pr__pfet_01v8_lvt\n")
-    assert crossings.bias_device(log) == "xmin_fb"
+    log = tmp_path / "command.log"
+    log.write_text("headroom: loop driver: 8 devices\n"
+                   "headroom: least saturation margin in the bias generator: OTA feedback input\n")
+    assert crossings.bias_device(log) == "OTA feedback input"
 
 
 def test_bias_device_fails_without_a_device(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("least saturation margin in the bias generator: none\n")
+    log = tmp_path / "command.log"
+    log.write_text("headroom: least saturation margin in the bias generator: none\n")
     with pytest.raises(RuntimeError):
         crossings.bias_device(log)
     with pytest.raises(RuntimeError):

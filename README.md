@@ -38,7 +38,7 @@ make test     # measurement and logic tests, then the whole sign-off run
 
 Every row of the specification and of the project's own checks is given with its figure at each of the five corners in the datasheet (`doc/datasheet.rst`, Characteristics), in a table that `doc/tables.py` writes from a sign-off run. The last such run is `.ci/run` on a clean clone of commit 20fe6af, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice extracted in the block. Both ended in SIGNOFF PASS: the slice's six checks, and the block's spec stage with 50 of 50 items and its faults stage with all seven faults caught. The datasheet's tables and curves come from that run.
 
-Every bench that reaches the core through puf_slice simulates its extraction, with rows 4 to 11, the bias generator and the output latch as schematics. The offsets, preselect_cells and load benches place their blocks as schematics. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples, preselect_cells 8.
+Every analog block is drawn, and every bench simulates the extraction of each drawn block that it reaches: the slice, rows 4 to 11, both halves of the bias generator and the output latch. Two benches still place blocks as schematics, because the circuit that they need does not exist in the layout. The offsets bench reads one cell through a straight and a crossed column switch, and the crossed switch exists only there, so its cell, switches and sense amplifier are schematics (its bias generator and latch are extracted). The load bench measures the sense amplifier's own conductance with DC sinks in place of the array, on the puf_sa schematic. The wire loads of the routes between the drawn blocks are estimates in puf_core and puf_bias. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples, preselect_cells 8.
 
 The whole range of the specification (every process of the kit at 1.62 V and 1.98 V, -40 C and 110 C, with passives low and high) is swept by `make crossings`, outside CI, on the amplify, headroom, resolve, load and memory benches. `doc/crossings.rst` holds the sweep before and after the repairs, after the bias margins and after the power-down. `make crossings TITLE="..."` adds a section of that title, and replaces one of the same title. These are the worst figures of each, from the extracted slice with the other blocks as schematics:
 
@@ -61,7 +61,17 @@ The specification's limits hold at every point after the repairs. Two design tar
 
 The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The locked limits are in `signoff/puf.limits.toml` and `signoff/puf_slice.limits.toml`, and each is included by the configuration of its name.
 
-`signoff/puf_slice.toml` (kind analog) judges the drawn slice alone: DRC in the kit's KLayout deck and in Magic's rules, LVS, extraction, the locked row slice_amplified_output on the extraction, and the project's rows on the wiring balance of sens_p and sens_n and of each column's lines. `signoff/puf.toml` (kind models) judges the whole block. Every bench that reaches the core through puf_slice simulates the extracted slice, while puf_rows, puf_bias and puf_latch stay schematics with estimated wire loads.
+Each drawn block has a configuration of kind analog that judges it alone: DRC in the kit's KLayout deck and in Magic's rules, LVS, extraction, and rows on its extraction. `signoff/puf.toml` (kind models) judges the whole block, and every bench simulates the extraction of each drawn block that it reaches.
+
+| Configuration | Block | Rows on the extraction | Planted fault |
+|---|---|---|---|
+| `signoff/puf_slice.toml` | puf_slice (sense amplifier, column switches, rows 0 to 3) | slice_amplified_output (locked), sense_wiring_balance, column_wiring_balance | `sens_p_detour` |
+| `signoff/puf_rows.toml` | puf_rows (rows 4 to 11 and a dummy row) | column_wiring_balance | |
+| `signoff/puf_bias_ota.toml` | puf_bias_ota (error amplifier, its bias chain, compensation and power-down) | ota_gain, the OTA's own gain at 10 Hz, at least 23 dB, which with the mirror half's 17.1 dB gives the loop's 40 dB | |
+| `signoff/puf_bias_mirrors.toml` | puf_bias_mirrors (loop driver, mirrors, resistors, DAC) | mirror_step_min, mirror_step_max, mirror_step_reversals, the pre-selection steps in the loop with the OTA's schematic | `rp_unit_off_centroid` |
+| `signoff/puf_latch.toml` | puf_latch | latch_capture_delay (at most 4 ns, 1 ns inside the 5 ns that capture is high), latch_wrong_bits | |
+
+`make test` runs every one of them before `signoff/puf.toml`.
 
 Besides the locked corners tt, ss_cold and ff_hot, the project holds the two worst points of the range that `make crossings` found for the sensing path:
 
@@ -95,19 +105,24 @@ The project's own rows are:
 | pair_headroom_mismatch, 40 samples, at the cell's balance point | at least 50 mV in every sample | ss_cold and sf_cold_passives_low at 110 C |
 | bias_loop_gain, at 10 Hz | at least 40 dB | every corner |
 | bias_step_offset | at most 25% | tt, ss_cold |
-| sense_wiring_balance (slice) | at most 1% | extraction |
-| column_wiring_balance (slice) | at most 3% | extraction |
 
-Six faults are planted, each a patch applied to a copy:
+Every row above is judged on the extraction of each drawn block that its bench reaches, except the four rows of the offsets bench (cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify), whose cell, column switches and sense amplifier are schematics, and load_conductance, which is the puf_sa schematic alone. The model's rows take gm, G and C, the noise, the step and the supply moves from the extraction and the offset spreads from the offsets bench's circuit.
+
+Nine faults are planted, each a patch applied to a copy:
 
 | Fault | Slip | Must fail |
 |---|---|---|
 | `row_decode_alias` | the row decoder drives row 8 for row 9 | read_typical |
 | `minimum_latch_pair` | the NMOS latch pair at the minimum nfet_01v8 size | sa_offset_sigma |
 | `short_cross_degeneration` | the cross branches' degeneration segments cut to 12 um in the schematic and the layout | model_agreement |
-| `compensation_to_vdd` | the reference loop's compensation tied to vdd, as in the first cut | bias_step_offset |
-| `sens_p_detour` | the sens_p track runs 6 um past the last column | sense_wiring_balance |
+| `compensation_to_vdd` | the compensation's MiM bottom plates tied to vdd in the schematic and the layout | bias_step_offset |
+| `bias_chain_without_switch` | the OTA's bias chain without its power-down foot switch, in the schematic and the layout | pd_current |
 | `enroll_step_low` | enrollment counts the step down also at the step that it keeps | sequencer_bench |
+| `lock_cleared_by_read` | the lock cleared by the next read request | sequencer_bench |
+| `sens_p_detour` (slice) | the sens_p track runs 6 um past the last column | sense_wiring_balance |
+| `rp_unit_off_centroid` (mirror half) | one R_p unit moved to the end of the resistor array | `tests/check_centroid.py` |
+
+The kit's models have no gradients and the extraction holds capacitance alone, so no simulation sees a unit moved out of a common centroid. The layout script of the mirror half records the centre of every unit it draws, and `tests/check_centroid.py` checks that a resistor body or a gate lies at each recorded centre and that the centroids of R_p and R_n, of the R_ref and R_cm groups, and of the diode and DAC weights lie at the array's centre within a tenth of a unit pitch. `rp_unit_off_centroid` fails that check.
 
 To run one bench at one corner while you design, use:
 
@@ -183,11 +198,25 @@ From `signoff run` of puf in build/signoff/puf (signoff 1.6c, SIGNOFF PASS, repo
 
 ## Layout
 
-`layout/puf_slice.py` draws puf_slice with klayout.db, and `make layout` writes `build/layout/puf_slice.gds` (40.6 um by 122.8 um). The GDS is built, never committed. `make layout-picture` redraws `doc/puf_slice_layout.png` from it.
+Each analog block is drawn by its own short klayout.db script in `layout/`, with explicit coordinates. `layout/draw.py` holds the drawing functions that they share and the bit cell, which the slice and the rows block both place. `make layout` writes every GDS under `build/layout/`, and the GDS is built, never committed. `make layout-picture` redraws the pictures in `doc/`.
+
+| Block | Script | Size | Matching |
+|---|---|---|---|
+| puf_slice | `layout/puf_slice.py` | 40.6 um x 122.8 um | mirror symmetry about the load, load devices as a cross-quad, degeneration segments interleaved on one centroid, dummies at both ends of each |
+| puf_rows | `layout/puf_rows.py` | 37.3 um x 40.3 um | rows 4 to 11 on the slice's pitch, a dummy row at the far end, the slice's dummy columns continued |
+| puf_bias_ota | `layout/puf_bias_ota.py` | 106.0 um x 33.8 um | input pair in the order fb, ref, ref, fb and load mirror interdigitated, dummies at each row's ends, bias chain with a dummy strip either side, four MiM units whose vss plate shields the chain |
+| puf_bias_mirrors | `layout/puf_bias_mirrors.py` | 100.0 um x 107.4 um | R_ref, R_cm, R_p and R_n in one array of 72 units on one centroid with two dummies at each end of its two rows, diode and DAC units in one common-centroid grid with the tail sink above and below it, PMOS mirror as equal interdigitated fingers |
+| puf_latch | `layout/puf_latch.py` | 11.9 um x 7.3 um | set and reset stacks and keepers mirrored about the centre, so sens_p and sens_n see the same wiring |
 
 ![puf_slice layout](doc/puf_slice_layout.png)
 
 The slice is mirror-symmetric about its vertical axis, with the p side of every pair on the left. From the top, it holds rows 0 to 3 of the array with a dummy column at each end, the four column switches, the NMOS latch pair and footer, the PMOS switches mirrored about the equaliser, the load, and the degeneration resistors. The load is a cross-quad of eight well islands, each holding two W 8 um fingers of one device, in two rows (Dp Xn Xp Dn, then Dn Xp Xn Dp) with a dummy island at each end. All four load devices therefore share one centroid. The 16 degeneration segments are interleaved so that the four branches share one centroid too, with two dummy segments at each end. Every port and the inner nets that benches probe (the pair drains and the load's source nodes) are labelled on metal in the top cell.
+
+The rows block abuts the slice on the line 1 um under row 4, where the slice's column lines (metal 1) and its ref_p, ref_n and tail trunks (metal 3) end and the rows block's begin. Its outer column lines have a metal 3 line on vss beside them, as the inner ones have a trunk, so that every column line carries the same wiring.
+
+| puf_rows | puf_bias_ota | puf_bias_mirrors | puf_latch |
+|---|---|---|---|
+| ![puf_rows layout](doc/puf_rows_layout.png) | ![puf_bias_ota layout](doc/puf_bias_ota_layout.png) | ![puf_bias_mirrors layout](doc/puf_bias_mirrors_layout.png) | ![puf_latch layout](doc/puf_latch_layout.png) |
 
 ## Blocks
 
@@ -197,10 +226,12 @@ The slice is mirror-symmetric about its vertical axis, with the p side of every 
 | puf_colsw | `ip/puf_colsw.spice` | two nfet_01v8_lvt column switches (W 2 um) |
 | puf_sa | `ip/puf_sa.spice` | pfet_01v8_lvt diode and cross-coupled pairs, each device four W 8 um fingers in wells tied to its source, each with four equal res_high_po degeneration segments; diode-branch switches with always-on replicas in the cross branches; standard-threshold cross bypass; nfet_01v8_lvt latch pair with a footer switched by trig; precharge of the sense nodes and of the four degeneration source nodes to the supply |
 | puf_latch | `ip/puf_latch.spice` | static latch with gate-only inputs, transparent while capture is high |
-| puf_bias | `ip/puf_bias.spice` | reference loop (OTA with its own resistor bias and a W 2 um L 4 um low-threshold input pair, a W 32 um loop driver, R_ref of 50 res_high_po units, compensation of four MiM units to vss), mirrors, common-mode replica (four pair devices, two in parallel twice in series, at the pair's current on 14 R_ref units, which holds the tail sink at 0.28 V), R_p and R_n of four R_ref units each, 7-unit pre-selection DAC of stacked units, 20 uA tail sink |
-| puf_slice | `ip/puf_slice.spice` | puf_sa, 4 puf_colsw and rows 0 to 3, drawn by `layout/puf_slice.py` |
+| puf_bias_ota | `ip/puf_bias_ota.spice` | the reference loop's OTA, with its own resistor bias, a W 2 um L 4 um low-threshold input pair, compensation of four MiM units to vss, and the power-down inverter and switches |
+| puf_bias_mirrors | `ip/puf_bias_mirrors.spice` | a W 32 um loop driver, R_ref of 50 res_high_po units, mirrors, common-mode replica (four pair devices, two in parallel twice in series, at the pair's current on 14 R_ref units, which holds the tail sink at 0.28 V), R_p and R_n of four R_ref units each, 7-unit pre-selection DAC of stacked units, 20 uA tail sink |
+| puf_bias | `ip/puf_bias.spice` | puf_bias_ota and puf_bias_mirrors, split at the OTA output so that the loop can be broken there, and the estimated wire loads between them |
+| puf_slice | `ip/puf_slice.spice` | puf_sa, 4 puf_colsw and rows 0 to 3 |
 | puf_rows | `ip/puf_rows.spice` | rows 4 to 11 |
-| puf_core | `ip/puf_core.spice` | puf_slice, puf_rows, puf_latch and the estimated wire loads of the routes outside the slice |
+| puf_core | `ip/puf_core.spice` | puf_slice, puf_rows, puf_latch and the estimated wire loads of the routes between them and to the bias generator and the row drivers |
 | puf_block | `ip/puf_block.spice` | puf_bias and puf_core |
 
 The common mode of ref_p and ref_n is the Vgs of a replica of the pair's device at the pair's current plus a fixed 0.28 V, set by the reference current in 14 units of the reference resistor. The replica follows the pair over process and temperature, so the tail sink keeps 0.28 V at every point of the range and the rest of the headroom goes to the pair. The replica is four pair devices, two in parallel twice in series, so that its own mismatch is half that of one device and its lower half runs near the pair's Vds. A diode of another length, as in the first cut, left the tail 430 mV where 200 mV is enough and put the pair in triode when hot at the low supply (`make crossings` on commit 3d81ce9, see `doc/failures.rst`).
@@ -254,7 +285,7 @@ The model bench (`benches/block_model.py`) simulates the block at its corner thr
 
 | Parameter | Source |
 |---|---|
-| gm of the pair, G and C of a side | operating point and AC run of the amplify state, cell r4c0, with the extracted slice |
+| gm of the pair, G and C of a side | operating point and AC run of the amplify state, cell r4c0, with every drawn block extracted. The pair is found by its terminals, because the extraction renumbers devices |
 | noise n at enrollment and at each read temperature | `.noise` integrated from 1 Hz to 6.25 MHz, an estimate |
 | pre-selection step | forced offsets of codes +7 and -7 at enrollment |
 | V_cell and V_sa sigma, V_sa mean | triggered balance points of mismatch samples through a straight and a crossed column switch, at 27 C and 1.8 V. Every corner takes 40 samples. Each sigma is printed with its 95% interval from the chi-square distribution |
@@ -311,11 +342,11 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | amplify | amplified_output | codes +5 and -5 on cell r0c0, output at 90 ns referred to exactly 5 mV by the forced offset measured in the same run |
 | resolve | resolve_2mv | +-2 mV as codes +-2 and from a series source at code 0, on the four corner cells |
 | memory | precharge_memory | four reads of one mismatch-free cell, codes +5, 0, -5, 0. Half the difference of the two code-0 outputs, referred to the input by the mean gain of the two forced reads, is the memory of the previous bit (memory_signed_uv, positive when the previous bit is reinforced) |
-| headroom | pair_headroom, pair_headroom_fast_low_supply, pair_headroom_hot_low_supply, pair_headroom_mismatch, tail_sink_headroom_mismatch, switch_drop | operating point of the amplify state on cell r4c0, which lies outside the slice so that its devices keep their names, with the series input in ref_p moved to the cell's balance point (balance_mv) by bisection and then secant steps, until the sense nodes differ by less than 0.1 mV, so that a mismatched cell's sense nodes do not part at DC. Also prints the least saturation margin of the bias generator's devices that must run saturated (bias_margin_mv) and names the device in its log. Also prints the net conductance and capacitance of a side (net_g_us, side_c_ff) from the impedance of the sense nodes |
+| headroom | pair_headroom, pair_headroom_fast_low_supply, pair_headroom_hot_low_supply, pair_headroom_mismatch, tail_sink_headroom_mismatch, switch_drop | operating point of the amplify state on cell r4c0, with the series input in ref_p moved to the cell's balance point (balance_mv) by bisection and then secant steps, until the sense nodes differ by less than 0.1 mV, so that a mismatched cell's sense nodes do not part at DC. Also prints the least saturation margin of the bias generator's devices that must run saturated (bias_margin_mv) and names the device in its log. Also prints the net conductance and capacitance of a side (net_g_us, side_c_ff) from the impedance of the sense nodes. The extraction renumbers devices, so `benches/headroom.py` finds each probed device in the netlist by its model and the nets on its gate and channel (`benches/devices.py`), writes their names into the deck and runs it |
 | load | load_conductance | the sense amplifier alone, with two equal DC sinks of 8, 10 and 12 uA in place of the pair, so the net conductance is the load's own. The least of the three is printed |
 | noise | input_noise | `.noise` in the amplify state, source in series with ref_p, integrated from 1 Hz to 6.25 MHz |
 | offsets | cell_offset_sigma, sa_offset_sigma, sa_offset_sigma_corners, latched_in_amplify | one cell read through a straight and a crossed column switch in the same sample. Each balance point is the input at which a complete triggered read flips, to 0.125 mV. Each search starts from the DC balance point of the amplify state, found from operating points (dc_straight_mv, dc_crossed_mv). The straight search first reads 0.25 mV below its DC point, then steps away from that read, 0.5 mV first and doubling, until the bit changes, and bisects. The crossed search starts from its DC point moved as far as the straight point moved from its own, with a first step of 0.125 mV. The reads lie on the grid of a bisection over 128 mV either side of zero, so a search finds the same point as that bisection. A search that passes 128 mV without a change of bit, or ends wider than 0.125 mV, fails the sample. Half the sum is the sense amplifier's offset and half the difference is the cell's. Also counts reads that latched during amplify, in both searches. The crossed switch exists only here, so this bench places the cell, the switches and the sense amplifier as schematic blocks |
-| preselect | preselect rows, and the same over 40 mismatch samples | forced offset for the 15 codes, DC, with the array as load. Also prints the tail current and the least Vds of the DAC sinks |
+| preselect | preselect rows, and the same over 40 mismatch samples | forced offset for the 15 codes, DC, with the array as load. Also prints the tail current, through a series source between the bias generator and the array, and the least Vds of the DAC sinks |
 | preselect_cells | preselect_cells | on each mismatch sample at ss_cold, cells r0c0 and r5c2 are found at their balance point to 0.125 mV by complete triggered reads through a series source in ref_p. The first read is at the DC balance point of the amplify state, and the search then steps away from it, 0.5 mV first and doubling, until the bit changes, and bisects on the grid of a bisection over 128 mV either side of zero. Each cell is then left 3.4 mV and -4.6 mV from it and read at all 15 codes. A cell whose bit toggles more than once, or steps more than one code from the code its residual predicts with a 1 mV step, counts. This is the behaviour of Table II of "A Reliable Low-area Low-power PUF-based Key Generator" |
 | supply_step | supply_step_reads, supply_step_offset | whole block, 36 reads of codes +1, -1, +7, -7 at addresses 7 k modulo 48, with the read sequencer's edges from pulse and PWL sources through buf_2 drivers, while vdd (logic buffers included) rises from 1.62 V to 1.98 V in 80 ns during read 14 and falls back during read 31. The forced offset v(ref_p) - v(ref_n) at each trigger is compared with its settled value at the same code and supply, the mean of the reads at least 700 ns after the start or the rise and before the next edge. The codes are read back from the psel pins. Also counts the reads whose buffered dout, as trig falls, is missing or does not follow the sign of the code (`benches/post/supply_step.py`) |
 | bias_step | bias_step_offset | whole block with the core held in amplify on cell r4c0, codes +1, -1, +7 in turn every 100 ns through buf_2 drivers on the stepping supply, while vdd rises from 1.62 V to 1.98 V in 80 ns at 1238 ns and falls back at 2538 ns. The forced offset v(ref_p) - v(ref_n) is sampled 90 ns into each code and judged as in supply_step (`benches/post/bias_step.py`) |
@@ -329,7 +360,10 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | model | error_after_masking, error_after_masking_stretch, drift_calibration, error_after_masking_pessimistic | the block model of a 105,600-cell population, with parameters from simulations of its own at the corner (`benches/block_model.py`, see Block model) |
 | model_agreement | model_agreement | the model's output before the trigger, A (V_forced + V_offset) with gm, G and C from an operating point and an AC run, against the transistor transient of the block at codes +5 and -5. The figure is the larger difference over the transient (`benches/model_agreement.py`) |
 | flow | flow_setup_slack, flow_hold_slack, flow_violations | the kit's stock OpenROAD flow over puf_ctrl, slow, fast and cold corners in one run (`flow/run_flow.py`, see Logic flow) |
-| wiring (slice) | sense_wiring_balance, column_wiring_balance | sums the extracted capacitors on sens_p, sens_n and each column's col_p and col_n, and prints the worst difference over the mean of each pair (`benches/wiring_balance.py`) |
+| wiring (slice, rows) | sense_wiring_balance, column_wiring_balance | sums the extracted capacitors on sens_p, sens_n and each column's col_p and col_n, and prints the worst difference over the mean of each pair (`benches/wiring_balance.py`, `--cell puf_rows` for the rows) |
+| ota_gain (puf_bias_ota) | ota_gain | the drawn OTA with its output held by a DC-only feedback path at the level where the closed loop holds it and 50 mV either side, loaded by the loop driver's gate. The least gain from vr to out at 10 Hz |
+| mirror_step (puf_bias_mirrors) | mirror_step_min, mirror_step_max, mirror_step_reversals | the drawn mirror half in its loop with the OTA's schematic, one selected cell on the tail, codes through buf_2 drivers, one operating point a code |
+| latch (puf_latch) | latch_capture_delay, latch_wrong_bits | the drawn latch fed as the regenerating sense amplifier feeds it, three reads of alternating bits, capture through a buf_2 for 5 ns, dout loaded by a buf_2. The delay from capture rising to dout at half supply, worst of both bits |
 
 Figures beyond a single measure are computed by the scripts in `benches/post/`, which have their own tests in `tests/`. `make mutations` applies single-line mutations to those scripts, each in a copy of the tree, and reports for each one whether the tests caught it. A mutation that is missed is reported and does not fail the target. The run uses six cores and takes about a minute.
 
