@@ -15,9 +15,14 @@ INVERTED = "Bamp out vss V = 0.5 - 100 * (V(vref) - V(vr))"
 CURVED = "Bamp out vss V = 0.5 + 100 * (V(vref) - V(vr)) + 10000 * (V(vref) - V(vr)) ** 2"
 
 
+# The loop driver's gate that loads out, as a capacitor
+LOAD = [".subckt puf_bias_mirrors out vr ref_p ref_n tail sign mag0 mag1 mag2 pd pd_b vdd vss",
+        "Cgate out vss 1p", ".ends"]
+
+
 def run_deck(folder, model):
-    body = DECK.read_text().splitlines()[1:]
-    lines = ["* bias OTA gain deck under test", ".param vdd=1.8 out_level=0.47"]
+    body = [line for line in DECK.read_text().splitlines()[1:] if not line.startswith(".include")]
+    lines = ["* bias OTA gain deck under test", ".param vdd=1.8 out_level=0.47"] + LOAD
     if model:
         lines += [".subckt puf_bias_ota vref vr out pd pd_b vdd vss", model, ".ends"]
     path = folder / "deck.sp"
