@@ -10,8 +10,15 @@ Vlogic vdd_logic 0 {vdd}
 * read of the other sign. Hold both nodes at the precharge level until the trigger at
 * 90 ns, above the common mode of every corner, so that both stacks conduct fully when
 * capture rises. The loser then falls to ground in 2 ns and the winner stays at the supply.
-Vsens_p sens_p 0 pwl(0 {vdd} 190n {vdd} 192n 0 200n 0 201n {vdd})
-Vsens_n sens_n 0 pwl(0 {vdd} 90n {vdd} 92n 0 100n 0 101n {vdd} 290n {vdd} 292n 0 300n 0 301n {vdd})
+Vsens_p sa_p 0 pwl(0 {vdd} 190n {vdd} 192n 0 200n 0 201n {vdd})
+Vsens_n sa_n 0 pwl(0 {vdd} 90n {vdd} 92n 0 100n 0 101n {vdd} 290n {vdd} 292n 0 300n 0 301n {vdd})
+
+* sense amplifier's drive and sense node capacitance
+* About 2 kOhm of a regenerating side and the 136 fF that the headroom bench finds on a side at tt
+Rsa_p sa_p sens_p 2k
+Rsa_n sa_n sens_n 2k
+Csens_p sens_p 0 136f
+Csens_n sens_n 0 136f
 
 * capture from the sequencer, high from 90 to 95 ns of each read
 Vcapture capture_a 0 pulse(0 {vdd} 90n 100p 100p 4.9n 100n)

@@ -21,7 +21,7 @@ The block is held to a key-bit error of 1% after masking from -40 C to 110 C at 
 Key figures
 -----------
 
-Every figure names its source: the extracted layout of the drawn core slice with the rest of the block as schematics (extracted), the schematic, the block model, or the logic flow. All figures are from the sign-off run named under Characteristics.
+Every figure names its source: the block with every analog block drawn and extracted (extracted), the schematic, the block model, or the logic flow. All figures are from the sign-off run named under Characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ Every figure names its source: the extracted layout of the drawn core slice with
      - 100 ns (10 cycles of 100 MHz)
      -
      - logic
-   * - Drawn core slice (rows 0 to 3 and the sensing path)
-     - 40.6 um x 122.8 um
+   * - Area of the drawn blocks (see Area)
+     - 20,894 um2, 435 um2 a bit
      -
      - layout
 
@@ -287,7 +287,7 @@ Curves
 
 .. figure:: preselect_transfer.png
 
-   Forced offset of the 15 pre-selection codes at each corner (preselect bench, schematic bias generator with the extracted slice as load).
+   Forced offset of the 15 pre-selection codes at each corner (preselect bench, extracted bias generator with the extracted array as load).
 
 .. figure:: error_after_masking.png
 
@@ -297,11 +297,62 @@ Curves
 
    Model error after masking at the worse read temperature against the sigma of the own temperature coefficient, at each corner on the same population. The thin lines mark each corner's calibrated value (model bench).
 
+``make plots`` redraws these four from the last sign-off run (``doc/plots.py``).
+
+Area
+----
+
+Every analog block is drawn by a klayout.db script in ``layout/`` and passes DRC in the PDK's KLayout deck and in Magic's rules and LVS in its own sign-off configuration. The areas are the bounding boxes that those configurations report (``CELL.area_um2``). Rows 0 to 3 of the array lie in the slice, between 1 um under row 0 and the abutment with the rows block, a band 17.8 um high and as wide as the rows block, which is counted with the array here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Part
+     - Size
+     - Area
+   * - Bit cell, at the array's pitch
+     - 6.0 um x 4.45 um
+     - 26.7 um2
+   * - Array, 48 cells with dummy columns, a dummy row and their taps (rows 0 to 3 in puf_slice, puf_rows)
+     - 37.26 um x 58.1 um
+     - 2,165 um2
+   * - Sense amplifier with the column switches (the rest of puf_slice)
+     - 40.6 um x 122.8 um less the array's band
+     - 4,320 um2
+   * - Bias generator (puf_bias_ota and puf_bias_mirrors)
+     - 106.0 um x 33.8 um and 100.0 um x 107.4 um
+     - 14,323 um2
+   * - Output latch (puf_latch)
+     - 11.9 um x 7.3 um
+     - 86 um2
+   * - Sum
+     -
+     - 20,894 um2, 435 um2 a bit
+
+"A Reliable Low-area Low-power PUF-based Key Generator", Table I, gives 2.4 um2 for its bit cell and 3250 um2 for its array of 1056 cells (3.1 um2 a bit with the sense amplifiers and the bias), in a finer node than SKY130. The bit cell here is 11 times larger. Its pair is W 0.42 um L 0.5 um for the offset spread, and each cell carries its own three gate tracks and a tail track on metal 2. The bias generator takes two thirds of the block, because its resistors, DAC units and mirrors are drawn as matched arrays with dummies.
+
 .. figure:: puf_slice_layout.png
 
    The drawn core slice, 40.6 um x 122.8 um (``layout/puf_slice.py``).
 
-``make plots`` redraws the first four from the last sign-off run (``doc/plots.py``), and ``make layout-picture`` redraws the layout.
+.. figure:: puf_rows_layout.png
+
+   Rows 4 to 11 with the dummy row, 37.3 um x 40.3 um (``layout/puf_rows.py``).
+
+.. figure:: puf_bias_ota_layout.png
+
+   The OTA half of the bias generator, 106.0 um x 33.8 um (``layout/puf_bias_ota.py``).
+
+.. figure:: puf_bias_mirrors_layout.png
+
+   The mirror half of the bias generator, 100.0 um x 107.4 um (``layout/puf_bias_mirrors.py``).
+
+.. figure:: puf_latch_layout.png
+
+   The output latch, 11.9 um x 7.3 um (``layout/puf_latch.py``).
+
+``make layout-picture`` redraws the layout pictures.
 
 Logic implementation
 --------------------
@@ -313,6 +364,7 @@ Limitations
 
 - The noise figures are estimates from ``.noise`` in the amplify state, because ngspice has no periodic noise analysis.
 - The cell pair's temperature coefficient mismatch is not in the PDK's models. The model's own term is calibrated to the error without pre-selection of published silicon in a finer node, and is an assumption, not a simulation. The drift margin in the population table says how far it may be off.
-- The offsets and model benches place one cell, its column switches and the sense amplifier as schematic blocks, because the crossed column switch that separates the cell's offset from the sense amplifier's exists only in these benches. Rows 4 to 11, the bias generator and the output latch are schematics in every bench.
-- The drawn slice has dummy columns but no dummy rows, because rows 4 to 11 continue the array.
+- The offsets and model benches place one cell, its column switches and the sense amplifier as schematic blocks for the offset spreads, because the crossed column switch that separates the cell's offset from the sense amplifier's exists only in these benches. The load bench measures the sense amplifier's schematic alone. Every other bench simulates every analog block from its extraction.
+- The routes between the drawn blocks (the sense nodes to the latch, the reference and tail trunks from the bias generator, the row feeds, and the four nets between the two halves of the bias generator) are estimated wire loads, because the blocks are not yet placed together.
+- The extraction holds capacitance alone, and the PDK's models have no gradients, so the common centroids of the drawn blocks are judged by their own check (``tests/check_centroid.py``), not by simulation.
 - Over the whole range the output for 5 mV stays above the 50 mV limit but falls to 58.7 mV at fs, 1.62 V, 110 C with low-value passives, below the design's own target of 65 mV, because the load's net conductance doubles there.

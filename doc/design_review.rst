@@ -258,7 +258,7 @@ The block at commit 3d81ce9, signed off at four corners, was reviewed by running
      - The estimated wire loads of rows 4 to 11 assumed a row pitch of 2.5 um, against 4.45 um drawn.
      - Minor
      - The loads in puf_core now follow the drawn pitch and the drawn width of the array (3.6 fF a column line, 33 fF for each of ref_p, ref_n and tail).
-     - Every bench through puf_core. The rows are still schematics and are to be drawn.
+     - Every bench through puf_core. Rows 4 to 11 are now drawn on the slice's pitch and simulated from their extraction, and puf_core keeps only the loads of the routes that are not drawn (3.6 fF for each trunk from the bias generator, 2 fF for each row feed).
 
 Review of the range repairs
 ---------------------------

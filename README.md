@@ -363,7 +363,7 @@ Detailed routing ended with no violations, and the antenna check found no nets.
 | wiring (slice, rows) | sense_wiring_balance, column_wiring_balance | sums the extracted capacitors on sens_p, sens_n and each column's col_p and col_n, and prints the worst difference over the mean of each pair (`benches/wiring_balance.py`, `--cell puf_rows` for the rows) |
 | ota_gain (puf_bias_ota) | ota_gain | the drawn OTA with its output held by a DC-only feedback path at the level where the closed loop holds it and 50 mV either side, loaded by the loop driver's gate. The least gain from vr to out at 10 Hz |
 | mirror_step (puf_bias_mirrors) | mirror_step_min, mirror_step_max, mirror_step_reversals | the drawn mirror half in its loop with the OTA's schematic, one selected cell on the tail, codes through buf_2 drivers, one operating point a code |
-| latch (puf_latch) | latch_capture_delay, latch_wrong_bits | the drawn latch fed as the regenerating sense amplifier feeds it, three reads of alternating bits, capture through a buf_2 for 5 ns, dout loaded by a buf_2. The delay from capture rising to dout at half supply, worst of both bits |
+| latch (puf_latch) | latch_capture_delay, latch_wrong_bits | the drawn latch fed as the regenerating sense amplifier feeds it, through 2 kOhm onto 136 fF a side, three reads of alternating bits, capture through a buf_2 for 5 ns, dout loaded by a buf_2. The delay from capture rising to dout at half supply, worst of both bits |
 
 Figures beyond a single measure are computed by the scripts in `benches/post/`, which have their own tests in `tests/`. `make mutations` applies single-line mutations to those scripts, each in a copy of the tree, and reports for each one whether the tests caught it. A mutation that is missed is reported and does not fail the target. The run uses six cores and takes about a minute.
 
