@@ -8,11 +8,12 @@
 
 * supply steps
 * The supply moves between the ends of its range whatever the corner's own supply. Sample k
-* is taken at 120 + 100 k ns. The rise spans the 80 ns before sample 12 and the fall those
-* before sample 25, each ending 2 ns before the sample.
+* is taken at 120 + 100 k ns. The rise spans the 80 ns before sample 15 and the fall those
+* before sample 31, each ending 2 ns before the sample. Each end is held 1.5 us, so that
+* a loop that recovers slowly still gives settled values 1 us after a step.
 .param supply_low=1.62 supply_high=1.98
-Vdd vdd 0 pwl(0 {supply_low} 1238n {supply_low} 1318n {supply_high}
-+ 2538n {supply_high} 2618n {supply_low})
+Vdd vdd 0 pwl(0 {supply_low} 1538n {supply_low} 1618n {supply_high}
++ 3138n {supply_high} 3218n {supply_low})
 
 * reference
 Vref vref_source 0 0.4
@@ -52,8 +53,8 @@ xblock vdd 0 vref low low low low row4 low low low low low low low
 set num_threads=1
 save v(vdd) v(psel_sign) v(psel_mag0) v(psel_mag1) v(psel_mag2) v(xblock.ref_p) v(xblock.ref_n)
 
-* stop 10 ns after sample 30
-tran 1n 3130n
+* stop 10 ns after sample 36
+tran 1n 3730n
 rusage time
 
 * write the waves at full resolution

@@ -578,3 +578,11 @@ The first drawing of rows 4 to 11 gave 6.58 fF on col_p0 and col_n3 against 6.73
 Dummy devices that LVS kept
 ---------------------------
 In the mirror half of the bias generator, a dummy finger whose two ends sat on one net that was not a supply (a gate or drain net at the end of a row) was not dropped by netgen, and LVS found an extra device. Where a row ends on such a net, its dummy is now poly over field, with no diffusion under it. Shown by ``signoff extract signoff/puf_bias_mirrors.toml`` while the mirror half was drawn.
+
+Planted compensation fault that voided its cold run
+---------------------------------------------------
+With the OTA drawn, ``compensation_to_vdd`` plants the MiM plates on vdd in the schematic and the layout. In the clean-clone run of commit c2fd8ef it gave 2770% at tt, but at ss_cold the reference had not recovered from the rise 800 ns later, so the settled samples of code -1 differed by 11.7% and the post script refused the run. A run that gives no value is no catch, and the faults stage failed. The bias step bench now holds each end of the supply for 1.5 us and takes its settled values 1 us after a step. The fault gives 2770% at tt and 3858% at ss_cold, and the clean block gives the same figures as before at ss_cold (15.76%). Shown by ``signoff sim signoff/puf.toml bias_step`` at tt and ss_cold, clean and on a patched copy, and by ``tests/test_post_bias_step.py``.
+
+Supply rejection of the drawn bias generator
+--------------------------------------------
+With both halves of the bias generator extracted, the error of the forced offset through a supply step rose from 3.57% and 4.24% (tt, ss_cold, schematic, clean-clone run of 588773c) to 13.5% and 15.8% for bias_step_offset, and to 12.9% and 14.7% for supply_step_offset, against 25%. At ss_cold the mirror half's extraction alone gives 15.3% and the OTA's alone 8.5%, and the worst sample is the first after the rise, 2 ns after the supply reaches 1.98 V. The extraction splits the mirrors into W 2 um and W 1 um fingers, whose model bin differs from the schematic's single wide devices, and adds 12.4 fF from gate_p and 8.7 fF from vdd onto the common-mode node cm. Which of these sets the error was not found in this run of work, and both rows still hold. Shown by ``signoff sim signoff/puf.toml bias_step --corner ss_cold`` with each half's layout key removed in a scratch copy.

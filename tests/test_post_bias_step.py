@@ -16,20 +16,20 @@ import bias_step  # noqa: E402
 SAMPLES = bias_step.SAMPLES
 LOW = 1.62
 HIGH = 1.98
-RISE = (1238e-9, 1318e-9)
-FALL = (2538e-9, 2618e-9)
+RISE = (1538e-9, 1618e-9)
+FALL = (3138e-9, 3218e-9)
 SCHEDULE = [1, -1, 7]
 HEADER = ("time v(vdd) v(psel_sign) v(psel_mag0) v(psel_mag1) v(psel_mag2) "
           "v(xblock.ref_p) v(xblock.ref_n)")
 
 
 def supply_wave(time):
-    """The bench's supply, a rise before sample 12 and a fall before sample 25."""
+    """The bench's supply, a rise before sample 15 and a fall before sample 31."""
     return np.interp(time, [0, RISE[0], RISE[1], FALL[0], FALL[1], 1],
                      [LOW, LOW, HIGH, HIGH, LOW, LOW])
 
 
-def synthetic_run(folder, errors=None, high_gain=1.01, flat=False, end=3130e-9, late_only=False,
+def synthetic_run(folder, errors=None, high_gain=1.01, flat=False, end=3730e-9, late_only=False,
                   unclear=None):
     """Write a run folder whose figures are known.
 
@@ -87,25 +87,25 @@ def test_clean_run(tmp_path):
 
 
 def test_known_error(tmp_path):
-    print("sample 12 forces 30% too much, sample 26 40% too little")
-    synthetic_run(tmp_path, errors={12: 0.30, 26: -0.40})
+    print("sample 15 forces 30% too much, sample 32 40% too little")
+    synthetic_run(tmp_path, errors={15: 0.30, 32: -0.40})
     values = figures(tmp_path)
     assert values["offset_error_pct"] == pytest.approx(40.0, abs=0.01)
-    assert values["worst_sample"] == 26
+    assert values["worst_sample"] == 32
 
 
 def test_reversed_offset(tmp_path):
-    print("sample 13 forces its code with the wrong sign")
-    synthetic_run(tmp_path, errors={13: -2.0})
+    print("sample 16 forces its code with the wrong sign")
+    synthetic_run(tmp_path, errors={16: -2.0})
     assert figures(tmp_path)["offset_error_pct"] == pytest.approx(200.0, abs=0.01)
 
 
 def test_sampled_late_in_the_slot(tmp_path):
-    print("sample 25 is 50% off in the last 20 ns of its slot only")
-    synthetic_run(tmp_path, errors={25: 0.5}, late_only=True)
+    print("sample 31 is 50% off in the last 20 ns of its slot only")
+    synthetic_run(tmp_path, errors={31: 0.5}, late_only=True)
     values = figures(tmp_path)
     assert values["offset_error_pct"] == pytest.approx(50.0, abs=0.01)
-    assert values["worst_sample"] == 25
+    assert values["worst_sample"] == 31
 
 
 def test_each_end_has_its_own_settled_value(tmp_path):
@@ -125,8 +125,8 @@ def test_codes_decoded_from_pins(tmp_path):
 
 
 def test_unsettled_run_fails(tmp_path):
-    print("sample 20, settled at the high supply, 5% off the other samples of its code")
-    synthetic_run(tmp_path, errors={20: 0.05})
+    print("sample 27, settled at the high supply, 5% off the other samples of its code")
+    synthetic_run(tmp_path, errors={27: 0.05})
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "not settled" in result.stderr
@@ -142,7 +142,7 @@ def test_unclear_code_fails(tmp_path):
 
 def test_short_run_fails(tmp_path):
     print("the run ends before the last sample")
-    synthetic_run(tmp_path, end=3100e-9)
+    synthetic_run(tmp_path, end=3700e-9)
     assert run_script(tmp_path).returncode != 0
 
 

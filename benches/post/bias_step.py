@@ -11,10 +11,12 @@ from supply_step import (MAGNITUDE, REF_N, REF_P, SIGN, SPREAD_LIMIT_PCT, SUPPLY
                          offset_errors, settled_mask, settled_values, supply_edges, supply_levels)
 from wrdata import read_named  # noqa: E402
 
-SAMPLES = 31
+SAMPLES = 37
 FIRST_SAMPLE_NS = 120.0
 SAMPLE_NS = 100.0
 CODES = {1, -1, 7}
+# Settled values are taken 1 us after a step, 300 ns later than the supply step bench's.
+SETTLE_NS = 1000.0
 WAVE = [SUPPLY, SIGN] + MAGNITUDE + [REF_P, REF_N]
 
 
@@ -46,7 +48,7 @@ def main(folder):
     forced = np.interp(times, time, wave[REF_P] - wave[REF_N])
 
     # Settled values at each end of the supply
-    settled = settled_mask(times, edges, time[0])
+    settled = settled_mask(times, edges, time[0], SETTLE_NS * 1e-9)
     values, spread = settled_values(codes, forced, supply_at, settled, low, high)
     if spread > SPREAD_LIMIT_PCT:
         raise ValueError(f"settled samples of one code differ by {spread:.2f}%, not settled")
