@@ -32,44 +32,44 @@ Every figure names its source: the block with every analog block drawn and extra
      - Worst corner
      - Source
    * - Key-bit error after masking, -40 C to 110 C
-     - 0.105% (100 reads of each kept bit at each temperature)
-     - 0.121% (fs_hot_low_supply)
+     - 0.072% (100 reads of each kept bit at each temperature)
+     - 0.091% (fs_hot_low_supply)
      - model, 105,600 cells
    * - Cells masked at enrollment
-     - 29.5%
-     - 29.5% (sf_cold_passives_low)
+     - 29.0%
+     - 29.1% (ff_hot)
      - model, 105,600 cells
    * - Output before the trigger for 5 mV
-     - 117.2 mV
-     - 58.3 mV (fs_hot_low_supply)
+     - 116.2 mV
+     - 57.6 mV (fs_hot_low_supply)
      - extracted
    * - Input-referred noise (estimate from .noise)
-     - 492 uV
-     - 512 uV (ff_hot)
+     - 491 uV
+     - 511 uV (ff_hot)
      - extracted
    * - Cell offset sigma
-     - 23.6 mV
+     - 19.0 mV
      -
      - schematic, 40 samples
    * - Sense amplifier offset sigma
-     - 1.16 mV
-     - 1.28 mV (sf_cold_passives_low)
+     - 1.44 mV
+     - 1.62 mV (sf_cold_passives_low)
      - schematic, 40 samples
    * - Supply current while reading
-     - 58.5 uA
+     - 59.9 uA
      -
      - extracted
    * - Energy per bit read, 100 ns at the reading current and 1.8 V
-     - 10.5 pJ, and 0.28 nJ for each wake-up (3 us at the idle current of 51.5 uA)
+     - 10.8 pJ
      -
      - extracted
    * - Supply current in power-down, 2 us after pd rises
-     - 1.6 nA
-     - 230 nA (ff_hot)
+     - 1.8 nA
+     - 231 nA (ff_hot)
      - extracted
    * - Wake-up, pd falling to the end of the first two reads
-     - 3.2 us (reference within 1% after 0.99 us)
-     - 3.2 us (reference within 1% after 1.66 us at ss_cold)
+     - 3.2 us
+     - 3.2 us (every corner)
      - extracted
    * - Read time
      - 100 ns (10 cycles of 100 MHz)
@@ -261,7 +261,7 @@ Each enrollment read takes 12 cycles, because the sequencer starts a read once t
 Characteristics
 ---------------
 
-The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and two points of the range that the sweep in ``doc/crossings.rst`` found worst for the sensing path: sf_cold_passives_low (sf, 1.62 V, -40 C, resistors and capacitors low) and fs_hot_low_supply (fs, 1.62 V, 110 C, resistors and capacitors low). A row held at a supply or temperature other than its corner's (an ``at`` row) stands in its corner's column. All figures come from the sign-off run of 2026-12-23 on a clean clone of commit 20fe6af, made by ``.ci/run`` (``make test``), in which both ``signoff run signoff/puf_slice.toml`` and ``signoff run signoff/puf.toml`` ended in SIGNOFF PASS.
+The table holds every row of the specification and of the project's own checks, with its limit and its figure at each corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 110 C, resistors and capacitors low), and two points of the range that the sweep in ``doc/crossings.rst`` found worst for the sensing path: sf_cold_passives_low (sf, 1.62 V, -40 C, resistors and capacitors low) and fs_hot_low_supply (fs, 1.62 V, 110 C, resistors and capacitors low). A row held at a supply or temperature other than its corner's (an ``at`` row) stands in its corner's column. All figures come from the sign-off run of 2026-12-23 on a clean clone of commit 5fa443b, made by ``.ci/run`` (``make test``), in which the configurations of the five drawn blocks and ``signoff run signoff/puf.toml`` ended in SIGNOFF PASS, with every drawn block extracted.
 
 .. include:: rows.rst
 
@@ -272,11 +272,11 @@ The block model (``model/``) runs 2200 blocks of 48 cells at each corner with fi
 
 The model bench takes every parameter from simulations of its own at the corner. gm, G and C come from the operating point and an AC run of the amplify state, the noise from ``.noise`` integrated from 1 Hz to 6.25 MHz, the step from the forced offsets of codes +7 and -7, and the offset spreads and their moves with temperature from mismatch samples of complete triggered reads through a straight and a crossed column switch, so the NMOS latch pair counts. Every corner takes 40 samples. Each sigma is given with its 95% interval, and the error is given again with the cell sigma at the low end and the other spreads at the high end of their intervals.
 
-Neither the sign-off models (threshold mismatch only) nor the kit's per-device models (threshold, toxe, voff and nfactor) vary a temperature coefficient under mismatch, so the simulated moves leave out most of a cell's drift. The model adds a random temperature coefficient to each cell pair, calibrated to silicon. "A Reliable Low-area Low-power PUF-based Key Generator", Sections I and IV, measures an error without pre-selection below 5% in the worst case. The sigma of the term is set to 1.853 thousandths of the offset sigma per kelvin, which gives the model 5.0% without masking at tt at 110 C (33.7 uV/K). The Monte Carlo result of the same paper, Section II (3.4% of TSID cells change sign between -40 C and +120 C), gives 0.67 thousandths (12.2 uV/K at tt), and the error at that optimistic end is also given.
+Neither the sign-off models (threshold mismatch only) nor the kit's per-device models (threshold, toxe, voff and nfactor) vary a temperature coefficient under mismatch, so the simulated moves leave out most of a cell's drift. The model adds a random temperature coefficient to each cell pair, calibrated to silicon. "A Reliable Low-area Low-power PUF-based Key Generator", Sections I and IV, measures an error without pre-selection below 5% in the worst case. The sigma of the term is set to 1.853 thousandths of the offset sigma per kelvin, which gives the model 5.0% without masking at tt at the worse read temperature (35.3 uV/K in the run named under Characteristics). The Monte Carlo result of the same paper, Section II (3.4% of TSID cells change sign between -40 C and +120 C), gives 0.67 thousandths (12.7 uV/K at tt), and the error at that optimistic end is also given.
 
 .. include:: population.rst
 
-Under the calibrated term the error after masking is 0.105% at tt and 0.121% at fs_hot_low_supply, the worst corner, in the run named under Characteristics, from 40 samples at every corner, and every corner holds the 1% limit and the 0.3% stretch. A cell's drift is fixed, so the 100 reads of a bit add no resolution to the share of cells that drift across, whose exact binomial 95% upper bound is in the table (at most 0.30%). At the pessimistic ends of the 95% intervals of the spreads the error is 0.22% to 0.26%, and the drift term may rise to 67.6 to 68.1 uV/K before a corner misses 1%.
+Under the calibrated term the error after masking is 0.072% at tt and 0.091% at fs_hot_low_supply, the worst corner, in the run named under Characteristics, from 40 samples at every corner, and every corner holds the 1% limit and the 0.3% stretch. A cell's drift is fixed, so the 100 reads of a bit add no resolution to the share of cells that drift across, whose exact binomial 95% upper bound is in the table (at most 0.28%). At the pessimistic ends of the 95% intervals of the spreads the error is 0.23% to 0.29%, and the drift term may rise to 59.2 to 59.8 uV/K before a corner misses 1%.
 
 Curves
 ------

@@ -291,7 +291,7 @@ Review of the range repairs
      - 30 minutes on 8 cores is 240 core-minutes, and the sample counts of commit d2e09b9 took more than that before the open work adds the model's 2200 blocks and 40 samples, a third Liberty corner and the drawn blocks.
      - Time budget
      - ``doc/budget.py`` sums each bench's runs in core-minutes from a finished sign-off run, and the README keeps its table with the run that made it.
-     - The table of the clean-clone run of commit 20fe6af in the README, with the model's 2200 blocks and 40 samples at every corner, the third Liberty corner and the power-down rows: 142.3 core-minutes of user time for the whole of ``.ci/run`` in 23 min 12 s, with tests of the script in ``tests/test_budget.py``.
+     - The table of the clean-clone run of commit 5fa443b in the README, with every analog block drawn and extracted: 61 min 52 s for the whole of ``.ci/run``, over the 30 minutes that CI aims at, and listed in ``signoff/pending``. Commit 20fe6af, before the drawn blocks, took 23 min 12 s. Tests of the script are in ``tests/test_budget.py``.
 
 Review of the key path
 ----------------------

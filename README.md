@@ -36,7 +36,7 @@ make test     # measurement and logic tests, then the whole sign-off run
 
 ## Results
 
-Every row of the specification and of the project's own checks is given with its figure at each of the five corners in the datasheet (`doc/datasheet.rst`, Characteristics), in a table that `doc/tables.py` writes from a sign-off run. The last such run is `.ci/run` on a clean clone of commit 20fe6af, which ran `signoff run signoff/puf_slice.toml` and `signoff run signoff/puf.toml` with the drawn slice extracted in the block. Both ended in SIGNOFF PASS: the slice's six checks, and the block's spec stage with 50 of 50 items and its faults stage with all seven faults caught. The datasheet's tables and curves come from that run.
+Every row of the specification and of the project's own checks is given with its figure at each of the five corners in the datasheet (`doc/datasheet.rst`, Characteristics), in a table that `doc/tables.py` writes from a sign-off run. The last such run is `.ci/run` on a clean clone of commit 5fa443b, which ran the configurations of the five drawn blocks and `signoff run signoff/puf.toml` with every drawn block extracted in the block. All six ended in SIGNOFF PASS: each drawn block's DRC, LVS, extraction and rows with its planted fault where it has one, and the block's spec stage with 50 of 50 items and its faults stage with all seven faults caught. The datasheet's tables and curves come from that run.
 
 Every analog block is drawn, and every bench simulates the extraction of each drawn block that it reaches: the slice, rows 4 to 11, both halves of the bias generator and the output latch. Two benches still place blocks as schematics, because the circuit that they need does not exist in the layout. The offsets bench reads one cell through a straight and a crossed column switch, and the crossed switch exists only there, so its cell, switches and sense amplifier are schematics (its bias generator and latch are extracted). The load bench measures the sense amplifier's own conductance with DC sinks in place of the array, on the puf_sa schematic. The wire loads of the routes between the drawn blocks are estimates in puf_core and puf_bias. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples, preselect_cells 8.
 
@@ -132,69 +132,87 @@ signoff sim signoff/puf.toml amplify --corner ss_cold
 
 ## CI time
 
-CI must finish within 30 minutes on 8 cores, which is 240 core-minutes for the tests, the mutation run, both sign-off runs and the flow, and it must still run on a machine with 2 cores. A sign-off run starts one process a core and every ngspice run uses one thread, so the core time of a run is the span of its run folder, from its first file to its last. `doc/budget.py` adds these spans up from finished runs and prints the table in core-minutes:
+CI must finish within 30 minutes on 8 cores, which is 240 core-minutes for the tests, the mutation run, the sign-off runs and the flow, and it must still run on a machine with 2 cores. A sign-off run starts one process a core and every ngspice run uses one thread, so the core time of a run is the span of its run folder, from its first file to its last. `doc/budget.py` adds these spans up from finished runs and prints the table in core-minutes:
 
 ```
-python3 doc/budget.py build/signoff/puf_slice build/signoff/puf
+python3 doc/budget.py build/signoff/puf_slice build/signoff/puf_rows build/signoff/puf_latch build/signoff/puf_bias_ota build/signoff/puf_bias_mirrors build/signoff/puf
 ```
 
 The table has a row for each bench of the spec stage with its number of runs, a row for each planted fault (its patch, its build and the runs of its copy), and a row for each other check, timed by the seconds in `report.json`. Add `--rst` for an RST list table. A bench that starts a pool of its own would be counted one core for each sample folder, though no bench does so now. The flow runs OpenROAD on two threads, and its span understates its core time (97 s of span against 137 s of CPU at tt). The script stops with an error when a folder is missing, holds no runs, or has a run whose files all carry one time.
 
-The last clean-clone run of `.ci/run` (commit 20fe6af, 8 cores, nothing else on the machine, empty HOME, read-only shared/ beside it) took 23 min 12 s and ended in SIGNOFF PASS for both configurations. It used 142.3 core-minutes of user time.
+The last clean-clone run of `.ci/run` (commit 5fa443b, 8 cores, nothing else on the machine, empty HOME, read-only shared/ beside it) took 61 min 52 s and ended in SIGNOFF PASS for all six configurations. That is over the 30 minutes that CI aims at, and `signoff/pending` lists it (ci_time).
 
 | Stage | Wall time |
 |---|---|
-| installs, pytest (413 tests), mutations (83 of 83 caught) and the RTL and layout builds | about 3.5 min |
-| `signoff run signoff/puf_slice.toml` | about 0.2 min |
-| `signoff/puf.toml`, spec stage (50 of 50 items) | 943 s |
-| `signoff/puf.toml`, faults stage (7 of 7 caught) | 228 s |
-| Total | 23 min 12 s |
+| installs, pytest (439 tests), mutations (87 of 87 caught) and the RTL and layout builds | about 5.5 min |
+| the five drawn blocks' configurations | about 0.5 min |
+| `signoff/puf.toml`, spec stage (50 of 50 items) | 2704 s |
+| `signoff/puf.toml`, faults stage (7 of 7 caught) | 613 s |
+| Total | 61 min 52 s |
 
-The two stages of `signoff/puf.toml` take 19.5 minutes, within the 20 minutes that leave room for the open work, but with little to spare. The model bench takes 40 mismatch samples at each of its five corners, and its runs of about 11 minutes each, with the rest of the stage's core-minutes, set the length of the spec stage. The faults stage runs its seven faults side by side on one core each, and `minimum_latch_pair` sets its length, because its copy runs the 40 offsets samples one after another. A fault's copy gets the run's cores divided by the number of faults, one each here, and its runs count at most that many cores over their span, because a run that waits for a core has its folder already. `doc/budget.py` gave this table from the run's folders.
+The spec stage took 357 core-minutes in this run. A run of commit c2fd8ef an hour earlier, with the same circuits, took 222 (37.6 min in all), so the machine ran about 1.7 times slower in this run, and both are well over the 134 core-minutes of commit 20fe6af, before the drawn blocks went into the benches. The extraction splits the bias generator's wide devices into the fingers that it draws (the 37 tail sink devices, the PMOS mirror's W 2 um fingers, the loop driver's eight), about 100 more device instances in every deck that reaches puf_bias, and every bench through the bias generator slowed by about the same share. The model bench, 40 mismatch samples at each of five corners, takes the most. `doc/budget.py` gave this table from the run's folders, without the mirror half's configuration, whose planted fault is judged by a command and has no run folder that the script can read (about 0.3 minutes in all).
 
-From `signoff run` of puf_slice in build/signoff/puf_slice (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 09:19 UTC).
-From `signoff run` of puf in build/signoff/puf (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 09:39 UTC).
+From `signoff run` of puf_slice in build/signoff/puf_slice (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 17:54 UTC).
+From `signoff run` of puf_rows in build/signoff/puf_rows (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 17:54 UTC).
+From `signoff run` of puf_latch in build/signoff/puf_latch (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 17:54 UTC).
+From `signoff run` of puf_bias_ota in build/signoff/puf_bias_ota (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 17:54 UTC).
+From `signoff run` of puf in build/signoff/puf (signoff 1.6c, SIGNOFF PASS, report written 2026-12-23 18:50 UTC).
 
 | Configuration | Stage | Bench or check | Runs | Core-minutes |
 |---|---|---|---:|---:|
 | puf_slice | check | lock |  | < 0.01 |
-| puf_slice | check | drc |  | 0.07 |
-| puf_slice | check | lvs |  | 0.02 |
-| puf_slice | check | pex |  | 0.02 |
-| puf_slice | spec | amplify | 3 | 0.26 |
+| puf_slice | check | drc |  | 0.11 |
+| puf_slice | check | lvs |  | 0.03 |
+| puf_slice | check | pex |  | 0.03 |
+| puf_slice | spec | amplify | 3 | 0.44 |
 | puf_slice | spec | wiring | 1 | < 0.01 |
-| puf_slice | faults | sens_p_detour (wiring) | 1 | 0.03 |
+| puf_slice | faults | sens_p_detour (wiring) | 1 | 0.07 |
+| puf_rows | check | lock |  | < 0.01 |
+| puf_rows | check | drc |  | 0.10 |
+| puf_rows | check | lvs |  | 0.02 |
+| puf_rows | check | pex |  | 0.02 |
+| puf_rows | spec | wiring | 1 | < 0.01 |
+| puf_latch | check | lock |  | < 0.01 |
+| puf_latch | check | drc |  | 0.09 |
+| puf_latch | check | lvs |  | 0.01 |
+| puf_latch | check | pex |  | 0.01 |
+| puf_latch | spec | latch | 3 | 0.27 |
+| puf_bias_ota | check | lock |  | < 0.01 |
+| puf_bias_ota | check | drc |  | 0.10 |
+| puf_bias_ota | check | lvs |  | 0.02 |
+| puf_bias_ota | check | pex |  | 0.02 |
+| puf_bias_ota | spec | ota_gain | 3 | 0.04 |
 | puf | check | lock |  | < 0.01 |
-| puf | spec | amplify | 9 | 0.74 |
-| puf | spec | bias_loop | 5 | 0.19 |
-| puf | spec | bias_step | 2 | 0.57 |
-| puf | spec | flow | 1 | 2.87 |
-| puf | spec | headroom | 128 | 5.49 |
+| puf | spec | amplify | 9 | 1.93 |
+| puf | spec | bias_loop | 5 | 0.60 |
+| puf | spec | bias_step | 2 | 1.93 |
+| puf | spec | flow | 1 | 3.70 |
+| puf | spec | headroom | 128 | 14.65 |
 | puf | spec | load | 5 | 0.03 |
-| puf | spec | memory | 5 | 0.65 |
-| puf | spec | model | 5 | 50.26 |
-| puf | spec | model_agreement | 5 | 0.60 |
-| puf | spec | noise | 5 | 0.17 |
-| puf | spec | offsets | 160 | 14.55 |
-| puf | spec | pd_current | 2 | 0.14 |
-| puf | spec | population | 10 | 12.18 |
-| puf | spec | preselect | 85 | 8.30 |
-| puf | spec | preselect_cells | 8 | 8.16 |
-| puf | spec | read | 5 | 12.81 |
-| puf | spec | resolve | 5 | 2.38 |
-| puf | spec | sequencer | 1 | 0.77 |
+| puf | spec | memory | 5 | 1.56 |
+| puf | spec | model | 5 | 145.30 |
+| puf | spec | model_agreement | 5 | 1.25 |
+| puf | spec | noise | 5 | 0.53 |
+| puf | spec | offsets | 160 | 45.93 |
+| puf | spec | pd_current | 2 | 0.46 |
+| puf | spec | population | 10 | 33.31 |
+| puf | spec | preselect | 85 | 27.08 |
+| puf | spec | preselect_cells | 8 | 20.92 |
+| puf | spec | read | 5 | 36.75 |
+| puf | spec | resolve | 5 | 8.47 |
+| puf | spec | sequencer | 1 | 1.13 |
 | puf | spec | sequencer_reset | 1 | 0.02 |
-| puf | spec | startup | 5 | 0.62 |
-| puf | spec | supply_step | 2 | 2.18 |
-| puf | spec | wake_up | 5 | 0.91 |
-| puf | faults | bias_chain_without_switch (pd_current) | 1 | 0.08 |
-| puf | faults | compensation_to_vdd (bias_step) | 2 | 0.54 |
-| puf | faults | enroll_step_low (sequencer) | 1 | 0.75 |
-| puf | faults | lock_cleared_by_read (sequencer) | 1 | 0.75 |
-| puf | faults | minimum_latch_pair (offsets) | 40 | 3.78 |
-| puf | faults | row_decode_alias (read) | 1 | 2.04 |
-| puf | faults | short_cross_degeneration (model_agreement) | 5 | 0.89 |
-| Total |  |  | 515 | 133.80 |
+| puf | spec | startup | 5 | 2.14 |
+| puf | spec | supply_step | 2 | 5.72 |
+| puf | spec | wake_up | 5 | 3.63 |
+| puf | faults | bias_chain_without_switch (pd_current) | 1 | 0.33 |
+| puf | faults | compensation_to_vdd (bias_step) | 2 | 2.06 |
+| puf | faults | enroll_step_low (sequencer) | 1 | 1.08 |
+| puf | faults | lock_cleared_by_read (sequencer) | 1 | 1.11 |
+| puf | faults | minimum_latch_pair (offsets) | 40 | 10.16 |
+| puf | faults | row_decode_alias (read) | 1 | 5.89 |
+| puf | faults | short_cross_degeneration (model_agreement) | 5 | 2.84 |
+| Total |  |  | 522 | 381.90 |
 
 ## Layout
 
@@ -290,7 +308,7 @@ The model bench (`benches/block_model.py`) simulates the block at its corner thr
 | pre-selection step | forced offsets of codes +7 and -7 at enrollment |
 | V_cell and V_sa sigma, V_sa mean | triggered balance points of mismatch samples through a straight and a crossed column switch, at 27 C and 1.8 V. Every corner takes 40 samples. Each sigma is printed with its 95% interval from the chi-square distribution |
 | moves of V_cell and V_sa at -40 C, 27 C and 110 C | the same samples searched again at each read temperature at the corner's supply. A read at 27 C and 1.8 V is the enrollment's own simulation, so its move is zero |
-| temperature coefficient of each cell pair | not in the PDK's models. Its sigma is 1.853 thousandths of the offset sigma per kelvin (33.7 uV/K at tt), set so that the model's error without masking at tt is 5% at the worse read temperature, the worst case that "A Reliable Low-area Low-power PUF-based Key Generator", Sections I and IV, measures without pre-selection. The tt run calibrates it again and the drift_calibration row holds the committed value within 2% of that. The Monte Carlo result of the same paper, Section II (3.4% of TSID cells change sign between -40 C and +120 C), gives 0.67 thousandths, the optimistic end |
+| temperature coefficient of each cell pair | not in the PDK's models. Its sigma is 1.853 thousandths of the offset sigma per kelvin (35.3 uV/K at tt in the clean-clone run of 5fa443b), set so that the model's error without masking at tt is 5% at the worse read temperature, the worst case that "A Reliable Low-area Low-power PUF-based Key Generator", Sections I and IV, measures without pre-selection. The tt run calibrates it again and the drift_calibration row holds the committed value within 2% of that. The Monte Carlo result of the same paper, Section II (3.4% of TSID cells change sign between -40 C and +120 C), gives 0.67 thousandths, the optimistic end |
 
 The enrollment searches of a sample start from the DC balance point of the amplify state, as in the offsets bench, and each read search starts from the enrollment's point moved as far as the DC balance point moved since enrollment, with a first step of 0.125 mV. Every search ends at 0.125 mV, and one that finds no change of bit within 128 mV fails the bench. The samples run one after another on one core, since signoff already runs the corners side by side.
 
