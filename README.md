@@ -40,7 +40,7 @@ Every row of the specification and of the project's own checks is given with its
 
 Every analog block is drawn, and every bench simulates the extraction of each drawn block that it reaches: the slice, rows 4 to 11, both halves of the bias generator and the output latch. Two benches still place blocks as schematics, because the circuit that they need does not exist in the layout. The offsets bench reads one cell through a straight and a crossed column switch, and the crossed switch exists only there, so its cell, switches and sense amplifier are schematics (its bias generator and latch are extracted). The load bench measures the sense amplifier's own conductance with DC sinks in place of the array, on the puf_sa schematic. The wire loads of the routes between the drawn blocks are estimates in puf_core and puf_bias. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. Mismatch rows use 40 fixed-seed samples, preselect_cells 8.
 
-The whole range of the specification (every process of the kit at 1.62 V and 1.98 V, -40 C and 110 C, with passives low and high) is swept by `make crossings`, outside CI, on the amplify, headroom, resolve, load and memory benches. `doc/crossings.rst` holds the sweep before and after the repairs, after the bias margins and after the power-down. `make crossings TITLE="..."` adds a section of that title, and replaces one of the same title. These are the worst figures of each, from the extracted slice with the other blocks as schematics:
+The whole range of the specification (every process of the kit at 1.62 V and 1.98 V, -40 C and 110 C, with passives low and high) is swept by `make crossings`, outside CI, on the amplify, headroom, resolve, load and memory benches. `doc/crossings.rst` holds the sweep before and after the repairs, after the bias margins and after the power-down. `make crossings TITLE="..."` adds a section of that title, and replaces one of the same title. These are the worst figures of each, from the extracted slice with the other blocks as schematics. The sweep has not yet run with the other blocks drawn:
 
 | Figure | Target | Before (3d81ce9) | After the repairs (7d95fc5) | After the bias margins (883e522) |
 |---|---|---|---|---|
