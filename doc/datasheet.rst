@@ -302,7 +302,7 @@ Curves
 Area
 ----
 
-Every analog block is drawn by a klayout.db script in ``layout/`` and passes DRC in the PDK's KLayout deck and in Magic's rules and LVS in its own sign-off configuration. The areas are the bounding boxes that those configurations report (``CELL.area_um2``). Rows 0 to 3 of the array lie in the slice, between 1 um under row 0 and the abutment with the rows block, a band 17.8 um high and as wide as the rows block, which is counted with the array here.
+Every analog block is drawn by a klayout.db script in ``layout/`` and passes DRC in the PDK's KLayout deck and in Magic's rules and LVS in its own sign-off configuration. The areas are the bounding boxes that those configurations reported (``CELL.area_um2``) in the run named under Characteristics. Rows 0 to 3 of the array lie in the slice, between 1 um under row 0 and the abutment with the rows block, a band 17.8 um high and as wide as the rows block, which is counted with the array here.
 
 .. list-table::
    :header-rows: 1

@@ -3,6 +3,7 @@
 # Each script calls begin() with its cell's name, draws with the functions below at explicit
 # coordinates, and calls finish() to route its met2 tracks and write the GDS.
 
+import argparse
 import os
 import pathlib
 
@@ -336,6 +337,14 @@ def picture(gds, png, width=360):
     box = view.active_cellview().cell.dbbox()
     view.save_image(str(png), width, int(width * box.height() / box.width()))
 
+
+
+def arguments(cell):
+    """Read the GDS path and the optional picture of a block's script."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gds", default=f"build/layout/{cell}.gds")
+    parser.add_argument("--png", help="also draw the written layout into this picture")
+    return parser.parse_args()
 
 
 def finish(gds, png=None):

@@ -1,6 +1,5 @@
 # PUF bias mirrors layout
 
-import argparse
 import pathlib
 
 import draw
@@ -354,10 +353,7 @@ def write_units(path):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/layout/puf_bias_mirrors.gds")
-    parser.add_argument("--png", help="also draw the written layout into this picture")
-    args = parser.parse_args()
+    args = draw.arguments("puf_bias_mirrors")
     draw.begin("puf_bias_mirrors")
     build()
     draw.finish(args.gds, args.png)

@@ -1,7 +1,5 @@
 # PUF bias OTA layout
 
-import argparse
-
 import draw
 from draw import PITCH, RESISTOR_HEAD, SD, STUB, band_above, label, levels, mos, reach, rect, square, stub, tap_strip, trunk, via2
 
@@ -165,10 +163,7 @@ def build():
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/layout/puf_bias_ota.gds")
-    parser.add_argument("--png", help="also draw the written layout into this picture")
-    args = parser.parse_args()
+    args = draw.arguments("puf_bias_ota")
     draw.begin("puf_bias_ota")
     draw.index.update({name: draw.layout.layer(*pair) for name, pair in MIM_LAYERS.items()})
     build()

@@ -1,7 +1,5 @@
 # PUF output latch layout
 
-import argparse
-
 import draw
 from draw import PAD_RISE, PITCH, STUB, label, levels, mos, rect, stub, tap_strip, via1
 
@@ -119,10 +117,7 @@ def build():
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/layout/puf_latch.gds")
-    parser.add_argument("--png", help="also draw the written layout into this picture")
-    args = parser.parse_args()
+    args = draw.arguments("puf_latch")
     draw.begin("puf_latch")
     build()
     draw.finish(args.gds, args.png)

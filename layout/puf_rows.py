@@ -1,7 +1,5 @@
 # PUF array rows 4 to 11
 
-import argparse
-
 import draw
 from draw import (CELL_PITCH, EDGE_X, abutment, array_row, bit_cell, cell_left, label, reach, rect, row_base,
                   tap_strip, trunk, via1)
@@ -71,10 +69,7 @@ def build():
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/layout/puf_rows.gds")
-    parser.add_argument("--png", help="also draw the written layout into this picture")
-    args = parser.parse_args()
+    args = draw.arguments("puf_rows")
     draw.begin("puf_rows")
     build()
     draw.finish(args.gds, args.png)

@@ -3,7 +3,6 @@
 # The sense amplifier, its column switches and rows 0 to 3 of the bit cell array. The drawing
 # functions and the bit cell are shared with the other blocks' scripts in draw.py.
 
-import argparse
 
 import draw
 from draw import (CELL_PITCH, CELL_WIDTH, EDGE_X, PITCH, RESISTOR_HEAD, SD, STUB, abutment, array_row,
@@ -199,10 +198,7 @@ def build():
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/layout/puf_slice.gds")
-    parser.add_argument("--png", help="also draw the written layout into this picture")
-    args = parser.parse_args()
+    args = draw.arguments("puf_slice")
     draw.begin("puf_slice")
     build()
     draw.finish(args.gds, args.png)

@@ -67,7 +67,7 @@ Each drawn block has a configuration of kind analog that judges it alone: DRC in
 |---|---|---|---|
 | `signoff/puf_slice.toml` | puf_slice (sense amplifier, column switches, rows 0 to 3) | slice_amplified_output (locked), sense_wiring_balance, column_wiring_balance | `sens_p_detour` |
 | `signoff/puf_rows.toml` | puf_rows (rows 4 to 11 and a dummy row) | column_wiring_balance | |
-| `signoff/puf_bias_ota.toml` | puf_bias_ota (error amplifier, its bias chain, compensation and power-down) | ota_gain, the OTA's own gain at 10 Hz, at least 23 dB, which with the mirror half's 17.1 dB gives the loop's 40 dB | |
+| `signoff/puf_bias_ota.toml` | puf_bias_ota (error amplifier, its bias chain, compensation and power-down) | ota_gain, the OTA's own gain at 10 Hz, at least 23 dB, which with the mirror half's 17.1 dB from out to vr (its schematic at tt, ss_cold and ff_hot, in `signoff sim` runs made while the OTA was drawn) gives the loop's 40 dB | |
 | `signoff/puf_bias_mirrors.toml` | puf_bias_mirrors (loop driver, mirrors, resistors, DAC) | mirror_step_min, mirror_step_max, mirror_step_reversals, the pre-selection steps in the loop with the OTA's schematic | `rp_unit_off_centroid` |
 | `signoff/puf_latch.toml` | puf_latch | latch_capture_delay (at most 4 ns, 1 ns inside the 5 ns that capture is high), latch_wrong_bits | |
 
