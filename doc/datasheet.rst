@@ -34,11 +34,11 @@ Every figure names its source: the block with every analog block drawn and extra
    * - Key-bit error after masking, -40 C to 110 C
      - 0.072% (100 reads of each kept bit at each temperature)
      - 0.091% (fs_hot_low_supply)
-     - model, 105,600 cells
+     - model, 105,600 cells, at the 40-sample cell sigma
    * - Cells masked at enrollment
      - 29.0%
      - 29.1% (ff_hot)
-     - model, 105,600 cells
+     - model, 105,600 cells, at the 40-sample cell sigma
    * - Output before the trigger for 5 mV
      - 116.2 mV
      - 57.6 mV (fs_hot_low_supply)
@@ -48,7 +48,7 @@ Every figure names its source: the block with every analog block drawn and extra
      - 511 uV (ff_hot)
      - extracted
    * - Cell offset sigma
-     - 19.0 mV
+     - 19.0 mV (95% interval 15.6 to 24.5 mV)
      -
      - schematic, 40 samples
    * - Sense amplifier offset sigma
@@ -63,7 +63,7 @@ Every figure names its source: the block with every analog block drawn and extra
      - 10.8 pJ
      -
      - extracted
-   * - Supply current in power-down, 2 us after pd rises
+   * - Supply current in power-down, 2 us after pd rises, at code 0
      - 1.8 nA
      - 231 nA (ff_hot)
      - extracted
@@ -115,7 +115,7 @@ The analog block has these pins. The block is characterised with every logic inp
      - forced offset, sign (1 for a positive offset) and magnitude in steps
    * - pd
      - input
-     - power-down while high. The reference loop, the mirrors, the tail sink and the DAC draw no current, and the references and the tail are held at vss. Hold pre_n low as well, so that the sense nodes sit at the supply
+     - power-down while high. The reference loop, the mirrors, the tail sink and the DAC draw no current, and the references and the tail are held at vss. Hold pre_n low as well, so that the sense nodes sit at the supply. The psel pins keep their code in power-down, and each one held high adds leakage
    * - dout
      - output
      - 1 when the total input offset, forced plus the cell's own, is positive
@@ -247,7 +247,7 @@ To read a cell, assert read_start for one cycle with read_address and the code w
 
 The controller keeps the block powered down while nothing is pending. A read request or the start of an enrollment lowers pd, and the first read waits 300 cycles (3 us) for the bias generator to wake up, so hold read_start until read_ready takes it. pd rises again after 16 idle cycles.
 
-At boot, the key logic reads the kept cells and then sets lock. From then until the next reset, read_ready stays low, every read request and every rising edge of enroll_start is refused without a read of the block, and request_refused strobes for one cycle after each.
+At boot, the key logic reads the kept cells and then sets lock. From then until the next reset, read_ready stays low, every read request and every rising edge of enroll_start is refused without a read of the block, and request_refused strobes for one cycle after each. The lock does not clear read_data, which keeps the last returned bit until reset.
 
 Enrollment
 ----------

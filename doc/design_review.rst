@@ -330,3 +330,8 @@ Review of the key path
      - Minor
      - The datasheet says that a read cut by a reset returns no strobe, and that the host issues it again.
      - The datasheet, Reading a cell.
+   * - 47
+     - The documents said that the lock hides read_data, gave the 40-sample cell sigma without its interval, and the power-down current without its code.
+     - Minor
+     - Both documents say what holds.
+     - The datasheet's Key figures, Pins and Reading a cell.

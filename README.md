@@ -291,7 +291,7 @@ Enrollment starts each read once the bit of the previous one has returned, so a 
 
 The enrollment fails closed. Reset leaves every cell masked, step at 0 and enrolled low. An enrollment works on a trial mask and step of its own, and publishes them, with enrolled high, only at an enroll_done that keeps 32 cells. A new enrollment masks every cell and lowers enrolled again when it starts, and a failed one leaves them so. enroll_start acts on its rising edge, so a start held high enrolls once, and an edge while enrollment is busy is ignored.
 
-The lock input is sticky until reset. Once it is set, read_ready stays low, every read request and every rising edge of enroll_start is refused, and request_refused strobes for one cycle after each, without a read of the block. The SoC's key logic reads the kept cells at code 0 at boot and then sets the lock, so that no software can read the cells afterwards. A reset during a read drops that read with no valid strobe, and the host issues it again.
+The lock input is sticky until reset. Once it is set, read_ready stays low, every read request and every rising edge of enroll_start is refused, and request_refused strobes for one cycle after each, without a read of the block. The SoC's key logic reads the kept cells at code 0 at boot and then sets the lock, so that no software can start a read afterwards. A reset during a read drops that read with no valid strobe, and the host issues it again.
 
 The controller powers the analog block down with its pd output. pd is high from reset and whenever nothing is pending. A read request or a rising edge of enroll_start lowers it, and read_ready stays low and the enrollment waits for 300 cycles (3 us), against at most 1.7 us for the reference current to settle within 1% after pd falls. pd rises again after 16 idle cycles, so reads a few cycles apart share one wake-up. A SoC read must therefore hold read_start until read_ready takes it. Requests refused under the lock do not wake the block.
 
